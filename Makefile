@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, sign-off and tests of the brosize sampler
+# ------------------------------------------------------------------------------
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+PYTHON   ?= python3
+KLAYOUT  ?= klayout
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+CELLS    := isolated_nmos bootstrap_switch
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all build netlists test signoff clean
+.DELETE_ON_ERROR:
+
+all: build signoff
+
+build: netlists
+
+netlists: $(NETLISTS)
+
+# ------------------------------------------------------------------------------
+# Schematic netlists
+# ------------------------------------------------------------------------------
+# xschem exits 1 with no netlist where HOME has no .xschem folder.
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(@D) -N $(@F) $<
+	@test -s $@
+
+include layout/layout.mk
+include benches/benches.mk
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+signoff: build
+	signoff run signoff/sampler.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
