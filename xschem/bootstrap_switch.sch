@@ -41,7 +41,7 @@ C {lab_pin.sym} 580 -700 0 0 {name=l10 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 620 -670 0 1 {name=l11 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 620 -700 0 1 {name=l12 sig_type=std_logic lab=pwsw}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -700 0 0 {name=Mwk
-l=5u
+l=2u
 w=0.3u
 ng=1
 m=1
@@ -78,7 +78,7 @@ C {lab_pin.sym} 420 -420 0 1 {name=l23 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 420 -450 0 1 {name=l24 sig_type=std_logic lab=bot}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -450 0 0 {name=Mpt
 l=0.6u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -89,7 +89,7 @@ C {lab_pin.sym} 580 -450 0 0 {name=l26 sig_type=std_logic lab=trk}
 C {lab_pin.sym} 620 -420 0 1 {name=l27 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 620 -450 0 1 {name=l28 sig_type=std_logic lab=bot}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -450 0 0 {name=Mqn
-l=2u
+l=1u
 w=0.3u
 ng=1
 m=1
@@ -198,7 +198,7 @@ C {lab_pin.sym} 1420 -480 0 1 {name=l63 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1420 -450 0 1 {name=l64 sig_type=std_logic lab=top}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=Mpu
 l=0.5u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -200 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=Mk
 l=0.5u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
