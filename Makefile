@@ -5,7 +5,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-PYTHON   ?= python3
+PYTHON   ?= $(if $(wildcard .venv/py/bin/python),.venv/py/bin/python,python3)
 KLAYOUT  ?= klayout
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 

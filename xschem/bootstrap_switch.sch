@@ -222,8 +222,8 @@ C {lab_pin.sym} 1420 -230 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -200 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1700 -450 0 0 {name=Cb
 model=cap_cmim
-w=18u
-l=18u
+w=24u
+l=24u
 m=1
 spiceprefix=X
 }
