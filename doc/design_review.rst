@@ -1,0 +1,136 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    review findings and their cover
+.. ------------------------------------------------------------------------------
+
+=====================
+Design review record
+=====================
+
+1 Findings of the first review
+==============================
+
+The first review of the plan found the cases below. Each row gives the failing case, its severity, the fix
+that the design carries, and the test or run that covers it. A cover that does not exist yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - Precharge PMOS gate tied to the boosted gate puts 6.2 V from gate to drain and well when the gate
+       falls with the top plate still boosted.
+     - high
+     - The precharge gate ``qg`` is a node of its own, driven by the Mqp and Mqn inverter between the two
+       plates of Cb, so it stays within the plate voltage (design notes 1.2).
+     - ``make boost``, pairs of Mp at the 3.0 V track-to-hold edge. The soa bench with ``pd`` asserted
+       mid-track is not built yet.
+   * - R2
+     - NMOS devices with a terminal on a boosted node and the bulk on ``vss``.
+     - high
+     - Isolboxes D1 (M1 and selector), D2 (Mbin, Mpb, Mpt, Mqn) and D3 (cascode Mc) with local p-well
+       rails.
+     - ``make boost``, all six pairs of every device on the schematic. The soa bench on the extracted
+       sampler is not built yet.
+   * - R3
+     - Sub-nanosecond rail overshoot of any 3.3 V stage fails an instant-by-instant reading.
+     - high
+     - The binding reading counts a pair beyond 3.3 V only after 1 ns without a break. The instant peak is
+       printed beside it.
+     - tests/test_terminal_pairs.py, 0.9 ns and 1.1 ns excursions.
+   * - R4
+     - The precharge PMOS well diode charges a discharged Cb, which hides ``precharge_open``.
+     - medium
+     - Well-select pair Mw3 and Mw4 on ``nwp``. The ``precharge_open`` patch must cut the path on its
+       ``vdd`` side.
+     - Not built yet: the wake bench and the ``precharge_open`` fault.
+   * - R5
+     - A switch sized for SFDR at 953 kHz settles with margin at half width.
+     - medium
+     - M1 is sized by settling at 62 % of the bound at ss_hot (design notes 2.1).
+     - Not built yet: the ``switch_width_halved`` fault.
+   * - R6
+     - Input-dependent charge at turn-off with a moving p-well.
+     - medium-high
+     - Settling-sized M1 with two fingers and ``vout`` on the inner drain.
+     - Not built yet: the engine's linearity term and a static pedestal sweep.
+   * - R7
+     - A Cboot criterion on the input-dependent VGS asks for 45 to 90 pF.
+     - medium
+     - Cb is set from nine times Cp and from the input-dependent part of the boost (design notes 2.2).
+     - Not built yet: the engine unit test and the ``cboot_tenth`` fault.
+   * - R8
+     - Noise rows and two OpenMP threads per ngspice run break the CI budget.
+     - medium-high
+     - ``set num_threads=1`` in the [spice] init of signoff/sampler.toml. Noise rows at tt_hot only.
+     - The CI log. Bench times are not measured yet, because no bench runs on the extracted sampler.
+   * - R9
+     - A fall-time target under 100 ps would oversize the discharge stack.
+     - low-medium
+     - The requirement is a turn-off spread within 50 ps over the input range at ss_hot.
+     - Not built yet: the settle bench.
+   * - R10
+     - At the start of track after a full-scale up-step the gate reaches ``vin + VGS`` while ``vout`` and
+       the p-well still hold the old sample.
+     - high
+     - The p-well follows the lower of ``vin`` and ``vout``. The gate excess remains in the classic cell.
+     - ``make boost`` measures the excess and its duration. The three recorded attempts are not made yet.
+   * - R11
+     - Magic cannot extract a cell with an isolbox.
+     - medium
+     - klayout-pex extracts ``bootstrap_switch`` in every build and is named as its ``extracted``
+       netlist.
+     - signoff's lvs and pex items of ``bootstrap_switch``.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan raised the cases below. They are answered on the schematic where the part
+exists, and carried on the pending list where it does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - Mbin sharing M1's p-well clamps that well near 0.7 V in hold through its ``bot`` junction, and the
+       selector then drains ``vin`` and the held ``vout`` into ``vss``.
+     - high
+     - Mbin sits in isolbox D2 with its p-well on ``bot``.
+     - ``make boost`` holds ``vout`` at 3.0 V with ``bot`` at ``vss``. The droop bench is not built yet.
+   * - S2
+     - The known M1 up-step excess hides any other device that is overstressed every cycle, because the
+       row reports the worst pair only.
+     - medium
+     - The terminal-pair checker lists every pair beyond the limit for more than 1 ns, not only the worst.
+     - ``make boost`` report. The project row over all pairs but M1's up-step pairs needs the soa bench
+       and is not built yet.
+   * - S3
+     - At the end of track the PMOS between the top plate and the gate sees the boosted top plate on one
+       side and the discharged gate on the other.
+     - high
+     - Mpu pulls ``pg`` up as the gate falls, which turns Ms off, and ``hldd`` follows ``hld`` by about
+       0.5 ns so the top plate comes down within 1 ns.
+     - ``make boost`` at tt, ss_hot and ff_cold, 3.0 V track-to-hold edge.
+   * - S4
+     - After power-down the first clock pulse may be dropped without notice.
+     - medium
+     - Not built yet. The rule for the clock generator is that tracking starts at the second rising
+       ``clk`` edge after ``pd`` falls, also with ``clk`` idling low before it.
+     - Pending row ``sampler:spec:first_sample``.
+   * - S5
+     - The droop bench starts after the input has moved during hold and misses the p-well kick into
+       ``vout``.
+     - medium
+     - Not built yet. The droop bench must start before ``vin`` moves and step ``vin`` full scale both
+       ways during hold.
+     - Pending row ``sampler:spec:droop``.
