@@ -1,0 +1,318 @@
+# ------------------------------------------------------------------------------
+# canvas.py    shared drawing helpers of the brosize layouts
+# ------------------------------------------------------------------------------
+
+import re
+
+import pya
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "activ":       (1, 0),
+    "gatpoly":     (5, 0),
+    "cont":        (6, 0),
+    "metal1":      (8, 0),
+    "psd":         (14, 0),
+    "via1":        (19, 0),
+    "metal2":      (10, 0),
+    "via2":        (29, 0),
+    "metal3":      (30, 0),
+    "nwell":       (31, 0),
+    "nbulay":      (32, 0),
+    "mim":         (36, 0),
+    "thickgateox": (44, 0),
+    "via3":        (49, 0),
+    "metal4":      (50, 0),
+    "via4":        (66, 0),
+    "metal5":      (67, 0),
+    "topvia1":     (125, 0),
+    "topmetal1":   (126, 0),
+}
+
+PIN_DATATYPE   = 2
+LABEL_DATATYPE = 25
+
+GRID     = 0.005
+CONT     = 0.16
+CONT_GAP = 0.18
+VIA      = 0.19
+VIA_GAP  = 0.22
+
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+VIAS   = ["via1", "via2", "via3", "via4"]
+
+# ------------------------------------------------------------------------------
+# Schematic netlist
+# ------------------------------------------------------------------------------
+
+SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+
+
+def micron(text):
+    """A SPICE length such as 0.7u, in um."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"cannot read the length '{text}'")
+    return float(match[1]) * SCALE.get(match[2], 1e6)
+
+
+class Device:
+    def __init__(self, name, nets, model, values):
+        self.name   = name
+        self.nets   = nets
+        self.model  = model
+        self.values = values
+
+    def size(self, key):
+        """A width or length in um."""
+        return micron(self.values[key])
+
+    @property
+    def fingers(self):
+        return int(self.values.get("ng", 1))
+
+    def param(self, key):
+        """The PCell's form of a size, such as '0.7u'."""
+        return f"{self.size(key):g}u"
+
+
+def read_subckt(path, cell):
+    """{instance name without its X: Device} of one .subckt in a SPICE file."""
+    lines, joined = open(path).read().splitlines(), []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    devices, inside = {}, False
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == cell.lower()
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "Xx":
+            nodes  = [word for word in words[1:] if "=" not in word]
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            name   = words[0][1:]
+            devices[name] = Device(name, nodes[:-1], nodes[-1], values)
+    if not devices:
+        raise ValueError(f"{path} holds no device of {cell}")
+    return devices
+
+# ------------------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------------------
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Box:
+    def __init__(self, x1, y1, x2, y2):
+        self.x1, self.x2 = sorted((snap(x1), snap(x2)))
+        self.y1, self.y2 = sorted((snap(y1), snap(y2)))
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) / 2
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def joined(self, other):
+        return Box(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
+    def __repr__(self):
+        return f"Box({self.x1:g}, {self.y1:g}, {self.x2:g}, {self.y2:g})"
+
+
+def spread(start, stop, size, gap):
+    """Lower edges of as many cuts of size as fit between start and stop, centred."""
+    count = max(1, int((stop - start + gap) / (size + gap) + 1e-6))
+    first = (start + stop - count * size - (count - 1) * gap) / 2
+    return [snap(first + index * (size + gap)) for index in range(count)]
+
+# ------------------------------------------------------------------------------
+# Placed PCells
+# ------------------------------------------------------------------------------
+
+
+class Placed:
+    """A PCell instance with its shapes in the top cell's um."""
+
+    def __init__(self, canvas, instance):
+        self.instance = instance
+        self.shapes   = {}
+        layout        = canvas.layout
+        cell          = layout.cell(instance.cell_index)
+        for index in layout.layer_indexes():
+            info  = layout.get_info(index)
+            boxes = []
+            for shape in cell.shapes(index).each(pya.Shapes.SBoxes | pya.Shapes.SPolygons):
+                box = shape.dbbox().transformed(instance.dcplx_trans)
+                boxes.append(Box(box.left, box.bottom, box.right, box.top))
+            if boxes:
+                self.shapes.setdefault((info.layer, info.datatype), []).extend(boxes)
+
+    def boxes(self, name, datatype=0):
+        return self.shapes.get((LAYERS[name][0], datatype), [])
+
+    def extent(self, name):
+        boxes = self.boxes(name)
+        whole = boxes[0]
+        for box in boxes[1:]:
+            whole = whole.joined(box)
+        return whole
+
+
+class Mos(Placed):
+    """An nmosHV or pmosHV with strips numbered from the left, source first."""
+
+    @property
+    def strips(self):
+        pins = sorted(self.boxes("metal1", PIN_DATATYPE), key=lambda box: box.x1)
+        return sorted((box for box in self.boxes("metal1") if box.height >= pins[0].height - 1e-6),
+                      key=lambda box: box.x1)
+
+    @property
+    def gates(self):
+        return sorted(self.boxes("gatpoly"), key=lambda box: box.x1)
+
+    @property
+    def channel(self):
+        return max(self.boxes("activ"), key=lambda box: box.width * box.height)
+
+    def sources(self):
+        return self.strips[0::2]
+
+    def drains(self):
+        return self.strips[1::2]
+
+# ------------------------------------------------------------------------------
+# Canvas
+# ------------------------------------------------------------------------------
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top     = self.layout.create_cell(name)
+        self.library = pya.Library.library_by_name("SG13_dev")
+        if self.library is None:
+            raise RuntimeError("the SG13_dev library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+
+    def layer(self, name, datatype=None):
+        number, drawn = LAYERS[name]
+        return self.layout.layer(number, drawn if datatype is None else datatype)
+
+    def rect(self, name, box, datatype=None):
+        self.top.shapes(self.layer(name, datatype)).insert(
+            pya.DBox(box.x1, box.y1, box.x2, box.y2))
+        return box
+
+    def place(self, pcell, params, x, y, rotation=0, mirror=False, kind=Placed):
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"SG13_dev has no PCell {pcell}")
+        trans    = pya.DCplxTrans(1.0, rotation, mirror, x, y)
+        instance = self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return kind(self, instance)
+
+    def mos(self, device, x, y, rotation=0, mirror=False):
+        pcell  = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[device.model]
+        params = {"w": device.param("w"), "l": device.param("l"), "ng": str(device.fingers)}
+        return self.place(pcell, params, x, y, rotation, mirror, Mos)
+
+    def label(self, net, name, box):
+        """A port: its pin shape and its text, on one metal of the top cell."""
+        self.rect(name, box, PIN_DATATYPE)
+        text = pya.DText(net, pya.DTrans(box.cx, box.cy))
+        self.top.shapes(self.layer(name, LABEL_DATATYPE)).insert(text)
+
+    # ------------------------------------------------------------------------------
+    # Cuts and stacks
+    # ------------------------------------------------------------------------------
+
+    def cuts(self, name, box, size, gap):
+        for x in spread(box.x1, box.x2, size, gap):
+            for y in spread(box.y1, box.y2, size, gap):
+                self.rect(name, Box(x, y, x + size, y + size))
+
+    def contacts(self, box):
+        """Cont cuts filling box, which is the area that the cuts may take."""
+        self.cuts("cont", box, CONT, CONT_GAP)
+
+    def via(self, x, y, lower, upper, columns=1, rows=1):
+        """A via array centred on (x, y) from one metal to a higher one, with pads on each metal between."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        width  = columns * VIA + (columns - 1) * VIA_GAP
+        height = rows * VIA + (rows - 1) * VIA_GAP
+        cut    = Box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        pad    = cut.grown(0.1)
+        for level in range(first, last):
+            self.cuts(VIAS[level], cut, VIA, VIA_GAP)
+        for level in range(first, last + 1):
+            self.rect(METALS[level], pad)
+        return pad
+
+    def isolbox(self, device, x, y, tap=0.5):
+        """An isolbox whose isolated p-well starts at (x, y), with its ring contacted on Metal1.
+
+        The kit's PCell covers its n+ ring with Recog.diode, which keeps the LVS decks from
+        seeing a well tie there, so the NWell ring would be a net of its own. A small n+ tap
+        is added outside the marker on the left side, tap of the way up, and strapped to
+        the ring's Metal1.
+        """
+        l, w = device.size("l"), device.size("w")
+        placed = self.place("isolbox", {"l": device.param("l"), "w": device.param("w"),
+                                        "wellwidth": "1.05u", "cont_ring": "O"}, x, y)
+        placed.inner = Box(x, y, x + l - 2.1, y + w - 2.1)
+        placed.outer = Box(x - 1.05, y - 1.05, x + l - 1.05, y + w - 1.05)
+        placed.ring  = placed.boxes("metal1")
+
+        edge, middle = placed.outer.x1, snap(placed.inner.y1 + tap * placed.inner.height)
+        self.rect("nwell", Box(edge - 0.95, middle - 0.6, edge + 0.3, middle + 0.6))
+        self.rect("activ", Box(edge - 0.7, middle - 0.35, edge + 0.5, middle + 0.35))
+        self.contacts(Box(edge - 0.55, middle - 0.2, edge - 0.39, middle + 0.2))
+        self.rect("metal1", Box(edge - 0.6, middle - 0.25, edge + 0.65, middle + 0.25))
+        return placed
+
+    def gate_contact(self, mos, side="top"):
+        """Poly bar across every finger past the gate ends, with contacts and a Metal1 bar."""
+        channel, gates = mos.channel, mos.gates
+        if side == "top":
+            bar = Box(gates[0].x1, channel.y2 + 0.18, gates[-1].x2, channel.y2 + 0.48)
+        else:
+            bar = Box(gates[0].x1, channel.y1 - 0.48, gates[-1].x2, channel.y1 - 0.18)
+        self.rect("gatpoly", bar)
+        for gate in gates:
+            self.contacts(Box(gate.x1 + 0.07, bar.y1 + 0.07, gate.x2 - 0.07, bar.y2 - 0.07))
+        return self.rect("metal1", Box(bar.x1, bar.y1 + 0.02, bar.x2, bar.y2 - 0.02))
+
+    def write(self, path):
+        self.layout.write(path)
