@@ -15,9 +15,9 @@ LAYERS = {
     "gatpoly":     (5, 0),
     "cont":        (6, 0),
     "metal1":      (8, 0),
+    "metal2":      (10, 0),
     "psd":         (14, 0),
     "via1":        (19, 0),
-    "metal2":      (10, 0),
     "via2":        (29, 0),
     "metal3":      (30, 0),
     "nwell":       (31, 0),
@@ -35,11 +35,15 @@ LAYERS = {
 PIN_DATATYPE   = 2
 LABEL_DATATYPE = 25
 
-GRID     = 0.005
-CONT     = 0.16
-CONT_GAP = 0.18
-VIA      = 0.19
-VIA_GAP  = 0.22
+GRID        = 0.005
+CONT        = 0.16
+CONT_GAP    = 0.18
+VIA         = 0.19
+VIA_GAP     = 0.22
+VIA_PAD     = 0.1
+TOPVIA      = 0.42
+TOPVIA_GAP  = 0.42
+TRACK       = 0.3
 
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS   = ["via1", "via2", "via3", "via4"]
@@ -81,8 +85,8 @@ class Device:
 
 def read_subckt(path, cell):
     """{instance name without its X: Device} of one .subckt in a SPICE file."""
-    lines, joined = open(path).read().splitlines(), []
-    for line in lines:
+    joined = []
+    for line in open(path).read().splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
@@ -124,11 +128,11 @@ class Box:
 
     @property
     def cx(self):
-        return (self.x1 + self.x2) / 2
+        return snap((self.x1 + self.x2) / 2)
 
     @property
     def cy(self):
-        return (self.y1 + self.y2) / 2
+        return snap((self.y1 + self.y2) / 2)
 
     @property
     def width(self):
@@ -147,6 +151,10 @@ class Box:
 
     def __repr__(self):
         return f"Box({self.x1:g}, {self.y1:g}, {self.x2:g}, {self.y2:g})"
+
+
+def around(x, y, width, height):
+    return Box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def spread(start, stop, size, gap):
@@ -180,22 +188,13 @@ class Placed:
     def boxes(self, name, datatype=0):
         return self.shapes.get((LAYERS[name][0], datatype), [])
 
-    def extent(self, name):
-        boxes = self.boxes(name)
-        whole = boxes[0]
-        for box in boxes[1:]:
-            whole = whole.joined(box)
-        return whole
-
 
 class Mos(Placed):
-    """An nmosHV or pmosHV with strips numbered from the left, source first."""
+    """An nmosHV or pmosHV, its source and drain strips numbered from the left."""
 
     @property
     def strips(self):
-        pins = sorted(self.boxes("metal1", PIN_DATATYPE), key=lambda box: box.x1)
-        return sorted((box for box in self.boxes("metal1") if box.height >= pins[0].height - 1e-6),
-                      key=lambda box: box.x1)
+        return sorted(self.boxes("metal1"), key=lambda box: box.x1)
 
     @property
     def gates(self):
@@ -205,11 +204,34 @@ class Mos(Placed):
     def channel(self):
         return max(self.boxes("activ"), key=lambda box: box.width * box.height)
 
-    def sources(self):
-        return self.strips[0::2]
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
 
-    def drains(self):
-        return self.strips[1::2]
+
+class Wire:
+    """A straight wire of one net that grows to cover every point tapped on it."""
+
+    def __init__(self, net, layer, at, horizontal, width=TRACK):
+        self.net        = net
+        self.layer      = layer
+        self.at         = snap(at)
+        self.horizontal = horizontal
+        self.width      = width
+        self.low        = None
+        self.high       = None
+
+    def reach(self, position):
+        position  = snap(position)
+        self.low  = position if self.low is None else min(self.low, position)
+        self.high = position if self.high is None else max(self.high, position)
+        return self
+
+    def box(self):
+        half = self.width / 2
+        if self.horizontal:
+            return Box(self.low - half, self.at - half, self.high + half, self.at + half)
+        return Box(self.at - half, self.low - half, self.at + half, self.high + half)
 
 # ------------------------------------------------------------------------------
 # Canvas
@@ -222,8 +244,8 @@ class Canvas:
         self.layout.technology_name = "sg13g2"
         self.layout.dbu = 0.001
         self.top     = self.layout.create_cell(name)
-        self.library = pya.Library.library_by_name("SG13_dev")
-        if self.library is None:
+        self.wires   = []
+        if pya.Library.library_by_name("SG13_dev") is None:
             raise RuntimeError("the SG13_dev library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
 
     def layer(self, name, datatype=None):
@@ -231,22 +253,37 @@ class Canvas:
         return self.layout.layer(number, drawn if datatype is None else datatype)
 
     def rect(self, name, box, datatype=None):
-        self.top.shapes(self.layer(name, datatype)).insert(
-            pya.DBox(box.x1, box.y1, box.x2, box.y2))
+        self.top.shapes(self.layer(name, datatype)).insert(pya.DBox(box.x1, box.y1, box.x2, box.y2))
         return box
 
-    def place(self, pcell, params, x, y, rotation=0, mirror=False, kind=Placed):
+    def variant(self, pcell, params):
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
         if cell is None:
             raise RuntimeError(f"SG13_dev has no PCell {pcell}")
+        return cell
+
+    def place(self, pcell, params, x, y, rotation=0, mirror=False, kind=Placed):
+        cell     = self.variant(pcell, params)
         trans    = pya.DCplxTrans(1.0, rotation, mirror, x, y)
         instance = self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return kind(self, instance)
 
-    def mos(self, device, x, y, rotation=0, mirror=False):
+    def transistor(self, device):
         pcell  = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[device.model]
         params = {"w": device.param("w"), "l": device.param("l"), "ng": str(device.fingers)}
-        return self.place(pcell, params, x, y, rotation, mirror, Mos)
+        return pcell, params
+
+    def span(self, device):
+        """The width and height of a transistor's channel area."""
+        box = self.variant(*self.transistor(device)).dbbox_per_layer(self.layer("activ"))
+        return snap(box.width()), snap(box.height())
+
+    def mos(self, device, x, y, flip=False):
+        """A transistor whose channel starts at (x, y); flip swaps its left and right."""
+        pcell, params = self.transistor(device)
+        if flip:
+            return self.place(pcell, params, x + self.span(device)[0], y, 180, True, Mos)
+        return self.place(pcell, params, x, y, kind=Mos)
 
     def label(self, net, name, box):
         """A port: its pin shape and its text, on one metal of the top cell."""
@@ -268,25 +305,54 @@ class Canvas:
         self.cuts("cont", box, CONT, CONT_GAP)
 
     def via(self, x, y, lower, upper, columns=1, rows=1):
-        """A via array centred on (x, y) from one metal to a higher one, with pads on each metal between."""
+        """A via array centred on (x, y) from one metal up to another, with a pad on each metal."""
         first, last = METALS.index(lower), METALS.index(upper)
-        width  = columns * VIA + (columns - 1) * VIA_GAP
-        height = rows * VIA + (rows - 1) * VIA_GAP
-        cut    = Box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-        pad    = cut.grown(0.1)
+        cut = around(x, y, columns * VIA + (columns - 1) * VIA_GAP, rows * VIA + (rows - 1) * VIA_GAP)
+        pad = cut.grown(VIA_PAD)
         for level in range(first, last):
             self.cuts(VIAS[level], cut, VIA, VIA_GAP)
         for level in range(first, last + 1):
             self.rect(METALS[level], pad)
         return pad
 
-    def isolbox(self, device, x, y, tap=0.5):
-        """An isolbox whose isolated p-well starts at (x, y), with its ring contacted on Metal1.
+    def topvia(self, box):
+        """TopVia1 cuts from Metal5 to TopMetal1 over box, with the enclosures each metal needs."""
+        self.cuts("topvia1", box, TOPVIA, TOPVIA_GAP)
+        self.rect("metal5", box.grown(0.1))
+        return self.rect("topmetal1", box.grown(0.42))
+
+    # ------------------------------------------------------------------------------
+    # Devices
+    # ------------------------------------------------------------------------------
+
+    def gate_contact(self, mos, side="top"):
+        """Poly bar across every finger past the gate ends, with a contact on each finger.
+
+        The Metal1 covers the contacts only, so that a source or drain strip can pass the bar.
+        """
+        channel, gates = mos.channel, mos.gates
+        if side == "top":
+            bar = Box(gates[0].x1, channel.y2 + 0.18, gates[-1].x2, channel.y2 + 0.48)
+        else:
+            bar = Box(gates[0].x1, channel.y1 - 0.48, gates[-1].x2, channel.y1 - 0.18)
+        self.rect("gatpoly", bar)
+        for gate in gates:
+            self.contacts(around(gate.cx, bar.cy, CONT, CONT))
+        first, last = gates[0].cx, gates[-1].cx
+        return self.rect("metal1", Box(first - 0.13, bar.cy - 0.13, last + 0.13, bar.cy + 0.13))
+
+    def ntap(self, box):
+        """An n+ well tie of our own, which needs no nBuLay, over box in an NWell."""
+        self.rect("activ", box)
+        self.contacts(box.grown(-0.07))
+        return self.rect("metal1", box.grown(-0.02))
+
+    def isolbox(self, device, x, y, tap, side="left"):
+        """An isolbox whose isolated p-well starts at (x, y), its ring contacted on Metal1.
 
         The kit's PCell covers its n+ ring with Recog.diode, which keeps the LVS decks from
         seeing a well tie there, so the NWell ring would be a net of its own. A small n+ tap
-        is added outside the marker on the left side, tap of the way up, and strapped to
-        the ring's Metal1.
+        is added outside the marker on one side at height tap, strapped to the ring.
         """
         l, w = device.size("l"), device.size("w")
         placed = self.place("isolbox", {"l": device.param("l"), "w": device.param("w"),
@@ -295,24 +361,54 @@ class Canvas:
         placed.outer = Box(x - 1.05, y - 1.05, x + l - 1.05, y + w - 1.05)
         placed.ring  = placed.boxes("metal1")
 
-        edge, middle = placed.outer.x1, snap(placed.inner.y1 + tap * placed.inner.height)
-        self.rect("nwell", Box(edge - 0.95, middle - 0.6, edge + 0.3, middle + 0.6))
-        self.rect("activ", Box(edge - 0.7, middle - 0.35, edge + 0.5, middle + 0.35))
-        self.contacts(Box(edge - 0.55, middle - 0.2, edge - 0.39, middle + 0.2))
-        self.rect("metal1", Box(edge - 0.6, middle - 0.25, edge + 0.65, middle + 0.25))
+        edge, out = (placed.outer.x1, -1) if side == "left" else (placed.outer.x2, 1)
+        self.rect("nwell", Box(edge + out * 0.95, tap - 0.6, edge - out * 0.3, tap + 0.6))
+        self.rect("activ", Box(edge + out * 0.7, tap - 0.35, edge - out * 0.5, tap + 0.35))
+        self.contacts(around(edge + out * 0.47, tap, CONT, CONT))
+        placed.strap = self.rect("metal1", Box(edge + out * 0.6, tap - 0.2, edge - out * 0.65, tap + 0.2))
+        placed.extent = placed.outer.joined(Box(edge + out * 0.95, tap - 0.6, edge, tap + 0.6))
         return placed
 
-    def gate_contact(self, mos, side="top"):
-        """Poly bar across every finger past the gate ends, with contacts and a Metal1 bar."""
-        channel, gates = mos.channel, mos.gates
-        if side == "top":
-            bar = Box(gates[0].x1, channel.y2 + 0.18, gates[-1].x2, channel.y2 + 0.48)
-        else:
-            bar = Box(gates[0].x1, channel.y1 - 0.48, gates[-1].x2, channel.y1 - 0.18)
-        self.rect("gatpoly", bar)
-        for gate in gates:
-            self.contacts(Box(gate.x1 + 0.07, bar.y1 + 0.07, gate.x2 - 0.07, bar.y2 - 0.07))
-        return self.rect("metal1", Box(bar.x1, bar.y1 + 0.02, bar.x2, bar.y2 - 0.02))
+    # ------------------------------------------------------------------------------
+    # Wiring
+    # ------------------------------------------------------------------------------
+
+    def track(self, net, y, layer="metal2"):
+        wire = Wire(net, layer, y, True)
+        self.wires.append(wire)
+        return wire
+
+    def trunk(self, net, x, layer="metal3"):
+        wire = Wire(net, layer, x, False)
+        self.wires.append(wire)
+        return wire
+
+    def drop(self, pin, wire, x=None):
+        """A Metal1 stub from a pin straight to a track, with a via up to it."""
+        x = pin.cx if x is None else snap(x)
+        if wire.at > pin.y2:
+            self.rect("metal1", Box(x - 0.08, pin.y1, x + 0.08, wire.at))
+        elif wire.at < pin.y1:
+            self.rect("metal1", Box(x - 0.08, wire.at, x + 0.08, pin.y2))
+        self.via(x, wire.at, "metal1", wire.layer)
+        wire.reach(x)
+
+    def jump(self, track, x, layer):
+        """Carry a track up to another metal at x, as a new track of the same net."""
+        self.via(x, track.at, track.layer, layer)
+        track.reach(x)
+        return self.track(track.net, track.at, layer).reach(x)
+
+    def cross(self, track, trunk):
+        """A via where a track meets a trunk of its net."""
+        assert track.net == trunk.net, f"{track.net} meets {trunk.net}"
+        lower, upper = sorted((track.layer, trunk.layer), key=METALS.index)
+        self.via(trunk.at, track.at, lower, upper)
+        track.reach(trunk.at)
+        trunk.reach(track.at)
 
     def write(self, path):
+        for wire in self.wires:
+            if wire.low is not None:
+                self.rect(wire.layer, wire.box())
         self.layout.write(path)

@@ -14,21 +14,22 @@ switch, box = devices["M1"], devices["D1"]
 canvas = Canvas("isolated_nmos")
 
 # Isolbox
-isolation = canvas.isolbox(box, 0, 0)
+isolation = canvas.isolbox(box, 0, 0, 0.5)
 inner = isolation.inner
 
 # Transistor and gate contact
 nmos = canvas.mos(switch, inner.cx - 0.6, inner.cy - 0.8)
-gate = canvas.gate_contact(nmos, "top")
+pad = canvas.gate_contact(nmos, "top")
+gate = canvas.rect("metal1", Box(pad.x1, pad.y1, pad.x2, pad.y2 + 0.4))
 
 # Ties
 well_tie = canvas.place("ptap1", {"w": "1u", "l": "1u"}, 0.7, nmos.channel.cy - 0.5)
-substrate_tie = canvas.place("ptap1", {"w": "1u", "l": "1u"}, -3.0, nmos.channel.cy - 0.5)
+substrate_tie = canvas.place("ptap1", {"w": "1u", "l": "1u"}, -4.0, nmos.channel.cy - 0.5)
 
 # Ports
 ring = min(isolation.ring, key=lambda one: one.y1)
-canvas.label("d", "metal1", nmos.drains()[0])
-canvas.label("s", "metal1", nmos.sources()[0])
+canvas.label("d", "metal1", nmos.strips[1])
+canvas.label("s", "metal1", nmos.strips[0])
 canvas.label("g", "metal1", gate)
 canvas.label("pw", "metal1", well_tie.boxes("metal1")[0])
 canvas.label("iso", "metal1", Box(ring.cx - 0.5, ring.y1, ring.cx + 0.5, ring.y2))

@@ -38,6 +38,6 @@ $(KPEX):
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice | $(KPEX)
 	@mkdir -p $(@D) build/pex/$*.run
-	$(KPEX) extract --pdk ihp-sg13g2 --2.5D --gds $< --schematic build/netlist/$*.spice \
+	$(KPEX) extract --pdk ihp-sg13g2 --2.5D --blackbox y --gds $< --schematic build/netlist/$*.spice \
 	    --cell $* --out-dir build/pex/$*.run --out-netlist $@
 	@test -s $@

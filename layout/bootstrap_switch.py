@@ -1,0 +1,258 @@
+# ------------------------------------------------------------------------------
+# bootstrap_switch.py    layout generator of the bootstrapped switch
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from canvas import Box, Canvas, around, read_subckt, snap  # noqa: E402
+
+devices = read_subckt(schematic, "bootstrap_switch")  # noqa: F821
+canvas  = Canvas("bootstrap_switch")
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+PITCH      = 0.8
+BELOW      = 0.7
+ABOVE      = 0.9
+EDGE       = 0.25
+DEVICE_GAP = 0.6
+TIE_GAP    = 0.9
+TIE_SIZE   = 1.0
+WELL_EDGE  = 0.8
+WELL_OVER  = 1.0
+REGION_GAP = 2.4
+RING       = 1.05
+RING_TAP   = 0.95
+TIE        = {"w": "1u", "l": "1u"}
+
+# Trunks of the bus between the columns, from the left column outwards
+BUS = ["top", "gate", "vdd", "qg", "pg", "casc", "hld", "vin", "vss", "bot"]
+
+# A row runs left to right and names each device with the net of its leftmost strip.
+# Tracks below and above the row are listed from the row outwards.
+LEFT = [
+    dict(kind="well", row=[("tap", "vdd"), ("Mpu", "pg"), ("Mk", "vdd")],
+         below=["vdd", "pg", "casc"], above=["gate", "hld"]),
+    dict(kind="isolbox", box="D3", row=[("tie", "casc"), ("Mc", "casc")],
+         below=["gate", "casc"], above=["vdd"]),
+    dict(kind="isolbox", box="D1", row=[("tie", "pwsw"), ("Mw2", "vout"), ("Mw1", "pwsw"), ("Mwk", "pwsw"), ("M1", "vin")],
+         below=["vin", "vout", "pwsw"], above=["gate", "vin", "vout"]),
+    dict(kind="well", row=[("tap", "top"), ("Mqp", "qg"), ("Ms", "top")],
+         below=["gate", "top", "qg"], above=["pg"]),
+    dict(kind="well", row=[("tap", "nwp"), ("Mw3", "nwp"), ("Mp", "vdd"), ("Mw4", "top")],
+         below=["vdd", "top", "nwp"], above=["qg", "vdd"]),
+]
+RIGHT = [
+    dict(kind="substrate", row=[("tie", "vss"), ("Md", "vss"), ("Mb", "vss"), ("tie", "vss")],
+         below=["vss", "casc", "bot"], above=["hld", "hldd"]),
+    dict(kind="isolbox", box="D2", row=[("tie", "bot"), ("Mbin", "vin"), ("Mpb", "bot"), ("Mpt", "pg"), ("Mqn", "bot")],
+         below=["bot", "pg", "vin", "qg"], above=["gate", "trk", "pg"]),
+]
+
+# ------------------------------------------------------------------------------
+# Regions
+# ------------------------------------------------------------------------------
+
+
+def strips(name, left):
+    """The nets of a device's strips from the left, and whether it must be flipped."""
+    device = devices[name]
+    drain, source = device.nets[0], device.nets[2]
+    if device.fingers % 2 == 0:
+        assert left == source, f"{name} has its source {source} on its outer strips"
+        return [source, drain] * (device.fingers // 2) + [source], False
+    assert device.fingers == 1 and left in (drain, source), f"{name} has no strip on {left}"
+    return ([left, drain if left == source else source]), left == drain
+
+
+class Region:
+    def __init__(self, spec, side):
+        self.spec  = spec
+        self.side  = side
+        self.items = []
+        for token, net in spec["row"]:
+            if token in ("tie", "tap"):
+                self.items.append((token, net, TIE_SIZE, TIE_SIZE))
+            else:
+                self.items.append((token, net, *canvas.span(devices[token])))
+
+        ties = [token in ("tie", "tap") for token, *_ in self.items]
+        gaps = [TIE_GAP if one or two else DEVICE_GAP for one, two in zip(ties, ties[1:])]
+        self.gaps    = gaps
+        self.content = sum(item[2] for item in self.items) + sum(gaps)
+        self.deepest = max(item[3] for item in self.items)
+        self.stack   = (2 * EDGE + BELOW + ABOVE + self.deepest
+                        + PITCH * (len(spec["below"]) - 1 + len(spec["above"]) - 1))
+
+        if spec["kind"] == "isolbox":
+            box = devices[spec["box"]]
+            need = (self.content + 2 * WELL_EDGE + 2 * RING, self.stack + 2 * RING)
+            have = (box.size("l"), box.size("w"))
+            if have[0] < need[0] - 1e-6 or have[1] < need[1] - 1e-6:
+                raise ValueError(f"{box.name} needs at least l={math.ceil(need[0] * 10) / 10:g}u "
+                                 f"w={math.ceil(need[1] * 10) / 10:g}u, the schematic has l={have[0]:g}u w={have[1]:g}u")
+            self.width, self.height = have[0] + RING_TAP, have[1]
+        elif spec["kind"] == "well":
+            self.width, self.height = self.content + 2 * WELL_OVER, self.stack
+        else:
+            self.width, self.height = self.content, self.stack
+
+    def place(self, x, y):
+        spec = self.spec
+        if spec["kind"] == "isolbox":
+            outer_x = x + (RING_TAP if self.side == "left" else 0)
+            inner   = Box(outer_x + RING, y + RING, outer_x + self.width - RING_TAP - RING, y + self.height - RING)
+            start   = inner.x1 + (inner.width - self.content) / 2
+            bottom  = inner.y1
+            self.isolation = canvas.isolbox(devices[spec["box"]], inner.x1, inner.y1, inner.y1 - 0.45, self.side)
+        else:
+            start  = x + (WELL_OVER if spec["kind"] == "well" else 0)
+            bottom = y
+        self.box = Box(x, y, x + self.width, y + self.height)
+
+        lowest  = bottom + EDGE
+        below   = {net: canvas.track(net, lowest + PITCH * (len(spec["below"]) - 1 - index))
+                   for index, net in enumerate(spec["below"])}
+        top     = lowest + PITCH * (len(spec["below"]) - 1) + BELOW + self.deepest
+        above   = {net: canvas.track(net, top + ABOVE + PITCH * index) for index, net in enumerate(spec["above"])}
+        self.below, self.above, self.top = below, above, top
+
+        cursor, self.mos, self.ties = start, {}, []
+        for (token, net, width, height), gap in zip(self.items, self.gaps + [0]):
+            if token == "tie":
+                tie = canvas.place("ptap1", TIE, cursor, top - height)
+                canvas.drop(tie.boxes("metal1")[0], below[net])
+                self.ties.append(tie)
+            elif token == "tap":
+                canvas.drop(canvas.ntap(Box(cursor, top - height, cursor + width, top)), below[net])
+            else:
+                nets, flip = strips(token, net)
+                mos = canvas.mos(devices[token], cursor, top - height, flip)
+                for strip, strip_net in zip(mos.strips, nets):
+                    canvas.drop(strip, below[strip_net])
+                canvas.drop(canvas.gate_contact(mos), above[devices[token].nets[1]])
+                self.mos[token] = mos
+            cursor += width + gap
+
+        # Implant and oxide over the whole row
+        # Devices 0.6 apart leave slivers of pSD and ThickGateOx under the minimum space.
+        channels = [mos.channel for mos in self.mos.values()]
+        first, last = min(box.x1 for box in channels), max(box.x2 for box in channels)
+        bottom = top - max(box.height for box in channels)
+        if spec["kind"] == "well":
+            canvas.rect("nwell", Box(x, top - self.deepest - 0.62, x + self.width, top + 0.62))
+            canvas.rect("psd", Box(first - 0.18, bottom - 0.4, last + 0.18, top + 0.4))
+        else:
+            canvas.rect("thickgateox", Box(first - 0.27, bottom - 0.52, last + 0.27, top + 0.52))
+
+    def tracks(self):
+        return list(self.below.values()) + list(self.above.values())
+
+
+def column(specs, side, start):
+    regions = [Region(spec, side) for spec in specs]
+    width   = max(region.width for region in regions)
+    y       = start
+    for region in regions:
+        region.place(start_x[side](width, region.width), y)
+        y += region.height + REGION_GAP
+    return regions
+
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# The left column is aligned on its right edge and the right one on its left edge,
+# so that every track reaches the bus from its own side.
+
+LEFT_EDGE = 30.0
+BUS_LEFT  = LEFT_EDGE + 0.8
+BUS_JUMP  = BUS_LEFT + PITCH * len(BUS)
+RIGHT_X   = BUS_JUMP + 0.6
+
+start_x = {"right": lambda width, own: LEFT_EDGE - own, "left": lambda width, own: RIGHT_X}
+left    = column(LEFT, "right", 0.0)
+right   = column(RIGHT, "left", 0.0)
+trunks  = {net: canvas.trunk(net, BUS_LEFT + PITCH * index) for index, net in enumerate(BUS)}
+
+# ------------------------------------------------------------------------------
+# Bus
+# ------------------------------------------------------------------------------
+
+for region in left:
+    for track in region.tracks():
+        if track.net in trunks:
+            canvas.cross(track, trunks[track.net])
+for region in right:
+    for track in region.tracks():
+        if track.net in trunks:
+            canvas.cross(canvas.jump(track, BUS_JUMP, "metal4"), trunks[track.net])
+
+# Isolbox rings
+for region in left + right:
+    if region.spec["kind"] == "isolbox":
+        strap = region.isolation.strap
+        ring  = canvas.track("vdd", strap.cy)
+        canvas.drop(strap, ring, strap.x1 + 0.2 if region.side == "left" else strap.x2 - 0.2)
+        if region.side == "left":
+            canvas.cross(canvas.jump(ring, BUS_JUMP, "metal4"), trunks["vdd"])
+        else:
+            canvas.cross(ring, trunks["vdd"])
+
+# Output jumper between the two vout tracks of the switch isolbox
+switch = left[2]
+jumper = canvas.trunk("vout", switch.isolation.inner.x1 + 0.3)
+canvas.cross(switch.below["vout"], jumper)
+canvas.cross(switch.above["vout"], jumper)
+
+# ------------------------------------------------------------------------------
+# Bootstrap capacitor
+# ------------------------------------------------------------------------------
+
+capacitor = devices["Cb"]
+plate_x   = RIGHT_X + 0.6
+plate_y   = right[-1].box.y2 + REGION_GAP + 0.6
+cap       = canvas.place("cmim", {"w": capacitor.param("w"), "l": capacitor.param("l")}, plate_x, plate_y)
+mim       = cap.boxes("mim")[0]
+
+# Bottom plate to the bus on Metal5
+bottom_y = mim.y1 + 1.5
+canvas.rect("metal5", Box(trunks["bot"].at - 0.5, bottom_y - 0.5, mim.x1, bottom_y + 0.5))
+canvas.via(trunks["bot"].at, bottom_y, "metal3", "metal5", 2, 2)
+trunks["bot"].reach(bottom_y)
+
+# Top plate over TopMetal1 to the precharge driver
+driver = left[3]
+top_y  = driver.below["top"].at
+canvas.rect("topmetal1", Box(trunks["top"].at - 1.0, top_y - 1.0, mim.x1 + 2.0, top_y + 1.0))
+canvas.topvia(around(trunks["top"].at, top_y, 0.42, 0.42))
+canvas.via(trunks["top"].at, top_y, "metal3", "metal5")
+trunks["top"].reach(top_y)
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+
+def port(net, track, offset=-1.0):
+    x = snap(track.low + offset) if offset < 0 else snap(track.high + offset)
+    track.reach(x)
+    canvas.label(net, "metal2", around(x, track.at, 0.3, 0.3))
+
+
+substrate, isolation_b = right
+port("vin", switch.below["vin"])
+port("vout", switch.below["vout"])
+port("trk", isolation_b.above["trk"])
+port("hld", substrate.above["hld"])
+port("hldd", substrate.above["hldd"], 1.0)
+port("vdd", left[4].below["vdd"])
+port("vss", substrate.below["vss"])
+
+canvas.write(output)  # noqa: F821
