@@ -8,7 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from canvas import Box, Canvas, around, read_subckt, snap  # noqa: E402
+from canvas import Box, Canvas, around, snap  # noqa: E402
+from schematic import read_subckt  # noqa: E402
 
 devices = read_subckt(schematic, "bootstrap_switch")  # noqa: F821
 canvas  = Canvas("bootstrap_switch")
@@ -17,19 +18,20 @@ canvas  = Canvas("bootstrap_switch")
 # Floorplan
 # ------------------------------------------------------------------------------
 
-PITCH      = 0.8
+PITCH      = 0.7
 BELOW      = 0.7
 ABOVE      = 0.9
 EDGE       = 0.25
-DEVICE_GAP = 0.6
-TIE_GAP    = 0.9
-TIE_SIZE   = 1.0
-WELL_EDGE  = 0.8
+DEVICE_GAP = 0.5
+TIE_GAP    = {"well": 0.9, "isolbox": 0.6, "substrate": 0.6}
+TIE_WIDTH  = 0.6
+TIE_HEIGHT = 1.0
+WELL_EDGE  = 0.7
 WELL_OVER  = 1.0
 REGION_GAP = 2.4
 RING       = 1.05
 RING_TAP   = 0.95
-TIE        = {"w": "1u", "l": "1u"}
+TIE        = {"w": f"{TIE_WIDTH:g}u", "l": f"{TIE_HEIGHT:g}u"}
 
 # Trunks of the bus between the columns, from the left column outwards
 BUS = ["top", "gate", "vdd", "qg", "pg", "casc", "hld", "vin", "vss", "bot"]
@@ -73,17 +75,18 @@ def strips(name, left):
 
 class Region:
     def __init__(self, spec, side):
-        self.spec  = spec
-        self.side  = side
-        self.items = []
+        self.spec      = spec
+        self.side      = side
+        self.items     = []
+        self.shortfall = None
         for token, net in spec["row"]:
             if token in ("tie", "tap"):
-                self.items.append((token, net, TIE_SIZE, TIE_SIZE))
+                self.items.append((token, net, TIE_WIDTH, TIE_HEIGHT))
             else:
                 self.items.append((token, net, *canvas.span(devices[token])))
 
         ties = [token in ("tie", "tap") for token, *_ in self.items]
-        gaps = [TIE_GAP if one or two else DEVICE_GAP for one, two in zip(ties, ties[1:])]
+        gaps = [TIE_GAP[spec["kind"]] if one or two else DEVICE_GAP for one, two in zip(ties, ties[1:])]
         self.gaps    = gaps
         self.content = sum(item[2] for item in self.items) + sum(gaps)
         self.deepest = max(item[3] for item in self.items)
@@ -95,8 +98,8 @@ class Region:
             need = (self.content + 2 * WELL_EDGE + 2 * RING, self.stack + 2 * RING)
             have = (box.size("l"), box.size("w"))
             if have[0] < need[0] - 1e-6 or have[1] < need[1] - 1e-6:
-                raise ValueError(f"{box.name} needs at least l={math.ceil(need[0] * 10) / 10:g}u "
-                                 f"w={math.ceil(need[1] * 10) / 10:g}u, the schematic has l={have[0]:g}u w={have[1]:g}u")
+                self.shortfall = (f"{box.name} needs at least l={math.ceil(need[0] * 10) / 10:g}u "
+                                  f"w={math.ceil(need[1] * 10) / 10:g}u, the schematic has l={have[0]:g}u w={have[1]:g}u")
             self.width, self.height = have[0] + RING_TAP, have[1]
         elif spec["kind"] == "well":
             self.width, self.height = self.content + 2 * WELL_OVER, self.stack
@@ -155,14 +158,11 @@ class Region:
         return list(self.below.values()) + list(self.above.values())
 
 
-def column(specs, side, start):
-    regions = [Region(spec, side) for spec in specs]
-    width   = max(region.width for region in regions)
-    y       = start
+def stack(regions, place_x):
+    y = 0.0
     for region in regions:
-        region.place(start_x[side](width, region.width), y)
+        region.place(place_x(region), y)
         y += region.height + REGION_GAP
-    return regions
 
 
 # ------------------------------------------------------------------------------
@@ -176,9 +176,12 @@ BUS_LEFT  = LEFT_EDGE + 0.8
 BUS_JUMP  = BUS_LEFT + PITCH * len(BUS)
 RIGHT_X   = BUS_JUMP + 0.6
 
-start_x = {"right": lambda width, own: LEFT_EDGE - own, "left": lambda width, own: RIGHT_X}
-left    = column(LEFT, "right", 0.0)
-right   = column(RIGHT, "left", 0.0)
+left  = [Region(spec, "right") for spec in LEFT]
+right = [Region(spec, "left") for spec in RIGHT]
+if short := [region.shortfall for region in left + right if region.shortfall]:
+    raise ValueError("; ".join(short))
+stack(left, lambda region: LEFT_EDGE - region.width)
+stack(right, lambda region: RIGHT_X)
 trunks  = {net: canvas.trunk(net, BUS_LEFT + PITCH * index) for index, net in enumerate(BUS)}
 
 # ------------------------------------------------------------------------------

@@ -7,7 +7,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from canvas import Box, Canvas, read_subckt  # noqa: E402
+from canvas import Box, Canvas  # noqa: E402
+from schematic import read_subckt  # noqa: E402
 
 devices = read_subckt(schematic, "isolated_nmos")  # noqa: F821
 switch, box = devices["M1"], devices["D1"]

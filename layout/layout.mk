@@ -22,7 +22,7 @@ extractions: $(EXTRACTIONS)
 # Layouts
 # ------------------------------------------------------------------------------
 
-build/gds/%.gds: layout/%.py layout/canvas.py build/netlist/%.spice
+build/gds/%.gds: layout/%.py layout/canvas.py layout/schematic.py build/netlist/%.spice
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -rd schematic=build/netlist/$*.spice -rd output=$@ -r $<
 	@test -s $@
