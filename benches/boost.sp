@@ -35,8 +35,8 @@ vdd   vdd  0 3.3
 vss   vss  0 0
 
 vtrk  trk  0 pulse(0 3.3 {first} {edge} {edge} {track-edge} {period})
-vhld  hld  0 pulse(3.3 0 {first-gap-edge} {edge} {edge} {track+2*gap+edge} {period})
-vhldd hldd 0 pulse(3.3 0 {first-gap-edge} {edge} {edge} {track+2*gap+edge+delay} {period})
+vhld  hld  0 pulse(3.3 0 {first} {edge} {edge} {track+gap} {period})
+vhldd hldd 0 pulse(3.3 0 {first} {edge} {edge} {track+gap+delay} {period})
 
 * ------------------------------------------------------------------------------
 * Input steps and load
@@ -79,6 +79,7 @@ print vgs_first_v vgs_high_v vgs_low_v gate_peak_v vout_high_v vout_low_v
 
 wrdata waves.txt v(vin) v(vout) v(trk) v(hld) v(hldd) v(vdd) v(vss)
 + v(x1.gate) v(x1.top) v(x1.bot) v(x1.pg) v(x1.qg) v(x1.casc) v(x1.nwp) v(x1.pwsw)
+
 .endc
 
 .end

@@ -78,7 +78,7 @@ C {lab_pin.sym} 420 -420 0 1 {name=l23 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 420 -450 0 1 {name=l24 sig_type=std_logic lab=bot}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -450 0 0 {name=Mpt
 l=0.6u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -102,7 +102,7 @@ C {lab_pin.sym} 820 -420 0 1 {name=l31 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 820 -450 0 1 {name=l32 sig_type=std_logic lab=bot}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=Mc
 l=0.6u
-w=4u
+w=8u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -114,7 +114,7 @@ C {lab_pin.sym} 220 -170 0 1 {name=l35 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 220 -200 0 1 {name=l36 sig_type=std_logic lab=casc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=Md
 l=0.6u
-w=4u
+w=8u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -198,7 +198,7 @@ C {lab_pin.sym} 1420 -480 0 1 {name=l63 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1420 -450 0 1 {name=l64 sig_type=std_logic lab=top}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=Mpu
 l=0.5u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -200 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=Mk
 l=0.5u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
