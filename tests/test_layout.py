@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------------------
+# test_layout.py    tests of the layout generators
+# ------------------------------------------------------------------------------
+
+from collections import Counter
+from pathlib import Path
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT     = Path(__file__).resolve().parents[1]
+CASES    = Path(__file__).parent / "cases" / "layout"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KLAYOUT  = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+sys.path.insert(0, str(ROOT / "layout"))
+
+from schematic import micron, read_subckt  # noqa: E402
+
+LABELS = """
+import pya
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cell()
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    for shape in top.shapes(index).each(pya.Shapes.STexts):
+        print(info.layer, info.datatype, shape.text_string)
+"""
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+
+def generate(cell, schematic, output):
+    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT))
+    return subprocess.run(["klayout", "-zz", "-rd", f"schematic={schematic}", "-rd", f"output={output}",
+                           "-r", str(ROOT / "layout" / f"{cell}.py")],
+                          env=environment, capture_output=True, text=True, timeout=300)
+
+
+def extract(gds, cell, folder):
+    """The kit's LVS deck, extraction only: {kind: Counter of sizes} of the drawn devices."""
+    netlist, values = folder / f"{cell}.cir", {
+        "input": gds, "topcell": cell, "target_netlist": folder / f"{cell}.cir", "report": folder / f"{cell}.lvsdb",
+        "log": folder / "deck.log", "run_mode": "flat", "net_only": "true", "top_lvl_pins": "true"}
+    command = ["klayout", "-b", "-r", str(KLAYOUT / "tech" / "lvs" / "sg13g2.lvs")]
+    command += [word for key, value in values.items() for word in ("-rd", f"{key}={value}")]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0 and netlist.exists(), done.stdout[-2000:]
+
+    found = {"mos": Counter(), "cap": Counter(), "isolbox": Counter()}
+    for line in re.sub(r"\n\+", " ", netlist.read_text()).splitlines():
+        words  = line.split()
+        values = {key.lower(): value for key, value in re.findall(r"(\w+)=(\S+)", line)}
+        if line.startswith("M"):
+            found["mos"][(words[5], round(micron(values["w"]), 3), round(micron(values["l"]), 3))] += 1
+        elif "cap_cmim" in words:
+            found["cap"][(round(micron(values["w"]), 3), round(micron(values["l"]), 3))] += 1
+        elif "isolbox" in words:
+            found["isolbox"][round(float(values["a"].rstrip("p")), 2)] += 1
+    return found
+
+
+def expected(schematic, cell):
+    """The sizes that the schematic gives, in the form that the deck reports them."""
+    wanted = {"mos": Counter(), "cap": Counter(), "isolbox": Counter()}
+    for device in read_subckt(schematic, cell).values():
+        if device.model.startswith("sg13_hv"):
+            wanted["mos"][(device.model, round(device.size("w"), 3), round(device.size("l"), 3))] += 1
+        elif device.model == "cap_cmim":
+            wanted["cap"][(round(device.size("w"), 3), round(device.size("l"), 3))] += 1
+        elif device.model == "isolbox":
+            wanted["isolbox"][round(device.size("l") * device.size("w"), 2)] += 1
+    return wanted
+
+
+def resized(tmp_path, cell, changes):
+    text = (CASES / f"{cell}.spice").read_text()
+    for pattern, replacement in changes:
+        text, count = re.subn(pattern, replacement, text, flags=re.M)
+        assert count == 1, pattern
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(text)
+    return path
+
+# ------------------------------------------------------------------------------
+# Schematic reader
+# ------------------------------------------------------------------------------
+
+
+def test_lengths_in_every_scale():
+    assert micron("0.7u") == pytest.approx(0.7)
+    assert micron("600n") == pytest.approx(0.6)
+    assert micron("1e-06") == pytest.approx(1.0)
+    assert micron("24U") == pytest.approx(24.0)
+    with pytest.raises(ValueError):
+        micron("wide")
+
+
+def test_devices_by_name(tmp_path):
+    devices = read_subckt(CASES / "bootstrap_switch.spice", "bootstrap_switch")
+    assert devices["M1"].nets == ["vout", "gate", "vin", "pwsw"]
+    assert devices["M1"].fingers == 2
+    assert devices["Mb"].size("w") == pytest.approx(8.0)
+    assert devices["Cb"].param("l") == "24u"
+    assert devices["D2"].model == "isolbox"
+
+    split = tmp_path / "split.spice"
+    split.write_text(".subckt one a b\nXM1 a b a b sg13_hv_nmos\n+ w=2u l=0.6u\n.ends\n")
+    assert read_subckt(split, "one")["M1"].size("w") == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        read_subckt(split, "other")
+
+# ------------------------------------------------------------------------------
+# Generated layouts
+# ------------------------------------------------------------------------------
+# Each layout is drawn from a schematic whose sizes differ from the committed case,
+# and the kit's deck must find exactly those sizes in it.
+
+FOLLOWED = {
+    "isolated_nmos":    [(r"w=1u l=0\.6u", "w=1.5u l=0.8u"), (r"l=8u w=6u", "l=9u w=7u")],
+    "bootstrap_switch": [(r"^(XM1 .*) w=0\.7u", r"\1 w=0.9u"), (r"^(XMpu .*) w=4u", r"\1 w=3u"),
+                         (r"^(XMb .*) w=8u", r"\1 w=6u"), (r"w=24u l=24u", "w=20u l=22u"),
+                         (r"l=12\.5u w=11u", "l=13u w=11u")],
+}
+
+
+@pytest.mark.parametrize("cell", sorted(FOLLOWED))
+def test_sizes_follow_the_schematic(tmp_path, cell):
+    schematic = resized(tmp_path, cell, FOLLOWED[cell])
+    gds = tmp_path / f"{cell}.gds"
+    done = generate(cell, schematic, gds)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert extract(gds, cell, tmp_path) == expected(schematic, cell)
+
+
+@pytest.mark.parametrize("cell", sorted(FOLLOWED))
+def test_ports_labelled_on_metal(tmp_path, cell):
+    gds = tmp_path / f"{cell}.gds"
+    done = generate(cell, CASES / f"{cell}.spice", gds)
+    assert done.returncode == 0, done.stdout + done.stderr
+    script = tmp_path / "labels.py"
+    script.write_text(LABELS)
+    listed = subprocess.run(["klayout", "-b", "-rd", f"gds={gds}", "-r", str(script)],
+                            capture_output=True, text=True, timeout=120).stdout.split("\n")
+    labels = {words[2] for words in map(str.split, listed) if len(words) == 3 and words[:2] in (["8", "25"], ["10", "25"])}
+    ports  = re.search(rf"^\.subckt {cell} (.*)$", (CASES / f"{cell}.spice").read_text(), re.M)[1].split()
+    assert labels == set(ports)
+
+
+def test_short_isolbox_refused(tmp_path):
+    schematic = resized(tmp_path, "bootstrap_switch", [(r"l=14u w=8\.5u", "l=10u w=8u")])
+    done = generate("bootstrap_switch", schematic, tmp_path / "short.gds")
+    assert done.returncode != 0
+    assert "D1 needs at least" in done.stdout + done.stderr
+    assert not (tmp_path / "short.gds").exists()
