@@ -53,7 +53,7 @@ build/boost/report.txt: $(BOOST_CORNERS:%=build/boost/%/terminal_pairs.txt)
 	  for corner in $(BOOST_CORNERS); do \
 	    echo; \
 	    echo "corner $$corner: `grep -e '^\.lib' -e '^\.temp' build/boost/$$corner/boost.sp | tr '\n' ' '`"; \
-	    grep -E '^(vgs|gate|vout)_[a-z_]+ = [-+.0-9e]+$$' build/boost/$$corner/run.log; \
+	    grep -E '^(vgs|gate|vout|bot)_[a-z_]+ = [-+.0-9e]+$$' build/boost/$$corner/run.log; \
 	    cat build/boost/$$corner/terminal_pairs.txt; \
 	  done; } > $@
 	test `grep -c -E '^(vgs_first|vgs_high|vgs_low|gate_peak)_v = [-+.0-9e]+$$' $@` -eq 12

@@ -75,7 +75,14 @@ meas tran gate_peak_v max  v(x1.gate)
 meas tran vout_high_v find v(vout)   at=995n
 meas tran vout_low_v  find v(vout)   at=1495n
 
+* The bottom plate is read where the falling gate passes one nominal threshold
+* above the input, the turn-off of M1, at the ends of the 0.3 V and 3.0 V tracks.
+let shift = v(x1.bot) - v(vin)
+meas tran bot_shift_low_v  find shift when vgs=0.7 fall=1
+meas tran bot_shift_high_v find shift when vgs=0.7 fall=2
+
 print vgs_first_v vgs_high_v vgs_low_v gate_peak_v vout_high_v vout_low_v
+print bot_shift_low_v bot_shift_high_v
 
 wrdata waves.txt v(vin) v(vout) v(trk) v(hld) v(hldd) v(vdd) v(vss)
 + v(x1.gate) v(x1.top) v(x1.bot) v(x1.pg) v(x1.qg) v(x1.casc) v(x1.nwp) v(x1.pwsw)

@@ -15,7 +15,12 @@ plate ``bot``) is charged to ``vdd`` through the precharge PMOS Mp, while the ga
 held at ``vss``. During track Cb is placed between ``vin`` and the gate, so the gate sits about one supply
 above the input over the whole 0.3 to 3.0 V range.
 
-The cell takes its three phases as ports. The clock generator of a later issue will drive them.
+The cell takes its three phases as ports. The clock generator of a later issue will drive them. The
+non-overlap gap is needed at the end of track only. At the start of track ``hld`` and ``hldd`` must fall
+together with the rising edge of ``trk``. If ``hld`` fell earlier, the keeper Mk would lift ``casc`` to
+``vdd`` while the gate is still at ``vss``, and the cascode Mc, conducting backwards, would raise the gate
+to about one threshold below ``vdd`` and start the boost with Mp still on. The first boost run showed
+exactly that.
 
 .. table:: Ports of bootstrap_switch
 
@@ -25,8 +30,8 @@ The cell takes its three phases as ports. The clock generator of a later issue w
    vin      input     analog input, 0.3 to 3.0 V
    vout     output    switched output, top plate of the sampling capacitor
    trk      input     track phase, high during track
-   hld      input     hold phase, high during hold, never high together with trk
-   hldd     input     hold phase delayed by about 0.5 ns at its rising edge
+   hld      input     hold phase, rises a non-overlap gap after trk falls, falls as trk rises
+   hldd     input     hld delayed by about 0.5 ns at its rising edge, falls with hld
    vdd      supply    3.3 V
    vss      supply    ground and substrate
    ======== ========= ==========================================================
@@ -73,6 +78,16 @@ and the sampling instant is the rising edge of ``hld``. ``hld`` turns Md on, and
 ``vss`` through the cascode Mc. M1 turns off while ``bot`` is still at ``vin``. As the gate falls, Mpu
 pulls ``pg`` to ``vdd``, which turns Ms off and leaves the top plate floating near ``vin + vdd``. About
 0.5 ns later ``hldd`` turns Mb on, ``bot`` falls to ``vss`` and the top plate falls to about ``vdd``.
+
+The bottom plate is not stiff while the gate falls. The discharge drags the top plate down through Ms,
+which is still on, and the falling gate couples into ``bot`` through the gates of Mbin and Mpb. When the
+gate passes one threshold (0.7 V) above the input, ``bot`` has already moved by 0.36 V at 3.0 V input
+and by 0.48 V at 0.3 V input (``make boost``, tt, figures ``bot_shift_high_v`` and ``bot_shift_low_v``).
+A testbench-only trial that turned Ms off ideally before ``hld`` still left 0.2 to 0.3 V, so the gate
+coupling alone moves the plate. The reset through Mb does follow the turn-off of M1. The charge for the
+early movement is drawn from ``vin`` through Mbin, not from ``vout``, so with the ideal source of the
+benches the held sample is not disturbed, but a real driver sees a kick at the sampling instant. This
+stays open until the sampler benches drive ``vin`` through a source resistance.
 
 The precharge gate ``qg`` is the output of an inverter made of Mqp and Mqn, supplied by the top and bottom
 plates themselves, with ``pg`` as input. It therefore never leaves the range between the two plates, so Mp
@@ -128,15 +143,15 @@ about 94 mV at the typical corner.
    Mw1, Mw2   0.3 / 0.6    1      p-well selector, only junction and well currents
    Mwk        0.3 / 2      1      at least ten times weaker than Mw2, so the lower junction stays off
    Mbin       2 / 0.6      1      ``bot`` follows ``vin`` within a fraction of a nanosecond
-   Mpb, Mpt   0.6, 2 / 0.6 1      Mpt overrides Mpu at the start of track
+   Mpb, Mpt   0.6, 3 / 0.6 1      Mpt overrides Mpu at the start of track
    Mqn        0.3 / 1      1      weak against Mqp, see 1.2
-   Mc, Md     4 / 0.6      2      gate fall of about 20 ps, well inside the 50 ps spread budget
+   Mc, Md     8 / 0.6      2      fast gate fall, and a firm hold of the gate against input steps
    Mb         8 / 0.6      4      ``bot`` falls within about 0.5 ns after ``hldd``
    Mp         2 / 0.5      1      Cb recharges in a few nanoseconds
    Mw3, Mw4   0.6 / 0.5    1      well currents only
    Ms         2 / 0.5      1      gate rise
    Mqp        1 / 0.5      1      strong against Mqn
-   Mpu, Mk    2 / 0.5      1      hold ``pg`` and ``casc`` at ``vdd`` against coupling
+   Mpu, Mk    4 / 0.5      1      hold ``pg`` and ``casc`` at ``vdd`` against coupling
    Cb         24 x 24             2.2
    ========== ============ ====== ================================================================
 

@@ -134,3 +134,40 @@ exists, and carried on the pending list where it does not.
      - Not built yet. The droop bench must start before ``vin`` moves and step ``vin`` full scale both
        ways during hold.
      - Pending row ``sampler:spec:droop``.
+
+3 Found while building
+======================
+
+The cases below came up in the schematic runs of this cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - B1
+     - With a non-overlap gap at the start of track, the keeper Mk lifts ``casc`` to ``vdd`` while the
+       gate is low, and Mc, conducting backwards, starts the boost before ``trk`` with Mp still on.
+     - high
+     - ``hld`` and ``hldd`` fall together with the rising edge of ``trk``. The gap stays at the end of
+       track only. This is a requirement on the clock generator.
+     - ``make boost`` runs with this phase relation. The clock generator is not built yet.
+   * - B2
+     - The bottom plate moves by 0.36 to 0.48 V at tt before M1 is off, dragged by the top plate through
+       Ms and by the falling gate through the gates of Mbin and Mpb.
+     - medium
+     - None yet. The reset through Mb follows the turn-off of M1, and the charge comes from ``vin``.
+     - ``make boost`` prints ``bot_shift_low_v`` and ``bot_shift_high_v``. Its effect on the sample with
+       a real source is not measured yet.
+   * - B3
+     - Nodes held at a rail by a transistor are pushed past it by coupling for longer than 1 ns. The
+       precharge of an empty Cb lifts ``pg`` about 20 mV above ``vdd`` for some 35 ns, and a full-scale
+       input step in 1 ns during hold pulls the gate about 7 mV below ``vss`` for some 4 ns.
+     - low
+     - Mpu, Mpt, Mk, Mc and Md were widened, which removed a 28 mV excess of ``casc`` at the start of
+       track and halved the others.
+     - ``make boost`` lists every pair beyond 3.3 V for more than 1 ns.
