@@ -227,7 +227,7 @@ mim       = cap.boxes("mim")[0]
 # Bottom plate to the bus on Metal5
 bottom_y = mim.y1 + 1.5
 canvas.rect("metal5", Box(trunks["bot"].at - 0.5, bottom_y - 0.5, mim.x1, bottom_y + 0.5))
-canvas.via(trunks["bot"].at, bottom_y, "metal3", "metal5", 2, 2)
+canvas.via(trunks["bot"].at, bottom_y, "metal3", "metal5", 1, 2)
 trunks["bot"].reach(bottom_y)
 
 # Top plate over TopMetal1 to the precharge driver
@@ -239,14 +239,34 @@ canvas.via(trunks["top"].at, top_y, "metal3", "metal5")
 trunks["top"].reach(top_y)
 
 # ------------------------------------------------------------------------------
+# Substrate ties
+# ------------------------------------------------------------------------------
+# One in every gap of each column, at the bus side, besides those beside Md and Mb.
+
+gaps = [(lower.box.y2 + upper.box.y1) / 2 for lower, upper in zip(left, left[1:])]
+for y in gaps:
+    tie   = canvas.place("ptap1", TIE, LEFT_EDGE - TIE_WIDTH - 0.5, y - TIE_HEIGHT / 2)
+    track = canvas.track("vss", y)
+    canvas.drop(tie.boxes("metal1")[0], track)
+    canvas.cross(track, trunks["vss"])
+
+gaps = [(lower.box.y2 + upper.box.y1) / 2 for lower, upper in zip(right, right[1:])]
+gaps.append((right[-1].box.y2 + mim.y1 - 0.6) / 2)
+for y in gaps:
+    tie   = canvas.place("ptap1", TIE, RIGHT_X + 0.5, y - TIE_HEIGHT / 2)
+    track = canvas.track("vss", y)
+    canvas.drop(tie.boxes("metal1")[0], track)
+    canvas.cross(canvas.jump(track, BUS_JUMP, "metal4"), trunks["vss"])
+
+# ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
 
-def port(net, track, offset=-1.0):
+def port(net, track, offset=-1.0, pin=True):
     x = snap(track.low + offset) if offset < 0 else snap(track.high + offset)
     track.reach(x)
-    canvas.label(net, "metal2", around(x, track.at, 0.3, 0.3))
+    canvas.label(net, "metal2", around(x, track.at, 0.3, 0.3), pin)
 
 
 substrate, isolation_b = right
@@ -257,5 +277,12 @@ port("hld", substrate.above["hld"])
 port("hldd", substrate.above["hldd"], 1.0)
 port("vdd", left[4].below["vdd"])
 port("vss", substrate.below["vss"])
+
+# Inner nets
+# Named in the layout too, so that the extracted netlist keeps the schematic's names for probes.
+for net, track in [("gate", switch.above["gate"]), ("top", driver.below["top"]), ("bot", substrate.below["bot"]),
+                   ("pg", driver.above["pg"]), ("qg", driver.below["qg"]), ("casc", left[0].below["casc"]),
+                   ("pwsw", switch.below["pwsw"]), ("nwp", left[4].below["nwp"])]:
+    canvas.label(net, "metal2", around(track.low, track.at, 0.3, 0.3), pin=False)
 
 canvas.write(output)  # noqa: F821

@@ -219,9 +219,10 @@ class Canvas:
             return self.place(pcell, params, x + self.span(device)[0], y, 180, True, Mos)
         return self.place(pcell, params, x, y, kind=Mos)
 
-    def label(self, net, name, box):
-        """A port: its pin shape and its text, on one metal of the top cell."""
-        self.rect(name, box, PIN_DATATYPE)
+    def label(self, net, name, box, pin=True):
+        """A net's name on one metal of the top cell, with a pin shape where it is a port."""
+        if pin:
+            self.rect(name, box, PIN_DATATYPE)
         text = pya.DText(net, pya.DTrans(box.cx, box.cy))
         self.top.shapes(self.layer(name, LABEL_DATATYPE)).insert(text)
 

@@ -150,7 +150,8 @@ def test_ports_labelled_on_metal(tmp_path, cell):
                             capture_output=True, text=True, timeout=120).stdout.split("\n")
     labels = {words[2] for words in map(str.split, listed) if len(words) == 3 and words[:2] in (["8", "25"], ["10", "25"])}
     ports  = re.search(rf"^\.subckt {cell} (.*)$", (CASES / f"{cell}.spice").read_text(), re.M)[1].split()
-    assert labels == set(ports)
+    nets   = {net for device in read_subckt(CASES / f"{cell}.spice", cell).values() for net in device.nets}
+    assert set(ports) <= labels <= nets | set(ports)
 
 
 def test_short_isolbox_refused(tmp_path):
