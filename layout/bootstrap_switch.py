@@ -34,7 +34,8 @@ RING_TAP   = 0.95
 TIE        = {"w": f"{TIE_WIDTH:g}u", "l": f"{TIE_HEIGHT:g}u"}
 
 # Trunks of the bus between the columns, from the left column outwards
-BUS = ["top", "gate", "vdd", "qg", "pg", "casc", "hld", "vin", "vss", "bot"]
+# The gate trunk has a free slot on each side, as every fF on it costs boost.
+BUS = ["top", None, "gate", None, "vdd", "qg", "pg", "casc", "hld", "vin", "vss", "bot"]
 
 # A row runs left to right and names each device with the net of its leftmost strip.
 # Tracks below and above the row are listed from the row outwards.
@@ -182,7 +183,7 @@ if short := [region.shortfall for region in left + right if region.shortfall]:
     raise ValueError("; ".join(short))
 stack(left, lambda region: LEFT_EDGE - region.width)
 stack(right, lambda region: RIGHT_X)
-trunks  = {net: canvas.trunk(net, BUS_LEFT + PITCH * index) for index, net in enumerate(BUS)}
+trunks = {net: canvas.trunk(net, BUS_LEFT + PITCH * index) for index, net in enumerate(BUS) if net}
 
 # ------------------------------------------------------------------------------
 # Bus
