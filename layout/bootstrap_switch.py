@@ -40,21 +40,21 @@ BUS = ["top", None, "gate", None, "vdd", "qg", "pg", "casc", "hld", "vin", "vss"
 # A row runs left to right and names each device with the net of its leftmost strip.
 # Tracks below and above the row are listed from the row outwards.
 LEFT = [
-    dict(kind="well", row=[("tap", "vdd"), ("Mpu", "pg"), ("Mk", "vdd")],
+    dict(name="pullup", kind="well", row=[("tap", "vdd"), ("Mpu", "pg"), ("Mk", "vdd")],
          below=["vdd", "pg", "casc"], above=["gate", "hld"]),
-    dict(kind="isolbox", box="D3", row=[("tie", "casc"), ("Mc", "casc")],
+    dict(name="cascode", kind="isolbox", box="D3", row=[("tie", "casc"), ("Mc", "casc")],
          below=["gate", "casc"], above=["vdd"]),
-    dict(kind="isolbox", box="D1", row=[("tie", "pwsw"), ("Mw2", "vout"), ("Mw1", "pwsw"), ("Mwk", "pwsw"), ("M1", "vin")],
+    dict(name="switch", kind="isolbox", box="D1", row=[("tie", "pwsw"), ("Mw2", "vout"), ("Mw1", "pwsw"), ("Mwk", "pwsw"), ("M1", "vin")],
          below=["vin", "vout", "pwsw"], above=["gate", "vin", "vout"]),
-    dict(kind="well", row=[("tap", "top"), ("Mqp", "qg"), ("Ms", "top")],
+    dict(name="driver", kind="well", row=[("tap", "top"), ("Mqp", "qg"), ("Ms", "top")],
          below=["gate", "top", "qg"], above=["pg"]),
-    dict(kind="well", row=[("tap", "nwp"), ("Mw3", "nwp"), ("Mp", "vdd"), ("Mw4", "top")],
+    dict(name="precharge", kind="well", row=[("tap", "nwp"), ("Mw3", "nwp"), ("Mp", "vdd"), ("Mw4", "top")],
          below=["vdd", "top", "nwp"], above=["qg", "vdd"]),
 ]
 RIGHT = [
-    dict(kind="substrate", row=[("tie", "vss"), ("Md", "vss"), ("Mb", "vss"), ("tie", "vss")],
+    dict(name="discharge", kind="substrate", row=[("tie", "vss"), ("Md", "vss"), ("Mb", "vss"), ("tie", "vss")],
          below=["vss", "casc", "bot"], above=["hld", "hldd"]),
-    dict(kind="isolbox", box="D2", row=[("tie", "bot"), ("Mbin", "vin"), ("Mpb", "bot"), ("Mpt", "pg"), ("Mqn", "bot")],
+    dict(name="bottom", kind="isolbox", box="D2", row=[("tie", "bot"), ("Mbin", "vin"), ("Mpb", "bot"), ("Mpt", "pg"), ("Mqn", "bot")],
          below=["bot", "pg", "vin", "qg"], above=["gate", "trk", "pg"]),
 ]
 
@@ -71,11 +71,12 @@ def strips(name, left):
         assert left == source, f"{name} has its source {source} on its outer strips"
         return [source, drain] * (device.fingers // 2) + [source], False
     assert device.fingers == 1 and left in (drain, source), f"{name} has no strip on {left}"
-    return ([left, drain if left == source else source]), left == drain
+    return [left, drain if left == source else source], left == drain
 
 
 class Region:
     def __init__(self, spec, side):
+        """A row of devices with its tracks; side is where the bus lies."""
         self.spec      = spec
         self.side      = side
         self.items     = []
@@ -114,6 +115,7 @@ class Region:
             inner   = Box(outer_x + RING, y + RING, outer_x + self.width - RING_TAP - RING, y + self.height - RING)
             start   = inner.x1 + (inner.width - self.content) / 2
             bottom  = inner.y1
+            # The ring tap sits under the lowest track, so that its strap to vdd crosses none.
             self.isolation = canvas.isolbox(devices[spec["box"]], inner.x1, inner.y1, inner.y1 - 0.45, self.side)
         else:
             start  = x + (WELL_OVER if spec["kind"] == "well" else 0)
@@ -127,12 +129,11 @@ class Region:
         above   = {net: canvas.track(net, top + ABOVE + PITCH * index) for index, net in enumerate(spec["above"])}
         self.below, self.above, self.top = below, above, top
 
-        cursor, self.mos, self.ties = start, {}, []
+        cursor, self.mos = start, {}
         for (token, net, width, height), gap in zip(self.items, self.gaps + [0]):
             if token == "tie":
                 tie = canvas.place("ptap1", TIE, cursor, top - height)
                 canvas.drop(tie.boxes("metal1")[0], below[net])
-                self.ties.append(tie)
             elif token == "tap":
                 canvas.drop(canvas.ntap(Box(cursor, top - height, cursor + width, top)), below[net])
             else:
@@ -145,15 +146,15 @@ class Region:
             cursor += width + gap
 
         # Implant and oxide over the whole row
-        # Devices 0.6 apart leave slivers of pSD and ThickGateOx under the minimum space.
+        # Neighbouring devices would leave slivers of pSD and ThickGateOx under the minimum space.
         channels = [mos.channel for mos in self.mos.values()]
         first, last = min(box.x1 for box in channels), max(box.x2 for box in channels)
-        bottom = top - max(box.height for box in channels)
+        floor = top - max(box.height for box in channels)
         if spec["kind"] == "well":
             canvas.rect("nwell", Box(x, top - self.deepest - 0.62, x + self.width, top + 0.62))
-            canvas.rect("psd", Box(first - 0.18, bottom - 0.4, last + 0.18, top + 0.4))
+            canvas.rect("psd", Box(first - 0.18, floor - 0.4, last + 0.18, top + 0.4))
         else:
-            canvas.rect("thickgateox", Box(first - 0.27, bottom - 0.52, last + 0.27, top + 0.52))
+            canvas.rect("thickgateox", Box(first - 0.27, floor - 0.52, last + 0.27, top + 0.52))
 
     def tracks(self):
         return list(self.below.values()) + list(self.above.values())
@@ -177,8 +178,9 @@ BUS_LEFT  = LEFT_EDGE + 0.8
 BUS_JUMP  = BUS_LEFT + PITCH * len(BUS)
 RIGHT_X   = BUS_JUMP + 0.6
 
-left  = [Region(spec, "right") for spec in LEFT]
-right = [Region(spec, "left") for spec in RIGHT]
+left    = [Region(spec, "right") for spec in LEFT]
+right   = [Region(spec, "left") for spec in RIGHT]
+regions = {region.spec["name"]: region for region in left + right}
 if short := [region.shortfall for region in left + right if region.shortfall]:
     raise ValueError("; ".join(short))
 stack(left, lambda region: LEFT_EDGE - region.width)
@@ -210,7 +212,7 @@ for region in left + right:
             canvas.cross(ring, trunks["vdd"])
 
 # Output jumper between the two vout tracks of the switch isolbox
-switch = left[2]
+switch = regions["switch"]
 jumper = canvas.trunk("vout", switch.isolation.inner.x1 + 0.3)
 canvas.cross(switch.below["vout"], jumper)
 canvas.cross(switch.above["vout"], jumper)
@@ -231,9 +233,8 @@ canvas.rect("metal5", Box(trunks["bot"].at - 0.5, bottom_y - 0.5, mim.x1, bottom
 canvas.via(trunks["bot"].at, bottom_y, "metal3", "metal5", 1, 2)
 trunks["bot"].reach(bottom_y)
 
-# Top plate over TopMetal1 to the precharge driver
-driver = left[3]
-top_y  = driver.below["top"].at
+# Top plate over TopMetal1 to the driver of the precharge gate
+top_y = regions["driver"].below["top"].at
 canvas.rect("topmetal1", Box(trunks["top"].at - 1.0, top_y - 1.0, mim.x1 + 2.0, top_y + 1.0))
 canvas.topvia(around(trunks["top"].at, top_y, 0.42, 0.42))
 canvas.via(trunks["top"].at, top_y, "metal3", "metal5")
@@ -264,26 +265,26 @@ for y in gaps:
 # ------------------------------------------------------------------------------
 
 
-def port(net, track, offset=-1.0, pin=True):
+def port(net, track, offset=-1.0):
+    """A port label on a stub that the track grows past its left end, or its right one."""
     x = snap(track.low + offset) if offset < 0 else snap(track.high + offset)
     track.reach(x)
-    canvas.label(net, "metal2", around(x, track.at, 0.3, 0.3), pin)
+    canvas.label(net, "metal2", around(x, track.at, 0.3, 0.3))
 
 
-substrate, isolation_b = right
-port("vin", switch.below["vin"])
-port("vout", switch.below["vout"])
-port("trk", isolation_b.above["trk"])
-port("hld", substrate.above["hld"])
-port("hldd", substrate.above["hldd"], 1.0)
-port("vdd", left[4].below["vdd"])
-port("vss", substrate.below["vss"])
+PORTS = [("vin", "switch", "below"), ("vout", "switch", "below"), ("trk", "bottom", "above"),
+         ("hld", "discharge", "above"), ("vdd", "precharge", "below"), ("vss", "discharge", "below")]
+for net, name, side in PORTS:
+    port(net, getattr(regions[name], side)[net])
+port("hldd", regions["discharge"].above["hldd"], 1.0)
 
 # Inner nets
-# Named in the layout too, so that the extracted netlist keeps the schematic's names for probes.
-for net, track in [("gate", switch.above["gate"]), ("top", driver.below["top"]), ("bot", substrate.below["bot"]),
-                   ("pg", driver.above["pg"]), ("qg", driver.below["qg"]), ("casc", left[0].below["casc"]),
-                   ("pwsw", switch.below["pwsw"]), ("nwp", left[4].below["nwp"])]:
+# They are named in the layout too, so that the extracted netlist keeps the schematic's names for probes.
+INNER = [("gate", "switch", "above"), ("top", "driver", "below"), ("bot", "discharge", "below"),
+         ("pg", "driver", "above"), ("qg", "driver", "below"), ("casc", "pullup", "below"),
+         ("pwsw", "switch", "below"), ("nwp", "precharge", "below")]
+for net, name, side in INNER:
+    track = getattr(regions[name], side)[net]
     canvas.label(net, "metal2", around(track.low, track.at, 0.3, 0.3), pin=False)
 
 canvas.write(output)  # noqa: F821

@@ -19,7 +19,6 @@ LAYERS = {
     "via2":        (29, 0),
     "metal3":      (30, 0),
     "nwell":       (31, 0),
-    "nbulay":      (32, 0),
     "mim":         (36, 0),
     "thickgateox": (44, 0),
     "via3":        (49, 0),
@@ -260,17 +259,13 @@ class Canvas:
     # Devices
     # ------------------------------------------------------------------------------
 
-    def gate_contact(self, mos, side="top"):
-        """Poly bar across every finger past the gate ends, with a contact on each finger.
+    def gate_contact(self, mos):
+        """Poly bar across every finger over the gate ends, with a contact on each finger.
 
         The Metal1 covers the contacts only, so that a source or drain strip can pass the bar.
         """
         channel, gates = mos.channel, mos.gates
-        if side == "top":
-            bar = Box(gates[0].x1, channel.y2 + 0.18, gates[-1].x2, channel.y2 + 0.48)
-        else:
-            bar = Box(gates[0].x1, channel.y1 - 0.48, gates[-1].x2, channel.y1 - 0.18)
-        self.rect("gatpoly", bar)
+        bar = self.rect("gatpoly", Box(gates[0].x1, channel.y2 + 0.18, gates[-1].x2, channel.y2 + 0.48))
         for gate in gates:
             self.contacts(around(gate.cx, bar.cy, CONT, CONT))
         first, last = gates[0].cx, gates[-1].cx
@@ -301,7 +296,6 @@ class Canvas:
         self.rect("activ", Box(edge + out * 0.7, tap - 0.35, edge - out * 0.5, tap + 0.35))
         self.contacts(around(edge + out * 0.47, tap, CONT, CONT))
         placed.strap = self.rect("metal1", Box(edge + out * 0.6, tap - 0.2, edge - out * 0.65, tap + 0.2))
-        placed.extent = placed.outer.joined(Box(edge + out * 0.95, tap - 0.6, edge, tap + 0.6))
         return placed
 
     # ------------------------------------------------------------------------------

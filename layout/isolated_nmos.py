@@ -20,7 +20,9 @@ inner = isolation.inner
 
 # Transistor and gate contact
 nmos = canvas.mos(switch, inner.cx - 0.6, inner.cy - 0.8)
-pad = canvas.gate_contact(nmos, "top")
+pad = canvas.gate_contact(nmos)
+
+# The contact pad alone is under the Metal1 minimum area, so it is lengthened for the label.
 gate = canvas.rect("metal1", Box(pad.x1, pad.y1, pad.x2, pad.y2 + 0.4))
 
 # Ties

@@ -231,7 +231,7 @@ C {lab_pin.sym} 1700 -480 0 1 {name=l73 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1700 -420 0 1 {name=l74 sig_type=std_logic lab=bot}
 C {sg13g2_pr/isolbox.sym} 1000 -700 0 0 {name=D1
 model=isolbox
-l=10u
+l=14u
 w=8u
 spiceprefix=X
 }
@@ -240,8 +240,8 @@ C {lab_pin.sym} 1000 -700 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 -640 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {sg13g2_pr/isolbox.sym} 1000 -450 0 0 {name=D2
 model=isolbox
-l=10u
-w=8u
+l=12u
+w=11u
 spiceprefix=X
 }
 C {lab_pin.sym} 1000 -510 0 1 {name=l78 sig_type=std_logic lab=bot}
@@ -249,8 +249,8 @@ C {lab_pin.sym} 1000 -450 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 -390 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/isolbox.sym} 1000 -200 0 0 {name=D3
 model=isolbox
-l=10u
-w=8u
+l=7u
+w=9u
 spiceprefix=X
 }
 C {lab_pin.sym} 1000 -260 0 1 {name=l81 sig_type=std_logic lab=casc}
