@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 .PHONY: all build netlists test signoff clean
 .DELETE_ON_ERROR:
 
-all: build signoff
+all: build deck-lvs signoff
 
 build: netlists
 

@@ -31,7 +31,6 @@ WELL_OVER  = 1.0
 REGION_GAP = 2.4
 RING       = 1.05
 RING_TAP   = 0.95
-TIE        = {"w": f"{TIE_WIDTH:g}u", "l": f"{TIE_HEIGHT:g}u"}
 
 # Trunks of the bus between the columns, from the left column outwards
 # The gate trunk has a free slot on each side, as every fF on it costs boost.
@@ -132,8 +131,7 @@ class Region:
         cursor, self.mos = start, {}
         for (token, net, width, height), gap in zip(self.items, self.gaps + [0]):
             if token == "tie":
-                tie = canvas.place("ptap1", TIE, cursor, top - height)
-                canvas.drop(tie.boxes("metal1")[0], below[net])
+                canvas.drop(canvas.ptap(Box(cursor, top - height, cursor + width, top)), below[net])
             elif token == "tap":
                 canvas.drop(canvas.ntap(Box(cursor, top - height, cursor + width, top)), below[net])
             else:
@@ -247,17 +245,17 @@ trunks["top"].reach(top_y)
 
 gaps = [(lower.box.y2 + upper.box.y1) / 2 for lower, upper in zip(left, left[1:])]
 for y in gaps:
-    tie   = canvas.place("ptap1", TIE, LEFT_EDGE - TIE_WIDTH - 0.5, y - TIE_HEIGHT / 2)
+    tie   = canvas.ptap(around(LEFT_EDGE - 0.5 - TIE_WIDTH / 2, y, TIE_WIDTH, TIE_HEIGHT))
     track = canvas.track("vss", y)
-    canvas.drop(tie.boxes("metal1")[0], track)
+    canvas.drop(tie, track)
     canvas.cross(track, trunks["vss"])
 
 gaps = [(lower.box.y2 + upper.box.y1) / 2 for lower, upper in zip(right, right[1:])]
 gaps.append((right[-1].box.y2 + mim.y1 - 0.6) / 2)
 for y in gaps:
-    tie   = canvas.place("ptap1", TIE, RIGHT_X + 0.5, y - TIE_HEIGHT / 2)
+    tie   = canvas.ptap(around(RIGHT_X + 0.5 + TIE_WIDTH / 2, y, TIE_WIDTH, TIE_HEIGHT))
     track = canvas.track("vss", y)
-    canvas.drop(tie.boxes("metal1")[0], track)
+    canvas.drop(tie, track)
     canvas.cross(canvas.jump(track, BUS_JUMP, "metal4"), trunks["vss"])
 
 # ------------------------------------------------------------------------------

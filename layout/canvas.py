@@ -277,6 +277,17 @@ class Canvas:
         self.contacts(box.grown(-0.07))
         return self.rect("metal1", box.grown(-0.02))
 
+    def ptap(self, box):
+        """A p+ tie of our own over box, outside any NWell.
+
+        The kit's ptap1 PCell carries a sub! text over a Substrate marker, which the LVS decks
+        extract as a ptap1 device that no schematic holds; this tie is a plain contact to the p-well.
+        """
+        self.rect("activ", box)
+        self.rect("psd", box.grown(0.03))
+        self.contacts(box.grown(-0.07))
+        return self.rect("metal1", box.grown(-0.02))
+
     def isolbox(self, device, x, y, tap, side="left"):
         """An isolbox whose isolated p-well starts at (x, y), its ring contacted on Metal1.
 

@@ -26,16 +26,16 @@ pad = canvas.gate_contact(nmos)
 gate = canvas.rect("metal1", Box(pad.x1, pad.y1, pad.x2, pad.y2 + 0.4))
 
 # Ties
-well_tie = canvas.place("ptap1", {"w": "1u", "l": "1u"}, 0.7, nmos.channel.cy - 0.5)
-substrate_tie = canvas.place("ptap1", {"w": "1u", "l": "1u"}, -4.0, nmos.channel.cy - 0.5)
+well_tie = canvas.ptap(Box(0.7, nmos.channel.cy - 0.5, 1.7, nmos.channel.cy + 0.5))
+substrate_tie = canvas.ptap(Box(-4.0, nmos.channel.cy - 0.5, -3.0, nmos.channel.cy + 0.5))
 
 # Ports
 ring = min(isolation.ring, key=lambda one: one.y1)
 canvas.label("d", "metal1", nmos.strips[1])
 canvas.label("s", "metal1", nmos.strips[0])
 canvas.label("g", "metal1", gate)
-canvas.label("pw", "metal1", well_tie.boxes("metal1")[0])
+canvas.label("pw", "metal1", well_tie)
 canvas.label("iso", "metal1", Box(ring.cx - 0.5, ring.y1, ring.cx + 0.5, ring.y2))
-canvas.label("vss", "metal1", substrate_tie.boxes("metal1")[0])
+canvas.label("vss", "metal1", substrate_tie)
 
 canvas.write(output)  # noqa: F821

@@ -7,16 +7,21 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX        := .venv/kpex/bin/kpex
 
+KPEX_DECK   := .venv/kpex/lib/python3.12/site-packages/klayout_pex/pdk/$(PDK)/libs.tech/kpex/sg13g2.lvs
+
 LAYOUTS     := $(CELLS:%=build/gds/%.gds)
 EXTRACTIONS := $(CELLS:%=build/pex/%.spice)
+COMPARISONS := $(CELLS:%=build/lvs/%.lvsdb)
 
-.PHONY: layouts extractions
+.PHONY: layouts extractions comparisons deck-lvs
 
-build: layouts extractions
+build: layouts extractions comparisons
 
 layouts: $(LAYOUTS)
 
 extractions: $(EXTRACTIONS)
+
+comparisons: $(COMPARISONS)
 
 # ------------------------------------------------------------------------------
 # Layouts
@@ -41,3 +46,30 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice | $(KPEX)
 	$(KPEX) extract --pdk ihp-sg13g2 --2.5D --blackbox y --gds $< --schematic build/netlist/$*.spice \
 	    --cell $* --out-dir build/pex/$*.run --out-netlist $@
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Deck LVS
+# ------------------------------------------------------------------------------
+# signoff's LVS refuses the isolbox, and the kit's deck as installed leaves the
+# isolbox I terminal off its ring, so the copy of the deck that klayout-pex ships,
+# which ties the ring, compares the layout with a device-level netlist (D and M
+# names instead of X). Paths are absolute, as the deck writes beside its input.
+
+build/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; set spiceprefix 0' \
+	    -o $(@D) -N $(@F) $<
+	@test -s $@
+
+build/lvs/%.lvsdb: build/gds/%.gds build/lvs/%.spice | $(KPEX)
+	rm -rf build/lvs/$*.run
+	@mkdir -p build/lvs/$*.run
+	cd build/lvs/$*.run && $(KLAYOUT) -b -r $(abspath $(KPEX_DECK)) \
+	    -rd input=$(abspath $<) -rd topcell=$* -rd schematic=$(abspath build/lvs/$*.spice) \
+	    -rd report=$(abspath $@) -rd target_netlist=$(abspath build/lvs/$*.run/$*.cir) \
+	    -rd run_mode=deep -rd top_lvl_pins=true -rd spice_net_names=true > deck.log 2>&1
+	@test -s $@
+
+deck-lvs: $(COMPARISONS)
+	$(PYTHON) -m brosize.deck_lvs $(COMPARISONS) $(CELLS:%=--cell %)
