@@ -178,3 +178,79 @@ full-scale up-step, when the gate rises to ``vin + VGS`` while ``vout`` and the 
 sample, and the interval at the end of track between the gate falling and ``bot`` falling, when Ms has the
 floating top plate on its source and the discharged gate on its drain. The second lasts for the ``hldd``
 delay plus the fall of ``bot`` and is kept under 1 ns. The figures of both are in doc/boost_transient.rst.
+
+4 Layout
+========
+
+4.1 Floorplan
+-------------
+
+layout/bootstrap_switch.py draws the cell with the kit's SG13_dev PCells for the transistors, the isolboxes
+and Cb, and reads every size from the schematic netlist. The devices stand in rows, one row per region,
+and the regions form two columns on either side of a vertical bus of Metal2 to Metal4 trunks. The left
+column holds the pull-up PMOS (Mpu, Mk), the cascode in D3, the switch in D1 (Mw2, Mw1, Mwk, M1), the
+gate driver (Mqp, Ms) and the precharge PMOS (Mw3, Mp, Mw4). The right column holds the discharge stack in
+the substrate (Md, Mb) and the bottom-plate devices in D2 (Mbin, Mpb, Mpt, Mqn), with Cb above it. The
+gate trunk has a free slot on each side, because every femtofarad on it lowers the boost.
+
+The isolboxes are drawn at the sizes that the rows need, and the schematic carries the same sizes, so
+LVS compares them.
+
+.. table:: Isolbox sizes
+
+   ======= ============ ===================== ==========
+   Box     W x L (um)   Devices               p-well
+   ======= ============ ===================== ==========
+   D1      8 x 14       M1, Mw1, Mw2, Mwk     ``pwsw``
+   D2      11 x 12      Mbin, Mpb, Mpt, Mqn   ``bot``
+   D3      9 x 7        Mc                    ``casc``
+   ======= ============ ===================== ==========
+
+klayout-pex writes each isolbox with W as the longer side, so its netlist reads D1 as 14 x 8 and D2 as
+12 x 11. The area, which LVS compares, is the same.
+
+4.2 Ties
+--------
+
+Every p-well and the substrate are tied by p+ contacts drawn directly (Activ, pSD, Cont and Metal1): one at
+the start of each isolbox row, two in the row of the discharge stack, and one beside each gap between
+regions, on a Metal1 track to ``vss``. The
+kit's ptap1 PCell is not used, because its ``sub!`` text over a Substrate marker makes the LVS decks
+extract a ptap1 device that the schematic does not hold.
+
+4.3 Extraction and LVS
+----------------------
+
+Magic cannot extract the isolbox, so klayout-pex 0.11.1 extracts both cells into build/pex/ in every build,
+and signoff reads that netlist as the cell's ``extracted`` view. signoff's own LVS refuses a schematic that
+holds an isolbox (its message is quoted in signoff/pending), and the kit's KLayout deck as installed
+connects the isolbox I terminal to nBuLay only, so the ring on ``vdd`` never reaches it. ``make deck-lvs``
+stands in. It netlists the schematic with device names (D1, M1) instead of subcircuit calls, runs the copy of
+the kit's deck that klayout-pex ships, which ties the ring to the I terminal, and reads the verdict from
+the LVS database with ``python -m brosize.deck_lvs``. The reader fails on any circuit, net, device,
+subcircuit or pin pair that is not an exact match, on a schematic pin that the layout lacks or names
+otherwise, and on a missing or unreadable database. The deck compares device sizes: a 1.4 % wider M1 or a
+2.5 % larger D1 in the schematic each gave a mismatch in a trial run.
+
+4.4 Wiring capacitance
+----------------------
+
+The table below gives the wiring capacitance of the two boosted nodes and of the whole cell from the
+klayout-pex netlist of ``make build`` (commit 0faf932, 2026-12-24), with the capacitance that Magic
+extracts for the same nets in signoff's pex check of the same build. Each figure is the sum of every
+wiring capacitor on the net, to ground and to other nets.
+
+.. table:: Extracted wiring capacitance
+
+   ================ ================ ================
+   Net              klayout-pex      Magic
+   ================ ================ ================
+   gate             10.77 fF         11.52 fF
+   top              10.70 fF         11.13 fF
+   whole cell       86.11 fF         91.15 fF
+   ================ ================ ================
+
+The gate wiring is about half of the lower end of the 20 to 40 fF assumed for Cp in 2.2, where it was only one
+term beside the device capacitances. Of the 10.77 fF on the gate, 2.10 fF goes to ``vss`` and 2.40 fF to
+``vdd``, and the rest couples to nets that move with the gate in track (``vin``, ``bot``, ``pwsw``) or in
+hold (``casc``, ``pg``).

@@ -83,8 +83,10 @@ that the design carries, and the test or run that covers it. A cover that does n
      - Magic cannot extract a cell with an isolbox.
      - medium
      - klayout-pex extracts ``bootstrap_switch`` in every build and is named as its ``extracted``
-       netlist.
-     - signoff's lvs and pex items of ``bootstrap_switch``.
+       netlist. signoff's own LVS refuses the isolbox, so ``make deck-lvs`` stands in (design notes 4.3).
+     - signoff's pex items of both cells pass. Its lvs items are open under 'tool:' rows, and
+       ``make deck-lvs`` matches both cells (tests/test_deck_lvs.py covers its reading of the verdict). The
+       ``bulk_contact_removed`` fault is caught by it.
 
 2 Cases of the second review
 ============================
@@ -113,7 +115,7 @@ exists, and carried on the pending list where it does not.
      - medium
      - The terminal-pair checker lists every pair beyond the limit for more than 1 ns, not only the worst.
      - ``make boost`` report. The project row over all pairs but M1's up-step pairs needs the soa bench
-       and is not built yet.
+       and is not built yet. On the boost run it would fail on the events of B3 and B4.
    * - S3
      - At the end of track the PMOS between the top plate and the gate sees the boosted top plate on one
        side and the discharged gate on the other.
@@ -157,7 +159,7 @@ The cases below came up in the schematic runs of this cell.
        track only. This is a requirement on the clock generator.
      - ``make boost`` runs with this phase relation. The clock generator is not built yet.
    * - B2
-     - The bottom plate moves by 0.36 to 0.48 V at tt before M1 is off, dragged by the top plate through
+     - The bottom plate moves by 0.22 to 0.37 V over the three corners before M1 is off, dragged by the top plate through
        Ms and by the falling gate through the gates of Mbin and Mpb.
      - medium
      - None yet. The reset through Mb follows the turn-off of M1, and the charge comes from ``vin``.
@@ -165,9 +167,28 @@ The cases below came up in the schematic runs of this cell.
        a real source is not measured yet.
    * - B3
      - Nodes held at a rail by a transistor are pushed past it by coupling for longer than 1 ns. The
-       precharge of an empty Cb lifts ``pg`` about 20 mV above ``vdd`` for some 35 ns, and a full-scale
-       input step in 1 ns during hold pulls the gate about 7 mV below ``vss`` for some 4 ns.
+       precharge of an empty Cb lifts ``pg`` about 20 mV above ``vdd`` for 26 to 60 ns, and a full-scale
+       input step in 1 ns during hold pulls the gate about 7 mV below ``vss`` for some 5 ns.
      - low
      - Mpu, Mpt, Mk, Mc and Md were widened, which removed a 28 mV excess of ``casc`` at the start of
-       track and halved the others.
+       track and halved the others. The rest is open.
      - ``make boost`` lists every pair beyond 3.3 V for more than 1 ns.
+   * - B4
+     - At ss_hot the rising edge of ``hld`` lifts ``casc`` to 3.38 V for about 2 ns at the start of every
+       hold, across the drain of Md.
+     - low
+     - None yet.
+     - ``make boost``, ss_hot.
+   * - B5
+     - The kit's ptap1 PCell carries a ``sub!`` text over a Substrate marker, which the LVS decks extract as
+       a ptap1 device that no schematic holds.
+     - low
+     - The layout draws its own p+ ties (Activ, pSD, Cont and Metal1) instead of the PCell.
+     - ``make deck-lvs``.
+   * - B6
+     - The kit's LVS deck as installed connects the isolbox I terminal to nBuLay only, so an isolbox whose
+       ring is on ``vdd`` or ``iso`` can never match its schematic there.
+     - medium
+     - ``make deck-lvs`` runs the copy of the deck that klayout-pex ships, which ties the ring to I.
+     - ``make deck-lvs``. On the installed deck, ``isolated_nmos`` reads "Netlists don't match" and the
+       deck LVS reader reports the missing ``iso`` pin, which agree.
