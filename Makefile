@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 .PHONY: all build netlists test signoff clean
 .DELETE_ON_ERROR:
 
-all: build deck-lvs signoff
+all: build deck-lvs latchup signoff
 
 build: netlists
 
@@ -34,6 +34,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 include layout/layout.mk
+include rules/rules.mk
 include benches/benches.mk
 
 # ------------------------------------------------------------------------------

@@ -218,6 +218,14 @@ regions, on a Metal1 track to ``vss``. The
 kit's ptap1 PCell is not used, because its ``sub!`` text over a Substrate marker makes the LVS decks
 extract a ptap1 device that the schematic does not hold.
 
+Every point of N+ Activ in the substrate must lie within 20 um of a substrate tie, and every point of N+
+in an isolated p-well within 20 um of a tie of that well. rules/latchup.py measures this with the
+Minkowski sum of the ties and a 128-sided circle, because the kit's LU.b only flags an N+ area that
+misses the sized ties altogether. In ``make build`` of commit 0faf932 the farthest N+ of
+``bootstrap_switch`` lies 4.22 um from a substrate tie and 9.60 um from a tie of its isolated p-well, and
+that of ``isolated_nmos`` 1.93 um from its well tie. The substrate figure agrees with a hand calculation
+from the drawn coordinates, 4.21 um from the corners of two ties in the row of the discharge stack.
+
 4.3 Extraction and LVS
 ----------------------
 
