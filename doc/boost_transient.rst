@@ -36,7 +36,7 @@ and no circuit reaches them, because the first hold holds all three nodes.
 ====================
 
 Every figure in this document comes from one run of ``make boost`` on 2026-12-24 (cell netlist md5
-8053e0a5552a, schematic commit 3682ef5, bench commit of the same day), with each corner in its own folder
+8053e0a5552a, schematic commit 3682ef5, bench commit 3fdc202), with each corner in its own folder
 build/boost/CORNER/ and the collected output in build/boost/report.txt. VGS is read 5 ns before the end of
 a track. Device names are those of the schematic (the checker prints M1 as x1.xm1). The bottom-plate shift
 is the move of ``bot`` between the start of the falling gate edge and the turn-off of M1.

@@ -63,7 +63,7 @@ build/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 build/lvs/%.lvsdb: build/gds/%.gds build/lvs/%.spice | $(KPEX)
-	rm -rf build/lvs/$*.run
+	rm -rf $@ build/lvs/$*.run
 	@mkdir -p build/lvs/$*.run
 	cd build/lvs/$*.run && $(KLAYOUT) -b -r $(abspath $(KPEX_DECK)) \
 	    -rd input=$(abspath $<) -rd topcell=$* -rd schematic=$(abspath build/lvs/$*.spice) \

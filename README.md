@@ -12,10 +12,13 @@ a 12-bit track-and-hold for duty-cycled SAR front ends. The sampler takes 0.3 to
 
 The central cell is `bootstrap_switch`: an NMOS switch whose gate is driven from a bootstrap capacitor that
 is charged to the supply in hold and placed between the input and the gate in track. Every NMOS with a
-terminal on a boosted node sits in an isolbox with a local p-well rail, so no device pair sees more than the
-kit's 3.3 V maximum by construction, apart from the start of track after a full-scale step. The circuit,
+terminal on a boosted node sits in an isolbox with a local p-well rail, so that device pairs stay within the
+kit's 3.3 V maximum by construction. The exceptions are the start of track after a full-scale up-step,
+when M1 sees about 5.6 V from gate to drain for up to 45 ns, and coupling excesses of up to 80 mV, all
+listed in doc/boost_transient.rst. The circuit,
 its phases and its first sizes are described in doc/design_notes.rst, and the review findings with their
-cover in doc/design_review.rst.
+cover in doc/design_review.rst. `make boost` reruns the schematic boost transient of
+doc/boost_transient.rst at tt, ss_hot and ff_cold.
 
 | Cell | State |
 |---|---|
@@ -30,15 +33,18 @@ and stands in for it (doc/design_notes.rst, section 4.3).
 
 ## Commands
 
-    make          # builds every netlist and layout into build/, runs the deck LVS and the sign-off
+    make          # builds every netlist and layout into build/, runs the own checks and the sign-off
     make test     # runs the unit tests
-    make boost    # schematic boost transient at tt, ss_hot and ff_cold (doc/boost_transient.rst)
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine. `make` runs `signoff run signoff/sampler.toml`
 whole. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that still fail are listed in
 signoff/pending, which CI prints, and a release is not cut while it holds a row.
+
+Before the sign-off, `make` runs two checks of the project's own: `make deck-lvs` (above) and
+`make latchup`, which requires every point of N+ Activ within 20 um of a tie of its own well or of the
+substrate.
 
 ## Requirements
 
