@@ -24,14 +24,19 @@ netlists: $(NETLISTS)
 # ------------------------------------------------------------------------------
 # Schematic netlists
 # ------------------------------------------------------------------------------
-# xschem exits 1 with no netlist where HOME has no .xschem folder.
+# xschem exits 1 with no netlist where HOME has no .xschem folder. The argument
+# adds Tcl settings.
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+define xschem_netlist
 	@mkdir -p $(@D) build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    --tcl 'set undo_type memory; set top_is_subckt 1$1' \
 	    -o $(@D) -N $(@F) $<
 	@test -s $@
+endef
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	$(call xschem_netlist,)
 
 include layout/layout.mk
 include rules/rules.mk

@@ -56,11 +56,7 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice | $(KPEX)
 # names instead of X). Paths are absolute, as the deck writes beside its input.
 
 build/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
-	@mkdir -p $(@D) build/home/.xschem
-	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1; set spiceprefix 0' \
-	    -o $(@D) -N $(@F) $<
-	@test -s $@
+	$(call xschem_netlist,; set spiceprefix 0)
 
 build/lvs/%.lvsdb: build/gds/%.gds build/lvs/%.spice | $(KPEX)
 	rm -rf $@ build/lvs/$*.run
