@@ -272,7 +272,10 @@ class Canvas:
         return self.rect("metal1", Box(first - 0.13, bar.cy - 0.13, last + 0.13, bar.cy + 0.13))
 
     def ntap(self, box):
-        """An n+ well tie of our own, which needs no nBuLay, over box in an NWell."""
+        """An n+ well tie of our own, which needs no nBuLay, over box in an NWell.
+
+        Activ, contacts and Metal1 only, so ptap reuses it under pSD.
+        """
         self.rect("activ", box)
         self.contacts(box.grown(-0.07))
         return self.rect("metal1", box.grown(-0.02))
@@ -283,10 +286,8 @@ class Canvas:
         The kit's ptap1 PCell carries a sub! text over a Substrate marker, which the LVS decks
         extract as a ptap1 device that no schematic holds; this tie is a plain contact to the p-well.
         """
-        self.rect("activ", box)
         self.rect("psd", box.grown(0.03))
-        self.contacts(box.grown(-0.07))
-        return self.rect("metal1", box.grown(-0.02))
+        return self.ntap(box)
 
     def isolbox(self, device, x, y, tap, side="left"):
         """An isolbox whose isolated p-well starts at (x, y), its ring contacted on Metal1.

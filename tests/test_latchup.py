@@ -144,25 +144,18 @@ def test_ties_on_both_ends(tmp_path):
 
 
 @pytest.mark.parametrize("order", ["near first", "far first"])
-def test_two_areas(tmp_path, order):
+@pytest.mark.parametrize("far, passed", [(15.0, True), (22.0, False)])
+def test_two_areas(tmp_path, order, far, passed):
     planted = Planted().tie()
-    areas   = [lambda: strip(planted, 8.0), lambda: planted.nplus(-15, 0, -14, 1)]
+    if passed:
+        areas = [lambda: strip(planted, 8.0), lambda: planted.nplus(-far, 0, -far + 1, 1)]
+    else:
+        areas = [lambda: strip(planted, 8.0), lambda: corner(planted, far)]
     for draw in areas if order == "near first" else reversed(areas):
         draw()
     result = latchup.check(planted.write(tmp_path))
-    assert result.passed, result.line()
-    assert 15.0 <= result.figures["substrate"] <= 15.0 + SLACK
-
-
-@pytest.mark.parametrize("order", ["near first", "far first"])
-def test_two_areas_failing(tmp_path, order):
-    planted = Planted().tie()
-    areas   = [lambda: strip(planted, 8.0), lambda: corner(planted, 22.0)]
-    for draw in areas if order == "near first" else reversed(areas):
-        draw()
-    result = latchup.check(planted.write(tmp_path))
-    assert not result.passed, result.line()
-    assert 22.0 <= result.figures["substrate"] <= 22.0 + SLACK
+    assert result.passed == passed, result.line()
+    assert far <= result.figures["substrate"] <= far + SLACK
 
 # ------------------------------------------------------------------------------
 # What is not a substrate tie

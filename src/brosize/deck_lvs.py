@@ -71,15 +71,13 @@ def problems(path, cell=None):
         elif pair.status() != match:
             found.append(f"circuit {names}: {pair.status()}")
 
-        kinds = (("net", xref.each_net_pair, lambda one: one.expanded_name()),
-                 ("device", xref.each_device_pair, lambda one: one.expanded_name()),
-                 ("subcircuit", xref.each_subcircuit_pair, lambda one: one.expanded_name()),
-                 ("pin", xref.each_pin_pair, lambda one: one.name()))
-        for kind, pairs, name_of in kinds:
+        kinds = (("net", xref.each_net_pair), ("device", xref.each_device_pair),
+                 ("subcircuit", xref.each_subcircuit_pair), ("pin", xref.each_pin_pair))
+        for kind, pairs in kinds:
             for item in pairs(pair):
                 a, b = item.first(), item.second()
-                a_name = name_of(a) if a is not None else None
-                b_name = name_of(b) if b is not None else None
+                a_name, b_name = (None if one is None else one.name() if kind == "pin" else one.expanded_name()
+                                  for one in (a, b))
                 label = f"{kind} {a_name or '(none)'}/{b_name or '(none)'} in {names}"
                 if kind == "pin" and b is None:
                     continue
