@@ -5,12 +5,14 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-PYTHON   ?= $(if $(wildcard .venv/py/bin/python),.venv/py/bin/python,python3)
-KLAYOUT  ?= klayout
-XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+VENV_PYTHON ?= python3
+PYTHON      := .venv/py/bin/python
+PYTHON_ENV  := .venv/py/installed
+KLAYOUT     ?= klayout
+XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS    := isolated_nmos bootstrap_switch
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CELLS       := isolated_nmos bootstrap_switch
+NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all build netlists test signoff clean
 .DELETE_ON_ERROR:
@@ -20,6 +22,18 @@ all: build deck-lvs latchup signoff
 build: netlists
 
 netlists: $(NETLISTS)
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+# Every rule that runs the project's Python takes this as an order-only
+# prerequisite, so the first make or make test on a fresh clone installs the
+# package with its test extras. The stamp follows pyproject.toml.
+
+$(PYTHON_ENV): pyproject.toml
+	$(VENV_PYTHON) -m venv .venv/py
+	.venv/py/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Schematic netlists
@@ -49,7 +63,7 @@ include benches/benches.mk
 signoff: build
 	signoff run signoff/sampler.toml
 
-test:
+test: | $(PYTHON_ENV)
 	$(PYTHON) -m pytest -q tests
 
 clean:

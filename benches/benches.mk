@@ -43,8 +43,8 @@ build/boost/%/waves.txt: benches/boost.sp $(BOOST_CELL)
 	test -s $@
 
 build/boost/%/terminal_pairs.txt: build/boost/%/waves.txt src/brosize/terminal_pairs.py \
-                                  src/brosize/waveforms.py
-	PYTHONPATH=src $(PYTHON) -m brosize.terminal_pairs $(@D)/boost.sp $< --top x1 > $@
+                                  src/brosize/waveforms.py | $(PYTHON_ENV)
+	$(PYTHON) -m brosize.terminal_pairs $(@D)/boost.sp $< --top x1 > $@
 
 build/boost/report.txt: $(BOOST_CORNERS:%=build/boost/%/terminal_pairs.txt)
 	{ echo "boost transient, made by make boost on `date -u +%F`"; \

@@ -39,7 +39,7 @@ build/gds/%.gds: layout/%.py layout/canvas.py layout/schematic.py build/netlist/
 
 $(KPEX):
 	$(KPEX_PYTHON) -m venv .venv/kpex
-	.venv/kpex/bin/pip install --quiet klayout-pex==0.11.1
+	.venv/kpex/bin/pip install --quiet --disable-pip-version-check klayout-pex==0.11.1
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice | $(KPEX)
 	@mkdir -p $(@D) build/pex/$*.run
@@ -67,5 +67,5 @@ build/lvs/%.lvsdb: build/gds/%.gds build/lvs/%.spice | $(KPEX)
 	    -rd run_mode=deep -rd top_lvl_pins=true -rd spice_net_names=true > deck.log 2>&1
 	@test -s $@
 
-deck-lvs: $(COMPARISONS)
+deck-lvs: $(COMPARISONS) | $(PYTHON_ENV)
 	$(PYTHON) -m brosize.deck_lvs $(COMPARISONS) $(CELLS:%=--cell %)

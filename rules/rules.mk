@@ -8,5 +8,5 @@
 # Latch-up ties
 # ------------------------------------------------------------------------------
 
-latchup: $(LAYOUTS)
+latchup: $(LAYOUTS) | $(PYTHON_ENV)
 	$(PYTHON) rules/latchup.py $(LAYOUTS)

@@ -36,6 +36,10 @@ and stands in for it (doc/design_notes.rst, section 4.3).
     make          # builds every netlist and layout into build/, runs the own checks and the sign-off
     make test     # runs the unit tests
 
+Either command works as the first one on a fresh clone. The first run creates `.venv/py` with the package
+(editable) and its test extras, and `make` also creates `.venv/kpex` with klayout-pex, which takes a few
+minutes. Later runs reuse both, and `.venv/py` is installed again when pyproject.toml changes.
+
 ## Sign-off
 
 The project needs the `signoff` command of this machine. `make` runs `signoff run signoff/sampler.toml`
@@ -48,6 +52,8 @@ substrate.
 
 ## Requirements
 
-ngspice, xschem, KLayout, Magic and netgen on PATH, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3.11
-for the package and its tests, and Python 3.12 for klayout-pex. `.ci/run` installs the Python packages into
-`.venv/`.
+ngspice, xschem, KLayout, Magic and netgen on PATH, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (default
+/opt/pdk), make and patch, `python3` (3.11) for the package and its tests, and Python 3.12 for klayout-pex
+(`KPEX_PYTHON`, default /root/.pyenv/versions/3.12.1/bin/python). The Python packages come from PyPI into
+`.venv/`, so the first run needs access to it. `.ci/run` installs the Debian packages and then runs the two
+commands above.
