@@ -37,8 +37,8 @@ and stands in for it (doc/design_notes.rst, section 4.3).
     make test     # runs the unit tests
 
 Either command works as the first one on a fresh clone. The first run creates `.venv/py` with the package
-(editable) and its test extras, and `make` also creates `.venv/kpex` with klayout-pex, which takes a few
-minutes. Later runs reuse both, and `.venv/py` is installed again when pyproject.toml changes.
+(editable) and its test extras, and `make` also creates `.venv/kpex` with klayout-pex. Later runs reuse
+both, and `.venv/py` is installed again when pyproject.toml changes.
 
 ## Sign-off
 
