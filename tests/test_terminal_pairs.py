@@ -84,9 +84,14 @@ def write_pdf(path, pieces):
                stream(content),
                b"<</Type/Font/Subtype/TrueType/ToUnicode 7 0 R>>",
                stream(cmap)]
-    data = b"%PDF-1.6\n" + b"".join(b"%d 0 obj\n" % (i + 1) + body + b"\nendobj\n"
-                                    for i, body in enumerate(objects))
-    path.write_bytes(data + b"trailer\n<</Root 1 0 R>>\n%%EOF\n")
+    data, offsets = b"%PDF-1.6\n", []
+    for number, body in enumerate(objects, 1):
+        offsets.append(len(data))
+        data += b"%d 0 obj\n" % number + body + b"\nendobj\n"
+    xref = (b"xref\n0 %d\n0000000000 65535 f \n" % (len(objects) + 1)
+            + b"".join(b"%010d 00000 n \n" % offset for offset in offsets))
+    trailer = b"trailer\n<</Size %d/Root 1 0 R>>\nstartxref\n%d\n%%%%EOF\n" % (len(objects) + 1, len(data))
+    path.write_bytes(data + xref + trailer)
     return path
 
 

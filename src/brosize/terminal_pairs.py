@@ -8,11 +8,11 @@ import argparse
 import os
 import re
 import sys
-import zlib
 
 import numpy as np
+import pypdf
 
-from brosize.waveforms import WaveformError, read_wrdata
+from brosize.waveforms import GROUND, WaveformError, read_wrdata
 
 # ------------------------------------------------------------------------------
 # Devices, pairs and kit files
@@ -25,7 +25,6 @@ PAIRS       = (("gs", "g", "s"), ("gd", "g", "d"), ("gb", "g", "b"),
 SOA_KEYS    = {"gs": "vgs_max", "gd": "vgd_max", "gb": "vgb_max",
                "ds": "vds_max", "db": "vdb_max", "sb": "vsb_max"}
 WINDOW      = 1e-9
-GROUND      = ("0", "gnd")
 
 KIT         = "ihp-sg13g2"
 MODELS_DIR  = "libs.tech/ngspice/models"
@@ -69,120 +68,17 @@ def kit_subcircuits(models_dir):
     return frozenset(names)
 
 
-# PDF text
-
-def pdf_objects(data):
-    return {int(number): body for number, body in
-            re.findall(rb"(\d+)\s+\d+\s+obj\b(.*?)\bendobj", data, re.S)}
-
-
-def pdf_reference(body, key):
-    match = re.search(rb"/" + key + rb"\s+(\d+)\s+\d+\s+R", body)
-    return int(match.group(1)) if match else None
-
-
-def pdf_stream(objects, number):
-    body = objects[number]
-    match = re.search(rb"\bstream\r?\n", body)
-    if not match:
-        raise InputError(f"PDF object {number} holds no stream")
-    length = pdf_reference(body, b"Length")
-    if length is not None:
-        length = int(objects[length].strip())
-    else:
-        length = int(re.search(rb"/Length\s+(\d+)", body).group(1))
-    raw = body[match.end():match.end() + length]
-    if b"/FlateDecode" in body[:match.start()]:
-        raw = zlib.decompress(raw)
-    return raw
-
-
-def pdf_unicode_map(text):
-    width = 1
-    space = re.search(rb"begincodespacerange\s*<([0-9A-Fa-f]+)>", text)
-    if space:
-        width = len(space.group(1)) // 2
-    table = {}
-    for block in re.findall(rb"beginbfchar(.*?)endbfchar", text, re.S):
-        for code, target in re.findall(rb"<([0-9A-Fa-f]+)>\s*<([0-9A-Fa-f]+)>", block):
-            table[int(code, 16)] = bytes.fromhex(target.decode()).decode("utf-16-be")
-    for block in re.findall(rb"beginbfrange(.*?)endbfrange", text, re.S):
-        for low, high, target in re.findall(
-                rb"<([0-9A-Fa-f]+)>\s*<([0-9A-Fa-f]+)>\s*<([0-9A-Fa-f]+)>", block):
-            for offset in range(int(high, 16) - int(low, 16) + 1):
-                table[int(low, 16) + offset] = chr(int(target, 16) + offset)
-    return width, table
-
-
-def pdf_page_fonts(objects, page):
-    body = objects[page]
-    while b"/Resources" not in body and pdf_reference(body, b"Parent") is not None:
-        body = objects[pdf_reference(body, b"Parent")]
-    resources = pdf_reference(body, b"Resources")
-    if resources is not None:
-        body = objects[resources]
-    fonts = re.search(rb"/Font\s*(<<.*?>>|\d+\s+\d+\s+R)", body, re.S)
-    if not fonts:
-        return {}
-    table = fonts.group(1)
-    if table.endswith(b"R"):
-        table = objects[int(table.split()[0])]
-    maps = {}
-    for name, number in re.findall(rb"/([^\s/<>]+)\s+(\d+)\s+\d+\s+R", table):
-        unicode = pdf_reference(objects[int(number)], b"ToUnicode")
-        maps[name] = pdf_unicode_map(pdf_stream(objects, unicode)) if unicode else (1, {})
-    return maps
-
-
-def pdf_decode(string, font):
-    width, table = font
-    if string.startswith(b"<"):
-        raw = bytes.fromhex(string[1:-1].decode())
-    else:
-        raw = re.sub(rb"\\([()\\])", rb"\1", string[1:-1])
-    codes = [int.from_bytes(raw[i:i + width], "big") for i in range(0, len(raw), width)]
-    if table:
-        return "".join(table.get(code, "\ufffd") for code in codes)
-    return "".join(chr(code) for code in codes)
-
+# Process specification
 
 def pdf_text(path):
     path = Path(path)
-    data = path.read_bytes()
-    if not data.startswith(b"%PDF-"):
+    if not path.read_bytes().startswith(b"%PDF-"):
         raise InputError(f"{path}: not a PDF file")
     try:
-        return pdf_page_text(pdf_objects(data))
-    except (KeyError, IndexError, AttributeError, ValueError, zlib.error) as error:
+        reader = pypdf.PdfReader(path)
+        return "\n".join(page.extract_text() for page in reader.pages)
+    except (pypdf.errors.PdfReadError, ValueError, KeyError) as error:
         raise InputError(f"{path}: unreadable PDF ({type(error).__name__}: {error})") from None
-
-
-def pdf_page_text(objects):
-    pages = [n for n, body in sorted(objects.items()) if re.search(rb"/Type\s*/Page\b", body)]
-    if not pages:
-        raise InputError("no pages found")
-
-    strings = rb"<[0-9A-Fa-f\s]*>|\((?:\\.|[^\\)])*\)"
-    operators = re.compile(rb"/([^\s/\[\]<>()]+)\s+[-\d.]+\s+Tf|\[((?:" + strings +
-                           rb"|[^\]])*)\]\s*TJ|(" + strings + rb")\s*Tj|\bET\b", re.S)
-    text = []
-    for page in pages:
-        fonts = pdf_page_fonts(objects, page)
-        font = (1, {})
-        contents = re.search(rb"/Contents\s*(\[[^\]]*\]|\d+\s+\d+\s+R)", objects[page])
-        if not contents:
-            continue
-        for number in re.findall(rb"(\d+)\s+\d+\s+R", contents.group(1)):
-            for operator in operators.finditer(pdf_stream(objects, int(number))):
-                if operator.group(1):
-                    font = fonts.get(operator.group(1), (1, {}))
-                elif operator.group(2) is not None:
-                    text += [pdf_decode(s, font) for s in re.findall(strings, operator.group(2))]
-                elif operator.group(3):
-                    text.append(pdf_decode(operator.group(3), font))
-                else:
-                    text.append("\n")
-    return "".join(text)
 
 
 def read_hv_maximum(pdf_path):

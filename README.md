@@ -15,9 +15,9 @@ is charged to the supply in hold and placed between the input and the gate in tr
 terminal on a boosted node sits in an isolbox with a local p-well rail, so that device pairs stay within the
 kit's 3.3 V maximum by construction. The exceptions are the start of track after a full-scale up-step,
 when M1 sees about 5.6 V from gate to drain for up to 45 ns, and coupling excesses of up to 80 mV, all
-listed in doc/boost_transient.rst. The circuit,
-its phases and its first sizes are described in doc/design_notes.rst, and the review findings with their
-cover in doc/design_review.rst. `make boost` reruns the schematic boost transient of
+from the schematic run of `make boost` on 2026-12-24 that doc/boost_transient.rst lists. The circuit, its
+phases and its first sizes are described in doc/design_notes.rst, and the review findings with their cover
+in doc/design_review.rst. `make boost` reruns the schematic boost transient of
 doc/boost_transient.rst at tt, ss_hot and ff_cold.
 
 | Cell | State |
