@@ -57,3 +57,84 @@ build/boost/report.txt: $(BOOST_CORNERS:%=build/boost/%/terminal_pairs.txt)
 	    cat build/boost/$$corner/terminal_pairs.txt; \
 	  done; } > $@
 	test `grep -c -E '^(vgs_first|vgs_high|vgs_low|gate_peak)_v = [-+.0-9e]+$$' $@` -eq 12
+
+# ------------------------------------------------------------------------------
+# Step study
+# ------------------------------------------------------------------------------
+# A run folder is build/step/VARIANT-CORNER-CASE. design/attempts/VARIANT holds
+# dut.sp, which places the cell, and cell.spice where the variant is not the
+# built schematic. A case is the input before and after the step, and the load.
+
+STEP_VARIANTS ?= classic
+STEP_CORNERS  := tt ss_hot ff_cold
+STEP_CASES    := up0p2 up0p3 up0p46 up1p0 up2p7 dn0p46 dn2p7 \
+                 up0p46c1 up0p46c2 up0p46c8 up2p7c1 up2p7c2 up2p7c8
+
+step_case_up0p2    := 1.2  1.4  4p
+step_case_up0p3    := 1.2  1.5  4p
+step_case_up0p46   := 1.2  1.66 4p
+step_case_up1p0    := 1.0  2.0  4p
+step_case_up2p7    := 0.3  3.0  4p
+step_case_dn0p46   := 1.66 1.2  4p
+step_case_dn2p7    := 3.0  0.3  4p
+step_case_up0p46c1 := 1.2  1.66 1p
+step_case_up0p46c2 := 1.2  1.66 2p
+step_case_up0p46c8 := 1.2  1.66 8p
+step_case_up2p7c1  := 0.3  3.0  1p
+step_case_up2p7c2  := 0.3  3.0  2p
+step_case_up2p7c8  := 0.3  3.0  8p
+
+step_word    = $(word $1,$(subst -, ,$2))
+step_case    = $(or $(step_case_$(call step_word,3,$1)),$(error no step case in $1))
+step_dir     = design/attempts/$(call step_word,1,$1)
+step_cell    = $(or $(wildcard $(call step_dir,$1)/cell.spice),$(BOOST_CELL))
+
+.PHONY: step
+.PRECIOUS: build/step/%/waves.txt build/step/%/terminal_pairs.txt
+.SECONDEXPANSION:
+
+step: $(STEP_VARIANTS:%=build/step/%/report.txt)
+
+build/step/%/waves.txt: benches/step.sp $(BOOST_CELL) $$(wildcard design/attempts/$$(firstword $$(subst -, ,$$*))/*)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(@D)/
+	cp $(call step_cell,$*) $(@D)/cell.spice
+	{ set -- $(call step_case,$*); \
+	  echo ".param vfrom = $$1"; echo ".param vto = $$2"; echo ".param cload = $$3"; \
+	  cat $(call step_dir,$*)/dut.sp; } > $(@D)/case.sp
+	sed -e 's/^\.lib cornerMOShv\.lib mos_tt$$/.lib cornerMOShv.lib $(call boost_models,1,$(call step_word,2,$*))/' \
+	    -e 's/^\.lib cornerCAP\.lib cap_typ$$/.lib cornerCAP.lib $(call boost_models,2,$(call step_word,2,$*))/' \
+	    -e 's/^\.temp 27$$/.temp $(call boost_models,3,$(call step_word,2,$*))/' \
+	    benches/step.sp > $(@D)/step.sp
+	test `grep -c -x -e '.lib cornerMOShv.lib $(call boost_models,1,$(call step_word,2,$*))' \
+	    -e '.lib cornerCAP.lib $(call boost_models,2,$(call step_word,2,$*))' \
+	    -e '.temp $(call boost_models,3,$(call step_word,2,$*))' $(@D)/step.sp` -eq 3
+	cd $(@D) && $(NGSPICE) -b step.sp > run.log 2>&1
+	! grep -i -n 'error' $(@D)/run.log
+	test -s $@
+
+build/step/%/terminal_pairs.txt: build/step/%/waves.txt src/brosize/terminal_pairs.py | $(PYTHON_ENV)
+	$(PYTHON) -m brosize.terminal_pairs $(@D)/step.sp $< --top x1 > $@
+
+# One line a run: margin, worst sustained pair and its longest run, VGS late in
+# the track and the settling figure at the sampling instant.
+build/step/%/report.txt: $$(foreach c,$(STEP_CORNERS),$$(foreach k,$(STEP_CASES),build/step/$$*-$$c-$$k/terminal_pairs.txt))
+	mkdir -p $(@D)
+	{ echo "step study of $*, made by make step on `date -u +%F`"; \
+	  printf '%-8s %-10s %10s %-16s %9s %12s %9s %9s %12s\n' corner case margin_mv worst_pair run_ns m1_gd_mv m1_gd_ns vgs_v settle_uv; \
+	  for corner in $(STEP_CORNERS); do for case in $(STEP_CASES); do \
+	    run=build/step/$*-$$corner-$$case; \
+	    awk -v corner=$$corner -v case=$$case -v logfile=$$run/run.log ' \
+	      /^margin_mv/ { margin = $$3 } \
+	      /^sustained/ { device = $$2; pair = $$3 } \
+	      /^pairs beyond/ { table = 1 } \
+	      /^device +model/ { table = 0 } \
+	      table && $$1 == device && $$2 == pair && $$4 > longest { longest = $$4 } \
+	      table && $$1 == "x1.xm1" && $$2 == "gd" && $$6 > m1excess { m1excess = $$6; m1run = $$4 } \
+	      END { while ((getline line < logfile) > 0) { split(line, f, " "); \
+	              if (f[1] == "vgs_track_v") vgs = f[3]; if (f[1] == "settle_uv") settle = f[3] } \
+	            if (vgs == "" || settle == "" || margin == "") exit 1; \
+	            printf "%-8s %-10s %10s %-16s %9.1f %12.3f %9.1f %9.3f %12.1f\n", corner, case, \
+	                   margin, device " " pair, longest, m1excess, m1run, vgs, settle }' $$run/terminal_pairs.txt || exit 1; \
+	  done; done; } > $@
