@@ -15,7 +15,9 @@ bootstrap switch boost transient
 * Timing
 * ------------------------------------------------------------------------------
 * The first track starts after a whole hold phase, because Cboot starts empty
-* and the clock generator releases track only after one complete hold.
+* and the clock generator releases track only after one complete hold. Each
+* track window opens with pre, and the boost follows tpre later. pre falls a
+* little after the boost, so vout never floats in between.
 
 .param period = 500n
 .param edge   = 0.2n
@@ -23,6 +25,8 @@ bootstrap switch boost transient
 .param track  = 250n
 .param delay  = 0.5n
 .param first  = 250n
+.param tpre   = 40n
+.param tover  = 5n
 .param vlow   = 0.3
 .param vhigh  = 3.0
 .param vstep  = 1n
@@ -34,9 +38,10 @@ bootstrap switch boost transient
 vdd   vdd  0 3.3
 vss   vss  0 0
 
-vtrk  trk  0 pulse(0 3.3 {first} {edge} {edge} {track-edge} {period})
-vhld  hld  0 pulse(3.3 0 {first} {edge} {edge} {track+gap} {period})
-vhldd hldd 0 pulse(3.3 0 {first} {edge} {edge} {track+gap+delay} {period})
+vpre  pre  0 pulse(0 3.3 {first} {edge} {edge} {tpre+tover-edge} {period})
+vtrk  trk  0 pulse(0 3.3 {first+tpre} {edge} {edge} {track-tpre-edge} {period})
+vhld  hld  0 pulse(3.3 0 {first+tpre} {edge} {edge} {track-tpre+gap} {period})
+vhldd hldd 0 pulse(3.3 0 {first+tpre} {edge} {edge} {track-tpre+gap+delay} {period})
 
 * ------------------------------------------------------------------------------
 * Input steps and load
@@ -48,7 +53,7 @@ vin   vin  0 pwl(0 {vlow}
 +               {first+track+period/4} {vlow}  {first+track+period/4+vstep} {vhigh}
 +               {first+track+5*period/4} {vhigh} {first+track+5*period/4+vstep} {vlow})
 
-X1    vin vout trk hld hldd vdd vss bootstrap_switch
+X1    vin vout pre trk hld hldd vdd vss bootstrap_switch
 Cload vout 0 4p
 
 * Cboot starts empty, and the held output starts at the first track's input.
@@ -87,8 +92,8 @@ meas tran bot_shift_high_v find shift when vgs=0.7 fall=2
 print vgs_first_v vgs_high_v vgs_low_v gate_peak_v vout_high_v vout_low_v
 print bot_shift_low_v bot_shift_high_v
 
-wrdata waves.txt v(vin) v(vout) v(trk) v(hld) v(hldd) v(vdd) v(vss)
-+ v(x1.gate) v(x1.top) v(x1.bot) v(x1.pg) v(x1.qg) v(x1.casc) v(x1.nwp) v(x1.pwsw)
+wrdata waves.txt v(vin) v(vout) v(pre) v(trk) v(hld) v(hldd) v(vdd) v(vss)
++ v(x1.gate) v(x1.top) v(x1.bot) v(x1.pg) v(x1.qg) v(x1.casc) v(x1.nwp) v(x1.pwsw) v(x1.preb)
 
 .endc
 

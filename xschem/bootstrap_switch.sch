@@ -41,8 +41,8 @@ C {lab_pin.sym} 580 -700 0 0 {name=l10 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 620 -670 0 1 {name=l11 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 620 -700 0 1 {name=l12 sig_type=std_logic lab=pwsw}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -700 0 0 {name=Mwk
-l=2u
-w=0.3u
+l=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -256,9 +256,58 @@ spiceprefix=X
 C {lab_pin.sym} 1000 -260 0 1 {name=l81 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 1000 -200 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 -140 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=Mtn
+l=0.6u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 70 0 1 {name=l84 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 180 100 0 0 {name=l85 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 220 130 0 1 {name=l86 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 220 100 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=Mtp
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 130 0 1 {name=l88 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 380 100 0 0 {name=l89 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 420 70 0 1 {name=l90 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 420 100 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=Min
+l=0.6u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 70 0 1 {name=l92 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 580 100 0 0 {name=l93 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 620 130 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 100 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=Mip
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 130 0 1 {name=l96 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 780 100 0 0 {name=l97 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 820 70 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 100 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {ipin.sym} 60 -1000 0 0 {name=p1 lab=vin}
 C {opin.sym} 60 -970 0 0 {name=p2 lab=vout}
 C {ipin.sym} 60 -940 0 0 {name=p3 lab=trk}
+C {ipin.sym} 60 -790 0 0 {name=p8 lab=pre}
 C {ipin.sym} 60 -910 0 0 {name=p4 lab=hld}
 C {ipin.sym} 60 -880 0 0 {name=p5 lab=hldd}
 C {iopin.sym} 60 -850 0 0 {name=p6 lab=vdd}

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* dut.sp    classic cell of commit 7cd98f2 in the step study
+* dut.sp    classic cell in the step study
 * ------------------------------------------------------------------------------
 
 .param tpre = 0

@@ -1,0 +1,6 @@
+* ------------------------------------------------------------------------------
+* dut.sp    bottom plate on the lower of vin and vout
+* ------------------------------------------------------------------------------
+
+.param tpre = 0
+X1 vin vout trk hld hldd vdd vss bootstrap_switch

@@ -1,0 +1,6 @@
+* ------------------------------------------------------------------------------
+* dut.sp    first pre-track sizing in the step study
+* ------------------------------------------------------------------------------
+
+.param tpre = 40n
+X1 vin vout pre trk hld hldd vdd vss bootstrap_switch
