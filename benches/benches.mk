@@ -68,7 +68,7 @@ build/boost/report.txt: $(BOOST_CORNERS:%=build/boost/%/terminal_pairs.txt)
 STEP_VARIANTS ?= classic pretrack schematic
 STEP_CORNERS  := tt ss_hot ff_cold
 STEP_CASES    := up0p2 up0p3 up0p46 up1p0 up2p7 dn0p46 dn2p7 \
-                 up0p46c1 up0p46c2 up0p46c8 up2p7c1 up2p7c2 up2p7c8
+                 up0p46c1 up0p46c2 up0p46c8 up2p7c1 up2p7c2 up2p7c8 flat2p0
 
 step_case_up0p2    := 1.2  1.4  4p
 step_case_up0p3    := 1.2  1.5  4p
@@ -83,6 +83,7 @@ step_case_up0p46c8 := 1.2  1.66 8p
 step_case_up2p7c1  := 0.3  3.0  1p
 step_case_up2p7c2  := 0.3  3.0  2p
 step_case_up2p7c8  := 0.3  3.0  8p
+step_case_flat2p0  := 2.0  2.0  4p
 
 step_word    = $(word $1,$(subst -, ,$2))
 step_case    = $(or $(step_case_$(call step_word,3,$1)),$(error no step case in $1))

@@ -71,7 +71,12 @@ meas tran settle_uv  find offset when v(hld)=1.65 rise=2
 let settle_uv = settle_uv * 1e6
 meas tran gate_peak_v   max  v(x1.gate) from=750n to=1000n
 
-print vgs_track_v settle_uv gate_peak_v
+* The first hold holds vfrom and sees the input step at 625 ns.
+meas tran vout_early find v(vout) at=510n
+meas tran vout_late  find v(vout) at=745n
+let hold_change_uv = (vout_late - vout_early) * 1e6
+
+print vgs_track_v settle_uv gate_peak_v hold_change_uv
 
 wrdata waves.txt all
 
