@@ -65,7 +65,7 @@ build/boost/report.txt: $(BOOST_CORNERS:%=build/boost/%/terminal_pairs.txt)
 # dut.sp, which places the cell, and cell.spice where the variant is not the
 # built schematic. A case is the input before and after the step, and the load.
 
-STEP_VARIANTS ?= classic pretrack schematic
+STEP_VARIANTS ?= classic shaped pretrack schematic tpre20 tpre25 tpre30 lowerplate
 STEP_CORNERS  := tt ss_hot ff_cold
 STEP_CASES    := up0p2 up0p3 up0p46 up1p0 up2p7 dn0p46 dn2p7 \
                  up0p46c1 up0p46c2 up0p46c8 up2p7c1 up2p7c2 up2p7c8 flat2p0

@@ -33,8 +33,9 @@ RING       = 1.05
 RING_TAP   = 0.95
 
 # Trunks of the bus between the columns, from the left column outwards
-# The gate trunk has a free slot on each side, as every fF on it costs boost.
-BUS = ["top", None, "gate", None, "vdd", "qg", "pg", "casc", "hld", "vin", "vss", "bot"]
+# The gate trunk has a free slot on each side, as every fF on it costs boost. The
+# rail-to-rail pre and preb trunks sit at the far end, away from gate and top.
+BUS = ["top", None, "gate", None, "vdd", "qg", "pg", "casc", "hld", "vin", "vout", "vss", "bot", "pre", "preb"]
 
 # A row runs left to right and names each device with the net of its leftmost strip.
 # Tracks below and above the row are listed from the row outwards.
@@ -43,8 +44,10 @@ LEFT = [
          below=["vdd", "pg", "casc"], above=["gate", "hld"]),
     dict(name="cascode", kind="isolbox", box="D3", row=[("tie", "casc"), ("Mc", "casc")],
          below=["gate", "casc"], above=["vdd"]),
+    dict(name="pretrack_n", kind="substrate", row=[("tie", "vss"), ("Min", "preb"), ("Mtn", "vin"), ("tie", "vss")],
+         below=["preb", "vss", "vin", "vout"], above=["pre"]),
     dict(name="switch", kind="isolbox", box="D1", row=[("tie", "pwsw"), ("Mw2", "vout"), ("Mw1", "pwsw"), ("Mwk", "pwsw"), ("M1", "vin")],
-         below=["vin", "vout", "pwsw"], above=["gate", "vin", "vout"]),
+         below=["vin", "vout", "pwsw"], above=["gate", "vin", "vout"], local=[("above", "vout")]),
     dict(name="driver", kind="well", row=[("tap", "top"), ("Mqp", "qg"), ("Ms", "top")],
          below=["gate", "top", "qg"], above=["pg"]),
     dict(name="precharge", kind="well", row=[("tap", "nwp"), ("Mw3", "nwp"), ("Mp", "vdd"), ("Mw4", "top")],
@@ -55,6 +58,8 @@ RIGHT = [
          below=["vss", "casc", "bot"], above=["hld", "hldd"]),
     dict(name="bottom", kind="isolbox", box="D2", row=[("tie", "bot"), ("Mbin", "vin"), ("Mpb", "bot"), ("Mpt", "pg"), ("Mqn", "bot")],
          below=["bot", "pg", "vin", "qg"], above=["gate", "trk", "pg"]),
+    dict(name="pretrack_p", kind="well", row=[("Mtp", "vout"), ("Mip", "preb"), ("tap", "vdd")],
+         below=["preb", "vdd", "vin", "vout"], above=["preb", "pre"]),
 ]
 
 # ------------------------------------------------------------------------------
@@ -157,6 +162,11 @@ class Region:
     def tracks(self):
         return list(self.below.values()) + list(self.above.values())
 
+    def bus_tracks(self):
+        """The tracks that run to a trunk of their net."""
+        local = [getattr(self, side)[net] for side, net in self.spec.get("local", [])]
+        return [track for track in self.tracks() if track.net in trunks and track not in local]
+
 
 def stack(regions, place_x):
     y = 0.0
@@ -190,13 +200,11 @@ trunks = {net: canvas.trunk(net, BUS_LEFT + PITCH * index) for index, net in enu
 # ------------------------------------------------------------------------------
 
 for region in left:
-    for track in region.tracks():
-        if track.net in trunks:
-            canvas.cross(track, trunks[track.net])
+    for track in region.bus_tracks():
+        canvas.cross(track, trunks[track.net])
 for region in right:
-    for track in region.tracks():
-        if track.net in trunks:
-            canvas.cross(canvas.jump(track, BUS_JUMP, "metal4"), trunks[track.net])
+    for track in region.bus_tracks():
+        canvas.cross(canvas.jump(track, BUS_JUMP, "metal4"), trunks[track.net])
 
 # Isolbox rings
 for region in left + right:
@@ -210,6 +218,7 @@ for region in left + right:
             canvas.cross(ring, trunks["vdd"])
 
 # Output jumper between the two vout tracks of the switch isolbox
+# Only the lower track runs on to the vout trunk, which keeps the upper one short.
 switch = regions["switch"]
 jumper = canvas.trunk("vout", switch.isolation.inner.x1 + 0.3)
 canvas.cross(switch.below["vout"], jumper)
@@ -233,6 +242,8 @@ trunks["bot"].reach(bottom_y)
 
 # Top plate over TopMetal1 to the driver of the precharge gate
 top_y = regions["driver"].below["top"].at
+if not mim.y1 + 1.0 <= top_y <= mim.y2 - 1.0:
+    raise ValueError(f"the top track of the driver at y={top_y:g} misses Cb, which spans y={mim.y1:g} to {mim.y2:g}")
 canvas.rect("topmetal1", Box(trunks["top"].at - 1.0, top_y - 1.0, mim.x1 + 2.0, top_y + 1.0))
 canvas.topvia(around(trunks["top"].at, top_y, 0.42, 0.42))
 canvas.via(trunks["top"].at, top_y, "metal3", "metal5")
@@ -270,7 +281,7 @@ def port(net, track, offset=-1.0):
     canvas.label(net, "metal2", around(x, track.at, 0.3, 0.3))
 
 
-PORTS = [("vin", "switch", "below"), ("vout", "switch", "below"), ("trk", "bottom", "above"),
+PORTS = [("vin", "switch", "below"), ("vout", "switch", "below"), ("pre", "pretrack_n", "above"), ("trk", "bottom", "above"),
          ("hld", "discharge", "above"), ("vdd", "precharge", "below"), ("vss", "discharge", "below")]
 for net, name, side in PORTS:
     port(net, getattr(regions[name], side)[net])
@@ -280,7 +291,7 @@ port("hldd", regions["discharge"].above["hldd"], 1.0)
 # They are named in the layout too, so that the extracted netlist keeps the schematic's names for probes.
 INNER = [("gate", "switch", "above"), ("top", "driver", "below"), ("bot", "discharge", "below"),
          ("pg", "driver", "above"), ("qg", "driver", "below"), ("casc", "pullup", "below"),
-         ("pwsw", "switch", "below"), ("nwp", "precharge", "below")]
+         ("pwsw", "switch", "below"), ("nwp", "precharge", "below"), ("preb", "pretrack_n", "below")]
 for net, name, side in INNER:
     track = getattr(regions[name], side)[net]
     canvas.label(net, "metal2", around(track.low, track.at, 0.3, 0.3), pin=False)

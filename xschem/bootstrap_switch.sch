@@ -42,7 +42,7 @@ C {lab_pin.sym} 620 -670 0 1 {name=l11 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 620 -700 0 1 {name=l12 sig_type=std_logic lab=pwsw}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -700 0 0 {name=Mwk
 l=0.6u
-w=2u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -1,10 +1,10 @@
 ** bootstrap_switch case for the layout tests
-.subckt bootstrap_switch vin vout trk hld hldd vdd vss
-*.PININFO vin:I vout:O trk:I hld:I hldd:I vdd:B vss:B
+.subckt bootstrap_switch vin vout pre trk hld hldd vdd vss
+*.PININFO vin:I vout:O pre:I trk:I hld:I hldd:I vdd:B vss:B
 XM1 vout gate vin pwsw sg13_hv_nmos w=0.7u l=0.6u ng=2
 XMw1 pwsw vout vin pwsw sg13_hv_nmos w=0.3u l=0.6u ng=1
 XMw2 pwsw vin vout pwsw sg13_hv_nmos w=0.3u l=0.6u ng=1
-XMwk pwsw gate vin pwsw sg13_hv_nmos w=0.3u l=2u ng=1
+XMwk pwsw gate vin pwsw sg13_hv_nmos w=0.6u l=0.6u ng=1
 XMbin vin gate bot bot sg13_hv_nmos w=2u l=0.6u ng=1
 XMpb pg gate bot bot sg13_hv_nmos w=0.6u l=0.6u ng=1
 XMpt pg trk bot bot sg13_hv_nmos w=3u l=0.6u ng=1
@@ -19,6 +19,10 @@ XMs gate pg top top sg13_hv_pmos w=2u l=0.5u ng=1
 XMqp qg pg top top sg13_hv_pmos w=1u l=0.5u ng=1
 XMpu pg gate vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
 XMk casc hld vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMtn vout pre vin vss sg13_hv_nmos w=2u l=0.6u ng=1
+XMtp vin preb vout vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMin preb pre vss vss sg13_hv_nmos w=4u l=0.6u ng=1
+XMip preb pre vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1
 XCb top bot cap_cmim w=24u l=24u
 XD1 pwsw vdd vss isolbox l=14u w=8.5u
 XD2 bot vdd vss isolbox l=12.5u w=11u

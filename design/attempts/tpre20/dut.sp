@@ -1,0 +1,6 @@
+* ------------------------------------------------------------------------------
+* dut.sp    schematic cell, boost after 20 ns
+* ------------------------------------------------------------------------------
+
+.param tpre = 20n
+X1 vin vout pre trk hld hldd vdd vss bootstrap_switch

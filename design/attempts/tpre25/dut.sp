@@ -1,0 +1,6 @@
+* ------------------------------------------------------------------------------
+* dut.sp    schematic cell, boost after 25 ns
+* ------------------------------------------------------------------------------
+
+.param tpre = 25n
+X1 vin vout pre trk hld hldd vdd vss bootstrap_switch

@@ -1,0 +1,6 @@
+* ------------------------------------------------------------------------------
+* dut.sp    schematic cell, boost after 30 ns
+* ------------------------------------------------------------------------------
+
+.param tpre = 30n
+X1 vin vout pre trk hld hldd vdd vss bootstrap_switch
