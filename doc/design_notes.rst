@@ -9,18 +9,20 @@ Bootstrapped switch design notes
 1 Circuit
 =========
 
-``bootstrap_switch`` is a classic gate-bootstrapped NMOS switch built from sg13_hv devices only. The main
-switch M1 connects ``vin`` to ``vout``. During hold the bootstrap capacitor Cb (top plate ``top``, bottom
-plate ``bot``) is charged to ``vdd`` through the precharge PMOS Mp, while the gate of M1 (net ``gate``) is
-held at ``vss``. During track Cb is placed between ``vin`` and the gate, so the gate sits about one supply
-above the input over the whole 0.3 to 3.0 V range.
+``bootstrap_switch`` is a classic gate-bootstrapped NMOS switch built from sg13_hv devices only, with a
+pre-track transmission gate beside it. The main switch M1 connects ``vin`` to ``vout``. During hold the
+bootstrap capacitor Cb (top plate ``top``, bottom plate ``bot``) is charged to ``vdd`` through the
+precharge PMOS Mp, while the gate of M1 (net ``gate``) is held at ``vss``. Each track window opens with
+the pre-track phase, in which the transmission gate Mtn and Mtp, whose gates sit on the rails, brings
+``vout`` close to ``vin``. The boost then places Cb between ``vin`` and the gate, so the gate sits about
+one supply above the input over the whole 0.3 to 3.0 V range for the rest of the window.
 
-The cell takes its three phases as ports. The clock generator of a later issue will drive them. The
-non-overlap gap is needed at the end of track only. At the start of track ``hld`` and ``hldd`` must fall
-together with the rising edge of ``trk``. If ``hld`` fell earlier, the keeper Mk would lift ``casc`` to
-``vdd`` while the gate is still at ``vss``, and the cascode Mc, conducting backwards, would raise the gate
-to about one threshold below ``vdd`` and start the boost with Mp still on. The first boost run showed
-exactly that.
+The cell takes its four phases as ports. The clock generator of a later issue will drive them, and
+section 5 lists what it must hold to. The non-overlap gap is needed at the end of track only. At the
+start of the boost ``hld`` and ``hldd`` must fall together with the rising edge of ``trk``. If ``hld``
+fell earlier, the keeper Mk would lift ``casc`` to ``vdd`` while the gate is still at ``vss``, and the
+cascode Mc, conducting backwards, would raise the gate to about one threshold below ``vdd`` and start the
+boost with Mp still on. The first boost run showed exactly that.
 
 .. table:: Ports of bootstrap_switch
 
@@ -29,7 +31,8 @@ exactly that.
    ======== ========= ==========================================================
    vin      input     analog input, 0.3 to 3.0 V
    vout     output    switched output, top plate of the sampling capacitor
-   trk      input     track phase, high during track
+   pre      input     pre-track phase, high for the first 40 ns of each track window and 5 ns into the boost
+   trk      input     boosted track phase, rises as pre has run 40 ns and falls at the end of the window
    hld      input     hold phase, rises a non-overlap gap after trk falls, falls as trk rises
    hldd     input     hld delayed by about 0.5 ns at its rising edge, falls with hld
    vdd      supply    3.3 V
@@ -45,7 +48,7 @@ The devices and their roles are listed below. Names match the schematic xschem/b
    ========== ====== ============================================ ===========================
    M1         nmos   main switch, vout on the inner drain         pwsw, isolbox D1
    Mw1, Mw2   nmos   cross-coupled p-well selector, min(vin,vout) pwsw, isolbox D1
-   Mwk        nmos   weak tie of the p-well to vin during track   pwsw, isolbox D1
+   Mwk        nmos   tie of the p-well to vin during the boost    pwsw, isolbox D1
    Mbin       nmos   connects bot to vin during track             bot, isolbox D2
    Mpb, Mpt   nmos   hold pg at bot during track                  bot, isolbox D2
    Mqn        nmos   pulls qg to bot in hold                      bot, isolbox D2
@@ -58,10 +61,23 @@ The devices and their roles are listed below. Names match the schematic xschem/b
    Mqp        pmos   holds qg at top while pg is low              top
    Mpu        pmos   pulls pg to vdd once the gate is low         vdd
    Mk         pmos   holds casc at vdd during track               vdd
+   Mtn        nmos   pre-track gate, gate on pre                  vss
+   Mtp        pmos   pre-track gate, gate on preb                 vdd
+   Min, Mip   both   inverter from pre to preb                    vss, vdd
    Cb         cmim   bootstrap capacitor                          ..
    ========== ====== ============================================ ===========================
 
-1.1 Track
+1.1 Pre-track
+-------------
+
+``pre`` rises at the start of the track window, while ``hld`` still holds the gate at ``vss`` and Mp
+still charges Cb. Mtn and Mtp join ``vin`` to ``vout`` with their gates on the rails, so every pair of
+both devices stays within the supply whatever ``vout`` held. After 40 ns the remaining difference is at
+most 65 mV after a full-scale step at every corner (section 3.4), well inside the headroom of the boost.
+``pre`` falls 5 ns after ``trk`` has risen, when M1 is already on, so ``vout`` never floats and the charge
+that the transmission gate releases as it turns off is settled out by M1 before the sampling instant.
+
+1.2 Track
 ---------
 
 ``trk`` rises. Mpt pulls ``pg`` to ``bot``, which is still at ``vss``, so Ms and Mqp turn on. Ms joins the
@@ -70,14 +86,18 @@ rises above ``vdd``. The gate rises to about ``vdd * Cb / (Cb + Cp)``, Mbin turn
 ``vin``, and the top plate and the gate follow to ``vin`` plus the boost. Once the gate is high, Mpb keeps
 ``pg`` at ``bot``, so Ms and Mqp see exactly the voltage across Cb from gate to source.
 
-1.2 End of track
+1.3 End of track
 ----------------
 
 ``trk`` falls first and changes nothing but Mpt, so the gate stays boosted through the non-overlap gap
 and the sampling instant is the rising edge of ``hld``. ``hld`` turns Md on, and the gate is pulled to
 ``vss`` through the cascode Mc. M1 turns off while ``bot`` is still at ``vin``. As the gate falls, Mpu
-pulls ``pg`` to ``vdd``, which turns Ms off and leaves the top plate floating near ``vin + vdd``. About
-0.5 ns later ``hldd`` turns Mb on, ``bot`` falls to ``vss`` and the top plate falls to about ``vdd``.
+pulls ``pg`` to ``vdd``, which turns Ms off at low inputs. At high inputs the top plate stays more than a
+threshold above ``vdd``, so Ms stays on until the top plate comes down. About 0.5 ns later ``hldd`` turns
+Mb on, ``bot`` falls to ``vss`` and the top plate falls to about ``vdd``. In between, Ms holds the top
+plate on its source and the discharged gate on its drain. In the soa bench on the schematic (signoff sim,
+2026-12-25) that pair peaks at 5.02 to 5.20 V at the 3.0 V track-to-hold edge and is beyond 3.3 V for
+0.46 to 0.50 ns over the seven corners, inside the 1 ns of the binding reading.
 
 The bottom plate is not stiff while the gate falls. The discharge drags the top plate down through Ms,
 which is still on, and the falling gate couples into ``bot`` through the gates of Mbin and Mpb. When the
@@ -95,7 +115,7 @@ never sees more than the voltage across Cb from gate to drain. Mqn is weak and M
 at the top plate until the top plate has come down near ``vdd``, that is until ``bot`` has reached
 ``vss``, and only then follows ``bot`` to ``vss`` and turns Mp on.
 
-1.3 Hold
+1.4 Hold
 --------
 
 Mp recharges Cb to ``vdd``. Mw3, whose gate is ``qg``, ties the precharge well ``nwp`` to ``vdd`` while
@@ -112,14 +132,18 @@ them in a later issue.
 ------------
 
 One LSB of the 2.7 V range at 12 bits is 659.2 uV, and the settling error limit of half an LSB is 329.6 uV.
-A full-scale step then needs ``ln(2.7 V / 329.6 uV) = 9.01`` time constants. With about 235 ns of the
-250 ns track window usable, the total resistance in series with the 4 pF sampling capacitor must stay
-below ``235 ns / (9.01 * 4 pF) = 6.52 kOhm``.
+A full-scale step then needs ``ln(2.7 V / 329.6 uV) = 9.01`` time constants. The pre-track phase takes
+40 ns of the 250 ns window and the gate rise and the edges about 15 ns, which leaves about 195 ns for the
+boosted switch. M1 is sized to settle a full-scale step in that time on its own, without help from the
+transmission gate, so the total resistance in series with the 4 pF sampling capacitor must stay below
+``195 ns / (9.01 * 4 pF) = 5.41 kOhm``.
 
 The on-resistance of sg13_hv_nmos at L 0.6 um, VGS 3.0 V, bulk on source, SS and 85 C is 2.81 kOhm um,
 independent of the input level (design/hand/ron_per_width.sp, ngspice operating point). M1 is drawn
-with W 0.7 um in two fingers of 0.35 um, which gives 4.01 kOhm, or 62 % of the bound. At half width the
-same corner gives 8.03 kOhm, or 123 % of the bound.
+with W 0.7 um in two fingers of 0.35 um, which gives 4.01 kOhm, or 74 % of the bound. At half width the
+same corner gives 8.03 kOhm, or 148 % of the bound. Once the transmission gate has left at most 65 mV
+(section 3.4), M1 needs ``ln(65 mV / 329.6 uV) = 5.28`` time constants, which relaxes the bound to
+9.2 kOhm. Every schematic run of the step study (section 3.2) ends its window within 2.2 uV of the input.
 
 2.2 Bootstrap capacitor
 -----------------------
@@ -141,10 +165,10 @@ about 94 mV at the typical corner.
    ========== ============ ====== ================================================================
    M1         0.7 / 0.6    2      settling, 2.1
    Mw1, Mw2   0.3 / 0.6    1      p-well selector, only junction and well currents
-   Mwk        0.3 / 2      1      at least ten times weaker than Mw2, so the lower junction stays off
+   Mwk        0.6 / 0.6    1      lifts the p-well to ``vin`` within 1 ns of the boost, see 3.5
    Mbin       2 / 0.6      1      ``bot`` follows ``vin`` within a fraction of a nanosecond
    Mpb, Mpt   0.6, 3 / 0.6 1      Mpt overrides Mpu at the start of track
-   Mqn        0.3 / 1      1      weak against Mqp, see 1.2
+   Mqn        0.3 / 1      1      weak against Mqp, see 1.3
    Mc, Md     8 / 0.6      2      fast gate fall, and a firm hold of the gate against input steps
    Mb         8 / 0.6      4      ``bot`` falls within about 0.5 ns after ``hldd``
    Mp         2 / 0.5      1      Cb recharges in a few nanoseconds
@@ -152,11 +176,18 @@ about 94 mV at the typical corner.
    Ms         2 / 0.5      1      gate rise
    Mqp        1 / 0.5      1      strong against Mqn
    Mpu, Mk    4 / 0.5      1      hold ``pg`` and ``casc`` at ``vdd`` against coupling
+   Mtn        2 / 0.6      1      pre-track gate, with Mtp 2.7 V on 4 pF within 65 mV in 40 ns
+   Mtp        4 / 0.5      1      at ss_hot, see 3.4
+   Min        4 / 0.6      1      holds ``preb`` at ``vss`` while the gate channel of Mtp moves
+   Mip        8 / 0.5      1      holds ``preb`` at ``vdd`` against a 1 ns input step in hold
    Cb         24 x 24             2.2
    ========== ============ ====== ================================================================
 
 3 Device voltages
 =================
+
+3.1 Wells
+---------
 
 Every NMOS with a terminal on the gate or the top plate sits in an isolbox, and each isolbox n-well is on
 ``vdd``. M1 and its selector share isolbox D1, whose p-well follows the lower of ``vin`` and ``vout``. The
@@ -165,19 +196,206 @@ terminal sits at ``vss`` and a shared p-well would be clamped there through its 
 sits in isolbox D3 with its p-well on its source ``casc``, which Mk holds at ``vdd`` during track, so Mc
 sees ``vin + VGS - vdd``, at most about 2.9 V.
 
-Mb is left in the substrate. Its source is ``vss`` and its drain ``bot`` never rises above ``vin``, so no
-pair of Mb exceeds 3.0 V, and an isolbox with its p-well on ``vss`` would be the substrate again.
+Mb, Mtn and Min are left in the substrate and Mtp and Mip in an n-well on ``vdd``. Their terminals never
+leave the range from ``vss`` to ``vdd``, so an isolbox would add nothing.
 
 The cross-coupled selector alone leaves the p-well one threshold below the input once ``vin`` and ``vout``
 agree, which put 3.56 V from gate to bulk on M1 for the whole track phase in the first schematic run. Mwk
-closes that gap. It is too weak to forward bias the lower junction during a step, because Mw2 or Mw1 then
-holds the p-well at the lower terminal.
+closes that gap once the gate is boosted. Because the pre-track phase has already brought ``vout`` within
+65 mV of ``vin``, no junction can be forward biased by it, and it is sized to lift the p-well within 1 ns
+(section 3.5).
 
-The two hazards that the topology does not remove by construction are the start of track after a
-full-scale up-step, when the gate rises to ``vin + VGS`` while ``vout`` and the p-well still hold the old
-sample, and the interval at the end of track between the gate falling and ``bot`` falling, when Ms has the
-floating top plate on its source and the discharged gate on its drain. The second lasts for the ``hldd``
-delay plus the fall of ``bot`` and is kept under 1 ns. The figures of both are in doc/boost_transient.rst.
+3.2 The gate-to-output excess of the classic cell
+-------------------------------------------------
+
+Without the pre-track phase, the gate rises to ``vin + VGS`` at the start of track while ``vout`` still
+holds the previous sample. M1 then sees ``VGS + vin - vout`` from gate to output, and the headroom
+``3.3 V - VGS`` is only 0.18 to 0.23 V. The step study (``make step``, benches/step.sp) tracks one input,
+steps it in the middle of the following hold and tracks again. The table below gives, for the classic cell
+of commit 7cd98f2 (design/attempts/classic), the binding figure ``margin_mv`` and the peak excess and
+duration of M1's gate-to-drain run beyond 3.3 V. All figures come from ``make step`` on 2026-12-25.
+
+.. table:: Classic cell, margin_mv and M1 gate-to-drain excess after an up-step in hold
+
+   ============== ======= ========================== ========================== ==========================
+   Step           Load    tt                         ss_hot                     ff_cold
+   ============== ======= ========================== ========================== ==========================
+   1.2 to 1.4 V   4 pF    -4.1, none                 -23.7, 30 mV for 3.3 ns    -4.5, none
+   1.2 to 1.5 V   4 pF    -86.6, 101 mV for 5.8 ns   -111.9, 122 mV for 9.4 ns  -56.5, 75 mV for 3.5 ns
+   1.2 to 1.66 V  4 pF    -226.9, 249 mV for 10.7 ns -254.6, 269 mV for 15.7 ns -194.7, 222 mV for 7.6 ns
+   1.0 to 2.0 V   4 pF    -711.0, 755 mV for 19.9 ns -745.3, 775 mV for 27.5 ns -671.6, 728 mV for 15.4 ns
+   0.3 to 3.0 V   4 pF    -2264.0, 2354 mV, 33.6 ns  -2310.2, 2371 mV, 44.9 ns  -2208.5, 2325 mV, 26.9 ns
+   1.2 to 1.66 V  1 pF    -115.9, 185 mV for 2.5 ns  -156.3, 204 mV for 3.8 ns  -73.2, 161 mV for 1.8 ns
+   1.2 to 1.66 V  2 pF    -184.5, 225 mV for 5.3 ns  -217.3, 245 mV for 7.7 ns  -147.9, 199 mV for 3.7 ns
+   1.2 to 1.66 V  8 pF    -251.2, 263 mV for 21.5 ns -275.9, 284 mV for 31.5 ns -221.3, 236 mV for 15.4 ns
+   0.3 to 3.0 V   1 pF    -1772.0, 2074 mV, 8.6 ns   -1875.6, 2080 mV, 11.5 ns  -1659.8, 2047 mV, 6.9 ns
+   0.3 to 3.0 V   2 pF    -2079.4, 2248 mV, 16.9 ns  -2146.6, 2261 mV, 22.6 ns  -2002.3, 2220 mV, 13.6 ns
+   0.3 to 3.0 V   8 pF    -2368.5, 2415 mV, 67.1 ns  -2403.7, 2435 mV, 89.5 ns  -2325.1, 2385 mV, 53.7 ns
+   3.0 to 0.3 V   4 pF    -4.1, none                 -3.9, none                 -4.5, none
+   ============== ======= ========================== ========================== ==========================
+
+The peak excess is close to ``VGS + step - 3.3 V`` less the part of the step that ``vout`` covers while
+the gate rises, and the run lasts for the time that ``vout`` needs to come within the headroom,
+``Ron Cs ln(step / headroom)``. At tt that gives 12.9 ns for Ron Cs at 4 pF from the full-scale run, and
+then 10.7 ns for the 0.46 V step, as measured. The duration scales with the load, from 8.6 ns at 1 pF to
+67.1 ns at 8 pF. A down-step puts the lower terminal on the input side and leaves no excess, and a step
+below the headroom leaves none either. Every change between samples above about 0.2 V breaks the row,
+including the 0.46 V change between two samples of the full-scale bin-7 sine, so the row cannot be met by
+any sizing of the classic cell.
+
+3.3 Three attempts
+------------------
+
+Three changes were tried on the schematic, each in its own folder of design/attempts with the netlist as
+simulated, and each run through the whole step study of 2026-12-25. The table below gives the worst figures
+over the 4 pF cases at the three corners. The settling figure is the worst distance of ``vout`` from
+``vin`` at the sampling instant, VGS is read 5 ns before the end of the 3.0 V track, and the held output
+is the worst change of ``vout`` from 8 to 243 ns into the hold in which the input steps
+(``hold_change_uv``). That change is the subject of the hold-isolation work and fails the droop row in
+every attempt, but an attempt must not make it worse.
+
+.. table:: Attempts at the start-of-track excess, make step on 2026-12-25
+
+   ======================== ================== ================== ================= ========== ==========
+   Attempt                  margin_mv,         M1 gate pairs      VGS at 3.0 V      settling   held
+                            tt, ss_hot, ff     beyond 3.3 V       tt, ss_hot, ff    worst      output
+   ======================== ================== ================== ================= ========== ==========
+   classic cell             -2264.0, -2310.2,  2.35 V for 45 ns   3.100, 3.124,     2.1 uV     -2.04 mV
+                            -2208.5                               3.071
+   1 shaped gate rise       -6.2, -5.9, -6.9   none               3.138, 3.160,     4.6 uV     -2.31 mV
+                                                                  3.112
+   2 pre-track gate         -4.1, -3.9, -4.5   none               3.095, 3.120,     2.2 uV     -1.34 mV
+                                                                  3.065
+   3 lower-terminal plate   -4.1, -3.9, -4.5   none, 26 mV to     3.085, 3.110,     69 uV      -8.83 mV
+                                               spare at 8 pF      3.054
+   ======================== ================== ================== ================= ========== ==========
+
+Attempt 1 (design/attempts/shaped) slows the gate rise with a long, narrow Ms (0.15 / 10 um), so that
+``vout`` follows through M1 while the gate climbs, and doubles M1 to 1.4 um to keep settling. The gate
+reaches 90 % of its final value 42.7 ns after ``trk`` at ss_hot, and the highest gate-to-output level
+during the ramp is 3.235 V with 8 pF. Five sizings were tried, among them a kit rhigh resistor of about
+816 kOhm in series with Ms, which worked at the typical corner but cost 80 to 100 mV of VGS and 140 um2.
+The doubled M1 doubles the channel charge at turn-off. The step of ``vout`` at the sampling instant grows
+from 0.65 to 0.84 mV to 1.35 to 1.73 mV, and its input-dependent part from 0.3 to 3.0 V grows from 0.14
+to 0.27 mV at tt, which costs linearity.
+
+Attempt 2 (design/attempts/pretrack with the first inverter sizes, and the schematic) adds the pre-track
+transmission gate of section 1.1 and releases the boost 40 ns into the window. M1 keeps its size, so the
+charge injection and the settling bound of section 2.1 stay as they were. The price is a fourth phase,
+whose timing becomes a requirement on the clock generator (section 5), and four small devices.
+
+Attempt 3 (design/attempts/lowerplate) feeds the bottom plate from the p-well node ``pwsw``, which the
+cross-coupled selector holds at the lower of ``vin`` and ``vout``, instead of from ``vin``. The gate then
+sits one boost above M1's source. In the selector's dead zone, below about one threshold of difference,
+only Mwk pulls the well towards ``vin``, so Mwk was lengthened to 0.3 / 8 um to let ``vout`` arrive first.
+Seven variants were tried, among them a selector on the plate itself, a separate lower-terminal node in an
+isolbox of its own, and selectors behind boosted switches. The kept variant meets the gate pairs, but
+with 26 mV to spare during the race at 8 pF, and the plate now carries the well. At the end of track the
+falling top plate drags the plate and the well down by up to 0.75 V, Mw2 refills the well from ``vout``
+in hold, and the held output moves by up to 8.8 mV. The variants that isolated the selectors in hold
+disturbed the sample by 4 to 7 mV at the sampling instant instead.
+
+Attempt 2 is kept. It meets the gate pairs of M1 at every corner with M1's size, settling and charge
+injection unchanged. In all three attempts the binding figure is then set by the coupling tails of
+section 3.5, not by M1.
+
+3.4 Pre-track timing
+--------------------
+
+The transmission gate is slowest for an up-step that ends at 3.0 V, where only Mtp conducts. The table
+below gives ``vin - vout`` at the release of the boost after a full-scale step, and the binding figure,
+for four pre-track times (``make step`` on 2026-12-25, variants tpre20, tpre25, tpre30 and schematic).
+
+.. table:: Remaining step at the boost and margin_mv, full-scale up-step
+
+   ========= ================== ================== ==================
+   tpre      tt                 ss_hot             ff_cold
+   ========= ================== ================== ==================
+   20 ns     0.260 V, -4.1      0.512 V, -181.2    0.130 V, -4.5
+   25 ns     0.127 V, -4.1      0.313 V, -33.9     0.052 V, -4.5
+   30 ns     0.061 V, -4.1      0.187 V, -3.9      0.021 V, -4.5
+   40 ns     0.014 V, -4.1      0.064 V, -3.9      0.003 V, -4.5
+   ========= ================== ================== ==================
+
+At 25 ns M1's gate-to-drain pair is still beyond 3.3 V for about 2 ns at ss_hot. The boost must
+therefore not be released before 30 ns at ss_hot, and 40 ns is the design value. The full-scale
+down-step leaves at most 8 mV at 40 ns.
+
+3.5 Coupling tails
+------------------
+
+Once M1's excess is gone, the binding figure is set by nodes that a transistor holds at a rail and that a
+moving node pushes past it by a few millivolts, for longer than 1 ns. The soa bench (section 3.6) was read
+window by window on the schematic at tt (signoff sim, 2026-12-25). The table below gives the highest
+level held for a whole nanosecond in each window, as the margin to 3.3 V.
+
+.. table:: Margin by phase of the soa bench, schematic, tt
+
+   ================================= ============ =================== ===============================
+   Phase                             margin (mV)  Pair                Cause
+   ================================= ============ =================== ===============================
+   wake-up hold, Cb from 0 V         -4.063       Mpt gate to drain   rising top plate lifts ``pg``
+   hold, 0.3 to 3.0 V step in 1 ns   -0.658       Min gate to drain   input lifts ``preb`` via Mtp
+   track at 3.0 V                    -0.002       Mpt gate to drain
+   hold, 3.0 to 0.3 V step in 1 ns   -1.835       Mc gate to drain    input pulls the gate below vss
+   track at 0.3 V after it           -0.826       Mtp gate to bulk    falling vout pulls ``preb`` down
+   hold, 0.3 to 1.42 V step          -0.283       Min gate to drain
+   hold, 1.42 to 1.88 V step         -0.188       Mpb gate to drain
+   hold, 1.88 to 1.42 V step         -0.200       Mpt gate to drain
+   ================================= ============ =================== ===============================
+
+The wake-up tail is the largest at every corner. While the empty Cb charges, the top plate rises by
+3.3 V in about 15 ns and couples into ``pg`` through the gate-to-bulk capacitance of Ms and Mqp, whose
+bulk is the top plate, faster than Mpu returns ``pg`` to ``vdd``. Doubling Mpu halved it to about 2 mV
+but took 60 mV off VGS through its gate capacitance, and moving the bulk of Ms and Mqp onto ``nwp`` put
+3.49 V on Ms from gate to bulk in track, because ``nwp`` floats up to 3.78 V at low inputs. Neither was
+kept. The other tails scale with the edge of the input step, here 2.7 V in 1 ns.
+
+Three changes made while choosing the sizes did mend tails. Mwk at 0.6 / 0.6 um lifts the p-well within
+1 ns of the boost, where the classic 0.3 / 2 um device left M1 31.8 mV beyond the limit from gate to bulk
+for 1.4 ns at ss_hot after the full-scale step. Mwk at 2 um did the same, but its gate capacitance pushed
+the floating p-well further down at the end of each track, and the held output then lost 1.7 mV in the
+following hold at a 0.46 V input step against 0.22 to 0.47 mV at 0.6 um. Mip at 8 um, against 4 um,
+brought the input step in hold from 2 mV to about 1 mV on the inverter.
+
+The tails under a millivolt were run again with ``reltol=1e-5`` (the soa deck at tt with the option added,
+2026-12-25). ``margin_mv`` stayed at -4.063, and the tails kept their size, for example 0.549 against
+0.555 mV on Md at the start of hold and 0.247 against 0.200 mV on Mpt after the 0.3 V track. They come from
+the circuit, not from the tolerance of the simulator. Runs that reach 3.3 V within half a microvolt, such
+as those of Mp and Mw3 during the 3.0 V track, appear at both tolerances.
+
+3.6 soa bench
+-------------
+
+The soa bench (benches/soa.sp, ``[[bench]] soa`` in signoff/sampler.toml) drives ``bootstrap_switch`` with
+the four phases from the testbench. It wakes from an empty Cb at 0.3 V, steps the input to 3.0 V and back
+to 0.3 V, then to 1.42 V, and through the sine's largest change between two samples (0.46 V, from 1.42 to
+1.88 V and back), each step taking 1 ns in the middle of a hold, and it holds the track-to-hold edge at
+3.0 V. ``pd`` asserted in the middle of a track joins the stimulus with the clock generator. The
+terminal-pair checker reads the deck as simulated and prints ``margin_mv``, ``peak_margin_mv`` and
+``model_card_margin_mv``.
+
+The locked soa row is about the sampler, so signoff prints this bench's figures and leaves the row
+unmeasured until the sampler exists. The table below gives the figures on the schematic and on the
+extracted cell at every corner.
+
+.. table:: soa bench figures
+
+   ========= ============================ ============================
+   Corner    schematic (margin, peak)     extracted (margin, peak)
+   ========= ============================ ============================
+   tt        -4.063, -1809.0              EXTRACTED
+   tt_cold   -4.077, -1809.4
+   tt_hot    -4.037, -1791.4
+   ss_cold   -3.921, -1903.8
+   ss_hot    -3.861, -1871.0
+   ff_cold   -4.525, -1736.1
+   ff_hot    -4.505, -1720.9
+   ========= ============================ ============================
+
+On the schematic the binding figure is the wake-up tail at every corner. The instant peak is Ms from the top
+plate to the gate at the 3.0 V track-to-hold edge (section 1.3), and the model-card figure, which no 3.3 V
+circuit can meet, lies 1.7 V below it.
 
 4 Layout
 ========
@@ -262,3 +480,36 @@ The gate wiring is about half of the lower end of the 20 to 40 fF assumed for Cp
 term beside the device capacitances. Of the 10.77 fF on the gate, 2.10 fF goes to ``vss`` and 2.40 fF to
 ``vdd``, and the rest couples to nets that move with the gate in track (``vin``, ``bot``, ``pwsw``) or in
 hold (``casc``, ``pg``).
+
+5 Requirements on the clock generator
+=====================================
+
+The clock generator of the sampler drives the four phases of this cell from ``clk`` and ``pd``. The
+table below lists what the cell needs from it. Every figure comes from the schematic runs named in the
+sections given.
+
+.. table:: Phase requirements
+
+   ============================================ ====================================================
+   Requirement                                  Reason
+   ============================================ ====================================================
+   ``pre`` rises at the start of the track      the transmission gate brings ``vout`` to ``vin``
+   window                                       before the boost (1.1)
+   ``trk`` rises at least 30 ns after ``pre``   at 25 ns M1 is beyond 3.3 V for 2.2 ns at ss_hot
+   at every corner, 40 ns by design             after a full-scale up-step (3.4)
+   ``pre`` falls after ``trk`` has risen        ``vout`` must not float, and the transmission gate
+   (5 ns in the benches)                        must be off well before the sampling instant
+   ``hld`` and ``hldd`` fall with the rising    the keeper Mk must not lift ``casc`` before the
+   edge of ``trk``, not of ``pre``              boost (1)
+   ``trk`` falls a non-overlap gap before       the sampling instant is the rising edge of ``hld``
+   ``hld`` rises, 2 ns in the benches           (1.3)
+   ``hldd`` rises about 0.5 ns after ``hld``    Ms holds the boosted top plate against the
+                                                discharged gate until ``bot`` falls (1.3)
+   the track window ends 250 ns after ``pre``   settling bound of 2.1
+   rises
+   ============================================ ====================================================
+
+A delay of 30 to 50 ns that tracks the process will serve, because the transmission gate is slowest at the
+slow corner too. Each nanosecond of pre-track comes out of the boosted part of the window. At 50 ns about
+185 ns remain, and M1 alone still settles a full-scale step (4.01 kOhm against a bound of 5.13 kOhm at ss
+85 C).

@@ -77,8 +77,10 @@ that the design carries, and the test or run that covers it. A cover that does n
      - At the start of track after a full-scale up-step the gate reaches ``vin + VGS`` while ``vout`` and
        the p-well still hold the old sample.
      - high
-     - The p-well follows the lower of ``vin`` and ``vout``. The gate excess remains in the classic cell.
-     - ``make boost`` measures the excess and its duration. The three recorded attempts are not made yet.
+     - The p-well follows the lower of ``vin`` and ``vout``. A pre-track transmission gate with its gates
+       on the rails brings ``vout`` to ``vin`` before the boost (design notes 1.1 and 3.3).
+     - ``make step`` and the soa bench (design notes 3.2 to 3.6). No gate pair of M1 is beyond 3.3 V for
+       1 ns in any case at any corner.
    * - R11
      - Magic cannot extract a cell with an isolbox.
      - medium
@@ -87,6 +89,16 @@ that the design carries, and the test or run that covers it. A cover that does n
      - signoff's pex items of both cells pass. Its lvs items are open under 'tool:' rows, and
        ``make deck-lvs`` matches both cells (tests/test_deck_lvs.py covers its reading of the verdict). The
        ``bulk_contact_removed`` fault is caught by it.
+   * - R12
+     - The gate-to-output excess is not confined to full-scale steps. The headroom ``3.3 V - VGS`` is about
+       0.2 V, so every track after an input change above it breaks the row, including the 0.46 V change
+       between two samples of the full-scale bin-7 sine (3.55 V for 11 ns at tt).
+     - high
+     - Three attempts are recorded in design notes 3.3. The pre-track transmission gate is kept, and the
+       boost is released 40 ns into the window, at least 30 ns at ss_hot (design notes 3.4 and 5).
+     - ``make step`` over step sizes of 0.2 to 2.7 V and loads of 1 to 8 pF at tt, ss_hot and ff_cold,
+       and the soa bench with the sine's largest step both ways. The row stays open on the coupling tails
+       of B3 (design notes 3.5).
 
 2 Cases of the second review
 ============================
@@ -108,21 +120,25 @@ exists, and carried on the pending list where it does not.
        selector then drains ``vin`` and the held ``vout`` into ``vss``.
      - high
      - Mbin sits in isolbox D2 with its p-well on ``bot``.
-     - ``make boost`` holds ``vout`` at 3.0 V with ``bot`` at ``vss``. The droop bench is not built yet.
+     - ``make step``, case flat2p0: a hold at ``vin = vout = 2.0 V`` moves ``vout`` by 1 to 2 uV over
+       235 ns at tt, ss_hot and ff_cold. The droop bench is not built yet.
    * - S2
      - The known M1 up-step excess hides any other device that is overstressed every cycle, because the
        row reports the worst pair only.
      - medium
-     - The terminal-pair checker lists every pair beyond the limit for more than 1 ns, not only the worst.
-     - ``make boost`` report. The project row over all pairs but M1's up-step pairs needs the soa bench
-       and is not built yet. On the boost run it would fail on the events of B3 and B4.
+     - The excess itself is removed by the pre-track phase (R12), so the row's worst pair is no longer a
+       known one. The terminal-pair checker lists every pair beyond the limit for more than 1 ns.
+     - The soa bench. The project row over all pairs but M1's was not added, because the locked row no
+       longer fails on M1 at all.
    * - S3
      - At the end of track the PMOS between the top plate and the gate sees the boosted top plate on one
        side and the discharged gate on the other.
      - high
-     - Mpu pulls ``pg`` up as the gate falls, which turns Ms off, and ``hldd`` follows ``hld`` by about
-       0.5 ns so the top plate comes down within 1 ns.
-     - ``make boost`` at tt, ss_hot and ff_cold, 3.0 V track-to-hold edge.
+     - Ms is in the device table (design notes 1). Mpu pulls ``pg`` up as the gate falls, and ``hldd``
+       follows ``hld`` by about 0.5 ns, so the top plate comes down within 1 ns. At high inputs Ms stays on
+       until then.
+     - The soa bench at all seven corners: Ms peaks at 5.02 to 5.20 V from top plate to gate and is beyond
+       3.3 V for 0.46 to 0.50 ns (design notes 1.3).
    * - S4
      - After power-down the first clock pulse may be dropped without notice.
      - medium

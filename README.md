@@ -11,14 +11,18 @@ a 12-bit track-and-hold for duty-cycled SAR front ends. The sampler takes 0.3 to
 ## Design
 
 The central cell is `bootstrap_switch`: an NMOS switch whose gate is driven from a bootstrap capacitor that
-is charged to the supply in hold and placed between the input and the gate in track. Every NMOS with a
-terminal on a boosted node sits in an isolbox with a local p-well rail, so that device pairs stay within the
-kit's 3.3 V maximum by construction. The exceptions are the start of track after a full-scale up-step,
-when M1 sees about 5.6 V from gate to drain for up to 45 ns, and coupling excesses of up to 80 mV, all
-from the schematic run of `make boost` on 2026-12-24 that doc/boost_transient.rst lists. The circuit, its
-phases and its first sizes are described in doc/design_notes.rst, and the review findings with their cover
-in doc/design_review.rst. `make boost` reruns the schematic boost transient of
-doc/boost_transient.rst at tt, ss_hot and ff_cold.
+is charged to the supply in hold and placed between the input and the gate in track. Each track window
+opens with a 40 ns pre-track phase, in which a transmission gate with its gates on the rails brings the
+output to the input, and only then is the gate boosted, so that the switch never sees the old sample
+against a boosted gate. Every NMOS with a terminal on a boosted node sits in an isolbox with a local p-well
+rail, so that device pairs stay within the kit's 3.3 V maximum by construction. What remains beyond it are
+coupling tails of a few millivolts on nodes held at a rail, which keep the soa row open (signoff/pending).
+The circuit, its phases, the three attempts at the start-of-track stress and the sizes are described in
+doc/design_notes.rst, and the review findings with their cover in doc/design_review.rst.
+
+Two schematic studies run outside the sign-off. `make boost` reruns the boost transient of
+doc/boost_transient.rst at tt, ss_hot and ff_cold, and `make step` runs the step study of the design
+notes (section 3) over the variants in design/attempts.
 
 | Cell | State |
 |---|---|
