@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from canvas import Box, Canvas, around, snap  # noqa: E402
+from canvas import GRID, M1_SPACE, STUB, VIA, VIA_PAD, Box, Canvas, around, snap  # noqa: E402
 from schematic import read_subckt  # noqa: E402
 
 devices = read_subckt(schematic, "bootstrap_switch")  # noqa: F821
@@ -31,23 +31,30 @@ WELL_OVER  = 1.0
 REGION_GAP = 2.4
 RING       = 1.05
 RING_TAP   = 0.95
+RAILS      = ("vdd", "vss")
 
 # Trunks of the bus between the columns, from the left column outwards
-# The gate trunk has a free slot on each side, as every fF on it costs boost. The
-# rail-to-rail pre and preb trunks sit at the far end, away from gate and top.
-BUS = ["top", None, "gate", None, "vdd", "qg", "pg", "casc", "hld", "vin", "vout", "vss", "bot", "pre", "preb"]
+# The gate trunk has a free slot on each side, as every fF on it costs boost. In hold
+# vin moves full scale while vout and the weakly held nodes must keep still, so the
+# vin trunk has bot (tied to vss in hold) on one side and vss on the other, and vout
+# lies beyond vss with only the short hld trunk after it.
+BUS = ["top", None, "gate", None, "vdd", "qg", "pg", "casc", "pre", "preb", "bot", "vin", "vss", "vout", "hld"]
 
 # A row runs left to right and names each device with the net of its leftmost strip.
-# Tracks below and above the row are listed from the row outwards.
+# Tracks below and above the row are listed from the row outwards. A strip drops to
+# its net's track below the row where there is one, and otherwise rises to the track
+# above. A gate rises to its track above, or crosses its channel on Metal3 to one below
+# where its net has none above. A screen is a rail at the height of the row, from its
+# end to the bus, between the tracks below and above.
 LEFT = [
     dict(name="pullup", kind="well", row=[("tap", "vdd"), ("Mpu", "pg"), ("Mk", "vdd")],
          below=["vdd", "pg", "casc"], above=["gate", "hld"]),
     dict(name="cascode", kind="isolbox", box="D3", row=[("tie", "casc"), ("Mc", "casc")],
          below=["gate", "casc"], above=["vdd"]),
     dict(name="pretrack_n", kind="substrate", row=[("tie", "vss"), ("Min", "preb"), ("Mtn", "vin"), ("tie", "vss")],
-         below=["preb", "vss", "vin", "vout"], above=["pre"]),
-    dict(name="switch", kind="isolbox", box="D1", row=[("tie", "pwsw"), ("Mw2", "vout"), ("Mw1", "pwsw"), ("Mwk", "pwsw"), ("M1", "vin")],
-         below=["vin", "vout", "pwsw"], above=["gate", "vin", "vout"], local=[("above", "vout")]),
+         below=["vin", "vss", "preb"], above=["pre", "vss", "vout"]),
+    dict(name="switch", kind="isolbox", box="D1", row=[("tie", "pwsw"), ("Mw2", "pwsw"), ("Mw1", "pwsw"), ("Mwk", "pwsw"), ("M1", "vin")],
+         below=["vin", "vss", "pwsw"], above=["gate", "vss", "vout"], screen="vss"),
     dict(name="driver", kind="well", row=[("tap", "top"), ("Mqp", "qg"), ("Ms", "top")],
          below=["gate", "top", "qg"], above=["pg"]),
     dict(name="precharge", kind="well", row=[("tap", "nwp"), ("Mw3", "nwp"), ("Mp", "vdd"), ("Mw4", "top")],
@@ -57,9 +64,9 @@ RIGHT = [
     dict(name="discharge", kind="substrate", row=[("tie", "vss"), ("Md", "vss"), ("Mb", "vss"), ("tie", "vss")],
          below=["vss", "casc", "bot"], above=["hld", "hldd"]),
     dict(name="bottom", kind="isolbox", box="D2", row=[("tie", "bot"), ("Mbin", "vin"), ("Mpb", "bot"), ("Mpt", "pg"), ("Mqn", "bot")],
-         below=["bot", "pg", "vin", "qg"], above=["gate", "trk", "pg"]),
-    dict(name="pretrack_p", kind="well", row=[("Mtp", "vout"), ("Mip", "preb"), ("tap", "vdd")],
-         below=["preb", "vdd", "vin", "vout"], above=["preb", "pre"]),
+         below=["vin", "bot", "qg"], above=["gate", "trk", "pg"], screen="vss"),
+    dict(name="pretrack_p", kind="well", row=[("Mtp", "vout"), ("Mip", "vdd"), ("tap", "vdd")],
+         below=["vin", "vdd"], above=["vout", "vdd", "preb", "pre"]),
 ]
 
 # ------------------------------------------------------------------------------
@@ -141,12 +148,26 @@ class Region:
                 canvas.drop(canvas.ntap(Box(cursor, top - height, cursor + width, top)), below[net])
             else:
                 nets, flip = strips(token, net)
-                mos = canvas.mos(devices[token], cursor, top - height, flip)
-                for strip, strip_net in zip(mos.strips, nets):
-                    canvas.drop(strip, below[strip_net])
-                canvas.drop(canvas.gate_contact(mos), above[devices[token].nets[1]])
-                self.mos[token] = mos
+                self.mos[token] = canvas.mos(devices[token], cursor, top - height, flip)
+                self.connect(token, nets)
             cursor += width + gap
+
+        # Rails as shields
+        # A vdd or vss track runs at least as far along the row as the tracks beside it.
+        for names, tracks in ((spec["below"], below), (spec["above"], above)):
+            for index, net in enumerate(names):
+                if net not in RAILS:
+                    continue
+                for neighbour in names[max(index - 1, 0):index + 2]:
+                    if tracks[neighbour].low is not None:
+                        tracks[net].reach(tracks[neighbour].low).reach(tracks[neighbour].high)
+
+        # Screen
+        self.screens = []
+        if spec.get("screen"):
+            edge = start + self.content + DEVICE_GAP if self.side == "right" else start - DEVICE_GAP
+            at   = (below[spec["below"][0]].at + above[spec["above"][0]].at) / 2
+            self.screens.append(canvas.track(spec["screen"], at).reach(edge))
 
         # Implant and oxide over the whole row
         # Neighbouring devices would leave slivers of pSD and ThickGateOx under the minimum space.
@@ -159,13 +180,41 @@ class Region:
         else:
             canvas.rect("thickgateox", Box(first - 0.27, floor - 0.52, last + 0.27, top + 0.52))
 
+    def connect(self, token, nets):
+        """The strips and the gate of a transistor to their tracks."""
+        mos   = self.mos[token]
+        gate  = canvas.gate_contact(mos)
+        entry = gate.cx
+        for strip, net in zip(mos.strips, nets):
+            if net in self.below:
+                canvas.drop(strip, self.below[net])
+                continue
+
+            # A strip that rises passes the gate contact and the via where the gate meets
+            # its track, and moves out to keep the Metal1 space to that via (a 0.5 um gate
+            # is too short for it). A strip under the contact goes over it on Metal3 from its
+            # lower end, and the gate then meets its track over its first finger.
+            beside = max(gate.x1 - strip.cx, strip.cx - gate.x2) - STUB / 2
+            if beside < M1_SPACE:
+                canvas.leap(strip.cx, strip.y1, self.above[net])
+                entry = mos.gates[0].cx
+                continue
+            short = M1_SPACE - (abs(strip.cx - gate.cx) - VIA / 2 - VIA_PAD - STUB / 2)
+            shift = math.ceil(max(short, 0) / GRID - 1e-6) * GRID
+            canvas.drop(strip, self.above[net], strip.cx + math.copysign(shift, strip.cx - gate.cx))
+
+        net = devices[token].nets[1]
+        if net in self.above:
+            canvas.drop(gate, self.above[net], entry)
+        else:
+            canvas.leap(gate.cx, gate.cy, self.below[net])
+
     def tracks(self):
-        return list(self.below.values()) + list(self.above.values())
+        return list(self.below.values()) + list(self.above.values()) + self.screens
 
     def bus_tracks(self):
         """The tracks that run to a trunk of their net."""
-        local = [getattr(self, side)[net] for side, net in self.spec.get("local", [])]
-        return [track for track in self.tracks() if track.net in trunks and track not in local]
+        return [track for track in self.tracks() if track.net in trunks]
 
 
 def stack(regions, place_x):
@@ -216,13 +265,6 @@ for region in left + right:
             canvas.cross(canvas.jump(ring, BUS_JUMP, "metal4"), trunks["vdd"])
         else:
             canvas.cross(ring, trunks["vdd"])
-
-# Output jumper between the two vout tracks of the switch isolbox
-# Only the lower track runs on to the vout trunk, which keeps the upper one short.
-switch = regions["switch"]
-jumper = canvas.trunk("vout", switch.isolation.inner.x1 + 0.3)
-canvas.cross(switch.below["vout"], jumper)
-canvas.cross(switch.above["vout"], jumper)
 
 # ------------------------------------------------------------------------------
 # Bootstrap capacitor
@@ -281,7 +323,7 @@ def port(net, track, offset=-1.0):
     canvas.label(net, "metal2", around(x, track.at, 0.3, 0.3))
 
 
-PORTS = [("vin", "switch", "below"), ("vout", "switch", "below"), ("pre", "pretrack_n", "above"), ("trk", "bottom", "above"),
+PORTS = [("vin", "switch", "below"), ("vout", "switch", "above"), ("pre", "pretrack_n", "above"), ("trk", "bottom", "above"),
          ("hld", "discharge", "above"), ("vdd", "precharge", "below"), ("vss", "discharge", "below")]
 for net, name, side in PORTS:
     port(net, getattr(regions[name], side)[net])

@@ -41,6 +41,8 @@ VIA_PAD     = 0.1
 TOPVIA      = 0.42
 TOPVIA_GAP  = 0.42
 TRACK       = 0.3
+STUB        = 0.16
+M1_SPACE    = 0.18
 
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS   = ["via1", "via2", "via3", "via4"]
@@ -328,10 +330,17 @@ class Canvas:
         """A Metal1 stub from a pin straight to a track, with a via up to it."""
         x = pin.cx if x is None else snap(x)
         if wire.at > pin.y2:
-            self.rect("metal1", Box(x - 0.08, pin.y1, x + 0.08, wire.at))
+            self.rect("metal1", Box(x - STUB / 2, pin.y1, x + STUB / 2, wire.at))
         elif wire.at < pin.y1:
-            self.rect("metal1", Box(x - 0.08, wire.at, x + 0.08, pin.y2))
+            self.rect("metal1", Box(x - STUB / 2, wire.at, x + STUB / 2, pin.y2))
         self.via(x, wire.at, "metal1", wire.layer)
+        wire.reach(x)
+
+    def leap(self, x, y, wire, layer="metal3"):
+        """A via stack from Metal1 at (x, y) and a wire on a higher metal across the row to a track."""
+        self.via(x, y, "metal1", layer)
+        self.rect(layer, Box(x - TRACK / 2, min(y, wire.at), x + TRACK / 2, max(y, wire.at)))
+        self.via(x, wire.at, wire.layer, layer)
         wire.reach(x)
 
     def jump(self, track, x, layer):

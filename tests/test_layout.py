@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 from collections import Counter
+from itertools import combinations
 from pathlib import Path
+import json
 import os
 import re
 import subprocess
@@ -29,6 +31,15 @@ for index in layout.layer_indexes():
     info = layout.get_info(index)
     for shape in top.shapes(index).each(pya.Shapes.STexts):
         print(info.layer, info.datatype, shape.text_string)
+"""
+
+WIRES = """
+import json
+space = {"schematic": schematic, "output": output, "__file__": generator}
+exec(compile(open(generator).read(), generator, "exec"), space)
+drawn = [[wire.net, wire.layer, wire.horizontal, wire.at, wire.low, wire.high]
+         for wire in space["canvas"].wires if wire.low is not None]
+print("wires", json.dumps(drawn))
 """
 
 # ------------------------------------------------------------------------------
@@ -152,6 +163,33 @@ def test_ports_labelled_on_metal(tmp_path, cell):
     ports  = re.search(rf"^\.subckt {cell} (.*)$", (CASES / f"{cell}.spice").read_text(), re.M)[1].split()
     nets   = {net for device in read_subckt(CASES / f"{cell}.spice", cell).values() for net in device.nets}
     assert set(ports) <= labels <= nets | set(ports)
+
+
+# vin moves full scale in hold, while vout holds the sample and the other nets named
+# here are held by weak devices. No track or trunk of vin may run beside one of them on
+# the same metal with nothing in between, and neither may vout beside pwsw or preb.
+QUIET = {"vin": {"vout", "pg", "qg", "pre", "preb", "gate", "casc", "pwsw"}, "vout": {"pwsw", "preb"}}
+PITCH = 0.7
+
+
+def test_vin_screened_from_quiet_nets(tmp_path):
+    script = tmp_path / "wires.py"
+    script.write_text(WIRES)
+    generator = ROOT / "layout" / "bootstrap_switch.py"
+    done = subprocess.run(["klayout", "-zz", "-rd", f"schematic={CASES / 'bootstrap_switch.spice'}",
+                           "-rd", f"output={tmp_path / 'wires.gds'}", "-rd", f"generator={generator}", "-r", str(script)],
+                          env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT)), capture_output=True, text=True, timeout=300)
+    assert "wires " in done.stdout, done.stdout + done.stderr
+    wires = json.loads(done.stdout.split("wires ", 1)[1])
+
+    beside = []
+    for one, two in combinations(wires, 2):
+        quiet = two[0] in QUIET.get(one[0], ()) or one[0] in QUIET.get(two[0], ())
+        overlap = min(one[5], two[5]) - max(one[4], two[4])
+        if quiet and one[1:3] == two[1:3] and abs(one[3] - two[3]) < 1.5 * PITCH and overlap > 0:
+            beside.append((one, two))
+    assert len(wires) > 50
+    assert not beside
 
 
 def test_short_isolbox_refused(tmp_path):
