@@ -376,26 +376,36 @@ terminal-pair checker reads the deck as simulated and prints ``margin_mv``, ``pe
 ``model_card_margin_mv``.
 
 The locked soa row is about the sampler, so signoff prints this bench's figures and leaves the row
-unmeasured until the sampler exists. The table below gives the figures on the schematic and on the
-extracted cell at every corner.
+unmeasured until the sampler exists. The table below gives the figures on the schematic (``signoff sim
+signoff/sampler.toml soa --schematic``, 2026-12-25, schematic commit 7e528e9) and on the extracted cell
+(``signoff sim signoff/sampler.toml soa``, 2026-12-25, klayout-pex netlist of ``make build`` at commit
+d32490e) at every corner.
 
 .. table:: soa bench figures
 
    ========= ============================ ============================
    Corner    schematic (margin, peak)     extracted (margin, peak)
    ========= ============================ ============================
-   tt        -4.063, -1809.0              EXTRACTED
-   tt_cold   -4.077, -1809.4
-   tt_hot    -4.037, -1791.4
-   ss_cold   -3.921, -1903.8
-   ss_hot    -3.861, -1871.0
-   ff_cold   -4.525, -1736.1
-   ff_hot    -4.505, -1720.9
+   tt        -4.063, -1843.3              -4.351, -1746.2
+   tt_cold   -4.077, -1832.3              -4.351, -1748.1
+   tt_hot    -4.037, -1823.7              -4.369, -1731.1
+   ss_cold   -3.921, -1918.7              -4.218, -1816.3
+   ss_hot    -3.861, -1896.3              -5.289, -1797.4
+   ff_cold   -4.525, -1762.3              -4.797, -1681.9
+   ff_hot    -4.505, -1752.7              -4.823, -1661.1
    ========= ============================ ============================
 
-On the schematic the binding figure is the wake-up tail at every corner. The instant peak is Ms from the top
-plate to the gate at the 3.0 V track-to-hold edge (section 1.3), and the model-card figure, which no 3.3 V
-circuit can meet, lies 1.7 V below it.
+On the schematic the binding figure is the wake-up tail at every corner, Mpt from gate to drain at
+3.304 to 3.305 V. The extracted cell keeps that pair at six corners and is 0.27 to 0.33 mV worse there. At
+ss_hot its binding pair is Md from gate to drain, which ``casc`` holds at 3.305 V for a nanosecond at the
+start of the 3.0 V track (791 ns): the rising gate couples into ``casc`` through 1.11 fF of wiring from
+the gate and 1.63 fF from ``pg``, and Mk, at 4 um and slowest at ss_hot, returns it to ``vdd`` too
+slowly. In a copy of the extracted netlist with Mk at 16 um, run by hand at ss_hot on 2026-12-25, the
+figure rose from -5.289 to -4.236 mV and the wake-up pair of Mpt took over again, so a wider Mk would
+only bring ss_hot in line with the other corners. It was not taken into the layout, because the row
+would still fail on the wake-up tail at every corner. The instant peak is Ms from the top plate to the
+gate at the 3.0 V track-to-hold edge (section 1.3), and the model-card figure, which no 3.3 V circuit can
+meet, lies 1.7 V below it.
 
 4 Layout
 ========
@@ -406,10 +416,15 @@ circuit can meet, lies 1.7 V below it.
 layout/bootstrap_switch.py draws the cell with the kit's SG13_dev PCells for the transistors, the isolboxes
 and Cb, and reads every size from the schematic netlist. The devices stand in rows, one row per region,
 and the regions form two columns on either side of a vertical bus of Metal2 to Metal4 trunks. The left
-column holds the pull-up PMOS (Mpu, Mk), the cascode in D3, the switch in D1 (Mw2, Mw1, Mwk, M1), the
-gate driver (Mqp, Ms) and the precharge PMOS (Mw3, Mp, Mw4). The right column holds the discharge stack in
-the substrate (Md, Mb) and the bottom-plate devices in D2 (Mbin, Mpb, Mpt, Mqn), with Cb above it. The
-gate trunk has a free slot on each side, because every femtofarad on it lowers the boost.
+column holds the pull-up PMOS (Mpu, Mk), the cascode in D3, the NMOS of the pre-track gate and its
+inverter in the substrate (Min, Mtn), the switch in D1 (Mw2, Mw1, Mwk, M1), the gate driver (Mqp, Ms) and
+the precharge PMOS (Mw3, Mp, Mw4). The right column holds the discharge stack in the substrate (Md, Mb),
+the bottom-plate devices in D2 (Mbin, Mpb, Mpt, Mqn) and the PMOS of the pre-track gate and its inverter
+(Mtp, Mip), with Cb above them. The cell measures 52.05 x 64.445 um. The gate trunk has a free slot on
+each side, because every femtofarad on it lowers the boost. In hold the ``vin`` trunk has ``bot``, which
+is then at ``vss``, on one side and ``vss`` on the other, and the ``vout`` trunk lies beyond ``vss``, so
+no trunk of a node that moves in hold runs beside ``vout``. The rows of D1 and D2 carry a ``vss`` rail
+between their lower and upper tracks as a screen.
 
 The isolboxes are drawn at the sizes that the rows need, and the schematic carries the same sizes, so
 LVS compares them.
@@ -439,9 +454,9 @@ extract a ptap1 device that the schematic does not hold.
 Every point of N+ Activ in the substrate must lie within 20 um of a substrate tie, and every point of N+
 in an isolated p-well within 20 um of a tie of that well. rules/latchup.py measures this with the
 Minkowski sum of the ties and a 128-sided circle, because the kit's LU.b only flags an N+ area that
-misses the sized ties altogether. In ``make build`` of commit 0faf932 the farthest N+ of
-``bootstrap_switch`` lies 4.22 um from a substrate tie and 9.60 um from a tie of its isolated p-well, and
-that of ``isolated_nmos`` 1.93 um from its well tie. The substrate figure agrees with a hand calculation
+misses the sized ties altogether. In ``make build`` and ``make latchup`` of commit
+d32490e (2026-12-25) the farthest N+ of ``bootstrap_switch`` lies 4.22 um from a substrate tie and
+8.20 um from a tie of its isolated p-well, and that of ``isolated_nmos`` 1.93 um from its well tie. The substrate figure agrees with a hand calculation
 from the drawn coordinates, 4.21 um from the corners of two ties in the row of the discharge stack.
 
 4.3 Extraction and LVS
@@ -461,25 +476,30 @@ otherwise, and on a missing or unreadable database. The deck compares device siz
 4.4 Wiring capacitance
 ----------------------
 
-The table below gives the wiring capacitance of the two boosted nodes and of the whole cell from the
-klayout-pex netlist of ``make build`` (commit 0faf932, 2026-12-24), with the capacitance that Magic
-extracts for the same nets in signoff's pex check of the same build. Each figure is the sum of every
-wiring capacitor on the net, to ground and to other nets.
+The table below gives the wiring capacitance of the two boosted nodes, of the two signal nodes and of the
+whole cell from the klayout-pex netlist of ``make build`` at commit d32490e (2026-12-25), which signoff's
+pex check reads as the cell's extracted view (it reports the same 117.8 fF). Each figure is the sum of
+every wiring capacitor on the net, to ground and to other nets.
 
 .. table:: Extracted wiring capacitance
 
-   ================ ================ ================
-   Net              klayout-pex      Magic
-   ================ ================ ================
-   gate             10.77 fF         11.52 fF
-   top              10.70 fF         11.13 fF
-   whole cell       86.11 fF         91.15 fF
-   ================ ================ ================
+   ================ ================ ==========================================================
+   Net              klayout-pex      Largest parts
+   ================ ================ ==========================================================
+   gate             12.12 fF         3.83 fF to ``vss``, 2.79 fF to ``vdd``, 1.11 fF to ``casc``
+   top              10.98 fF         5.24 fF to ``vss``, 2.37 fF to ``bot``
+   vin              14.98 fF         7.33 fF to ``vss``, 3.35 fF to ``bot``, 1.17 fF to ``pwsw``
+   vout             9.32 fF          5.94 fF to ``vss``, 1.04 fF to ``vdd``, 0.69 fF to ``pwsw``
+   whole cell       117.84 fF
+   ================ ================ ==========================================================
 
-The gate wiring is about half of the lower end of the 20 to 40 fF assumed for Cp in 2.2, where it was only one
-term beside the device capacitances. Of the 10.77 fF on the gate, 2.10 fF goes to ``vss`` and 2.40 fF to
-``vdd``, and the rest couples to nets that move with the gate in track (``vin``, ``bot``, ``pwsw``) or in
-hold (``casc``, ``pg``).
+The gate wiring is well under the lower end of the 20 to 40 fF assumed for Cp in 2.2, where it was only
+one term beside the device capacitances. Between ``vin`` and ``vout`` the wiring holds 0.47 fF, down from
+5.02 fF before the ``vin`` trunk was screened, and ``vin`` couples 0.11 fF into ``pg``, 0.06 fF into
+``qg`` and 0.36 fF into the gate. The second extraction was made once, at commit 0faf932 (2026-12-24),
+when signoff's pex check still extracted the cell with Magic: for the same nets Magic gave 11.52 fF on the
+gate, 11.13 fF on the top plate and 91.15 fF for the whole cell against 10.77, 10.70 and 86.11 fF from
+klayout-pex, within 7 %.
 
 5 Requirements on the clock generator
 =====================================

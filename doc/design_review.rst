@@ -51,7 +51,8 @@ that the design carries, and the test or run that covers it. A cover that does n
    * - R5
      - A switch sized for SFDR at 953 kHz settles with margin at half width.
      - medium
-     - M1 is sized by settling at 62 % of the bound at ss_hot (design notes 2.1).
+     - M1 is sized by settling at 74 % of the bound at ss_hot, 5.41 kOhm once the pre-track phase has
+       taken 40 ns of the window, and reaches 148 % of it at half width (design notes 2.1).
      - Not built yet: the ``switch_width_halved`` fault.
    * - R6
      - Input-dependent charge at turn-off with a moving p-well.
@@ -183,18 +184,26 @@ The cases below came up in the schematic runs of this cell.
        a real source is not measured yet.
    * - B3
      - Nodes held at a rail by a transistor are pushed past it by coupling for longer than 1 ns. The
-       precharge of an empty Cb lifts ``pg`` about 20 mV above ``vdd`` for 26 to 60 ns, and a full-scale
-       input step in 1 ns during hold pulls the gate about 7 mV below ``vss`` for some 5 ns.
-     - low
+       precharge of an empty Cb lifts ``pg`` about 20 mV above ``vdd`` for 24 to 60 ns, and a full-scale
+       input step in 1 ns during hold pulls the gate up to 8 mV below ``vss`` for some 5 ns. With M1's
+       excess gone these tails set the soa figure: -3.861 to -4.525 mV on the schematic and -4.218 to
+       -5.289 mV on the extracted cell over the seven corners.
+     - high
      - Mpu, Mpt, Mk, Mc and Md were widened, which removed a 28 mV excess of ``casc`` at the start of
-       track and halved the others. The rest is open.
-     - ``make boost`` lists every pair beyond 3.3 V for more than 1 ns.
+       track and halved the others. Mwk at 0.6 / 0.6 um and Mip at 8 um mended two more (design notes
+       3.5). The wake-up tail on ``pg`` is open: a doubled Mpu halved it but cost 60 mV of VGS, and the
+       bulk of Ms on ``nwp`` overstressed Ms in track. The soa row stays open on it.
+     - ``make boost`` lists every pair beyond 3.3 V for more than 1 ns, and the soa bench reads the
+       binding figure at seven corners. A rerun at ``reltol=1e-5`` kept -4.063 mV at tt.
    * - B4
-     - At ss_hot the rising edge of ``hld`` lifts ``casc`` to 3.38 V for about 2 ns at the start of every
-       hold, across the drain of Md.
-     - low
-     - None yet.
-     - ``make boost``, ss_hot.
+     - The rising edge of ``hld`` lifts ``casc`` to 3.38 V for about 2 ns at the start of every hold at
+       ss_hot, across the drain of Md. On the extracted cell the rising gate at the start of the 3.0 V
+       track also holds ``casc`` at 3.305 V for a nanosecond through 1.11 fF of wiring from the gate and
+       1.63 fF from ``pg``, which sets the extracted figure at ss_hot (-5.289 mV).
+     - medium
+     - None taken. Mk at 16 um, tried in a copy of the extracted netlist, brought ss_hot to -4.236 mV and
+       left the wake-up tail of B3 as the worst pair (design notes 3.6).
+     - ``make boost``, ss_hot, and the soa bench on the extracted cell.
    * - B5
      - The kit's ptap1 PCell carries a ``sub!`` text over a Substrate marker, which the LVS decks extract as
        a ptap1 device that no schematic holds.
