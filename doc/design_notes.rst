@@ -143,7 +143,10 @@ independent of the input level (design/hand/ron_per_width.sp, ngspice operating 
 with W 0.7 um in two fingers of 0.35 um, which gives 4.01 kOhm, or 74 % of the bound. At half width the
 same corner gives 8.03 kOhm, or 148 % of the bound. Once the transmission gate has left at most 65 mV
 (section 3.4), M1 needs ``ln(65 mV / 329.6 uV) = 5.28`` time constants, which relaxes the bound to
-9.2 kOhm. Every schematic run of the step study (section 3.2) ends its window within 2.2 uV of the input.
+9.2 kOhm. Every schematic run of the step study (section 3.2) with the 4 pF load ends its window within
+2.2 uV of the input (``make step STEP_VARIANTS=schematic``, 2026-12-25). The study also loads the cell
+with 1, 2 and 8 pF. At 8 pF, twice the sampling capacitor that the cell is sized for, the full-scale
+up-step at ss_hot ends 353.5 uV short, beyond half an LSB, as the bound for that load is 2.7 kOhm.
 
 2.2 Bootstrap capacitor
 -----------------------
@@ -320,6 +323,12 @@ for four pre-track times (``make step`` on 2026-12-25, variants tpre20, tpre25, 
 At 25 ns M1's gate-to-drain pair is still beyond 3.3 V for about 2 ns at ss_hot. The boost must
 therefore not be released before 30 ns at ss_hot, and 40 ns is the design value. The full-scale
 down-step leaves at most 8 mV at 40 ns.
+
+The pre-track time scales with the load. In the same run of the schematic variant with 8 pF, the
+full-scale up-step at ss_hot leaves M1 256 mV beyond 3.3 V from gate to drain for 22.6 ns
+(``margin_mv`` -237.9), while 1 and 2 pF and the 0.46 V step at 8 pF keep the wake-up figure. The
+transmission gate and the 40 ns are sized for the 4 pF sampling capacitor, and a larger load needs a
+wider gate or a longer phase.
 
 3.5 Coupling tails
 ------------------
