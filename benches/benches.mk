@@ -118,24 +118,11 @@ build/step/%/waves.txt: benches/step.sp $(BOOST_CELL) $$(wildcard design/attempt
 build/step/%/terminal_pairs.txt: build/step/%/waves.txt src/brosize/terminal_pairs.py | $(PYTHON_ENV)
 	$(PYTHON) -m brosize.terminal_pairs $(@D)/step.sp $< --top x1 > $@
 
-# One line a run: margin, worst sustained pair and its longest run, VGS late in
-# the track and the settling figure at the sampling instant.
-build/step/%/report.txt: $$(foreach c,$(STEP_CORNERS),$$(foreach k,$(STEP_CASES),build/step/$$*-$$c-$$k/terminal_pairs.txt))
+# One line a run: margin, worst sustained pair and its longest run, M1's gate-to-
+# drain excess, VGS late in the track, settling at the sampling instant and the
+# change of the held output over the first hold.
+build/step/%/report.txt: $$(foreach c,$(STEP_CORNERS),$$(foreach k,$(STEP_CASES),build/step/$$*-$$c-$$k/terminal_pairs.txt)) src/brosize/step_report.py
 	mkdir -p $(@D)
-	{ echo "step study of $*, made by make step on `date -u +%F`"; \
-	  printf '%-8s %-10s %10s %-16s %9s %12s %9s %9s %12s\n' corner case margin_mv worst_pair run_ns m1_gd_mv m1_gd_ns vgs_v settle_uv; \
-	  for corner in $(STEP_CORNERS); do for case in $(STEP_CASES); do \
-	    run=build/step/$*-$$corner-$$case; \
-	    awk -v corner=$$corner -v case=$$case -v logfile=$$run/run.log ' \
-	      /^margin_mv/ { margin = $$3 } \
-	      /^sustained/ { device = $$2; pair = $$3 } \
-	      /^pairs beyond/ { table = 1 } \
-	      /^device +model/ { table = 0 } \
-	      table && $$1 == device && $$2 == pair && $$4 > longest { longest = $$4 } \
-	      table && $$1 == "x1.xm1" && $$2 == "gd" && $$6 > m1excess { m1excess = $$6; m1run = $$4 } \
-	      END { while ((getline line < logfile) > 0) { split(line, f, " "); \
-	              if (f[1] == "vgs_track_v") vgs = f[3]; if (f[1] == "settle_uv") settle = f[3] } \
-	            if (vgs == "" || settle == "" || margin == "") exit 1; \
-	            printf "%-8s %-10s %10s %-16s %9.1f %12.3f %9.1f %9.3f %12.1f\n", corner, case, \
-	                   margin, device " " pair, longest, m1excess, m1run, vgs, settle }' $$run/terminal_pairs.txt || exit 1; \
-	  done; done; } > $@
+	$(PYTHON) -m brosize.step_report "step study of $*, made by make step on `date -u +%F`" \
+	    $(foreach c,$(STEP_CORNERS),$(foreach k,$(STEP_CASES),build/step/$*-$c-$k)) > $@.part
+	mv $@.part $@

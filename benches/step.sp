@@ -71,10 +71,14 @@ meas tran settle_uv  find offset when v(hld)=1.65 rise=2
 let settle_uv = settle_uv * 1e6
 meas tran gate_peak_v   max  v(x1.gate) from=750n to=1000n
 
-* The first hold holds vfrom and sees the input step at 625 ns.
-meas tran vout_early find v(vout) at=510n
-meas tran vout_late  find v(vout) at=745n
-let hold_change_uv = (vout_late - vout_early) * 1e6
+* The first hold holds vfrom and sees the input step at 625 ns. meas keeps
+* seven digits, which would round a held level near 2 V to 1 uV, so the change
+* is taken from the small offset to vin plus the input step itself.
+meas tran offset_early find offset at=510n
+meas tran offset_late  find offset at=745n
+meas tran vin_early    find v(vin) at=510n
+meas tran vin_late     find v(vin) at=745n
+let hold_change_uv = ((offset_late - offset_early) + (vin_late - vin_early)) * 1e6
 
 print vgs_track_v settle_uv gate_peak_v hold_change_uv
 

@@ -254,7 +254,10 @@ simulated, and each run through the whole step study of 2026-12-25. The table be
 over the 4 pF cases at the three corners. The settling figure is the worst distance of ``vout`` from
 ``vin`` at the sampling instant, VGS is read 5 ns before the end of the 3.0 V track, and the held output
 is the worst change of ``vout`` from 8 to 243 ns into the hold in which the input steps
-(``hold_change_uv``). That change is the subject of the hold-isolation work and fails the droop row in
+(``hold_change_uv``). It is taken from the offset of ``vout`` to ``vin`` plus the input step, because
+ngspice's meas keeps seven digits and rounds a level near 2 V to 1 uV. On five runs of the schematic
+variant (2026-12-25) a second reading, ``vout`` interpolated in the waveform file at both instants,
+agreed within 0.5 uV. That change is the subject of the hold-isolation work and fails the droop row in
 every attempt, but an attempt must not make it worse.
 
 .. table:: Attempts at the start-of-track excess, make step on 2026-12-25
@@ -359,6 +362,32 @@ bulk is the top plate, faster than Mpu returns ``pg`` to ``vdd``. Doubling Mpu h
 but took 60 mV off VGS through its gate capacitance, and moving the bulk of Ms and Mqp onto ``nwp`` put
 3.49 V on Ms from gate to bulk in track, because ``nwp`` floats up to 3.78 V at low inputs. Neither was
 kept. The other tails scale with the edge of the input step, here 2.7 V in 1 ns.
+
+The tail follows from the way ``pg`` is held. While the top plate rises, a displacement current
+``C dV/dt`` flows through the coupling capacitance into ``pg``, and Mpu can only return it by letting
+``pg`` sit above ``vdd`` by that current times its on-resistance. The level therefore stays above
+``vdd`` for as long as the top plate rises, and since the limit equals the 3.3 V supply, any such
+current breaks the row. A third trial slowed the wake-up charge instead. In copies of the schematic soa
+deck at tt, each run by hand on 2026-12-25, the peak excess of Mpt from gate to drain scaled with the
+rate of the top plate, and the run above the limit grew in proportion:
+
+.. table:: Wake-up tail against the rate of the top plate, schematic soa deck, tt
+
+   ==================== ============ ================= =============
+   Change               margin_mv    peak excess (mV)  run (ns)
+   ==================== ============ ================= =============
+   none (Mp 2 um)       -4.063       20.7              38.9
+   Mp at 1 um           -2.183       10.8              71.8
+   Mp at 0.5 um         -1.209       5.7               127.0
+   Mpu at 8 um          -2.074       12.0              38.0
+   ==================== ============ ================= =============
+
+Each halving of the rate halves the excess, and none brings it to zero. A smaller Mp also slows the
+recharge of Cb in every hold, and at 0.5 um the worst pair moves to the down-step tail of Mc. With these
+three attempts (a wider Mpu, Ms on ``nwp``, a slower charge), the wake-up tail is out of reach for the
+present way of holding ``pg``. A fix needs ``pg`` held by a path that can sink the coupled current
+without rising above ``vdd``, or a wake-up in which the top plate does not move while ``pg`` is held
+against ``vss``-side nodes; neither is built.
 
 Three changes made while choosing the sizes did mend tails. Mwk at 0.6 / 0.6 um lifts the p-well within
 1 ns of the boost, where the classic 0.3 / 2 um device left M1 31.8 mV beyond the limit from gate to bulk

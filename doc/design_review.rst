@@ -121,8 +121,9 @@ exists, and carried on the pending list where it does not.
        selector then drains ``vin`` and the held ``vout`` into ``vss``.
      - high
      - Mbin sits in isolbox D2 with its p-well on ``bot``.
-     - ``make step``, case flat2p0: a hold at ``vin = vout = 2.0 V`` moves ``vout`` by 1 to 2 uV over
-       235 ns at tt, ss_hot and ff_cold. The droop bench is not built yet.
+     - ``make step``, case flat2p0: a hold at ``vin = vout = 2.0 V`` moves ``vout`` by less than 0.04 uV
+       over 235 ns at tt, ss_hot and ff_cold (``make step STEP_VARIANTS=schematic``, 2026-12-25). The
+       droop bench is not built yet.
    * - S2
      - The known M1 up-step excess hides any other device that is overstressed every cycle, because the
        row reports the worst pair only.

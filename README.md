@@ -22,7 +22,9 @@ doc/design_notes.rst, and the review findings with their cover in doc/design_rev
 
 Two schematic studies run outside the sign-off. `make boost` reruns the boost transient of
 doc/boost_transient.rst at tt, ss_hot and ff_cold, and `make step` runs the step study of the design
-notes (section 3) over the variants in design/attempts.
+notes (section 3) over the variants in design/attempts. Both read every run with the terminal-pair
+checker (`python -m brosize.terminal_pairs`), and `make step` writes one line a run into
+build/step/VARIANT/report.txt with `python -m brosize.step_report`.
 
 | Cell | State |
 |---|---|
