@@ -24,23 +24,34 @@ boost_models = $(or $(word $1,$(boost_corner_$2)),$(error no boost corner $2))
 
 boost: build/boost/report.txt
 
-# ngspice -b exits 0 after a failed measure or a missing vector, so the log is
-# searched for errors and the waveform file must exist.
-build/boost/%/waves.txt: benches/boost.sp $(BOOST_CELL)
+# A run folder holds the kit's .spiceinit, the cell netlist as cell.spice and the
+# deck with its three corner lines swapped. $1 is the deck, $2 the corner, $3 the
+# cell netlist.
+define corner_folder
 	rm -rf $(@D)
 	mkdir -p $(@D)
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(@D)/
-	cp $(BOOST_CELL) $(@D)/cell.spice
-	sed -e 's/^\.lib cornerMOShv\.lib mos_tt$$/.lib cornerMOShv.lib $(call boost_models,1,$*)/' \
-	    -e 's/^\.lib cornerCAP\.lib cap_typ$$/.lib cornerCAP.lib $(call boost_models,2,$*)/' \
-	    -e 's/^\.temp 27$$/.temp $(call boost_models,3,$*)/' \
-	    benches/boost.sp > $(@D)/boost.sp
-	test `grep -c -x -e '.lib cornerMOShv.lib $(call boost_models,1,$*)' \
-	    -e '.lib cornerCAP.lib $(call boost_models,2,$*)' \
-	    -e '.temp $(call boost_models,3,$*)' $(@D)/boost.sp` -eq 3
-	cd $(@D) && $(NGSPICE) -b boost.sp > run.log 2>&1
+	cp $3 $(@D)/cell.spice
+	sed -e 's/^\.lib cornerMOShv\.lib mos_tt$$/.lib cornerMOShv.lib $(call boost_models,1,$2)/' \
+	    -e 's/^\.lib cornerCAP\.lib cap_typ$$/.lib cornerCAP.lib $(call boost_models,2,$2)/' \
+	    -e 's/^\.temp 27$$/.temp $(call boost_models,3,$2)/' \
+	    $1 > $(@D)/$(notdir $1)
+	test `grep -c -x -e '.lib cornerMOShv.lib $(call boost_models,1,$2)' \
+	    -e '.lib cornerCAP.lib $(call boost_models,2,$2)' \
+	    -e '.temp $(call boost_models,3,$2)' $(@D)/$(notdir $1)` -eq 3
+endef
+
+# ngspice -b exits 0 after a failed measure or a missing vector, so the log is
+# searched for errors and the waveform file must exist.
+define corner_run
+	cd $(@D) && $(NGSPICE) -b $(notdir $1) > run.log 2>&1
 	! grep -i -n 'error' $(@D)/run.log
 	test -s $@
+endef
+
+build/boost/%/waves.txt: benches/boost.sp $(BOOST_CELL)
+	$(call corner_folder,benches/boost.sp,$*,$(BOOST_CELL))
+	$(call corner_run,benches/boost.sp)
 
 build/boost/%/terminal_pairs.txt: build/boost/%/waves.txt src/brosize/terminal_pairs.py \
                                   src/brosize/waveforms.py | $(PYTHON_ENV)
@@ -97,23 +108,11 @@ step_cell    = $(or $(wildcard $(call step_dir,$1)/cell.spice),$(BOOST_CELL))
 step: $(STEP_VARIANTS:%=build/step/%/report.txt)
 
 build/step/%/waves.txt: benches/step.sp $(BOOST_CELL) $$(wildcard design/attempts/$$(firstword $$(subst -, ,$$*))/*)
-	rm -rf $(@D)
-	mkdir -p $(@D)
-	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(@D)/
-	cp $(call step_cell,$*) $(@D)/cell.spice
+	$(call corner_folder,benches/step.sp,$(call step_word,2,$*),$(call step_cell,$*))
 	{ set -- $(call step_case,$*); \
 	  echo ".param vfrom = $$1"; echo ".param vto = $$2"; echo ".param cload = $$3"; \
 	  cat $(call step_dir,$*)/dut.sp; } > $(@D)/case.sp
-	sed -e 's/^\.lib cornerMOShv\.lib mos_tt$$/.lib cornerMOShv.lib $(call boost_models,1,$(call step_word,2,$*))/' \
-	    -e 's/^\.lib cornerCAP\.lib cap_typ$$/.lib cornerCAP.lib $(call boost_models,2,$(call step_word,2,$*))/' \
-	    -e 's/^\.temp 27$$/.temp $(call boost_models,3,$(call step_word,2,$*))/' \
-	    benches/step.sp > $(@D)/step.sp
-	test `grep -c -x -e '.lib cornerMOShv.lib $(call boost_models,1,$(call step_word,2,$*))' \
-	    -e '.lib cornerCAP.lib $(call boost_models,2,$(call step_word,2,$*))' \
-	    -e '.temp $(call boost_models,3,$(call step_word,2,$*))' $(@D)/step.sp` -eq 3
-	cd $(@D) && $(NGSPICE) -b step.sp > run.log 2>&1
-	! grep -i -n 'error' $(@D)/run.log
-	test -s $@
+	$(call corner_run,benches/step.sp)
 
 build/step/%/terminal_pairs.txt: build/step/%/waves.txt src/brosize/terminal_pairs.py | $(PYTHON_ENV)
 	$(PYTHON) -m brosize.terminal_pairs $(@D)/step.sp $< --top x1 > $@

@@ -2,33 +2,34 @@
 * cell.spice    first pre-track sizing of the switch
 * ------------------------------------------------------------------------------
 * The classic netlist of commit 7cd98f2 with the pre port, the transmission
-* gate Mtn and Mtp, and the inverter Min and Mip added by hand.
+* gate Mtn and Mtp, and the inverter Min and Mip added by hand. The default multiplier
+* of one is taken off each device.
 
 .subckt bootstrap_switch vin vout pre trk hld hldd vdd vss
-XM1 vout gate vin pwsw sg13_hv_nmos w=0.7u l=0.6u ng=2 m=1
-XMw1 pwsw vout vin pwsw sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
-XMw2 pwsw vin vout pwsw sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
-XMwk pwsw gate vin pwsw sg13_hv_nmos w=0.3u l=2u ng=1 m=1
-XMbin vin gate bot bot sg13_hv_nmos w=2u l=0.6u ng=1 m=1
-XMpb pg gate bot bot sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
-XMpt pg trk bot bot sg13_hv_nmos w=3u l=0.6u ng=1 m=1
-XMqn qg pg bot bot sg13_hv_nmos w=0.3u l=1u ng=1 m=1
-XMc gate vdd casc casc sg13_hv_nmos w=8u l=0.6u ng=2 m=1
-XMd casc hld vss vss sg13_hv_nmos w=8u l=0.6u ng=2 m=1
-XMb bot hldd vss vss sg13_hv_nmos w=8u l=0.6u ng=4 m=1
-XMp top qg vdd nwp sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XMw3 nwp qg vdd nwp sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
-XMw4 nwp vdd top nwp sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
-XMs gate pg top top sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XMqp qg pg top top sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XMpu pg gate vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-XMk casc hld vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-XCb top bot cap_cmim w=24u l=24u m=1
+XM1 vout gate vin pwsw sg13_hv_nmos w=0.7u l=0.6u ng=2
+XMw1 pwsw vout vin pwsw sg13_hv_nmos w=0.3u l=0.6u ng=1
+XMw2 pwsw vin vout pwsw sg13_hv_nmos w=0.3u l=0.6u ng=1
+XMwk pwsw gate vin pwsw sg13_hv_nmos w=0.3u l=2u ng=1
+XMbin vin gate bot bot sg13_hv_nmos w=2u l=0.6u ng=1
+XMpb pg gate bot bot sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMpt pg trk bot bot sg13_hv_nmos w=3u l=0.6u ng=1
+XMqn qg pg bot bot sg13_hv_nmos w=0.3u l=1u ng=1
+XMc gate vdd casc casc sg13_hv_nmos w=8u l=0.6u ng=2
+XMd casc hld vss vss sg13_hv_nmos w=8u l=0.6u ng=2
+XMb bot hldd vss vss sg13_hv_nmos w=8u l=0.6u ng=4
+XMp top qg vdd nwp sg13_hv_pmos w=2u l=0.5u ng=1
+XMw3 nwp qg vdd nwp sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMw4 nwp vdd top nwp sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMs gate pg top top sg13_hv_pmos w=2u l=0.5u ng=1
+XMqp qg pg top top sg13_hv_pmos w=1u l=0.5u ng=1
+XMpu pg gate vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMk casc hld vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XCb top bot cap_cmim w=24u l=24u
 XD1 pwsw vdd vss isolbox l=14u w=8u
 XD2 bot vdd vss isolbox l=12u w=11u
 XD3 casc vdd vss isolbox l=7u w=9u
-XMtn vin pre vout vss sg13_hv_nmos w=2u l=0.6u ng=1 m=1
-XMtp vin preb vout vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-XMin preb pre vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
-XMip preb pre vdd vdd sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+XMtn vin pre vout vss sg13_hv_nmos w=2u l=0.6u ng=1
+XMtp vin preb vout vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMin preb pre vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMip preb pre vdd vdd sg13_hv_pmos w=1.2u l=0.5u ng=1
 .ends
