@@ -37,6 +37,7 @@ bootstrap switch boost transient
 
 vdd   vdd  0 3.3
 vss   vss  0 0
+vpd   pd   0 0
 
 vpre  pre  0 pulse(0 3.3 {first} {edge} {edge} {tpre+tover-edge} {period})
 vtrk  trk  0 pulse(0 3.3 {first+tpre} {edge} {edge} {track-tpre-edge} {period})
@@ -53,14 +54,14 @@ vin   vin  0 pwl(0 {vlow}
 +               {first+track+period/4} {vlow}  {first+track+period/4+vstep} {vhigh}
 +               {first+track+5*period/4} {vhigh} {first+track+5*period/4+vstep} {vlow})
 
-X1    vin vout pre trk hld hldd vdd vss bootstrap_switch
+X1    vin vout pre trk hld hldd pd vdd vss bootstrap_switch
 Cload vout 0 4p
 
 * Cboot starts empty, and the held output starts at the first track's input.
 * The isolated p-well starts at vout, and the gate and cascode node at vss,
 * where the first hold holds them. Left free, the initial operating point puts
 * the p-well near -5.6 V and the gate near -0.7 V, an instant no circuit reaches.
-.ic v(x1.top)=0 v(x1.bot)=0 v(vout)={vlow} v(x1.pwsw)={vlow} v(x1.gate)=0 v(x1.casc)=0
+.ic v(x1.top)=0 v(x1.bot)=0 v(vout)={vlow} v(x1.pwsw)=0 v(x1.gate)=0 v(x1.casc)=0
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -92,8 +93,8 @@ meas tran bot_shift_high_v find shift when vgs=0.7 fall=2
 print vgs_first_v vgs_high_v vgs_low_v gate_peak_v vout_high_v vout_low_v
 print bot_shift_low_v bot_shift_high_v
 
-wrdata waves.txt v(vin) v(vout) v(pre) v(trk) v(hld) v(hldd) v(vdd) v(vss)
-+ v(x1.gate) v(x1.top) v(x1.bot) v(x1.pg) v(x1.qg) v(x1.casc) v(x1.nwp) v(x1.pwsw) v(x1.preb)
+wrdata waves.txt v(vin) v(vout) v(pre) v(trk) v(hld) v(hldd) v(pd) v(vdd) v(vss)
++ v(x1.gate) v(x1.top) v(x1.bot) v(x1.pg) v(x1.qg) v(x1.casc) v(x1.nwp) v(x1.pwsw) v(x1.preb) v(x1.vp)
 
 .endc
 

@@ -39,6 +39,7 @@ bootstrap switch input step transient
 
 vdd   vdd  0 3.3
 vss   vss  0 0
+vpd   pd   0 0
 
 vpre  pre  0 pulse(0 3.3 {first} {edge} {edge} {tpre+tover-edge} {period})
 vtrk  trk  0 pulse(0 3.3 {first+tpre} {edge} {edge} {track-tpre-edge} {period})

@@ -32,41 +32,49 @@ REGION_GAP = 2.4
 RING       = 1.05
 RING_TAP   = 0.95
 RAILS      = ("vdd", "vss")
+SHIELD     = 0.2
 
 # Trunks of the bus between the columns, from the left column outwards
 # The gate trunk has a free slot on each side, as every fF on it costs boost. In hold
 # vin moves full scale while vout and the weakly held nodes must keep still, so the
-# vin trunk has bot (tied to vss in hold) on one side and vss on the other, and vout
-# lies beyond vss with only the short hld trunk after it.
-BUS = ["top", None, "gate", None, "vdd", "qg", "pg", "casc", "pre", "preb", "bot", "vin", "vss", "vout", "hld"]
+# vin trunk has bot and pwsw (both tied to vss in hold) on one side and vss on the
+# other, and vout lies beyond vss with only the short hld trunk after it. vp, the
+# source of the precharge PMOS, is held by the power-down switch alone and has vdd
+# on one side and a free slot towards qg on the other, because qg and the top plate
+# would lift it above vdd at every boost.
+BUS = ["top", None, "gate", None, "vdd", "vp", None, "qg", "pg", "casc", "pre", "preb", "pwsw", "bot", "vin", "vss", "vout", "hld"]
 
 # A row runs left to right and names each device with the net of its leftmost strip.
 # Tracks below and above the row are listed from the row outwards. A strip drops to
 # its net's track below the row where there is one, and otherwise rises to the track
 # above. A gate rises to its track above, or crosses its channel on Metal3 to one below
 # where its net has none above. A screen is a rail at the height of the row, from its
-# end to the bus, between the tracks below and above.
+# end to the bus, between the tracks below and above. A shielded device gets a Metal1
+# line on a rail over each gate, dropped to the rail's track below, so that its source
+# and drain strips do not face each other.
 LEFT = [
     dict(name="pullup", kind="well", row=[("tap", "vdd"), ("Mpu", "pg"), ("Mk", "vdd")],
          below=["vdd", "pg", "casc"], above=["gate", "hld"]),
     dict(name="cascode", kind="isolbox", box="D3", row=[("tie", "casc"), ("Mc", "casc")],
          below=["gate", "casc"], above=["vdd"]),
     dict(name="pretrack_n", kind="substrate", row=[("tie", "vss"), ("Min", "preb"), ("Mtn", "vin"), ("tie", "vss")],
-         below=["vin", "vss", "preb"], above=["pre", "vss", "vout"]),
-    dict(name="switch", kind="isolbox", box="D1", row=[("tie", "pwsw"), ("Mw2", "pwsw"), ("Mw1", "pwsw"), ("Mwk", "pwsw"), ("M1", "vin")],
-         below=["vin", "vss", "pwsw"], above=["gate", "vss", "vout"], screen="vss"),
+         below=["vin", "vss", "preb"], above=["pre", "vss", "vout"], shield={"Mtn": "vss"}),
+    dict(name="switch", kind="isolbox", box="D1", row=[("tie", "pwsw"), ("Mwk", "pwsw"), ("M1", "vin")],
+         below=["vin", "vss", "pwsw"], above=["gate", "vss", "vout"], screen="vss", shield={"M1": "vss"}),
     dict(name="driver", kind="well", row=[("tap", "top"), ("Mqp", "qg"), ("Ms", "top")],
          below=["gate", "top", "qg"], above=["pg"]),
-    dict(name="precharge", kind="well", row=[("tap", "nwp"), ("Mw3", "nwp"), ("Mp", "vdd"), ("Mw4", "top")],
-         below=["vdd", "top", "nwp"], above=["qg", "vdd"]),
+    dict(name="precharge", kind="well", row=[("tap", "nwp"), ("Mw3", "nwp"), ("Mp", "vp"), ("Mw4", "top")],
+         below=["vp", "vdd", "top", "nwp"], above=["qg", "vdd"]),
+    dict(name="powerdown", kind="well", row=[("tap", "vdd"), ("Mpd", "vdd")],
+         below=["vp", "vdd"], above=["pd"]),
 ]
 RIGHT = [
-    dict(name="discharge", kind="substrate", row=[("tie", "vss"), ("Md", "vss"), ("Mb", "vss"), ("tie", "vss")],
-         below=["vss", "casc", "bot"], above=["hld", "hldd"]),
+    dict(name="discharge", kind="substrate", row=[("tie", "vss"), ("Md", "vss"), ("Mb", "vss"), ("Mwp", "vss"), ("tie", "vss")],
+         below=["vss", "casc", "bot", "pwsw"], above=["hld", "hldd"]),
     dict(name="bottom", kind="isolbox", box="D2", row=[("tie", "bot"), ("Mbin", "vin"), ("Mpb", "bot"), ("Mpt", "pg"), ("Mqn", "bot")],
          below=["vin", "bot", "qg"], above=["gate", "trk", "pg"], screen="vss"),
     dict(name="pretrack_p", kind="well", row=[("Mtp", "vout"), ("Mip", "vdd"), ("tap", "vdd")],
-         below=["vin", "vdd"], above=["vout", "vdd", "preb", "pre"]),
+         below=["vin", "vdd"], above=["vout", "vdd", "preb", "pre"], shield={"Mtp": "vdd"}),
 ]
 
 # ------------------------------------------------------------------------------
@@ -150,6 +158,8 @@ class Region:
                 nets, flip = strips(token, net)
                 self.mos[token] = canvas.mos(devices[token], cursor, top - height, flip)
                 self.connect(token, nets)
+                if token in spec.get("shield", {}):
+                    self.shield(token, below[spec["shield"][token]])
             cursor += width + gap
 
         # Rails as shields
@@ -185,9 +195,18 @@ class Region:
         mos   = self.mos[token]
         gate  = canvas.gate_contact(mos)
         entry = gate.cx
+        shielded = token in self.spec.get("shield", {})
         for strip, net in zip(mos.strips, nets):
             if net in self.below:
-                canvas.drop(strip, self.below[net])
+                # A shield's stub passes the via of a strip that drops, so the via moves
+                # away from the nearest gate where a 0.5 um gate leaves too little room.
+                x = strip.cx
+                if shielded:
+                    nearest = min((gate.cx for gate in mos.gates), key=lambda cx: abs(strip.cx - cx))
+                    short   = M1_SPACE - (abs(strip.cx - nearest) - VIA / 2 - VIA_PAD - STUB / 2)
+                    shift   = math.ceil(max(short, 0) / GRID - 1e-6) * GRID
+                    x       = strip.cx + math.copysign(shift, strip.cx - nearest)
+                canvas.drop(strip, self.below[net], x)
                 continue
 
             # A strip that rises passes the gate contact and the via where the gate meets
@@ -208,6 +227,13 @@ class Region:
             canvas.drop(gate, self.above[net], entry)
         else:
             canvas.leap(gate.cx, gate.cy, self.below[net])
+
+    def shield(self, token, track):
+        """A rail's Metal1 line over each gate of a transistor, from the foot of its channel."""
+        mos = self.mos[token]
+        for gate in mos.gates:
+            line = canvas.rect("metal1", Box(gate.cx - SHIELD / 2, mos.channel.y1, gate.cx + SHIELD / 2, mos.channel.y2))
+            canvas.drop(line, track)
 
     def tracks(self):
         return list(self.below.values()) + list(self.above.values()) + self.screens
@@ -324,7 +350,8 @@ def port(net, track, offset=-1.0):
 
 
 PORTS = [("vin", "switch", "below"), ("vout", "switch", "above"), ("pre", "pretrack_n", "above"), ("trk", "bottom", "above"),
-         ("hld", "discharge", "above"), ("vdd", "precharge", "below"), ("vss", "discharge", "below")]
+         ("hld", "discharge", "above"), ("pd", "powerdown", "above"), ("vdd", "precharge", "below"),
+         ("vss", "discharge", "below")]
 for net, name, side in PORTS:
     port(net, getattr(regions[name], side)[net])
 port("hldd", regions["discharge"].above["hldd"], 1.0)
@@ -333,7 +360,8 @@ port("hldd", regions["discharge"].above["hldd"], 1.0)
 # They are named in the layout too, so that the extracted netlist keeps the schematic's names for probes.
 INNER = [("gate", "switch", "above"), ("top", "driver", "below"), ("bot", "discharge", "below"),
          ("pg", "driver", "above"), ("qg", "driver", "below"), ("casc", "pullup", "below"),
-         ("pwsw", "switch", "below"), ("nwp", "precharge", "below"), ("preb", "pretrack_n", "below")]
+         ("pwsw", "switch", "below"), ("nwp", "precharge", "below"), ("preb", "pretrack_n", "below"),
+         ("vp", "precharge", "below")]
 for net, name, side in INNER:
     track = getattr(regions[name], side)[net]
     canvas.label(net, "metal2", around(track.low, track.at, 0.3, 0.3), pin=False)

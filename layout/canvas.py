@@ -43,6 +43,7 @@ TOPVIA_GAP  = 0.42
 TRACK       = 0.3
 STUB        = 0.16
 M1_SPACE    = 0.18
+NOTCH       = 0.3
 
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS   = ["via1", "via2", "via3", "via4"]
@@ -180,6 +181,7 @@ class Canvas:
         self.layout.dbu = 0.001
         self.top     = self.layout.create_cell(name)
         self.wires   = []
+        self.taps    = []
         if pya.Library.library_by_name("SG13_dev") is None:
             raise RuntimeError("the SG13_dev library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
 
@@ -353,11 +355,21 @@ class Canvas:
         """A via where a track meets a trunk of its net."""
         assert track.net == trunk.net, f"{track.net} meets {trunk.net}"
         lower, upper = sorted((track.layer, trunk.layer), key=METALS.index)
-        self.via(trunk.at, track.at, lower, upper)
+        pad = self.via(trunk.at, track.at, lower, upper)
+        self.taps.append((trunk, pad))
         track.reach(trunk.at)
         trunk.reach(track.at)
 
+    def close_notches(self):
+        """Fill the gap between two via pads on a trunk where it is too narrow to be drawn."""
+        for trunk in {id(trunk): trunk for trunk, _ in self.taps}.values():
+            pads = sorted((pad for owner, pad in self.taps if owner is trunk), key=lambda pad: pad.y1)
+            for lower, upper in zip(pads, pads[1:]):
+                if 0 < upper.y1 - lower.y2 < NOTCH:
+                    self.rect(trunk.layer, Box(lower.x1, lower.y2, lower.x2, upper.y1))
+
     def write(self, path):
+        self.close_notches()
         for wire in self.wires:
             if wire.low is not None:
                 self.rect(wire.layer, wire.box())

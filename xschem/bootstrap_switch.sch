@@ -16,30 +16,18 @@ C {lab_pin.sym} 220 -730 0 1 {name=l1 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 180 -700 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 220 -670 0 1 {name=l3 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 220 -700 0 1 {name=l4 sig_type=std_logic lab=pwsw}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -700 0 0 {name=Mw1
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -700 0 0 {name=Mwp
 l=0.6u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -730 0 1 {name=l5 sig_type=std_logic lab=pwsw}
-C {lab_pin.sym} 380 -700 0 0 {name=l6 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 420 -670 0 1 {name=l7 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 420 -700 0 1 {name=l8 sig_type=std_logic lab=pwsw}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -700 0 0 {name=Mw2
-l=0.6u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -730 0 1 {name=l9 sig_type=std_logic lab=pwsw}
-C {lab_pin.sym} 580 -700 0 0 {name=l10 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 620 -670 0 1 {name=l11 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 620 -700 0 1 {name=l12 sig_type=std_logic lab=pwsw}
+C {lab_pin.sym} 380 -700 0 0 {name=l6 sig_type=std_logic lab=hldd}
+C {lab_pin.sym} 420 -670 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 -700 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -700 0 0 {name=Mwk
 l=0.6u
 w=0.6u
@@ -146,7 +134,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 -670 0 1 {name=l45 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1180 -700 0 0 {name=l46 sig_type=std_logic lab=qg}
-C {lab_pin.sym} 1220 -730 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -730 0 1 {name=l47 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1220 -700 0 1 {name=l48 sig_type=std_logic lab=nwp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -700 0 0 {name=Mw3
 l=0.5u
@@ -186,7 +174,7 @@ C {lab_pin.sym} 1220 -480 0 1 {name=l59 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1220 -450 0 1 {name=l60 sig_type=std_logic lab=top}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -450 0 0 {name=Mqp
 l=0.5u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -231,7 +219,7 @@ C {lab_pin.sym} 1700 -480 0 1 {name=l73 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1700 -420 0 1 {name=l74 sig_type=std_logic lab=bot}
 C {sg13g2_pr/isolbox.sym} 1000 -700 0 0 {name=D1
 model=isolbox
-l=14u
+l=9u
 w=8u
 spiceprefix=X
 }
@@ -310,5 +298,18 @@ C {ipin.sym} 60 -940 0 0 {name=p3 lab=trk}
 C {ipin.sym} 60 -790 0 0 {name=p8 lab=pre}
 C {ipin.sym} 60 -910 0 0 {name=p4 lab=hld}
 C {ipin.sym} 60 -880 0 0 {name=p5 lab=hldd}
+C {ipin.sym} 60 -760 0 0 {name=p9 lab=pd}
 C {iopin.sym} 60 -850 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 60 -820 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -950 0 0 {name=Mpd
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -920 0 1 {name=l100 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1180 -950 0 0 {name=l101 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1220 -980 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -950 0 1 {name=l103 sig_type=std_logic lab=vdd}

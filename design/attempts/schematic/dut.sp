@@ -3,4 +3,4 @@
 * ------------------------------------------------------------------------------
 
 .param tpre = 40n
-X1 vin vout pre trk hld hldd vdd vss bootstrap_switch
+X1 vin vout pre trk hld hldd pd vdd vss bootstrap_switch

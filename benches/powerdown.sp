@@ -1,0 +1,94 @@
+bootstrap switch power-down and release
+* ------------------------------------------------------------------------------
+* powerdown.sp    parked state, release from an empty Cb and mid-track entry
+* ------------------------------------------------------------------------------
+* The phases follow what the clock generator must do: in power-down all four
+* sit in the hold state, after the release a whole hold phase comes before the
+* first track, and an entry in the middle of a track ends it with the usual
+* edge order before pd rises.
+
+.param vhigh  = 3.0
+.param edge   = 0.2n
+.param gap    = 2n
+.param delay  = 0.5n
+.param tpre   = 40n
+.param tover  = 5n
+
+* Events
+* pd falls at 1000 ns, windows open at 1250, 1750 and 2250 ns, and the third
+* window is cut at 2375 ns
+.param release = 1000n
+.param open1   = 1250n
+.param open2   = 1750n
+.param open3   = 2250n
+.param cut     = 2375n
+.param close1  = {open1 + 250n}
+.param close2  = {open2 + 250n}
+.csparam vhigh   = {vhigh}
+.csparam release = {release}
+.csparam close1  = {close1}
+.csparam close2  = {close2}
+.csparam cut     = {cut}
+
+vdd   vdd  0 {vdd}
+vss   vss  0 0
+vin   vin  0 {vhigh}
+
+vpd   pd   0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {cut+gap+delay} 0 {cut+gap+delay+edge} {vdd})
+
+vpre  pre  0 pwl(0 0
++                {open1} 0 {open1+edge} {vdd} {open1+tpre+tover} {vdd} {open1+tpre+tover+edge} 0
++                {open2} 0 {open2+edge} {vdd} {open2+tpre+tover} {vdd} {open2+tpre+tover+edge} 0
++                {open3} 0 {open3+edge} {vdd} {open3+tpre+tover} {vdd} {open3+tpre+tover+edge} 0)
+vtrk  trk  0 pwl(0 0
++                {open1+tpre} 0 {open1+tpre+edge} {vdd} {close1} {vdd} {close1+edge} 0
++                {open2+tpre} 0 {open2+tpre+edge} {vdd} {close2} {vdd} {close2+edge} 0
++                {open3+tpre} 0 {open3+tpre+edge} {vdd} {cut} {vdd} {cut+edge} 0)
+vhld  hld  0 pwl(0 {vdd}
++                {open1+tpre} {vdd} {open1+tpre+edge} 0 {close1+gap} 0 {close1+gap+edge} {vdd}
++                {open2+tpre} {vdd} {open2+tpre+edge} 0 {close2+gap} 0 {close2+gap+edge} {vdd}
++                {open3+tpre} {vdd} {open3+tpre+edge} 0 {cut+gap} 0 {cut+gap+edge} {vdd})
+vhldd hldd 0 pwl(0 {vdd}
++                {open1+tpre} {vdd} {open1+tpre+edge} 0 {close1+gap+delay} 0 {close1+gap+delay+edge} {vdd}
++                {open2+tpre} {vdd} {open2+tpre+edge} 0 {close2+gap+delay} 0 {close2+gap+delay+edge} {vdd}
++                {open3+tpre} {vdd} {open3+tpre+edge} 0 {cut+gap+delay} 0 {cut+gap+delay+edge} {vdd})
+
+X1    vin vout pre trk hld hldd pd vdd vss bootstrap_switch
+Cload vout 0 4p
+
+.ic v(x1.top)=0 v(x1.bot)=0 v(vout)=0.3 v(x1.pwsw)=0 v(x1.gate)=0 v(x1.casc)=0 v(x1.vp)=0
+
+.control
+tran 50p 3000n 0 50p
+
+* Parked state
+* Supply current averaged over the last 500 ns of each power-down, and the top
+* plate at the release, which stays empty while the precharge path is off.
+meas tran supply_first  avg i(vdd) from=500n to=release
+meas tran supply_second avg i(vdd) from=2500n to=3000n
+meas tran top_parked    find v(x1.top) at=release
+let pd_current_first_na  = -supply_first * 1e9
+let pd_current_second_na = -supply_second * 1e9
+compose currents values pd_current_first_na pd_current_second_na
+let pd_current_na = vecmax(abs(currents))
+
+* Release
+* VGS 5 ns before the end of the first track after the release, against the
+* second, and the held sample of the first.
+meas tran gate_first   find v(x1.gate) at=close1-5n
+meas tran gate_second  find v(x1.gate) at=close2-5n
+meas tran held_first   find v(vout)    at=close1+50n
+let vgs_first_v   = gate_first - vhigh
+let vgs_second_v  = gate_second - vhigh
+let first_vgs_loss_mv = (gate_second - gate_first) * 1e3
+
+print pd_current_na pd_current_first_na pd_current_second_na top_parked
+print vgs_first_v vgs_second_v first_vgs_loss_mv
+
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vin) v(vout) v(pre) v(trk) v(hld) v(hldd) v(pd) v(vdd) v(vss)
++ v(x1.gate) v(x1.top) v(x1.bot) v(x1.pg) v(x1.qg) v(x1.casc) v(x1.nwp) v(x1.pwsw) v(x1.preb) v(x1.vp)
+.endc
+
+.end
