@@ -17,8 +17,8 @@ the pre-track phase, in which the transmission gate Mtn and Mtp, whose gates sit
 ``vout`` close to ``vin``. The boost then places Cb between ``vin`` and the gate, so the gate sits about
 one supply above the input over the whole 0.3 to 3.0 V range for the rest of the window.
 
-The cell takes its four phases as ports. The clock generator of a later issue will drive them, and
-section 5 lists what it must hold to. The non-overlap gap is needed at the end of track only. At the
+The cell takes its four phases and the power-down input ``pd`` as ports. The clock generator of a later
+issue will drive them, and section 5 lists what it must hold to. The non-overlap gap is needed at the end of track only. At the
 start of the boost ``hld`` and ``hldd`` must fall together with the rising edge of ``trk``. If ``hld``
 fell earlier, the keeper Mk would lift ``casc`` to ``vdd`` while the gate is still at ``vss``, and the
 cascode Mc, conducting backwards, would raise the gate to about one threshold below ``vdd`` and start the
@@ -35,6 +35,7 @@ boost with Mp still on. The first boost run showed exactly that.
    trk      input     boosted track phase, rises as pre has run 40 ns and falls at the end of the window
    hld      input     hold phase, rises a non-overlap gap after trk falls, falls as trk rises
    hldd     input     hld delayed by about 0.5 ns at its rising edge, falls with hld
+   pd       input     power-down, high opens the precharge path (1.5)
    vdd      supply    3.3 V
    vss      supply    ground and substrate
    ======== ========= ==========================================================
@@ -47,15 +48,16 @@ The devices and their roles are listed below. Names match the schematic xschem/b
    Device     Type   Role                                         Bulk
    ========== ====== ============================================ ===========================
    M1         nmos   main switch, vout on the inner drain         pwsw, isolbox D1
-   Mw1, Mw2   nmos   cross-coupled p-well selector, min(vin,vout) pwsw, isolbox D1
    Mwk        nmos   tie of the p-well to vin during the boost    pwsw, isolbox D1
+   Mwp        nmos   parks the p-well at vss in hold, gate hldd   vss
    Mbin       nmos   connects bot to vin during track             bot, isolbox D2
    Mpb, Mpt   nmos   hold pg at bot during track                  bot, isolbox D2
    Mqn        nmos   pulls qg to bot in hold                      bot, isolbox D2
    Mc         nmos   discharge cascode, gate on vdd               casc, isolbox D3
    Md         nmos   gate discharge, gate on hld                  vss
    Mb         nmos   bottom-plate reset, gate on hldd             vss
-   Mp         pmos   top-plate precharge, gate node qg            nwp
+   Mp         pmos   top-plate precharge from vp, gate node qg    nwp
+   Mpd        pmos   power-down switch from vdd to vp, gate pd    vdd
    Mw3, Mw4   pmos   well select, nwp at the higher of vdd, top   nwp
    Ms         pmos   connects top to gate during track            top
    Mqp        pmos   holds qg at top while pg is low              top
@@ -80,11 +82,14 @@ that the transmission gate releases as it turns off is settled out by M1 before 
 1.2 Track
 ---------
 
-``trk`` rises. Mpt pulls ``pg`` to ``bot``, which is still at ``vss``, so Ms and Mqp turn on. Ms joins the
-top plate to the gate, and Mqp pulls ``qg`` up to the top plate, which turns Mp off before the top plate
-rises above ``vdd``. The gate rises to about ``vdd * Cb / (Cb + Cp)``, Mbin turns on and lifts ``bot`` to
-``vin``, and the top plate and the gate follow to ``vin`` plus the boost. Once the gate is high, Mpb keeps
-``pg`` at ``bot``, so Ms and Mqp see exactly the voltage across Cb from gate to source.
+``trk`` rises, and ``hld`` and ``hldd`` fall, which releases the p-well from Mwp. Mpt pulls ``pg`` to
+``bot``, which is still at ``vss``, so Ms and Mqp turn on. Ms joins the top plate to the gate, and Mqp
+pulls ``qg`` up to the top plate, which turns Mp off. The top plate starts to rise within the same few
+hundred picoseconds, so Mp still conducts briefly from the top plate back into its source ``vp``
+(section 6.5). The gate rises to about ``vdd * Cb / (Cb + Cp)``, Mbin turns on and lifts ``bot`` to
+``vin``, and the top plate and the gate follow to ``vin`` plus the boost. Mwk lifts the p-well from
+``vss`` to ``vin`` with the gate. Once the gate is high, Mpb keeps ``pg`` at ``bot``, so Ms and Mqp see
+exactly the voltage across Cb from gate to source.
 
 1.3 End of track
 ----------------
@@ -94,15 +99,17 @@ and the sampling instant is the rising edge of ``hld``. ``hld`` turns Md on, and
 ``vss`` through the cascode Mc. M1 turns off while ``bot`` is still at ``vin``. As the gate falls, Mpu
 pulls ``pg`` to ``vdd``, which turns Ms off at low inputs. At high inputs the top plate stays more than a
 threshold above ``vdd``, so Ms stays on until the top plate comes down. About 0.5 ns later ``hldd`` turns
-Mb on, ``bot`` falls to ``vss`` and the top plate falls to about ``vdd``. In between, Ms holds the top
+Mb on, ``bot`` falls to ``vss`` and the top plate falls to about ``vdd``, and it turns Mwp on, which parks
+the floating p-well at ``vss`` (section 6.1). In between, Ms holds the top
 plate on its source and the discharged gate on its drain. In the soa bench on the schematic (signoff sim,
 2026-12-25) that pair peaks at 5.02 to 5.20 V at the 3.0 V track-to-hold edge and is beyond 3.3 V for
 0.46 to 0.50 ns over the seven corners, inside the 1 ns of the binding reading.
 
 The bottom plate is not stiff while the gate falls. The discharge drags the top plate down through Ms,
 which is still on, and the falling gate couples into ``bot`` through the gates of Mbin and Mpb. When the
-gate passes one threshold (0.7 V) above the input, ``bot`` has already moved by 0.36 V at 3.0 V input
-and by 0.48 V at 0.3 V input (``make boost``, tt, figures ``bot_shift_high_v`` and ``bot_shift_low_v``).
+gate passes one threshold (0.7 V) above the input, ``bot`` has already moved by 0.25 V at 3.0 V input
+and by 0.35 V at 0.3 V input (``make boost``, tt, schematic commit 7de6661, figures ``bot_shift_high_v``
+and ``bot_shift_low_v``).
 A testbench-only trial that turned Ms off ideally before ``hld`` still left 0.2 to 0.3 V, so the gate
 coupling alone moves the plate. The reset through Mb does follow the turn-off of M1. The charge for the
 early movement is drawn from ``vin`` through Mbin, not from ``vout``, so with the ideal source of the
@@ -118,9 +125,20 @@ at the top plate until the top plate has come down near ``vdd``, that is until `
 1.4 Hold
 --------
 
-Mp recharges Cb to ``vdd``. Mw3, whose gate is ``qg``, ties the precharge well ``nwp`` to ``vdd`` while
-Mp is on, and Mw4 ties it to the top plate whenever the top plate rises above ``vdd``. The keeper Mk is off
-and Md holds ``casc`` at ``vss``.
+Mp recharges Cb to ``vdd`` through Mpd. Mw3, whose gate is ``qg``, ties the precharge well ``nwp`` to
+``vdd`` while Mp is on, and Mw4 ties it to the top plate whenever the top plate rises above ``vdd``. The
+keeper Mk is off and Md holds ``casc`` at ``vss``. Mwp holds the p-well of M1 at ``vss``, so nothing in
+that well moves when ``vin`` does, and M1's ``vout`` junction is reverse biased by the held level.
+
+1.5 Power-down
+--------------
+
+With ``pd`` high, Mpd opens the precharge path between ``vdd`` and the source ``vp`` of Mp, and the clock
+generator holds the four phases in the hold state (``pre`` and ``trk`` low, ``hld`` and ``hldd`` high). The
+gate of M1 is then held at ``vss`` by Mc and Md, the bottom plate by Mb and the p-well by Mwp, and no
+device conducts from ``vdd`` to ``vss``. Cb keeps its charge until leakage takes it, and after ``pd``
+falls it is recharged from ``vdd`` through Mpd and Mp in the first hold phase. Section 6.5 gives the
+figures.
 
 2 Hand sizing
 =============
@@ -144,9 +162,10 @@ with W 0.7 um in two fingers of 0.35 um, which gives 4.01 kOhm, or 74 % of the b
 same corner gives 8.03 kOhm, or 148 % of the bound. Once the transmission gate has left at most 65 mV
 (section 3.4), M1 needs ``ln(65 mV / 329.6 uV) = 5.28`` time constants, which relaxes the bound to
 9.2 kOhm. Every schematic run of the step study (section 3.2) with the 4 pF load ends its window within
-2.2 uV of the input (``make step STEP_VARIANTS=schematic``, 2026-12-25). The study also loads the cell
-with 1, 2 and 8 pF. At 8 pF, twice the sampling capacitor that the cell is sized for, the full-scale
-up-step at ss_hot ends 353.5 uV short, beyond half an LSB, as the bound for that load is 2.7 kOhm.
+2.1 uV of the input (``make -j6 step STEP_VARIANTS=schematic``, 2026-12-25, schematic commit 7de6661).
+The study also loads the cell with 1, 2 and 8 pF. At 8 pF, twice the sampling capacitor that the cell is
+sized for, the full-scale up-step at ss_hot ends 345.2 uV short, beyond half an LSB, as the bound for that
+load is 2.7 kOhm.
 
 2.2 Bootstrap capacitor
 -----------------------
@@ -167,17 +186,18 @@ about 94 mV at the typical corner.
    Device     W / L (um)   ng     Reason
    ========== ============ ====== ================================================================
    M1         0.7 / 0.6    2      settling, 2.1
-   Mw1, Mw2   0.3 / 0.6    1      p-well selector, only junction and well currents
-   Mwk        0.6 / 0.6    1      lifts the p-well to ``vin`` within 1 ns of the boost, see 3.5
+   Mwk        0.6 / 0.6    1      lifts the p-well to ``vin`` within 2 ns of the boost, see 3.5
+   Mwp        1 / 0.6      1      parks the p-well at ``vss`` within 1.5 ns of ``hldd``, see 6.1
    Mbin       2 / 0.6      1      ``bot`` follows ``vin`` within a fraction of a nanosecond
    Mpb, Mpt   0.6, 3 / 0.6 1      Mpt overrides Mpu at the start of track
    Mqn        0.3 / 1      1      weak against Mqp, see 1.3
    Mc, Md     8 / 0.6      2      fast gate fall, and a firm hold of the gate against input steps
    Mb         8 / 0.6      4      ``bot`` falls within about 0.5 ns after ``hldd``
    Mp         2 / 0.5      1      Cb recharges in a few nanoseconds
+   Mpd        8 / 0.5      1      holds ``vp`` at ``vdd`` at the start of track, see 6.5
    Mw3, Mw4   0.6 / 0.5    1      well currents only
    Ms         2 / 0.5      1      gate rise
-   Mqp        1 / 0.5      1      strong against Mqn
+   Mqp        2 / 0.5      1      strong against Mqn, turns Mp off at the start of track, see 6.5
    Mpu, Mk    4 / 0.5      1      hold ``pg`` and ``casc`` at ``vdd`` against coupling
    Mtn        2 / 0.6      1      pre-track gate, with Mtp 2.7 V on 4 pF within 65 mV in 40 ns
    Mtp        4 / 0.5      1      at ss_hot, see 3.4
@@ -193,20 +213,25 @@ about 94 mV at the typical corner.
 ---------
 
 Every NMOS with a terminal on the gate or the top plate sits in an isolbox, and each isolbox n-well is on
-``vdd``. M1 and its selector share isolbox D1, whose p-well follows the lower of ``vin`` and ``vout``. The
-bottom-plate switch Mbin has isolbox D2 of its own, with the p-well on ``bot``, because in hold its ``bot``
+``vdd``. M1 and Mwk share isolbox D1, whose p-well ``pwsw`` Mwk ties to ``vin`` while the gate is
+boosted and Mwp parks at ``vss`` in hold (section 6.1). The bottom-plate switch Mbin has isolbox D2 of its own, with the p-well on ``bot``, because in hold its ``bot``
 terminal sits at ``vss`` and a shared p-well would be clamped there through its junction. The cascode Mc
 sits in isolbox D3 with its p-well on its source ``casc``, which Mk holds at ``vdd`` during track, so Mc
 sees ``vin + VGS - vdd``, at most about 2.9 V.
 
-Mb, Mtn and Min are left in the substrate and Mtp and Mip in an n-well on ``vdd``. Their terminals never
-leave the range from ``vss`` to ``vdd``, so an isolbox would add nothing.
+Mb, Mwp, Mtn and Min are left in the substrate, and Mtp, Mip and Mpd sit in n-wells on ``vdd``. Their
+terminals never leave the range from ``vss`` to ``vdd``, so an isolbox would add nothing. Mwp cannot
+share the p-well that it parks, because its source on ``vss`` would clamp that well through its junction
+while the well follows ``vin``.
 
-The cross-coupled selector alone leaves the p-well one threshold below the input once ``vin`` and ``vout``
-agree, which put 3.56 V from gate to bulk on M1 for the whole track phase in the first schematic run. Mwk
-closes that gap once the gate is boosted. Because the pre-track phase has already brought ``vout`` within
-65 mV of ``vin``, no junction can be forward biased by it, and it is sized to lift the p-well within 1 ns
-(section 3.5).
+The first cell held the p-well at the lower of ``vin`` and ``vout`` with a cross-coupled selector, which
+alone left the well one threshold below the input once ``vin`` and ``vout`` agreed, and put 3.56 V from
+gate to bulk on M1 for the whole track phase in the first schematic run. Mwk closed that gap once the gate
+was boosted. Because the pre-track phase brings ``vout`` within 65 mV of ``vin`` before the boost, Mwk
+alone ties the well to ``vin`` without forward biasing any junction, and the selector, which made the
+well follow ``vin`` in hold, was removed (section 6.1). Mwk lifts the well from ``vss`` to within 40 mV of
+``vin`` in 2 ns at the start of the boost, and M1's gate-to-bulk pair never exceeds the boost itself
+(at most 3.095 V, soa bench on the extracted cell of ``make build`` at 7de6661, ss_hot).
 
 3.2 The gate-to-output excess of the classic cell
 -------------------------------------------------
@@ -327,9 +352,10 @@ At 25 ns M1's gate-to-drain pair is still beyond 3.3 V for about 2 ns at ss_hot.
 therefore not be released before 30 ns at ss_hot, and 40 ns is the design value. The full-scale
 down-step leaves at most 8 mV at 40 ns.
 
-The pre-track time scales with the load. In the same run of the schematic variant with 8 pF, the
-full-scale up-step at ss_hot leaves M1 256 mV beyond 3.3 V from gate to drain for 22.6 ns
-(``margin_mv`` -237.9), while 1 and 2 pF and the 0.46 V step at 8 pF keep the wake-up figure. The
+The pre-track time scales with the load. In the run of the schematic variant of section 2.1 (commit
+7de6661) with 8 pF, the full-scale up-step at ss_hot leaves M1 259.7 mV beyond 3.3 V from gate to drain
+for 23.5 ns (``margin_mv`` -241.8), while 1 and 2 pF and the 0.46 V step at 8 pF keep the wake-up
+figure. The run of the cell with the p-well selector (schematic commit 7e528e9) gave 256 mV for 22.6 ns. The
 transmission gate and the 40 ns are sized for the 4 pF sampling capacitor, and a larger load needs a
 wider gate or a longer phase.
 
@@ -415,35 +441,38 @@ terminal-pair checker reads the deck as simulated and prints ``margin_mv``, ``pe
 
 The locked soa row is about the sampler, so signoff prints this bench's figures and leaves the row
 unmeasured until the sampler exists. The table below gives the figures on the schematic (``signoff sim
-signoff/sampler.toml soa --schematic``, 2026-12-25, schematic commit 7e528e9) and on the extracted cell
+signoff/sampler.toml soa --schematic``, 2026-12-25, schematic commit 7de6661) and on the extracted cell
 (``signoff sim signoff/sampler.toml soa``, 2026-12-25, klayout-pex netlist of ``make build`` at commit
-d32490e) at every corner.
+7de6661) at every corner.
 
 .. table:: soa bench figures
 
    ========= ============================ ============================
    Corner    schematic (margin, peak)     extracted (margin, peak)
    ========= ============================ ============================
-   tt        -4.063, -1843.3              -4.351, -1746.2
-   tt_cold   -4.077, -1832.3              -4.351, -1748.1
-   tt_hot    -4.037, -1823.7              -4.369, -1731.1
-   ss_cold   -3.921, -1918.7              -4.218, -1816.3
-   ss_hot    -3.861, -1896.3              -5.289, -1797.4
-   ff_cold   -4.525, -1762.3              -4.797, -1681.9
-   ff_hot    -4.505, -1752.7              -4.823, -1661.1
+   tt        -4.406, -1865.4              -4.631, -1782.7
+   tt_cold   -4.416, -1856.4              -4.631, -1787.8
+   tt_hot    -4.388, -1846.7              -4.648, -1767.6
+   ss_cold   -4.219, -1935.8              -4.450, -1850.3
+   ss_hot    -4.169, -1915.1              -4.462, -1831.2
+   ff_cold   -4.929, -1792.4              -5.142, -1723.6
+   ff_hot    -4.920, -1778.5              -5.168, -1698.7
    ========= ============================ ============================
 
-On the schematic the binding figure is the wake-up tail at every corner, Mpt from gate to drain at
-3.304 to 3.305 V. The extracted cell keeps that pair at six corners and is 0.27 to 0.33 mV worse there. At
-ss_hot its binding pair is Md from gate to drain, which ``casc`` holds at 3.305 V for a nanosecond at the
-start of the 3.0 V track (791 ns): the rising gate couples into ``casc`` through 1.11 fF of wiring from
-the gate and 1.63 fF from ``pg``, and Mk, at 4 um and slowest at ss_hot, returns it to ``vdd`` too
-slowly. In a copy of the extracted netlist with Mk at 16 um, run by hand at ss_hot on 2026-12-25, the
-figure rose from -5.289 to -4.236 mV and the wake-up pair of Mpt took over again, so a wider Mk would
-only bring ss_hot in line with the other corners. It was not taken into the layout, because the row
-would still fail on the wake-up tail at every corner. The instant peak is Ms from the top plate to the
-gate at the 3.0 V track-to-hold edge (section 1.3), and the model-card figure, which no 3.3 V circuit can
-meet, lies 1.7 V below it.
+On both netlists the binding figure is the wake-up tail at every corner, Mpt from gate to drain at 3.304
+to 3.305 V, and the extracted cell is 0.21 to 0.29 mV worse. The same runs on the cell with the p-well
+selector (schematic commit 7e528e9 and ``make build`` at d32490e) read -3.861 to -4.525 mV on the
+schematic and -4.218 to -5.289 mV extracted. The schematic lost 0.3 to 0.4 mV to the wider Mqp of section
+6.5, whose gate-to-bulk capacitance couples the rising top plate into ``pg``. The extracted cell at
+ss_hot then had its binding pair on Md from gate to drain, which ``casc`` held at 3.305 V for a
+nanosecond at the start of the 3.0 V track through 1.11 fF of wiring from the gate and 1.63 fF from
+``pg``, while Mk, at 4 um and slowest at ss_hot, returned it to ``vdd``. In a copy of that extracted
+netlist with Mk at 16 um, run by hand at ss_hot on 2026-12-25, the figure rose from -5.289 to -4.236 mV
+and the wake-up pair of Mpt took over. In the layout of 7de6661, with 1.11 fF from the gate and 1.73 fF
+from ``pg``, that pair of Md still runs beyond 3.3 V at ss_hot (peak excess 20.8 mV, 3.4 ns), but the
+level that it holds for a whole nanosecond stays below that of the wake-up pair. The instant peak
+is Ms from the top plate to the gate at the 3.0 V track-to-hold edge (section 1.3), and the model-card
+figure, which no 3.3 V circuit can meet, lies 1.7 V below it.
 
 4 Layout
 ========
@@ -455,14 +484,22 @@ layout/bootstrap_switch.py draws the cell with the kit's SG13_dev PCells for the
 and Cb, and reads every size from the schematic netlist. The devices stand in rows, one row per region,
 and the regions form two columns on either side of a vertical bus of Metal2 to Metal4 trunks. The left
 column holds the pull-up PMOS (Mpu, Mk), the cascode in D3, the NMOS of the pre-track gate and its
-inverter in the substrate (Min, Mtn), the switch in D1 (Mw2, Mw1, Mwk, M1), the gate driver (Mqp, Ms) and
-the precharge PMOS (Mw3, Mp, Mw4). The right column holds the discharge stack in the substrate (Md, Mb),
-the bottom-plate devices in D2 (Mbin, Mpb, Mpt, Mqn) and the PMOS of the pre-track gate and its inverter
-(Mtp, Mip), with Cb above them. The cell measures 52.05 x 64.445 um. The gate trunk has a free slot on
-each side, because every femtofarad on it lowers the boost. In hold the ``vin`` trunk has ``bot``, which
-is then at ``vss``, on one side and ``vss`` on the other, and the ``vout`` trunk lies beyond ``vss``, so
-no trunk of a node that moves in hold runs beside ``vout``. The rows of D1 and D2 carry a ``vss`` rail
-between their lower and upper tracks as a screen.
+inverter in the substrate (Min, Mtn), the switch in D1 (Mwk, M1), the gate driver (Mqp, Ms), the
+precharge PMOS (Mw3, Mp, Mw4) and the power-down switch Mpd. The right column holds the discharge stack
+and the well park in the substrate (Md, Mb, Mwp), the bottom-plate devices in D2 (Mbin, Mpb, Mpt, Mqn)
+and the PMOS of the pre-track gate and its inverter (Mtp, Mip), with Cb above them. The cell measures
+49.15 x 71.59 um (``make build`` at 7de6661). The gate trunk has a free slot on each side, because every
+femtofarad on it lowers the boost. In hold the ``vin`` trunk has ``bot``, which is then at ``vss``, on one
+side and ``vss`` on the other, and the ``vout`` trunk lies beyond ``vss``, so no trunk of a node that
+moves in hold runs beside ``vout``. The ``pwsw`` trunk, parked in hold, lies one slot beyond ``bot``. The
+``vp`` trunk has ``vdd`` on one side and a free slot towards ``qg`` on the other, and Mpd sits in the
+row above the precharge PMOS, so that the trunk stays short (section 6.5). The rows of D1 and D2 carry a
+``vss`` rail between their lower and upper tracks as a screen.
+
+``vout`` is shielded where it must pass ``vin``. Each device with both nets on its strips (M1, Mtn and
+Mtp) carries a Metal1 line on a rail over every gate, between its source and drain strips, dropped to the
+rail's track below the row (``vss`` for M1 and Mtn, ``vdd`` for Mtp). Section 6.3 gives the coupling
+before and after.
 
 The isolboxes are drawn at the sizes that the rows need, and the schematic carries the same sizes, so
 LVS compares them.
@@ -472,13 +509,13 @@ LVS compares them.
    ======= ============ ===================== ==========
    Box     W x L (um)   Devices               p-well
    ======= ============ ===================== ==========
-   D1      8 x 14       M1, Mw1, Mw2, Mwk     ``pwsw``
+   D1      8 x 9        M1, Mwk               ``pwsw``
    D2      11 x 12      Mbin, Mpb, Mpt, Mqn   ``bot``
    D3      9 x 7        Mc                    ``casc``
    ======= ============ ===================== ==========
 
-klayout-pex writes each isolbox with W as the longer side, so its netlist reads D1 as 14 x 8 and D2 as
-12 x 11. The area, which LVS compares, is the same.
+klayout-pex writes each isolbox with W as the longer side, so its netlist reads D1 as 9 x 8 and D2 as
+12 x 11. The area, which LVS compares, is the same. D1 shrank from 8 x 14 um when the selector went.
 
 4.2 Ties
 --------
@@ -492,10 +529,12 @@ extract a ptap1 device that the schematic does not hold.
 Every point of N+ Activ in the substrate must lie within 20 um of a substrate tie, and every point of N+
 in an isolated p-well within 20 um of a tie of that well. rules/latchup.py measures this with the
 Minkowski sum of the ties and a 128-sided circle, because the kit's LU.b only flags an N+ area that
-misses the sized ties altogether. In ``make build`` and ``make latchup`` of commit
-d32490e (2026-12-25) the farthest N+ of ``bootstrap_switch`` lies 4.22 um from a substrate tie and
-8.20 um from a tie of its isolated p-well, and that of ``isolated_nmos`` 1.93 um from its well tie. The substrate figure agrees with a hand calculation
-from the drawn coordinates, 4.21 um from the corners of two ties in the row of the discharge stack.
+misses the sized ties altogether. In ``make build`` and ``make latchup`` of commit 7de6661 (2026-12-25)
+the farthest N+ of ``bootstrap_switch`` lies 5.08 um from a substrate tie and 7.62 um from a tie of its
+isolated p-well, and that of ``isolated_nmos`` 1.93 um from its well tie. At commit d32490e the cell read
+4.22 and 8.20 um, and the substrate figure then agreed with a hand calculation from the drawn
+coordinates, 4.21 um from the corners of two ties in the row of the discharge stack. No hand calculation
+was made for the layout of 7de6661.
 
 4.3 Extraction and LVS
 ----------------------
@@ -515,26 +554,27 @@ otherwise, and on a missing or unreadable database. The deck compares device siz
 ----------------------
 
 The table below gives the wiring capacitance of the two boosted nodes, of the two signal nodes and of the
-whole cell from the klayout-pex netlist of ``make build`` at commit d32490e (2026-12-25), which signoff's
-pex check reads as the cell's extracted view (it reports the same 117.8 fF). Each figure is the sum of
-every wiring capacitor on the net, to ground and to other nets.
+whole cell from the klayout-pex netlist of ``make build`` at commit 7de6661 (2026-12-25), which signoff's
+pex check reads as the cell's extracted view (it reports the same 131.5 fF). Each figure is the sum of
+every wiring capacitor on the net, to ground and to other nets. The figures of commit d32490e, before the
+well park and the shields, are given beside them.
 
 .. table:: Extracted wiring capacitance
 
-   ================ ================ ==========================================================
-   Net              klayout-pex      Largest parts
-   ================ ================ ==========================================================
-   gate             12.12 fF         3.83 fF to ``vss``, 2.79 fF to ``vdd``, 1.11 fF to ``casc``
-   top              10.98 fF         5.24 fF to ``vss``, 2.37 fF to ``bot``
-   vin              14.98 fF         7.33 fF to ``vss``, 3.35 fF to ``bot``, 1.17 fF to ``pwsw``
-   vout             9.32 fF          5.94 fF to ``vss``, 1.04 fF to ``vdd``, 0.69 fF to ``pwsw``
-   whole cell       117.84 fF
-   ================ ================ ==========================================================
+   ================ ============ ============ ==========================================================
+   Net              7de6661      d32490e      Largest parts at 7de6661
+   ================ ============ ============ ==========================================================
+   gate             12.28 fF     12.12 fF     3.93 fF to ``vss``, 2.82 fF to ``vdd``, 1.11 fF to ``casc``
+   top              11.40 fF     10.98 fF     5.49 fF to ``vss``, 2.42 fF to ``bot``, 0.90 fF to ``qg``
+   vin              15.05 fF     14.98 fF     7.93 fF to ``vss``, 3.29 fF to ``bot``, 2.51 fF to ``vdd``
+   vout             8.73 fF      9.32 fF      6.16 fF to ``vss``, 1.27 fF to ``vdd``, 0.26 fF to ``gate``
+   whole cell       131.49 fF    117.84 fF
+   ================ ============ ============ ==========================================================
 
 The gate wiring is well under the lower end of the 20 to 40 fF assumed for Cp in 2.2, where it was only
-one term beside the device capacitances. Between ``vin`` and ``vout`` the wiring holds 0.47 fF, down from
-5.02 fF before the ``vin`` trunk was screened, and ``vin`` couples 0.11 fF into ``pg``, 0.06 fF into
-``qg`` and 0.36 fF into the gate. The second extraction was made once, at commit 0faf932 (2026-12-24),
+one term beside the device capacitances. Between ``vin`` and ``vout`` the wiring holds 0.065 fF at
+7de6661, down from 0.47 fF at d32490e and from 5.02 fF before the ``vin`` trunk was screened, and
+``vin`` couples 0.11 fF into ``pg``, 0.07 fF into ``qg`` and 0.34 fF into the gate. The second extraction was made once, at commit 0faf932 (2026-12-24),
 when signoff's pex check still extracted the cell with Magic: for the same nets Magic gave 11.52 fF on the
 gate, 11.13 fF on the top plate and 91.15 fF for the whole cell against 10.77, 10.70 and 86.11 fF from
 klayout-pex, within 7 %.
@@ -542,9 +582,9 @@ klayout-pex, within 7 %.
 5 Requirements on the clock generator
 =====================================
 
-The clock generator of the sampler drives the four phases of this cell from ``clk`` and ``pd``. The
-table below lists what the cell needs from it. Every figure comes from the schematic runs named in the
-sections given.
+The clock generator of the sampler drives the four phases and the ``pd`` input of this cell from
+``clk`` and its own ``pd``. The table below lists what the cell needs from it. Every figure comes from the
+runs named in the sections given.
 
 .. table:: Phase requirements
 
@@ -563,6 +603,17 @@ sections given.
    ``hld`` rises, 2 ns in the benches           (1.3)
    ``hldd`` rises about 0.5 ns after ``hld``    Ms holds the boosted top plate against the
                                                 discharged gate until ``bot`` falls (1.3)
+   ``hldd`` rises only once M1 is off           Mwp parks the p-well on it, and a well that moved
+                                                while M1 conducted would shift the sampling
+                                                instant (6.1)
+   in power-down ``pd`` is high, ``pre`` and    the precharge path is open and every node of the
+   ``trk`` are low, ``hld`` and ``hldd`` high   cell is held, with no path from ``vdd`` to ``vss``
+                                                (1.5)
+   a power-down that starts in a track ends     the boosted top plate must come down as in 1.3.
+   that track with the edge order above         ``pd`` itself may rise at any time, because Mp is
+                                                off while the gate is boosted (6.5)
+   after ``pd`` falls, a whole hold phase       Cb recharges from empty through Mpd and Mp in it
+   passes before ``pre`` rises                  (6.5)
    the track window ends 250 ns after ``pre``   settling bound of 2.1
    rises
    ============================================ ====================================================
@@ -571,3 +622,220 @@ A delay of 30 to 50 ns that tracks the process will serve, because the transmiss
 slow corner too. Each nanosecond of pre-track comes out of the boosted part of the window. At 50 ns about
 185 ns remain, and M1 alone still settles a full-scale step (4.01 kOhm against a bound of 5.13 kOhm at ss
 85 C).
+
+6 Hold isolation
+================
+
+6.1 The parked p-well
+---------------------
+
+The first cell held the p-well ``pwsw`` of M1 at the lower of ``vin`` and ``vout`` through a
+cross-coupled selector (Mw1 and Mw2). In hold that well swung with the input, about 2.5 V for a
+full-scale step, and coupled into the held output through the ``vout`` diffusions of M1 and Mw2, the gate
+of Mw1 and the wiring. The droop bench of section 6.2 measured -791 uV over 1 us for a 3.0 V sample with
+``vin`` falling to 0.3 V in hold (schematic of commit 7e528e9, tt) and -1509 to -1546 uV on the
+extracted cell (``make build`` at d32490e), against the 165 uV of the droop row.
+
+The well is now parked at ``vss`` in hold. Mwp, an NMOS in the substrate with its gate on ``hldd``, pulls
+``pwsw`` to ``vss`` from the rising edge of ``hldd`` until the next boost, and Mwk ties the well to ``vin``
+while the gate is boosted. The selector was removed, because a parked well would turn it on and join
+``vin`` or ``vout`` to ``vss`` through it (a trial in review that clamped the well with the selector in
+place moved the output by 82 mV). Without the selector nothing else holds the well in track, and it
+needs nothing else, because the pre-track phase brings ``vout`` within 65 mV of ``vin`` before Mwk ties
+the well to ``vin``. ``vss`` is the only level that is never above ``vin`` or ``vout``, so every junction
+in the well stays reverse biased in hold, and M1 sees its held output across a fixed junction.
+
+Mwp acts once M1 is off. At 3.0 V input the falling gate is at 0.48 V (tt) and 0.97 V (ss_hot) when
+``hldd`` starts to rise, and the well goes from 2.68 V to within 1 mV of ``vss`` in the following 1.5 ns
+(droop bench, extracted cell of ``make build`` at 7de6661). The well therefore moves after the sampling
+instant, by the input level, and kicks ``vout`` through M1's ``vout`` junction and the wiring between
+the two nets. Section 6.4 gives the effect on the pedestal.
+
+6.2 Droop bench
+---------------
+
+The droop bench (benches/droop.sp, ``[[bench]] droop`` in signoff/sampler.toml) drives
+``bootstrap_switch`` with the four phases from the testbench and a 4 pF load, in five windows of a
+250 ns track and a 1.5 us hold. The first window samples 3.0 V and the input falls to 0.3 V in 1 ns
+during the hold, the second samples 0.3 V and the input rises to 3.0 V, and the last three hold 3.0,
+0.3 and 1.65 V with no step. Each change of ``vout`` is read from 50 ns after the sampling instant, 50 ns
+before the input moves, over 1 us, and ``droop_uv`` is the largest magnitude of the five. The bench reads
+the levels with ngspice's meas, which keeps seven digits, so a change is resolved to 1 uV. The
+terminal-pair checker reads its waveforms as it does those of the soa bench.
+
+The table below gives ``droop_uv`` at every corner with the p-well selector (``signoff sim
+signoff/sampler.toml droop``, 2026-12-25, extracted cell of ``make build`` at d32490e) and with the parked
+well (the same command with and without ``--schematic``, 2026-12-25, commit 7de6661). The signed case
+behind each worst figure is given in the text below.
+
+.. table:: droop_uv over 1 us of hold
+
+   ========= ===================== ===================== =====================
+   Corner    selector, extracted   parked, schematic     parked, extracted
+   ========= ===================== ===================== =====================
+   tt        1525                  0                     44.1
+   tt_cold   1522                  0                     44.0
+   tt_hot    1531                  0.7                   44.7
+   ss_cold   1509                  0                     44.0
+   ss_hot    1519                  0.2                   44.2
+   ff_cold   1536                  0.9                   44.9
+   ff_hot    1546                  4.4                   48.3
+   ========= ===================== ===================== =====================
+
+With the selector the worst case was the falling input at every corner (-1509 to -1546 uV), and the
+rising input gave +432 to +451 uV. With the parked well the extracted cell reads -44 uV for the fall
+and +44 uV for the rise, 48.3 uV at ff_hot with its leakage, and the no-step cases read under 1 uV
+except the 0.3 V hold at ff_hot (+4.4 uV), which is leakage (section 6.3). On the schematic the steps
+leave only that leakage, at most 4.4 uV.
+
+The step study of section 3.3 was run again on the schematic of 7de6661 (``make -j6 step
+STEP_VARIANTS=schematic``, 2026-12-25). In the hold in which the input steps, the held output now moves
+by at most 0.5 uV over the 4 pF cases at the three corners (1.4 uV with 1 pF), against up to 1.34 mV
+for the kept attempt with the selector (section 3.3), and in case flat2p0, a hold at ``vin = vout =
+2.0 V``, by less than 0.03 uV. The locked droop row is about the sampler, so signoff prints these figures
+and leaves the row unmeasured until the sampler exists. The checker's figure on the droop bench is
+-1.857 to -4.453 mV over the seven corners of the extracted cell, set by Mw3 or Mpd from gate to drain,
+within the soa bench's figures (section 3.6) and with no pair that the soa bench does not list.
+
+6.3 Coupling and leakage budget
+-------------------------------
+
+The row allows 165 uV on 4 pF, which is 0.66 fC. A full-scale step of 2.7 V may therefore couple through
+at most 0.24 fF in all, and a leakage of 0.66 nA uses the whole row over 1 us. The table below lists
+each path from ``vin`` and from the p-well to ``vout``, with the wiring read from the klayout-pex
+netlists of ``make build`` at d32490e and at 7de6661.
+
+.. table:: Paths into the held output
+
+   ============================= ============= ============= ==============================================
+   Path                          d32490e       7de6661       Remark
+   ============================= ============= ============= ==============================================
+   ``vin`` to ``vout``, wiring   0.467 fF      0.065 fF      rail lines over the gates of M1, Mtn and Mtp
+   ``pwsw`` to ``vout``, wiring  0.693 fF      0.182 fF      the well is parked in hold at 7de6661
+   M1 ``vout`` junction          in the well   in the well   the well swings with ``vin`` at d32490e only
+   Mw2 ``vout`` diffusion, Mw1   in the well   removed
+   gate on ``vout``
+   ============================= ============= ============= ==============================================
+
+With the well parked only the direct path from ``vin`` is left. By hand it gives
+``0.065 fF * 2.7 V / 4 pF = 44.1 uV``, and the droop bench on the extracted cell reads 44.0 uV for both
+steps at tt, so the wiring is the whole effect. On the schematic the same steps move ``vout`` by less
+than 1 uV. The previous layout would have given 315 uV through its 0.467 fF alone.
+
+The leakage into ``vout`` in hold comes from the three devices on it, each biased as in hold with the
+well at ``vss``, ``pre`` at ``vss`` and ``preb`` at ``vdd`` (design/hand/hold_leakage.sp, ngspice
+operating point at 85 C, run by hand on 2026-12-25 for mos_tt, mos_ss and mos_ff). The table gives the
+current into each device at each held level, as the worse of the two input levels. A negative current
+flows out of the device and lifts ``vout``.
+
+.. table:: Leakage on vout in hold at 85 C, in pA
+
+   ============ ================ ================ ================ ================ ================ ================
+   Device       tt, 3.0 V        tt, 0.3 V        ss, 3.0 V        ss, 0.3 V        ff, 3.0 V        ff, 0.3 V
+   ============ ================ ================ ================ ================ ================ ================
+   M1           0.013            -0.002           0.015            -0.002           0.011            -0.002
+   Mtn          0.035            0.003            0.044            0.003            0.030            0.003
+   Mtp          -0.168           -2.876           -0.157           -1.016           -0.181           -17.337
+   total        -0.126           -2.878           -0.103           -1.017           -0.146           -17.339
+   ============ ================ ================ ================ ================ ================ ================
+
+The largest is the ``vout`` junction of Mtp to its n-well on ``vdd``, 17.3 pA at ff with ``vout`` at
+0.3 V, 2.6 % of the row's 0.66 nA. Over 1 us on 4 pF it gives 4.3 uV, and the droop bench reads
++4.4 uV for the 0.3 V hold at ff_hot.
+
+6.4 Pedestal against the input
+------------------------------
+
+A well that moves after the sampling instant kicks ``vout`` by an amount that depends on the input. The
+droop bench prints the step of ``vout`` from the input at the sampling instant for the three holds
+without a step (``pedestal_0p3_uv``, ``pedestal_1p65_uv`` and ``pedestal_3p0_uv``), read 50 ns into the
+hold. The table below gives them at tt. The slope is the difference between 3.0 and 0.3 V, and the bow is
+the figure at 1.65 V less the mean of the two ends. The schematic with the selector was run with the
+droop bench of 7de6661 without its ``pd`` source (``signoff sim --schematic``, 2026-12-25, schematic
+commit 7e528e9), the other rows by the runs of section 6.2.
+
+.. table:: Pedestal at tt, in uV
+
+   =================================== ========= ========= ========= ========= =========
+   Netlist                             0.3 V     1.65 V    3.0 V     slope     bow
+   =================================== ========= ========= ========= ========= =========
+   schematic, selector (7e528e9)       -662.8    -735      -794      -131.2    -6.6
+   schematic, parked well (7de6661)    -656.6    -759      -848      -191.4    -6.7
+   extracted, selector (d32490e)       -983.1    -1271     -1545     -561.9    -7.0
+   extracted, parked well (7de6661)    -941.1    -1297     -1640     -698.9    -6.5
+   =================================== ========= ========= ========= ========= =========
+
+The parked well adds a part that is close to linear in the input, 60 uV over the range on the schematic
+and 137 uV on the extracted cell, as the well falls by the input level through M1's ``vout`` junction
+and the 0.182 fF of wiring. That is a gain error of 0.005 %. The bow, which is the part that distorts,
+stays at -6.5 to -7.0 uV, about 1 % of an LSB, with and without the parked well.
+
+6.5 Power-down
+--------------
+
+Mpd (8 / 0.5 um, its own n-well on ``vdd``) sits between ``vdd`` and the source ``vp`` of Mp. With ``pd``
+high it opens the precharge path, so an empty Cb stays empty, and the rest of the cell is held as in
+hold. The powerdown bench (benches/powerdown.sp, ``[[bench]] powerdown``) starts from an empty Cb with
+``pd`` high and the phases in hold for 1 us, releases ``pd``, leaves a whole hold phase of 250 ns, and
+tracks 3.0 V twice. In a third window it ends the track at mid-window with the usual edge order, raises
+``pd`` with ``hldd`` and stays powered down for 620 ns. No row reads its figures, so signoff run leaves it
+out, and its figures come from ``signoff sim signoff/sampler.toml powerdown`` with and without
+``--schematic`` (2026-12-25, commit 7de6661).
+
+.. table:: powerdown bench, extracted cell of make build at 7de6661
+
+   ========= ================ ================ =============== ===================== ============
+   Corner    supply in pd     top plate in pd  VGS, 1st track  2nd less 1st (mV)     margin_mv
+   ========= ================ ================ =============== ===================== ============
+   tt        0.101 nA         0.2 uV           2.934 V         -0.009                -4.504
+   tt_cold   0.100 nA         0.1 uV           2.934 V         -0.006                -4.520
+   tt_hot    0.152 nA         5.3 uV           2.933 V         -0.018                -4.473
+   ss_cold   0.099 nA         0.0 uV           2.971 V         -0.018                -4.344
+   ss_hot    0.123 nA         1.8 uV           2.970 V         -0.040                -4.454
+   ff_cold   0.117 nA         1.7 uV           2.889 V         -0.002                -5.010
+   ff_hot    0.282 nA         22.1 uV          2.889 V         -0.008                -4.986
+   ========= ================ ================ =============== ===================== ============
+
+The supply current is the larger of the two power-downs, averaged over their last 500 ns. The top plate
+is read at the release, after 1 us with the precharge path open, where the cell without Mpd charged Cb
+in about 15 ns (section 3.5). The first track after the release has the boost of
+the second within 0.04 mV, so one hold phase recharges Cb from empty at every corner. On the schematic
+the same bench reads 0.099 to 0.286 nA and 3.076 to 3.128 V of VGS. The checker's worst pair is the
+wake-up tail of Mpt at the release, as in the soa bench, except at ss_hot, where Mpd from gate to drain
+sets the same figure.
+
+The series switch exposed a race at the start of track. Mqp turns Mp off by pulling ``qg`` up to the
+top plate, but the top plate starts to rise as the same edge of ``pg`` starts the boost. While ``vp`` was
+``vdd`` itself, the short conduction of Mp from the top plate back into the supply went unseen. Behind
+Mpd it lifts ``vp``. On the schematic at ss_hot with Mpd at 4 um and Mqp at 1 um the top plate reached
+3.75 V while ``qg`` was still at 0.23 V, and Mpd saw 3.541 V from gate to drain for 1.55 ns. In the
+extracted cell the bottom plate also starts to rise before the gate, as ``pg`` discharges into it through
+Mpt, so a faster ``qg`` helps less there. The table below gives the trials, each a hand-edited copy of
+the soa deck as signoff sim ran it at ss_hot, run by hand on 2026-12-25. The schematic rows change the
+schematic netlist of the day, and the extracted rows change the widths in the klayout-pex netlist of the
+layout with Mqp at 2 um and Mpd at 4 um.
+
+.. table:: Precharge source at the start of track, soa bench, ss_hot
+
+   ============ ============== ============== ================================== ============
+   Netlist      Mqp (um)       Mpd (um)       Mpd gate to drain, peak / run      margin_mv
+   ============ ============== ============== ================================== ============
+   schematic    1              4              240.9 mV / 1.55 ns                 -2.657
+   schematic    1              8              141.4 mV / 1.45 ns                 -3.152
+   schematic    1              16             77.3 mV / 1.36 ns                  -3.472
+   schematic    2              4              8.6 mV / 1.01 ns                   -3.514
+   schematic    2              8              none at the boost                  -4.169
+   extracted    2              4              binding, 3.309 V held for 1 ns     -8.792
+   extracted    2              8              140.3 mV / 3.49 ns                 -4.462
+   extracted    2              16             77.7 mV / 3.39 ns                  -4.914
+   extracted    2              32             40.9 mV / 3.20 ns                  -5.175
+   extracted    4              4              231.6 mV / 2.69 ns                 -5.460
+   extracted    4              8              138.3 mV / 2.59 ns                 -6.477
+   extracted    1              8              binding, 3.306 V held for 1 ns     -6.070
+   ============ ============== ============== ================================== ============
+
+Where Mpd does not bind, the wake-up tail of Mpt does, and it grows as Mpd widens, because Cb then
+charges faster (section 3.5). Mqp at 2 um and Mpd at 8 um are kept. The built cell reads the same
+-4.462 mV at ss_hot as its trial copy (section 3.6). ``vp`` still rises about 140 mV above ``vdd`` at
+each boost on the extracted cell, but the level that it holds for a whole nanosecond stays below that of
+the wake-up tail.

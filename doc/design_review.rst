@@ -27,12 +27,13 @@ that the design carries, and the test or run that covers it. A cover that does n
      - high
      - The precharge gate ``qg`` is a node of its own, driven by the Mqp and Mqn inverter between the two
        plates of Cb, so it stays within the plate voltage (design notes 1.2).
-     - ``make boost``, pairs of Mp at the 3.0 V track-to-hold edge. The soa bench with ``pd`` asserted
-       mid-track is not built yet.
+     - ``make boost``, pairs of Mp at the 3.0 V track-to-hold edge. The powerdown bench ends a 3.0 V track
+       at mid-window and raises ``pd`` with the phases driven as the clock generator must drive them
+       (design notes 6.5). The soa bench of the sampler with its clock generator is not built yet.
    * - R2
      - NMOS devices with a terminal on a boosted node and the bulk on ``vss``.
      - high
-     - Isolboxes D1 (M1 and selector), D2 (Mbin, Mpb, Mpt, Mqn) and D3 (cascode Mc) with local p-well
+     - Isolboxes D1 (M1 and Mwk), D2 (Mbin, Mpb, Mpt, Mqn) and D3 (cascode Mc) with local p-well
        rails.
      - ``make boost``, all six pairs of every device on the schematic. The soa bench on the extracted
        sampler is not built yet.
@@ -46,7 +47,7 @@ that the design carries, and the test or run that covers it. A cover that does n
      - The precharge PMOS well diode charges a discharged Cb, which hides ``precharge_open``.
      - medium
      - Well-select pair Mw3 and Mw4 on ``nwp``. The ``precharge_open`` patch must cut the path on its
-       ``vdd`` side.
+       ``vdd`` side, which is now the power-down switch Mpd between ``vdd`` and Mp.
      - Not built yet: the wake bench and the ``precharge_open`` fault.
    * - R5
      - A switch sized for SFDR at 953 kHz settles with margin at half width.
@@ -57,8 +58,11 @@ that the design carries, and the test or run that covers it. A cover that does n
    * - R6
      - Input-dependent charge at turn-off with a moving p-well.
      - medium-high
-     - Settling-sized M1 with two fingers and ``vout`` on the inner drain.
-     - Not built yet: the engine's linearity term and a static pedestal sweep.
+     - Settling-sized M1 with two fingers and ``vout`` on the inner drain. The p-well is parked at
+       ``vss`` after the sampling instant (R13), which adds a near-linear part to the pedestal.
+     - The droop bench prints the pedestal at 0.3, 1.65 and 3.0 V, and its bow stays at -6.5 to -7.0 uV
+       at tt with and without the parked well (design notes 6.4). Not built yet: the engine's linearity
+       term.
    * - R7
      - A Cboot criterion on the input-dependent VGS asks for 45 to 90 pF.
      - medium
@@ -100,6 +104,18 @@ that the design carries, and the test or run that covers it. A cover that does n
      - ``make step`` over step sizes of 0.2 to 2.7 V and loads of 1 to 8 pF at tt, ss_hot and ff_cold,
        and the soa bench with the sine's largest step both ways. The row stays open on the coupling tails
        of B3 (design notes 3.5).
+   * - R13
+     - The held output follows the input through the p-well. In hold the well followed the lower of
+       ``vin`` and ``vout``, swung with a full-scale input step and moved ``vout`` by -791 uV over 1 us on
+       the schematic (tt) and -1509 to -1546 uV on the extracted cell, against the 165 uV droop row.
+     - high
+     - The cross-coupled selector is removed, and Mwp parks the well at ``vss`` from the rising edge of
+       ``hldd`` to the next boost (design notes 6.1). The layout carries rail lines over the gates of
+       M1, Mtn and Mtp, which bring the ``vin`` to ``vout`` wiring from 0.467 to 0.065 fF (design notes
+       4.1 and 6.3). The pedestal was checked against the input (design notes 6.4).
+     - The droop bench on the extracted cell at seven corners reads 44.0 to 48.3 uV (design notes 6.2),
+       and the terminal-pair checker reads its waveforms with no pair beyond those of the soa bench. The
+       locked row stays pending until the sampler exists.
 
 2 Cases of the second review
 ============================
@@ -121,9 +137,11 @@ exists, and carried on the pending list where it does not.
        selector then drains ``vin`` and the held ``vout`` into ``vss``.
      - high
      - Mbin sits in isolbox D2 with its p-well on ``bot``.
-     - ``make step``, case flat2p0: a hold at ``vin = vout = 2.0 V`` moves ``vout`` by less than 0.04 uV
-       over 235 ns at tt, ss_hot and ff_cold (``make step STEP_VARIANTS=schematic``, 2026-12-25). The
-       droop bench is not built yet.
+     - ``make step``, case flat2p0: a hold at ``vin = vout = 2.0 V`` moves ``vout`` by less than 0.03 uV
+       over 235 ns at tt, ss_hot and ff_cold (``make -j6 step STEP_VARIANTS=schematic``, 2026-12-25,
+       schematic commit 7de6661). The droop bench holds 3.0, 0.3 and 1.65 V without a step for 1 us and
+       moves ``vout`` by at most 4.4 uV there (design notes 6.2). Mbin's well is unchanged by the parked
+       well of R13.
    * - S2
      - The known M1 up-step excess hides any other device that is overstressed every cycle, because the
        row reports the worst pair only.
@@ -151,9 +169,10 @@ exists, and carried on the pending list where it does not.
      - The droop bench starts after the input has moved during hold and misses the p-well kick into
        ``vout``.
      - medium
-     - Not built yet. The droop bench must start before ``vin`` moves and step ``vin`` full scale both
-       ways during hold.
-     - Pending row ``sampler:spec:droop``.
+     - The droop bench starts its reading 50 ns before ``vin`` moves and steps ``vin`` full scale both ways
+       during hold, with ``vout`` held at 3.0 and at 0.3 V (design notes 6.2).
+     - The droop bench on the extracted ``bootstrap_switch``. Pending row ``sampler:spec:droop`` until the
+       bench holds the sampler.
 
 3 Found while building
 ======================
@@ -187,8 +206,8 @@ The cases below came up in the schematic runs of this cell.
      - Nodes held at a rail by a transistor are pushed past it by coupling for longer than 1 ns. The
        precharge of an empty Cb lifts ``pg`` about 20 mV above ``vdd`` for 24 to 60 ns, and a full-scale
        input step in 1 ns during hold pulls the gate up to 8 mV below ``vss`` for some 5 ns. With M1's
-       excess gone these tails set the soa figure: -3.861 to -4.525 mV on the schematic and -4.218 to
-       -5.289 mV on the extracted cell over the seven corners.
+       excess gone these tails set the soa figure: -4.169 to -4.929 mV on the schematic and -4.450 to
+       -5.168 mV on the extracted cell over the seven corners (commit 7de6661, design notes 3.6).
      - high
      - Mpu, Mpt, Mk, Mc and Md were widened, which removed a 28 mV excess of ``casc`` at the start of
        track and halved the others. Mwk at 0.6 / 0.6 um and Mip at 8 um mended two more (design notes
@@ -199,8 +218,10 @@ The cases below came up in the schematic runs of this cell.
    * - B4
      - The rising edge of ``hld`` lifts ``casc`` to 3.38 V for about 2 ns at the start of every hold at
        ss_hot, across the drain of Md. On the extracted cell the rising gate at the start of the 3.0 V
-       track also holds ``casc`` at 3.305 V for a nanosecond through 1.11 fF of wiring from the gate and
-       1.63 fF from ``pg``, which sets the extracted figure at ss_hot (-5.289 mV).
+       track also held ``casc`` at 3.305 V for a nanosecond through 1.11 fF of wiring from the gate and
+       1.63 fF from ``pg``, which set the extracted figure at ss_hot (-5.289 mV at d32490e). In the layout
+       of 7de6661 the same tail peaks 20.8 mV above the limit for 3.4 ns but holds less for 1 ns than the
+       wake-up tail of B3.
      - medium
      - None taken. Mk at 16 um, tried in a copy of the extracted netlist, brought ss_hot to -4.236 mV and
        left the wake-up tail of B3 as the worst pair (design notes 3.6).
@@ -218,3 +239,13 @@ The cases below came up in the schematic runs of this cell.
      - ``make deck-lvs`` runs the copy of the deck that klayout-pex ships, which ties the ring to I.
      - ``make deck-lvs``. On the installed deck, ``isolated_nmos`` reads "Netlists don't match" and the
        deck LVS reader reports the missing ``iso`` pin, which agree.
+   * - B7
+     - With the power-down switch Mpd in series, the source ``vp`` of Mp is no longer a rail. At the start
+       of track the top plate rises before ``qg`` has turned Mp off, and Mp lifts ``vp`` above ``vdd``: on
+       the schematic at ss_hot with Mqp at 1 um, 3.541 V from gate to drain of Mpd for 1.55 ns.
+     - medium
+     - Mqp at 2 um turns Mp off first on the schematic, and Mpd at 8 um holds ``vp`` on the extracted
+       cell, where the bottom plate also rises early. Mpd sits next to Mp with a short ``vp`` trunk beside
+       ``vdd`` (design notes 4.1 and 6.5).
+     - The soa and powerdown benches at seven corners. ``vp`` still peaks about 140 mV above ``vdd`` on
+       the extracted cell at ss_hot, below the wake-up tail of B3 at the level held for 1 ns.

@@ -15,10 +15,17 @@ is charged to the supply in hold and placed between the input and the gate in tr
 opens with a 40 ns pre-track phase, in which a transmission gate with its gates on the rails brings the
 output to the input, and only then is the gate boosted, so that the switch never sees the old sample
 against a boosted gate. Every NMOS with a terminal on a boosted node sits in an isolbox with a local p-well
-rail, so that device pairs stay within the kit's 3.3 V maximum by construction. What remains beyond it are
-coupling tails of a few millivolts on nodes held at a rail, which keep the soa row open (signoff/pending).
+rail, so that device pairs stay within the kit's 3.3 V maximum by construction. In hold the p-well of the
+switch is parked at `vss`, so that the held output does not follow a moving input, and a power-down input
+`pd` opens the precharge path. What remains beyond the maximum are coupling tails of a few millivolts on
+nodes held at a rail, which keep the soa row open (signoff/pending).
 The circuit, its phases, the three attempts at the start-of-track stress and the sizes are described in
 doc/design_notes.rst, and the review findings with their cover in doc/design_review.rst.
+
+The sign-off configuration holds three benches of the cell on its extracted netlist: `soa` (terminal
+pairs), `droop` (held output against full-scale input steps in hold) and `powerdown` (the parked state and
+the release from an empty Cb). signoff runs the first two whole, and `signoff sim signoff/sampler.toml
+powerdown` runs the third, which no row reads yet.
 
 Two schematic studies run outside the sign-off. `make boost` reruns the boost transient of
 doc/boost_transient.rst at tt, ss_hot and ff_cold, and `make step` runs the step study of the design
