@@ -58,8 +58,8 @@ X1    vin vout pre trk hld hldd pd vdd vss bootstrap_switch
 Cload vout 0 4p
 
 * Cboot starts empty, and the held output starts at the first track's input.
-* The isolated p-well starts at vout, and the gate and cascode node at vss,
-* where the first hold holds them. Left free, the initial operating point puts
+* The isolated p-well, the gate and the cascode node start at vss, where the
+* first hold holds them. Left free, the initial operating point puts
 * the p-well near -5.6 V and the gate near -0.7 V, an instant no circuit reaches.
 .ic v(x1.top)=0 v(x1.bot)=0 v(vout)={vlow} v(x1.pwsw)=0 v(x1.gate)=0 v(x1.casc)=0
 
