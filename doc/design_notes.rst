@@ -18,11 +18,11 @@ the pre-track phase, in which the transmission gate Mtn and Mtp, whose gates sit
 one supply above the input over the whole 0.3 to 3.0 V range for the rest of the window.
 
 The cell takes its four phases and the power-down input ``pd`` as ports. The clock generator of a later
-issue will drive them, and section 5 lists what it must hold to. The non-overlap gap is needed at the end of track only. At the
-start of the boost ``hld`` and ``hldd`` must fall together with the rising edge of ``trk``. If ``hld``
-fell earlier, the keeper Mk would lift ``casc`` to ``vdd`` while the gate is still at ``vss``, and the
-cascode Mc, conducting backwards, would raise the gate to about one threshold below ``vdd`` and start the
-boost with Mp still on. The first boost run showed exactly that.
+issue will drive them, and section 5 lists what it must hold to. The non-overlap gap is needed at the end
+of track only. At the start of the boost ``hld`` and ``hldd`` must fall together with the rising edge of
+``trk``. If ``hld`` fell earlier, the keeper Mk would lift ``casc`` to ``vdd`` while the gate is still at
+``vss``, and the cascode Mc, conducting backwards, would raise the gate to about one threshold below
+``vdd`` and start the boost with Mp still on. The first boost run showed exactly that.
 
 .. table:: Ports of bootstrap_switch
 
@@ -214,10 +214,11 @@ about 94 mV at the typical corner.
 
 Every NMOS with a terminal on the gate or the top plate sits in an isolbox, and each isolbox n-well is on
 ``vdd``. M1 and Mwk share isolbox D1, whose p-well ``pwsw`` Mwk ties to ``vin`` while the gate is
-boosted and Mwp parks at ``vss`` in hold (section 6.1). The bottom-plate switch Mbin has isolbox D2 of its own, with the p-well on ``bot``, because in hold its ``bot``
-terminal sits at ``vss`` and a shared p-well would be clamped there through its junction. The cascode Mc
-sits in isolbox D3 with its p-well on its source ``casc``, which Mk holds at ``vdd`` during track, so Mc
-sees ``vin + VGS - vdd``, at most about 2.9 V.
+boosted and Mwp parks at ``vss`` in hold (section 6.1). The bottom-plate switch Mbin has isolbox D2 of
+its own, with the p-well on ``bot``, because in hold its ``bot`` terminal sits at ``vss`` and a shared
+p-well would be clamped there through its junction. The cascode Mc sits in isolbox D3 with its p-well on
+its source ``casc``, which Mk holds at ``vdd`` during track, so Mc sees ``vin + VGS - vdd``, at most
+about 2.9 V.
 
 Mb, Mwp, Mtn and Min are left in the substrate, and Mtp, Mip and Mpd sit in n-wells on ``vdd``. Their
 terminals never leave the range from ``vss`` to ``vdd``, so an isolbox would add nothing. Mwp cannot
@@ -573,11 +574,11 @@ well park and the shields, are given beside them.
 
 The gate wiring is well under the lower end of the 20 to 40 fF assumed for Cp in 2.2, where it was only
 one term beside the device capacitances. Between ``vin`` and ``vout`` the wiring holds 0.065 fF at
-7de6661, down from 0.47 fF at d32490e and from 5.02 fF before the ``vin`` trunk was screened, and
-``vin`` couples 0.11 fF into ``pg``, 0.07 fF into ``qg`` and 0.34 fF into the gate. The second extraction was made once, at commit 0faf932 (2026-12-24),
-when signoff's pex check still extracted the cell with Magic: for the same nets Magic gave 11.52 fF on the
-gate, 11.13 fF on the top plate and 91.15 fF for the whole cell against 10.77, 10.70 and 86.11 fF from
-klayout-pex, within 7 %.
+7de6661, down from 0.47 fF at d32490e and from 5.02 fF before the ``vin`` trunk was screened, and ``vin``
+couples 0.11 fF into ``pg``, 0.07 fF into ``qg`` and 0.34 fF into the gate. The second extraction was made
+once, at commit 0faf932 (2026-12-24), when signoff's pex check still extracted the cell with Magic: for
+the same nets Magic gave 11.52 fF on the gate, 11.13 fF on the top plate and 91.15 fF for the whole cell
+against 10.77, 10.70 and 86.11 fF from klayout-pex, within 7 %.
 
 5 Requirements on the clock generator
 =====================================
