@@ -74,10 +74,9 @@ let pd_current_na = vecmax(abs(currents))
 
 * Release
 * VGS 5 ns before the end of the first track after the release, against the
-* second, and the held sample of the first.
+* second.
 meas tran gate_first   find v(x1.gate) at=close1-5n
 meas tran gate_second  find v(x1.gate) at=close2-5n
-meas tran held_first   find v(vout)    at=close1+50n
 let vgs_first_v   = gate_first - vhigh
 let vgs_second_v  = gate_second - vhigh
 let first_vgs_loss_mv = (gate_second - gate_first) * 1e3

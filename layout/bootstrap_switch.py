@@ -82,6 +82,13 @@ RIGHT = [
 # ------------------------------------------------------------------------------
 
 
+def clear_of(x, other):
+    """x moved away from other until a via pad at one keeps the Metal1 space to a stub at the other."""
+    short = M1_SPACE - (abs(x - other) - VIA / 2 - VIA_PAD - STUB / 2)
+    shift = math.ceil(max(short, 0) / GRID - 1e-6) * GRID
+    return x + math.copysign(shift, x - other)
+
+
 def strips(name, left):
     """The nets of a device's strips from the left, and whether it must be flipped."""
     device = devices[name]
@@ -202,10 +209,7 @@ class Region:
                 # away from the nearest gate where a 0.5 um gate leaves too little room.
                 x = strip.cx
                 if shielded:
-                    nearest = min((gate.cx for gate in mos.gates), key=lambda cx: abs(strip.cx - cx))
-                    short   = M1_SPACE - (abs(strip.cx - nearest) - VIA / 2 - VIA_PAD - STUB / 2)
-                    shift   = math.ceil(max(short, 0) / GRID - 1e-6) * GRID
-                    x       = strip.cx + math.copysign(shift, strip.cx - nearest)
+                    x = clear_of(x, min((finger.cx for finger in mos.gates), key=lambda cx: abs(x - cx)))
                 canvas.drop(strip, self.below[net], x)
                 continue
 
@@ -218,9 +222,7 @@ class Region:
                 canvas.leap(strip.cx, strip.y1, self.above[net])
                 entry = mos.gates[0].cx
                 continue
-            short = M1_SPACE - (abs(strip.cx - gate.cx) - VIA / 2 - VIA_PAD - STUB / 2)
-            shift = math.ceil(max(short, 0) / GRID - 1e-6) * GRID
-            canvas.drop(strip, self.above[net], strip.cx + math.copysign(shift, strip.cx - gate.cx))
+            canvas.drop(strip, self.above[net], clear_of(strip.cx, gate.cx))
 
         net = devices[token].nets[1]
         if net in self.above:

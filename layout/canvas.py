@@ -156,6 +156,7 @@ class Wire:
         self.width      = width
         self.low        = None
         self.high       = None
+        self.pads       = []
 
     def reach(self, position):
         position  = snap(position)
@@ -181,7 +182,6 @@ class Canvas:
         self.layout.dbu = 0.001
         self.top     = self.layout.create_cell(name)
         self.wires   = []
-        self.taps    = []
         if pya.Library.library_by_name("SG13_dev") is None:
             raise RuntimeError("the SG13_dev library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
 
@@ -355,15 +355,14 @@ class Canvas:
         """A via where a track meets a trunk of its net."""
         assert track.net == trunk.net, f"{track.net} meets {trunk.net}"
         lower, upper = sorted((track.layer, trunk.layer), key=METALS.index)
-        pad = self.via(trunk.at, track.at, lower, upper)
-        self.taps.append((trunk, pad))
+        trunk.pads.append(self.via(trunk.at, track.at, lower, upper))
         track.reach(trunk.at)
         trunk.reach(track.at)
 
     def close_notches(self):
         """Fill the gap between two via pads on a trunk where it is too narrow to be drawn."""
-        for trunk in {id(trunk): trunk for trunk, _ in self.taps}.values():
-            pads = sorted((pad for owner, pad in self.taps if owner is trunk), key=lambda pad: pad.y1)
+        for trunk in self.wires:
+            pads = sorted(trunk.pads, key=lambda pad: pad.y1)
             for lower, upper in zip(pads, pads[1:]):
                 if 0 < upper.y1 - lower.y2 < NOTCH:
                     self.rect(trunk.layer, Box(lower.x1, lower.y2, lower.x2, upper.y1))
