@@ -1,0 +1,810 @@
+# ------------------------------------------------------------------------------
+# engine.py    switch and bootstrap capacitor sizing
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass, field, replace
+from functools import lru_cache
+from pathlib import Path
+import copy
+import json
+import math
+import tomllib
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
+import sympy as sp
+
+from brosize import formulas
+
+ROOT    = Path(__file__).resolve().parents[2]
+DESIGN  = ROOT / "design"
+BOLTZMANN = 1.380649e-23
+
+# Half of the channel charge leaves through each terminal. The gate falls fast
+# against the settling time constant, so neither side takes the whole of it.
+CHANNEL_SHARE = 0.5
+
+INPUT_POINTS  = 28
+RECORD_POINTS = 512
+FINGER_GRID   = 0.01
+HARMONICS     = 10
+
+
+class SizingError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Specification
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Specification:
+    resolution:      int   = 12
+    input_low:       float = 0.3
+    input_high:      float = 3.0
+    sampling_cap:    float = 4e-12
+    sample_rate:     float = 2e6
+    track_window:    float = 250e-9
+    input_frequency: float = None
+    jitter:          float = 1e-12
+    supply:          float = None
+    corners:         list  = None
+    pretrack:        float = 40e-9
+    edges:           float = 15e-9
+    hold_edge:       float = 0.2e-9
+    ron_fraction:    float = 0.65
+    max_loss:        float = 0.10
+    sfdr_target:     float = None
+
+    def __post_init__(self):
+        if self.input_frequency is None:
+            self.input_frequency = self.sample_rate * 7 / 128
+        if self.sfdr_target is None:
+            self.sfdr_target = round(6.02 * self.resolution + 6.0, 2)
+
+    def check(self):
+        """Every input inside its range, or SizingError naming the first that is not."""
+        if isinstance(self.resolution, bool) or not isinstance(self.resolution, int):
+            raise SizingError(f"resolution must be a whole number of bits, not {self.resolution!r}")
+        if not 4 <= self.resolution <= 20:
+            raise SizingError(f"resolution {self.resolution} bits is outside 4 to 20 bits")
+        positive = {"sampling capacitance": self.sampling_cap, "sample rate": self.sample_rate,
+                    "track window": self.track_window, "input frequency": self.input_frequency,
+                    "jitter": self.jitter, "pre-track time": self.pretrack, "edge allowance": self.edges,
+                    "hold edge": self.hold_edge}
+        if self.supply is not None:
+            positive["supply"] = self.supply
+        for name, value in positive.items():
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise SizingError(f"{name} must be a positive number, not {value!r}")
+        for name, value in (("input range low end", self.input_low), ("input range high end", self.input_high)):
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise SizingError(f"{name} must be a number of 0 V or more, not {value!r}")
+        if self.input_high <= self.input_low:
+            raise SizingError(f"input range {self.input_low:g} to {self.input_high:g} V is empty")
+        period = 1 / self.sample_rate
+        if self.track_window >= period:
+            raise SizingError(f"track window {self.track_window * 1e9:g} ns is not shorter than the "
+                              f"{period * 1e9:g} ns period")
+        if self.pretrack + self.edges >= self.track_window:
+            raise SizingError(f"pre-track time and edges ({(self.pretrack + self.edges) * 1e9:g} ns) leave "
+                              f"nothing of the {self.track_window * 1e9:g} ns track window")
+        if self.input_frequency >= self.sample_rate / 2:
+            raise SizingError(f"input frequency {self.input_frequency:g} Hz is not below half the sample rate")
+        if not 0.55 <= self.ron_fraction <= 0.75:
+            raise SizingError(f"on-resistance fraction {self.ron_fraction:g} is outside 0.55 to 0.75")
+        if not 0 < self.max_loss < 0.5:
+            raise SizingError(f"charge-sharing loss {self.max_loss:g} is outside 0 to 0.5")
+        if not isinstance(self.sfdr_target, (int, float)) or not 20 <= self.sfdr_target <= 160:
+            raise SizingError(f"SFDR target {self.sfdr_target!r} dB is outside 20 to 160 dB")
+
+
+# ------------------------------------------------------------------------------
+# Device table
+# ------------------------------------------------------------------------------
+
+class Corner:
+    """Interpolated device figures of one corner of the table."""
+
+    def __init__(self, name, data, grid, lengths, supply=None):
+        self.name = name
+        self.data = data
+        self.grid = grid
+        self.lengths = lengths
+        self.vdd = supply if supply is not None else data["vdd"]
+        self.temp = data["temp"]
+        self.fingers = np.array(grid["finger_um"])
+        self.reverse = np.array(grid["reverse_v"])
+        self._ron = {}
+        self._current = {}
+        self._cache = {}
+
+    def finger(self, finger_um):
+        return float(np.clip(finger_um, self.fingers[0], self.fingers[-1]))
+
+    def ron_width(self, kind, finger_um, vgs, level, bulk="bulk_source"):
+        """On-resistance times width in ohm um at VGS and source level."""
+        key = (kind, bulk)
+        if key not in self._ron:
+            values = np.array(self.data[kind]["ron_ohm_um"][bulk])
+            self._ron[key] = RegularGridInterpolator(
+                (self.fingers, np.array(self.grid["vgs_v"]), np.array(self.grid["level_v"])), values,
+                method="cubic", bounds_error=True)
+        vgs_grid, level_grid = self.grid["vgs_v"], self.grid["level_v"]
+        vgs, level = np.atleast_1d(vgs), np.atleast_1d(level)
+        if vgs.min() < vgs_grid[0] or vgs.max() > vgs_grid[-1]:
+            raise SizingError(f"VGS {vgs.min():.3f} to {vgs.max():.3f} V at {self.name} is outside the "
+                              f"device table's {vgs_grid[0]} to {vgs_grid[-1]} V")
+        if level.min() < level_grid[0] or level.max() > level_grid[-1]:
+            raise SizingError(f"input level {level.min():.3f} to {level.max():.3f} V is outside the "
+                              f"device table's {level_grid[0]} to {level_grid[-1]} V")
+        points = np.column_stack(np.broadcast_arrays(self.finger(finger_um), vgs, level))
+        return self._ron[key](points)
+
+    def per_finger(self, kind, item, finger_um):
+        key = (kind, item, finger_um)
+        if key not in self._cache:
+            values = np.array(self.data[kind][item])
+            if values.ndim == 1:
+                self._cache[key] = float(np.interp(self.finger(finger_um), self.fingers, values))
+            else:
+                self._cache[key] = np.array([np.interp(self.finger(finger_um), self.fingers, column)
+                                             for column in values.T])
+        return self._cache[key]
+
+    def vth(self, kind, finger_um, reverse=0.0):
+        return float(np.interp(reverse, self.reverse, self.per_finger(kind, "vth_v", finger_um)))
+
+    def cgate(self, kind, on, finger_um):
+        """Intrinsic gate capacitance in F/um2."""
+        item = "cgate_on_ff_um2" if on else "cgate_off_ff_um2"
+        return self.per_finger(kind, item, finger_um) * 1e-15
+
+    def coverlap(self, kind, on, finger_um):
+        """Overlap capacitance of one side in F/um."""
+        item = "coverlap_on_ff_um" if on else "coverlap_off_ff_um"
+        return self.per_finger(kind, item, finger_um) * 1e-15
+
+    def junction(self, kind, terminal, finger_um):
+        """Capacitance per um against reverse bias, F/um."""
+        return self.per_finger(kind, f"c{terminal}_ff_um", finger_um) * 1e-15
+
+    def junction_charge(self, kind, terminal, finger_um, reverse):
+        """Charge per um stored in a junction at a reverse bias, C/um."""
+        capacitance = self.junction(kind, terminal, finger_um)
+        key = (kind, terminal, finger_um, "charge")
+        if key not in self._cache:
+            self._cache[key] = np.concatenate([[0.0], np.cumsum(np.diff(self.reverse) *
+                                                                (capacitance[1:] + capacitance[:-1]) / 2)])
+        charge = self._cache[key]
+        if reverse <= 0:
+            return capacitance[0] * reverse
+        if reverse >= self.reverse[-1]:
+            return charge[-1] + capacitance[-1] * (reverse - self.reverse[-1])
+        return float(np.interp(reverse, self.reverse, charge))
+
+    def current(self, kind, vgs, vds):
+        """Drain current per um, bulk on the source, signed with VDS, bilinear in the table."""
+        if kind not in self._current:
+            self._current[kind] = (np.array(self.grid["iv_vgs_v"]), np.array(self.grid["iv_vds_v"]),
+                                   np.array(self.data[kind]["id_a_um"]))
+        vgs_grid, vds_grid, table = self._current[kind]
+        if vgs < vgs_grid[0]:
+            return 0.0
+        sign = 1.0 if vds >= 0 else -1.0
+        vgs, vds = min(vgs, vgs_grid[-1]), min(abs(vds), vds_grid[-1])
+        row = min(int((vgs - vgs_grid[0]) / (vgs_grid[1] - vgs_grid[0])), len(vgs_grid) - 2)
+        column = min(int(vds / (vds_grid[1] - vds_grid[0])), len(vds_grid) - 2)
+        x = (vgs - vgs_grid[row]) / (vgs_grid[row + 1] - vgs_grid[row])
+        y = (vds - vds_grid[column]) / (vds_grid[column + 1] - vds_grid[column])
+        value = ((1 - x) * (1 - y) * table[row, column] + x * (1 - y) * table[row + 1, column] +
+                 (1 - x) * y * table[row, column + 1] + x * y * table[row + 1, column + 1])
+        return sign * float(value)
+
+    def mim(self, width_um, length_um):
+        mim = self.data["mim"]
+        return (mim["area_ff_um2"] * width_um * length_um +
+                mim["perimeter_ff_um"] * 2 * (width_um + length_um)) * 1e-15
+
+    def leakage(self, kind, vds):
+        """Channel and junction leakage per um with the gate on the source, A/um."""
+        channel = np.interp(vds, self.reverse, self.data[kind]["ioff_a_um"])
+        junction = np.interp(vds, self.reverse, self.data[kind]["ijunction_a_um"])
+        return float(channel), float(junction)
+
+
+class DeviceTable:
+    KEYS = ("ron_ohm_um", "vth_v", "cgate_on_ff_um2", "cgate_off_ff_um2", "coverlap_on_ff_um",
+            "coverlap_off_ff_um", "cdrain_ff_um", "csource_ff_um", "id_a_um", "ioff_a_um",
+            "ijunction_a_um")
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise SizingError(f"device table {self.path} is missing; make it with python -m brosize.devices")
+        try:
+            table = json.loads(self.path.read_text())
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
+            raise SizingError(f"device table {self.path} is garbled: {error}") from None
+        try:
+            self.grid = table["grid"]
+            self.lengths = {kind: device["length_um"] for kind, device in table["devices"].items()}
+            self.corners = table["corners"]
+            for name, corner in self.corners.items():
+                for kind in ("nmos", "pmos"):
+                    missing = [key for key in self.KEYS if key not in corner[kind]]
+                    if missing:
+                        raise SizingError(f"device table {self.path}: {name} {kind} lacks {missing[0]}")
+                corner["mim"]["area_ff_um2"]
+                corner["vdd"], corner["temp"]
+        except (KeyError, TypeError) as error:
+            raise SizingError(f"device table {self.path} lacks {error}") from None
+        if not self.corners:
+            raise SizingError(f"device table {self.path} holds no corner")
+
+    def corner(self, name, supply=None):
+        if name not in self.corners:
+            raise SizingError(f"corner {name} is not in the device table {self.path} "
+                              f"(it holds {', '.join(self.corners)})")
+        return Corner(name, self.corners[name], self.grid, self.lengths, supply)
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Transistor:
+    name:    str
+    kind:    str
+    drain:   str
+    gate:    str
+    source:  str
+    bulk:    str
+    width:   float
+    length:  float
+    fingers: int
+
+    @property
+    def finger(self):
+        return self.width / self.fingers
+
+
+@dataclass
+class Capacitor:
+    name:   str
+    top:    str
+    bottom: str
+    width:  float
+    length: float
+
+
+@dataclass
+class Cell:
+    name:        str
+    transistors: dict
+    capacitors:  dict
+    roles:       dict
+    levels:      dict
+    wiring:      dict = field(default_factory=dict)
+
+    @classmethod
+    def read(cls, path, wiring=None):
+        path = Path(path)
+        if not path.is_file():
+            raise SizingError(f"cell file {path} is missing")
+        try:
+            table = tomllib.loads(path.read_text())
+            transistors = {name: Transistor(name, *entry[:5], float(entry[5]), float(entry[6]), int(entry[7]))
+                           for name, entry in table["transistors"].items()}
+            capacitors = {name: Capacitor(name, entry[0], entry[1], float(entry[2]), float(entry[3]))
+                          for name, entry in table["capacitors"].items()}
+            symbols = {name: sp.Symbol(name) for name in ("vin", "vdd", "boost")}
+            levels = {net: tuple(sp.sympify(text, locals=symbols) for text in pair)
+                      for net, pair in table["levels"].items()}
+            cell = cls(table["cell"]["name"], transistors, capacitors, table["roles"], levels)
+        except (OSError, tomllib.TOMLDecodeError, KeyError, IndexError, TypeError, ValueError,
+                sp.SympifyError) as error:
+            raise SizingError(f"cell file {path} is garbled: {error!r}") from None
+        for device in transistors.values():
+            if device.kind not in ("nmos", "pmos") or device.width <= 0 or device.length <= 0 or device.fingers < 1:
+                raise SizingError(f"cell file {path}: device {device.name} is garbled")
+        nets = {net for device in transistors.values()
+                for net in (device.drain, device.gate, device.source, device.bulk)}
+        nets |= {net for device in capacitors.values() for net in (device.top, device.bottom)}
+        unknown = sorted(nets - set(levels))
+        if unknown:
+            raise SizingError(f"cell file {path}: net {unknown[0]} has no levels")
+        for role in ("switch", "bootstrap", "cascode", "discharge", "top_switch", "pull_up"):
+            if cell.roles.get(role) not in transistors and cell.roles.get(role) not in capacitors:
+                raise SizingError(f"cell file {path}: role {role} names no device")
+        if not set(cell.roles.get("bottom_plate", [])) <= set(levels):
+            raise SizingError(f"cell file {path}: a bottom-plate net has no levels")
+        for name in cell.roles.get("precharge", []):
+            if name not in transistors:
+                raise SizingError(f"cell file {path}: precharge device {name} is not in the cell")
+        cell.wiring = wiring or {}
+        return cell
+
+    @property
+    def switch(self):
+        return self.transistors[self.roles["switch"]]
+
+    @property
+    def bootstrap(self):
+        return self.capacitors[self.roles["bootstrap"]]
+
+    def sized(self, width, fingers, side):
+        cell = copy.deepcopy(self)
+        cell.transistors[self.roles["switch"]] = replace(self.switch, width=width, fingers=fingers)
+        cell.capacitors[self.roles["bootstrap"]] = replace(self.bootstrap, width=side, length=side)
+        return cell
+
+    @property
+    def floating(self):
+        """The bottom plate and the nets held at it in track."""
+        return set(self.roles["bottom_plate"])
+
+    @property
+    def boosted(self):
+        boost = sp.Symbol("boost")
+        return {net for net, (hold, track) in self.levels.items() if boost in track.free_symbols}
+
+    def state(self, phase, vin, vdd, boost):
+        if not hasattr(self, "_functions"):
+            symbols = [sp.Symbol(name) for name in ("vin", "vdd", "boost")]
+            self._functions = {net: [sp.lambdify(symbols, level, "math") for level in pair]
+                               for net, pair in self.levels.items()}
+        return {net: float(pair[phase](vin, vdd, boost)) for net, pair in self._functions.items()}
+
+
+# ------------------------------------------------------------------------------
+# Charge model
+# ------------------------------------------------------------------------------
+# The charge on a set of nets is summed over every capacitive element with a
+# terminal in the set: the intrinsic gate charge of each transistor (inverted or
+# not), its two overlaps, its two junctions, the MIM capacitors and the wiring.
+
+def gate_charge(corner, device, volts):
+    """Charge on each terminal from the intrinsic gate capacitance."""
+    polarity = 1.0 if device.kind == "nmos" else -1.0
+    finger = device.finger
+    gate, drain, source, bulk = (volts[net] for net in (device.gate, device.drain, device.source, device.bulk))
+    channel = min(drain, source) if polarity > 0 else max(drain, source)
+    reverse = polarity * (channel - bulk)
+    threshold = corner.vth(device.kind, finger, max(reverse, 0.0))
+    overdrive = polarity * (gate - channel) - threshold
+    area = device.width * device.length
+    if overdrive > 0:
+        charge = polarity * corner.cgate(device.kind, True, finger) * area * overdrive
+        return {device.gate: charge, device.drain: -charge / 2, device.source: -charge / 2}, True
+    charge = corner.cgate(device.kind, False, finger) * area * (gate - bulk)
+    return {device.gate: charge, device.bulk: -charge}, False
+
+
+def junction_terminal(device, terminal):
+    if device.fingers % 2 == 0:
+        return "drain" if terminal == "drain" else "source"
+    return "source"
+
+
+def device_charges(corner, device, volts):
+    """{net: charge} of one transistor at the given net voltages."""
+    charges = {}
+
+    def add(net, value):
+        charges[net] = charges.get(net, 0.0) + value
+
+    intrinsic, on = gate_charge(corner, device, volts)
+    for net, value in intrinsic.items():
+        add(net, value)
+    overlap = corner.coverlap(device.kind, on, device.finger) * device.width
+    for net in (device.drain, device.source):
+        add(device.gate, overlap * (volts[device.gate] - volts[net]))
+        add(net, -overlap * (volts[device.gate] - volts[net]))
+
+    polarity = 1.0 if device.kind == "nmos" else -1.0
+    for terminal in ("drain", "source"):
+        net = getattr(device, terminal)
+        reverse = polarity * (volts[net] - volts[device.bulk])
+        charge = corner.junction_charge(device.kind, junction_terminal(device, terminal), device.finger,
+                                        reverse) * device.width * polarity
+        add(net, charge)
+        add(device.bulk, -charge)
+    return charges
+
+
+def net_charge(cell, corner, volts, nets):
+    """Total charge on a set of nets."""
+    total = 0.0
+    for device in cell.transistors.values():
+        terminals = {device.drain, device.gate, device.source, device.bulk}
+        if terminals & nets:
+            total += sum(value for net, value in device_charges(corner, device, volts).items() if net in nets)
+    for device in cell.capacitors.values():
+        value = corner.mim(device.width, device.length) * (volts[device.top] - volts[device.bottom])
+        total += value * ((device.top in nets) - (device.bottom in nets))
+    for (first, second), value in cell.wiring.items():
+        if first in volts and second in volts:
+            total += value * (volts[first] - volts[second]) * ((first in nets) - (second in nets))
+    return total
+
+
+def incremental_capacitance(cell, corner, volts, nets, step=0.01):
+    """dQ/dV of a set of nets moved together, every other net held."""
+    high = dict(volts, **{net: volts[net] + step / 2 for net in nets})
+    low = dict(volts, **{net: volts[net] - step / 2 for net in nets})
+    return (net_charge(cell, corner, high, nets) - net_charge(cell, corner, low, nets)) / step
+
+
+def boosted_vgs(cell, corner, vin):
+    """VGS of the switch once the charge of the hold state has shared onto the gate."""
+    nets = cell.boosted
+    vdd = corner.vdd
+    before = net_charge(cell, corner, cell.state(0, vin, vdd, 0.0), nets)
+
+    def balance(vgs):
+        return net_charge(cell, corner, cell.state(1, vin, vdd, vin + vgs), nets) - before
+
+    try:
+        return brentq(balance, 0.05, vdd + 1.0, xtol=1e-7)
+    except ValueError:
+        raise SizingError(f"no boosted VGS balances the charge at {corner.name}, vin {vin:g} V") from None
+
+
+# ------------------------------------------------------------------------------
+# Turn-off instant and recharge
+# ------------------------------------------------------------------------------
+
+def turn_off_delay(cell, corner, vin, vgs, edge=0.2e-9):
+    """Time from the start of the hold edge until the falling gate crosses vin plus the threshold.
+
+    The top plate falls with the gate while the top-plate switch conducts, that
+    is while the gate is above both vdd less the pull-up threshold and vin plus
+    the top-plate switch threshold. Over the fraction of a nanosecond of the fall
+    Cb holds its charge, so the bottom plate and the nets tied to it move with
+    the top plate, and the input switch of the bottom plate is too slow to hold it.
+    """
+    vdd = corner.vdd
+    switch, cascode, discharge = (cell.transistors[cell.roles[role]] for role in ("switch", "cascode", "discharge"))
+    top_switch, pull_up = (cell.transistors[cell.roles[role]] for role in ("top_switch", "pull_up"))
+    track = cell.state(1, vin, vdd, vin + vgs)
+    alone = incremental_capacitance(cell, corner, track, {"gate"})
+    attached = incremental_capacitance(cell, corner, track, cell.boosted | cell.floating)
+    node = incremental_capacitance(cell, corner, track, {cascode.source})
+    detach = max(vdd - corner.vth("pmos", pull_up.finger), vin + corner.vth("pmos", top_switch.finger))
+    target = vin + corner.vth("nmos", switch.finger)
+    cascode_gate = track[cascode.gate]
+
+    def slope(time, state):
+        gate, casc = state
+        upper = cascode.width * corner.current("nmos", cascode_gate - casc, gate - casc)
+        lower = discharge.width * corner.current("nmos", vdd * min(1.0, time / edge), casc)
+        load = attached if gate > detach else alone
+        return [-upper / load, (upper - lower) / node]
+
+    def crossed(time, state):
+        return state[0] - target
+    crossed.terminal, crossed.direction = True, -1
+
+    result = solve_ivp(slope, (0.0, 50e-9), [vin + vgs, track[cascode.source]], events=crossed,
+                       max_step=10e-12, rtol=1e-6, atol=1e-7)
+    if not result.t_events[0].size:
+        raise SizingError(f"the gate does not fall below vin plus the threshold within 50 ns "
+                          f"at {corner.name}, vin {vin:g} V")
+    return float(result.t_events[0][0])
+
+
+def recharge_time(cell, corner, error):
+    """Time for the precharge path to charge an empty Cb to within error of vdd."""
+    vdd = corner.vdd
+    supply_switch, precharge = (cell.transistors[name] for name in cell.roles["precharge"])
+    hold = cell.state(0, 0.0, vdd, 0.0)
+    hold["top"] = 0.0
+    load = incremental_capacitance(cell, corner, hold, {"top"})
+
+    def path_current(top):
+        def mismatch(middle):
+            upper = supply_switch.width * corner.current("pmos", vdd, vdd - middle)
+            lower = precharge.width * corner.current("pmos", middle, middle - top)
+            return upper - lower
+        middle = brentq(mismatch, top, vdd, xtol=1e-9)
+        return precharge.width * corner.current("pmos", middle, middle - top)
+
+    def reached(time, state):
+        return state[0] - (vdd - error)
+    reached.terminal, reached.direction = True, 1
+
+    result = solve_ivp(lambda time, state: [path_current(min(state[0], vdd - 1e-9)) / load],
+                       (0.0, 10e-6), [0.0], events=reached, max_step=0.2e-9, rtol=1e-6, atol=1e-8)
+    if not result.t_events[0].size:
+        raise SizingError(f"Cb does not recharge within 10 us at {corner.name}")
+    return float(result.t_events[0][0])
+
+
+# ------------------------------------------------------------------------------
+# Charge at turn-off and linearity
+# ------------------------------------------------------------------------------
+
+def held_error(cell, corner, vin, vgs, sampling_cap):
+    """Step of the held output from the charge released as M1 turns off, split by cause."""
+    switch = cell.switch
+    finger = switch.finger
+    threshold = corner.vth("nmos", finger)
+    channel = (CHANNEL_SHARE * corner.cgate("nmos", True, finger) * switch.width * switch.length *
+               (vgs - threshold))
+    overlap = corner.coverlap("nmos", False, finger) * switch.width * (vin + threshold)
+    well = corner.junction_charge("nmos", "drain", finger, vin) * switch.width
+    return {"channel": -channel / sampling_cap, "overlap": -overlap / sampling_cap, "well": -well / sampling_cap}
+
+
+def harmonic_level(record, amplitude):
+    """Largest of harmonics 2 to HARMONICS of a one-period record, in dB against amplitude."""
+    spectrum = np.abs(np.fft.rfft(record)) * 2 / len(record)
+    largest = max(spectrum[2:HARMONICS + 1].max(), 1e-30 * amplitude)
+    return 20 * math.log10(largest / amplitude)
+
+
+def linearity(spec, inputs, vgs, ron, delay, error):
+    """Harmonic level of each mechanism and the SFDR of their sum."""
+    centre = (spec.input_low + spec.input_high) / 2
+    amplitude = (spec.input_high - spec.input_low) / 2
+    omega = 2 * math.pi * spec.input_frequency
+    phase = 2 * math.pi * np.arange(RECORD_POINTS) / RECORD_POINTS
+    level = centre + amplitude * np.sin(phase)
+    rate = amplitude * omega * np.cos(phase)
+    terms = {
+        "ron_dbc":     -spec.sampling_cap * np.interp(level, inputs, ron) * rate,
+        "instant_dbc": rate * np.interp(level, inputs, delay),
+        "charge_dbc":  np.interp(level, inputs, error),
+    }
+    figures = {name: round(harmonic_level(record, amplitude), 2) for name, record in terms.items()}
+    figures["sfdr_db"] = round(-harmonic_level(sum(terms.values()), amplitude), 2)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+def budget(spec):
+    values = dict(N=spec.resolution, V_fs=spec.input_high - spec.input_low, C_s=spec.sampling_cap,
+                  t_track=spec.track_window, t_pre=spec.pretrack, t_edge=spec.edges)
+    return {
+        "lsb_v":          formulas.evaluate("lsb", **values),
+        "settle_error_v": formulas.evaluate("settle_error", **values),
+        "time_constants": formulas.evaluate("time_constants", **values),
+        "usable_track_s": formulas.evaluate("usable_track", **values),
+        "tau_max_s":      formulas.evaluate("tau_max", **values),
+        "ron_bound_ohm":  formulas.evaluate("ron_bound", **values),
+    }
+
+
+class Sizer:
+    def __init__(self, spec, table, cell):
+        spec.check()
+        self.spec = spec
+        self.table = table
+        names = spec.corners or list(table.corners)
+        self.corners = [table.corner(name, spec.supply) for name in names]
+        for corner in self.corners:
+            if spec.input_high > corner.vdd:
+                raise SizingError(f"input range reaches {spec.input_high:g} V, above the "
+                                  f"{corner.vdd:g} V supply")
+        self.cell = cell
+        self.budget = budget(spec)
+        self.inputs = np.linspace(spec.input_low, spec.input_high, INPUT_POINTS)
+        self.ends = np.array([spec.input_low, (spec.input_low + spec.input_high) / 2, spec.input_high])
+
+    # on-resistance
+
+    def worst_ron(self, cell):
+        worst = (0.0, None, None)
+        for corner in self.corners:
+            vgs = np.array([boosted_vgs(cell, corner, vin) for vin in self.ends])
+            ron = corner.ron_width("nmos", cell.switch.finger, vgs, self.ends) / cell.switch.width
+            index = int(np.argmax(ron))
+            if ron[index] > worst[0]:
+                worst = (float(ron[index]), corner.name, float(self.ends[index]))
+        return worst
+
+    def layout(self, width):
+        """Even finger count and a finger width on the grid, at least the given width."""
+        top = self.table.grid["finger_um"][-1]
+        fingers = 2 * max(1, math.ceil(width / (2 * top)))
+        finger = math.ceil(round(width / fingers / FINGER_GRID, 6)) * FINGER_GRID
+        return round(finger * fingers, 4), fingers
+
+    def width_for(self, fraction, side, exact=False):
+        """Width of M1 that puts the worst on-resistance at a fraction of the bound."""
+        target = fraction * self.budget["ron_bound_ohm"]
+
+        def excess(width):
+            fingers = 2 * max(1, math.ceil(width / (2 * self.table.grid["finger_um"][-1])))
+            try:
+                return self.worst_ron(self.cell.sized(width, fingers, side))[0] - target
+            except SizingError:
+                return target
+
+        low, high = 0.05, 0.1
+        while excess(high) > 0:
+            low, high = high, high * 1.5
+            if high > 200.0:
+                raise SizingError(f"no width of M1 up to 200 um reaches {target:.0f} ohm with a "
+                                  f"{side:g} um Cb")
+        width = brentq(excess, low, high, xtol=1e-4)
+        return width if exact else self.layout(width)
+
+    # one design
+
+    def corner_figures(self, cell, corner):
+        spec = self.spec
+        vgs = np.array([boosted_vgs(cell, corner, vin) for vin in self.inputs])
+        ron = corner.ron_width("nmos", cell.switch.finger, vgs, self.inputs) / cell.switch.width
+        rail = corner.ron_width("nmos", cell.switch.finger, vgs, self.inputs, "bulk_rail") / cell.switch.width
+        coarse = self.inputs[::2]
+        delay = np.interp(self.inputs, coarse, [turn_off_delay(cell, corner, vin, value, spec.hold_edge)
+                                                for vin, value in zip(coarse, vgs[::2])])
+        parts = [held_error(cell, corner, vin, value, spec.sampling_cap) for vin, value in zip(self.inputs, vgs)]
+        error = np.array([sum(part.values()) for part in parts])
+        figures = linearity(spec, self.inputs, vgs, ron, delay, error)
+        figures["ron_bulk_rail_dbc"] = linearity(spec, self.inputs, vgs, rail, 0 * delay, 0 * error)["ron_dbc"]
+        boot = corner.mim(cell.bootstrap.width, cell.bootstrap.length)
+        middle = len(self.inputs) // 2
+        vgs_mid = float(np.interp(self.ends[1], self.inputs, vgs))
+        return {
+            "vgs_v":            [round(float(np.interp(vin, self.inputs, vgs)), 5) for vin in self.ends],
+            "loss":             round(1 - vgs_mid / corner.vdd, 5),
+            "parasitic_f":      float(f"{boot * (corner.vdd - vgs_mid) / vgs_mid:.5g}"),
+            "ron_ohm":          [round(float(np.interp(vin, self.inputs, ron)), 2) for vin in self.ends],
+            "ron_bulk_rail_ohm": [round(float(np.interp(vin, self.inputs, rail)), 2) for vin in self.ends],
+            "turn_off_s":       [float(f"{np.interp(vin, self.inputs, delay):.5g}") for vin in self.ends],
+            "turn_off_spread_s": float(f"{delay.max() - delay.min():.5g}"),
+            "held_error_v":     [float(f"{np.interp(vin, self.inputs, error):.5g}") for vin in self.ends],
+            "held_error_spread_v": float(f"{error.max() - error.min():.5g}"),
+            "held_error_parts_v": {name: [float(f"{parts[index][name]:.5g}") for index in (0, middle, -1)]
+                                   for name in parts[0]},
+            "sfdr": figures,
+            "_error": error,
+        }
+
+    def design(self, side, width=None, fingers=None):
+        if width is None:
+            width, fingers = self.width_for(self.spec.ron_fraction, side)
+        cell = self.cell.sized(width, fingers, side)
+        corners = {corner.name: self.corner_figures(cell, corner) for corner in self.corners}
+        return cell, corners
+
+    def acceptable(self, corners):
+        return (all(figures["loss"] <= self.spec.max_loss for figures in corners.values()) and
+                all(figures["sfdr"]["sfdr_db"] >= self.spec.sfdr_target for figures in corners.values()))
+
+    def smallest_side(self, sides):
+        """Smallest side of Cb whose charge-sharing loss stays within the limit with the hand M1."""
+        middle = self.ends[1]
+        for side in sides:
+            cell = self.cell.sized(self.cell.switch.width, self.cell.switch.fingers, float(side))
+            try:
+                if all(1 - boosted_vgs(cell, corner, middle) / corner.vdd <= self.spec.max_loss
+                       for corner in self.corners):
+                    return side
+            except SizingError:
+                continue
+        raise SizingError(f"no Cb up to {sides[-1]} um square keeps the charge-sharing loss within "
+                          f"{self.spec.max_loss:g}")
+
+    def size(self, sides=range(4, 101, 2)):
+        """Smallest square Cb that meets the loss and SFDR targets, with M1 sized for it."""
+        best = None
+        start = self.smallest_side(list(sides))
+        for side in (side for side in sides if side >= start):
+            try:
+                cell, corners = self.design(float(side))
+            except SizingError:
+                continue
+            worst = min(figures["sfdr"]["sfdr_db"] for figures in corners.values())
+            if best is None or worst > best[2]:
+                best = (cell, corners, worst)
+            if self.acceptable(corners):
+                return cell, corners, True
+        if best is None:
+            raise SizingError("no size of Cb and M1 gives a design")
+        return best[0], best[1], False
+
+    # range of widths
+
+    def width_range(self, cell, corners):
+        side = cell.bootstrap.width
+        spread = max(figures["held_error_spread_v"] for figures in corners.values())
+        ceiling = cell.switch.width * self.budget["settle_error_v"] / spread
+        return {
+            "settling_um":   round(self.width_for(1.0, side, exact=True), 4),
+            "window_um":     [round(self.width_for(0.75, side, exact=True), 4),
+                              round(self.width_for(0.55, side, exact=True), 4)],
+            "injection_ceiling_um": round(ceiling, 4),
+        }
+
+
+def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wiring=None):
+    """The sizing record of one design point as a dict."""
+    from brosize.wiring import WiringError, read_table
+    table = DeviceTable(devices)
+    pairs = {}
+    if wiring is not None:
+        try:
+            pairs = read_table(wiring)
+        except WiringError as error:
+            raise SizingError(str(error)) from None
+    sizer = Sizer(spec, table, Cell.read(cell, pairs))
+    sized, corners, met = sizer.size()
+    switch, boot = sized.switch, sized.bootstrap
+    bound = sizer.budget["ron_bound_ohm"]
+    worst_ron, worst_corner, worst_input = sizer.worst_ron(sized)
+    widths = sizer.width_range(sized, corners)
+    if widths["injection_ceiling_um"] < switch.width:
+        raise SizingError(f"the settling bound needs W {switch.width:g} um, above the charge-injection "
+                          f"ceiling of {widths['injection_ceiling_um']:g} um")
+
+    lsb = sizer.budget["lsb_v"]
+    recharge = {corner.name: recharge_time(sized, corner, lsb) for corner in sizer.corners}
+    slow = max(recharge, key=recharge.get)
+    sfdr_corner = min(corners, key=lambda name: corners[name]["sfdr"]["sfdr_db"])
+    temperature = max(corner.temp for corner in sizer.corners) + 273.15
+    for figures in corners.values():
+        figures.pop("_error")
+
+    return {
+        "generated": "by brosize size; do not edit, run it again",
+        "specification": {
+            "resolution_bits": spec.resolution, "input_range_v": [spec.input_low, spec.input_high],
+            "sampling_cap_f": spec.sampling_cap, "sample_rate_hz": spec.sample_rate,
+            "track_window_s": spec.track_window, "input_frequency_hz": spec.input_frequency,
+            "jitter_s": spec.jitter, "supply_v": spec.supply, "corners": [c.name for c in sizer.corners],
+            "pretrack_s": spec.pretrack, "edges_s": spec.edges, "hold_edge_s": spec.hold_edge, "ron_fraction": spec.ron_fraction,
+            "max_loss": spec.max_loss, "sfdr_target_db": spec.sfdr_target,
+            "channel_share": CHANNEL_SHARE,
+        },
+        "budget": {key: float(f"{value:.6g}") for key, value in sizer.budget.items()},
+        "switch": {
+            "device": switch.name, "w_um": switch.width, "l_um": switch.length, "fingers": switch.fingers,
+            "ron_worst_ohm": round(worst_ron, 2), "ron_worst_corner": worst_corner,
+            "ron_worst_input_v": worst_input, "ron_fraction": round(worst_ron / bound, 4),
+            "gate_cap_f": float(f"{gate_capacitance(sized, sizer.corners[0]):.5g}"),
+            "w_range": widths,
+        },
+        "bootstrap": {
+            "device": boot.name, "w_um": boot.width, "l_um": boot.length,
+            "c_f": float(f"{sizer.corners[0].mim(boot.width, boot.length):.5g}"),
+            "worst_loss": max(figures["loss"] for figures in corners.values()),
+            "wiring": "extracted" if pairs else "none",
+        },
+        "jitter": {"rms_s": spec.jitter,
+                   "snr_db": round(formulas.evaluate("jitter_snr", f_in=spec.input_frequency,
+                                                     sigma_t=spec.jitter), 2)},
+        "ktc_noise_v": float(f"{math.sqrt(BOLTZMANN * temperature / spec.sampling_cap):.4g}"),
+        "recharge": {"corner": slow, "time_s": float(f"{recharge[slow]:.5g}"),
+                     "hold_s": float(f"{1 / spec.sample_rate - spec.track_window:.6g}"),
+                     "error_v": float(f"{lsb:.6g}"),
+                     "by_corner_s": {name: float(f"{value:.5g}") for name, value in recharge.items()}},
+        "sfdr": dict(corners[sfdr_corner]["sfdr"], corner=sfdr_corner, target_db=spec.sfdr_target,
+                     met=met),
+        "corners": corners,
+        "devices": device_sizes(sized),
+    }
+
+
+def gate_capacitance(cell, corner):
+    """Gate capacitance of M1 when on, intrinsic and both overlaps."""
+    switch = cell.switch
+    return switch.width * (corner.cgate("nmos", True, switch.finger) * switch.length +
+                           2 * corner.coverlap("nmos", True, switch.finger))
+
+
+def device_sizes(cell):
+    sizes = {name: {"w_um": device.width, "l_um": device.length, "fingers": device.fingers}
+             for name, device in cell.transistors.items()}
+    sizes.update({name: {"w_um": device.width, "l_um": device.length} for name, device in cell.capacitors.items()})
+    return sizes
