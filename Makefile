@@ -52,6 +52,28 @@ endef
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	$(call xschem_netlist,)
 
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+# design/devices.json, design/wiring.toml and design/sampler.json are generated
+# and committed. These rules write them again, and make test checks that the
+# committed files are what the generators give.
+
+.PHONY: size devices wiring compare
+
+size: | $(PYTHON_ENV)
+	.venv/py/bin/brosize size
+
+devices: | $(PYTHON_ENV)
+	$(PYTHON) -m brosize.devices --output design/devices.json --run-dir build/devices
+
+wiring: build/pex/bootstrap_switch.spice | $(PYTHON_ENV)
+	$(PYTHON) -m brosize.wiring $< --output design/wiring.toml \
+	    --note "klayout-pex netlist of make build at `git log -1 --format=%h`"
+
+compare: | $(PYTHON_ENV)
+	$(PYTHON) -m brosize.compare --sizing design/sampler.json --run-dir build/compare
+
 include layout/layout.mk
 include rules/rules.mk
 include benches/benches.mk

@@ -143,8 +143,8 @@ figures.
 2 Hand sizing
 =============
 
-The sizes below are the first ones, from the hand calculation in this section. The sizing tool replaces
-them in a later issue.
+The sizes below are the first ones, from the hand calculation in this section. The cell is still drawn
+with them. Section 7 gives the sizes of the sizing tool and compares the two.
 
 2.1 Settling
 ------------
@@ -840,3 +840,182 @@ charges faster (section 3.5). Mqp at 2 um and Mpd at 8 um are kept. The built ce
 -4.462 mV at ss_hot as its trial copy (section 3.6). ``vp`` still rises about 140 mV above ``vdd`` at
 each boost on the extracted cell, but the level that it holds for a whole nanosecond stays below that of
 the wake-up tail.
+
+7 Sizing tool
+=============
+
+``brosize size`` sizes M1 and Cb of ``bootstrap_switch`` from the system figures of a design point and a
+table of device data that ngspice measures on the kit. With no options it sizes the specification's point
+(12 bits, 0.3 to 3.0 V, 4 pF, 2 MS/s, 250 ns track window, input at bin 7 of 128, 109.375 kHz) and writes
+design/sampler.json. Every other device keeps its size from design/cell.toml, which holds the devices of
+the schematic with their terminals and the levels of every net at the end of hold and in track. The
+figures of this section are those of the committed design/sampler.json, which tests/test_sizing_file.py
+reproduces with ``brosize size`` from a clean clone (2026-12-25).
+
+7.1 Device table
+----------------
+
+design/devices.json is written by ``python -m brosize.devices`` (``make devices``). One ngspice process
+with one thread runs per device type and corner, in a run folder of its own under build/devices, with DC
+sweeps whose operating-point outputs (``cgg``, ``cgsol``, ``cgdol``, ``vth``, ``cjd``, ``cjs``, ``ids``,
+``ijd``) are written with wrdata and read with numpy. The corners are those of the locked limits file.
+The table below lists what it holds for sg13_hv_nmos at L 0.6 um and sg13_hv_pmos at L 0.5 um, each
+measured on a two-finger device at finger widths of 0.35, 0.7, 1.4 and 2.8 um.
+
+.. table:: Contents of the device table
+
+   ============================== =================================================================
+   Figure                         Sweep
+   ============================== =================================================================
+   on-resistance times width      VGS 2.4 to 3.6 V, source level 0 to 3.3 V, bulk on the source
+                                  and on the rail (``vss`` or ``vdd``), 1 mV across the channel
+   threshold                      reverse bias of the bulk 0 to 3.3 V, VGS 3.0 V
+   gate capacitance per area      ``cgg`` less both overlaps, at VGS 3.0 V (on) and 0 V (off)
+   overlap capacitance per width  ``cgdol``, on and off
+   junction capacitance per width drain (inner) and source junctions, reverse bias 0 to 3.3 V
+   drain current per width        VGS 0.8 to 3.6 V, VDS 0 to 6.4 V, bulk on the source, 2.8 um fingers
+   off leakage per width          gate on the source, VDS 0 to 3.3 V, channel and junction
+   MIM capacitance                area and perimeter terms from 10 and 30 um squares of cap_cmim
+   ============================== =================================================================
+
+tests/test_devices.py writes the table again and compares every figure within 1e-4. The on-resistance
+of 0.7 um fingers at VGS 3.0 V, ss and 85 C is 2844 ohm um, against 2.81 kOhm um from the hand deck
+design/hand/ron_per_width.sp at 1 um (section 2.1), and the MIM measures 1.50 fF/um2 and 0.04 fF/um at
+every corner.
+
+7.2 Budget
+----------
+
+Each closed-form relation is written once in sympy (src/brosize/formulas.py) and evaluated numerically.
+The budget of the specification's point is given below.
+
+.. table:: Budget of the specification's point
+
+   ================================ ============================================= ================
+   Figure                           Relation                                      Value
+   ================================ ============================================= ================
+   LSB                              ``V_fs / 2**N``                               659.18 uV
+   settling error                   ``LSB / 2``                                   329.59 uV
+   time constants                   ``log(V_fs / (LSB / 2))``                     9.011
+   usable track time                ``t_track - t_pre - t_edge``                  195 ns
+   largest time constant            usable time over the time constants           21.64 ns
+   on-resistance bound              largest time constant over ``C_s``            5410 ohm
+   jitter-limited SNR at 1 ps rms   ``-20 log10(2 pi f_in sigma_t)``              123.3 dB
+   kT/C noise at 85 C               ``sqrt(k T / C_s)``                           35.2 uV
+   ================================ ============================================= ================
+
+The pre-track time (40 ns) and the allowance for the gaps and the gate rise (15 ns) are options of the
+tool, because they belong to the cell and its clock generator, not to the converter.
+
+7.3 Cell models
+---------------
+
+The boosted VGS comes from a charge balance on the nets that join the gate in track (``gate``,
+``top``, and ``qg`` and ``nwp`` through Mqp and Mw4). Their charge at the end of hold, with the levels
+of design/cell.toml, equals their charge in track, in which every net level is a function of the input
+and of the boost. Each transistor adds its intrinsic gate charge (inverted above threshold, to the bulk
+below it), its two overlaps and its two junctions, each from the device table, and the MIM capacitors
+and the extracted wiring of design/wiring.toml add linear terms. The boost is the root of that balance.
+The gate starts at ``vss`` while the source and drain of M1 sit at the input, so M1's overlaps give the
+boost a part that falls with the input, as the routing to fixed nets does. design/wiring.toml is written
+by ``python -m brosize.wiring`` from the klayout-pex netlist of ``make build`` at 68020d1
+(``make wiring``). It puts 34.8 fF from the boosted nets to other nets, 12.3 fF of it on ``gate``.
+Before a layout exists, ``--wiring none --gate-wiring C`` takes an estimate from the length of the route
+instead. The kit's Magic extraction rules give Metal1 35.0 aF/um2 and 39.6 aF/um of fringe to the
+substrate, about 0.09 fF per um of a 0.3 um line before any coupling to its neighbours.
+
+The turn-off instant is the time from the start of a 0.2 ns rising ramp on ``hld`` until the falling
+gate crosses the input plus M1's threshold. The gate is discharged by Mc and Md, each taken from the
+drain-current table, into the gate's own capacitance. While the gate is above both ``vdd`` less the
+threshold of Mpu and the input plus the threshold of Ms, Ms conducts and the top plate falls with the
+gate. Over that fraction of a nanosecond Cb keeps its charge, so the bottom plate and ``pg`` follow the
+top plate and load the stack with their own capacitance only. A first form of the model held the bottom
+plate at the input and predicted 335 to 905 ps at tt (hand sizes), against about 104 to 116 ps after
+the hld edge in the boost transient of the schematic, so that form was dropped.
+
+The recharge time is the time for an empty Cb to come within 1 LSB of ``vdd`` through Mpd and Mp in
+series, with ``qg`` and ``bot`` at ``vss``, the node between the two devices solved at each step from
+the drain-current table.
+
+The held error is the step of ``vout`` at turn-off from three charges on the 4 pF capacitor. Half the
+channel charge of M1 at its boosted VGS goes to ``vout``, the overlap passes the fall of the gate from
+the input plus the threshold to ``vss``, and the ``vout`` junction passes the fall of the p-well from the
+input to ``vss`` after the sampling instant (section 6.1).
+
+The SFDR at 109.375 kHz is predicted from the three mechanisms of the plan's linearity section, each
+evaluated over one period of the full-scale sine with 512 points. The tracking error is
+``-C_s Ron(vin) dvin/dt`` with Ron at the boosted VGS of each input, bulk on the source. The aperture
+error is ``dvin/dt`` times the turn-off instant of each input. The charge error is the held error of each
+input. The tool reports the largest of harmonics 2 to 10 of each term against the fundamental in dBc,
+and the SFDR of their sum, at every corner.
+
+7.4 Sizing rule
+---------------
+
+M1 is drawn with an even number of fingers of at most 2.8 um, on a 10 nm grid. For a Cb side the tool
+finds the width whose worst on-resistance over the corners and the input range is 65 % of the bound
+(``--ron-fraction``, 55 to 75 %), and rounds it up to the grid. Cb is a square cap_cmim, and its side is
+the smallest even number of um that keeps the charge-sharing loss (one less the boost at mid-input over
+``vdd``) within 10 % at every corner (``--max-loss``) and gives a predicted SFDR of at least 6.02 dB a
+bit plus 6 dB, 78.24 dB at 12 bits (``--sfdr-target``), at every corner. The W range runs from the width
+at 100 % of the bound to the charge-injection ceiling, at which the spread of the held error over the
+input range reaches half an LSB.
+
+7.5 The specification's point
+-----------------------------
+
+The tool gives M1 0.8 / 0.6 um in two fingers of 0.4 um and Cb 24 x 24 um (0.868 pF). The worst
+on-resistance is 3445 ohm at ss_hot and 3.0 V input, 63.7 % of the bound. The W range is 0.505 um
+(settling bound) to 1.080 um (charge-injection ceiling), and the window of 55 to 75 % of the bound
+spans 0.673 to 0.936 um. The table below gives the figures at every corner.
+
+.. table:: Sizing of the specification's point by corner
+
+   ========= ================= ======= ============= ============ ============= ====== ========
+   Corner    VGS at 0.3 /      loss    Ron at 3.0 V  turn-off     held error    SFDR   recharge
+             3.0 V (V)         (%)     (ohm)         spread (ps)  spread (uV)   (dB)   (ns)
+   ========= ================= ======= ============= ============ ============= ====== ========
+   tt        3.066 / 2.967     8.58    2645          29.1         240.1         89.4   31.5
+   tt_cold   3.067 / 2.968     8.57    2381          26.6         240.2         90.9   29.9
+   tt_hot    3.065 / 2.966     8.62    3247          35.5         240.0         86.8   35.3
+   ss_cold   3.092 / 3.002     7.67    2526          28.0         244.0         91.5   41.4
+   ss_hot    3.091 / 3.000     7.71    3445          40.7         244.0         87.5   48.3
+   ff_cold   3.035 / 2.927     9.66    2228          26.4         236.4         90.0   22.7
+   ff_hot    3.034 / 2.925     9.72    3038          32.9         235.8         86.1   27.1
+   ========= ================= ======= ============= ============ ============= ====== ========
+
+The Ron term sets the SFDR at every corner (-85.0 dBc at ff_hot, the worst), the aperture term is
+-102.5 to -107.0 dBc and the charge term -117.4 to -120.0 dBc. The charge term is small because the held
+error is close to linear in the input (-441 to -681 uV over the range at tt), a gain error of 0.009 %.
+With the bulk on ``vss`` the Ron term alone would be -62.7 to -68.6 dBc, which is why the p-well
+follows the input in track. The turn-off spread is within the 50 ps of the plan at ss_hot (40.7 ps). The
+recharge needs at most 48.3 ns (ss_hot) of the 250 ns hold phase. The jitter-limited SNR is 123.3 dB at
+the default of 1 ps rms, and 1 ps is an assumption of the tool, not a figure of the specification.
+
+7.6 Tool against hand sizes
+---------------------------
+
+The table below compares the tool's sizes with the hand sizes of section 2.
+
+.. table:: Tool and hand sizes
+
+   ================= ================== ================== =============================================
+   Figure            Hand (section 2)   Tool               Reason for the difference
+   ================= ================== ================== =============================================
+   M1 width          0.7 um, 2 fingers  0.8 um, 2 fingers  the tool aims at 65 % of the bound and
+                                                           counts the extracted wiring, which lowers the
+                                                           boost, where the hand sizing took 74 % at a
+                                                           VGS of 3.0 V
+   worst Ron         4.01 kOhm (74 %)   3.45 kOhm (63.7 %) as above
+   Cb                24 x 24 um         24 x 24 um         the same; the tool's side is set by the 10 %
+                                                           loss with the extracted wiring
+   gate-node Cp      20 to 40 fF        79 to 84 fF        the tool's Cp is the equivalent of the whole
+                                                           balance, 34.8 fF of wiring and the overlaps
+                                                           of every gate on the boosted nets included
+   input-dependent   94 mV              99 mV at tt        the same relation with the larger Cp
+   part of the boost
+   ================= ================== ================== =============================================
+
+The cell keeps its hand sizes until the emission of sizes into the schematic and the layout is built
+(signoff/pending, brosize:emit:schematic_parameters), so every bench figure in sections 3 to 6 is of
+M1 at 0.7 um.

@@ -61,13 +61,18 @@ that the design carries, and the test or run that covers it. A cover that does n
      - Settling-sized M1 with two fingers and ``vout`` on the inner drain. The p-well is parked at
        ``vss`` after the sampling instant (R13), which adds a near-linear part to the pedestal.
      - The droop bench prints the pedestal at 0.3, 1.65 and 3.0 V, and its bow stays at -6.5 to -7.0 uV
-       at tt with and without the parked well (design notes 6.4). Not built yet: the engine's linearity
-       term.
+       at tt with and without the parked well (design notes 6.4). The engine carries the charge term
+       (channel, overlap and the ``vout`` junction under the parked well) and predicts -117.4 to -120.0
+       dBc for it at the specification's point (design notes 7.5). Not built yet: the sfdr bench that
+       measures the sum.
    * - R7
      - A Cboot criterion on the input-dependent VGS asks for 45 to 90 pF.
      - medium
      - Cb is set from nine times Cp and from the input-dependent part of the boost (design notes 2.2).
-     - Not built yet: the engine unit test and the ``cboot_tenth`` fault.
+     - The engine sets Cb from the 10 % loss and the SFDR target and reports the Ron term in dBc
+       (design notes 7.4 and 7.5). tests/test_engine.py compares the engine's boost with the first-order
+       relation, and tests/test_formulas.py the loss at 10 and 30 times the gate capacitance. Not built
+       yet: the ``cboot_tenth`` fault.
    * - R8
      - Noise rows and two OpenMP threads per ngspice run break the CI budget.
      - medium-high
@@ -77,7 +82,9 @@ that the design carries, and the test or run that covers it. A cover that does n
      - A fall-time target under 100 ps would oversize the discharge stack.
      - low-medium
      - The requirement is a turn-off spread within 50 ps over the input range at ss_hot.
-     - Not built yet: the settle bench.
+     - The engine predicts 40.7 ps at ss_hot for the tool's sizes (design notes 7.5), and
+       ``make compare`` checks its turn-off instant against the schematic transient (design notes 7.7).
+       Not built yet: the settle bench, which prints the instant on the extracted sampler.
    * - R10
      - At the start of track after a full-scale up-step the gate reaches ``vin + VGS`` while ``vout`` and
        the p-well still hold the old sample.

@@ -86,6 +86,9 @@ def parser():
     files.add_argument("--cell", type=Path, default=engine.DESIGN / "cell.toml", help="cell template (default design/cell.toml)")
     files.add_argument("--wiring", type=Path, default=engine.DESIGN / "wiring.toml",
                        help="extracted wiring capacitance, or 'none' before layout (default design/wiring.toml)")
+    files.add_argument("--gate-wiring", type=quantity("F"), default=0.0, metavar="F",
+                       help="wiring capacitance from the gate to vss added to the table, such as a per-um "
+                            "estimate of the route before layout (default 0)")
     files.add_argument("--output", type=Path, default=engine.DESIGN / "sampler.json",
                        help="sizing file to write, or - for standard output (default design/sampler.json)")
     return top
@@ -96,9 +99,9 @@ def command_line(arguments):
     words = ["brosize", "size"]
     for name in ("resolution", "input_range", "sampling_cap", "sample_rate", "track_window",
                  "input_frequency", "jitter", "supply", "corner", "ron_fraction", "max_loss", "sfdr_target",
-                 "pretrack", "edges"):
+                 "pretrack", "edges", "gate_wiring"):
         value = getattr(arguments, name)
-        if value is None:
+        if value is None or (name == "gate_wiring" and not value):
             continue
         flag = "--" + name.replace("_", "-")
         if name == "corner":
@@ -143,7 +146,7 @@ def size_command(arguments):
         corners=arguments.corner, pretrack=arguments.pretrack, edges=arguments.edges,
         ron_fraction=arguments.ron_fraction, max_loss=arguments.max_loss, sfdr_target=arguments.sfdr_target)
     wiring = None if str(arguments.wiring).lower() == "none" else arguments.wiring
-    record = engine.size(spec, arguments.devices, arguments.cell, wiring)
+    record = engine.size(spec, arguments.devices, arguments.cell, wiring, arguments.gate_wiring)
     record = dict(record, command=command_line(arguments))
     text = json.dumps(record, indent=1) + "\n"
     if str(arguments.output) == "-":
@@ -152,6 +155,10 @@ def size_command(arguments):
         arguments.output.write_text(text)
         print(summary(record))
         print(f"wrote {arguments.output}")
+    fraction = record["switch"]["ron_fraction"]
+    if not 0.55 <= fraction <= 0.75:
+        print(f"brosize: warning: the worst on-resistance is {fraction * 100:.1f} % of the bound, outside "
+              f"55 to 75 %; M1 is at its smallest drawn size", file=sys.stderr)
     if not record["sfdr"]["met"]:
         print(f"brosize: warning: no Cb reaches the SFDR target of {spec.sfdr_target:g} dB; the best "
               f"design is written", file=sys.stderr)

@@ -29,6 +29,7 @@ CHANNEL_SHARE = 0.5
 INPUT_POINTS  = 28
 RECORD_POINTS = 512
 FINGER_GRID   = 0.01
+MIN_FINGER    = 0.3
 HARMONICS     = 10
 
 
@@ -62,7 +63,7 @@ class Specification:
     def __post_init__(self):
         if self.input_frequency is None:
             self.input_frequency = self.sample_rate * 7 / 128
-        if self.sfdr_target is None:
+        if self.sfdr_target is None and isinstance(self.resolution, int):
             self.sfdr_target = round(6.02 * self.resolution + 6.0, 2)
 
     def check(self):
@@ -615,7 +616,7 @@ class Sizer:
         """Even finger count and a finger width on the grid, at least the given width."""
         top = self.table.grid["finger_um"][-1]
         fingers = 2 * max(1, math.ceil(width / (2 * top)))
-        finger = math.ceil(round(width / fingers / FINGER_GRID, 6)) * FINGER_GRID
+        finger = max(MIN_FINGER, math.ceil(round(width / fingers / FINGER_GRID, 6)) * FINGER_GRID)
         return round(finger * fingers, 4), fingers
 
     def width_for(self, fraction, side, exact=False):
@@ -629,7 +630,10 @@ class Sizer:
             except SizingError:
                 return target
 
-        low, high = 0.05, 0.1
+        smallest = 0.05 if exact else 2 * MIN_FINGER
+        if excess(smallest) <= 0:
+            return smallest if exact else self.layout(smallest)
+        low, high = smallest, smallest * 1.5
         while excess(high) > 0:
             low, high = high, high * 1.5
             if high > 200.0:
@@ -728,8 +732,12 @@ class Sizer:
         }
 
 
-def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wiring=None):
-    """The sizing record of one design point as a dict."""
+def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wiring=None, gate_wiring=0.0):
+    """The sizing record of one design point as a dict.
+
+    wiring is an extracted wiring table, and gate_wiring a capacitance from the
+    gate to vss added to it, such as a per-um estimate of the route before layout.
+    """
     from brosize.wiring import WiringError, read_table
     table = DeviceTable(devices)
     pairs = {}
@@ -738,6 +746,10 @@ def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wirin
             pairs = read_table(wiring)
         except WiringError as error:
             raise SizingError(str(error)) from None
+    if not isinstance(gate_wiring, (int, float)) or not math.isfinite(gate_wiring) or gate_wiring < 0:
+        raise SizingError(f"gate wiring must be 0 F or more, not {gate_wiring!r}")
+    if gate_wiring:
+        pairs[("gate", "vss")] = pairs.get(("gate", "vss"), 0.0) + gate_wiring
     sizer = Sizer(spec, table, Cell.read(cell, pairs))
     sized, corners, met = sizer.size()
     switch, boot = sized.switch, sized.bootstrap
@@ -779,7 +791,8 @@ def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wirin
             "device": boot.name, "w_um": boot.width, "l_um": boot.length,
             "c_f": float(f"{sizer.corners[0].mim(boot.width, boot.length):.5g}"),
             "worst_loss": max(figures["loss"] for figures in corners.values()),
-            "wiring": "extracted" if pairs else "none",
+            "wiring": "extracted" if wiring is not None else "none",
+            "gate_wiring_f": gate_wiring,
         },
         "jitter": {"rms_s": spec.jitter,
                    "snr_db": round(formulas.evaluate("jitter_snr", f_in=spec.input_frequency,

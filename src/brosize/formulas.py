@@ -2,11 +2,14 @@
 # formulas.py    closed-form sizing relations in sympy
 # ------------------------------------------------------------------------------
 
+import math
+
 import sympy as sp
 
-bits, span, cap, window, pretrack, edges = sp.symbols("N V_fs C_s t_track t_pre t_edge", positive=True)
+bits, span, cap, window = sp.symbols("N V_fs C_s t_track", positive=True)
+pretrack, edges, vin = sp.symbols("t_pre t_edge v_in", nonnegative=True)
 ron, ron_width, boot, parasitic, supply = sp.symbols("R_on R_W C_boot C_p V_dd", positive=True)
-vin, frequency, jitter, tau = sp.symbols("v_in f_in sigma_t tau", positive=True)
+frequency, jitter, tau = sp.symbols("f_in sigma_t tau", positive=True)
 width, length, cox, vgs, vth, share = sp.symbols("W L C_ox V_GS V_T alpha", positive=True)
 amplitude, slope = sp.symbols("A a_1", real=True)
 
@@ -61,6 +64,14 @@ def evaluate(name, **values):
     missing = set(symbols) - set(values)
     if missing:
         raise ValueError(f"{name} needs {', '.join(sorted(missing))}")
+    for key in sorted(symbols):
+        value = values[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name}: {key} must be a finite number, not {value!r}")
+        if symbols[key].is_positive and value <= 0:
+            raise ValueError(f"{name}: {key} must be positive, not {value!r}")
+        if symbols[key].is_nonnegative and value < 0:
+            raise ValueError(f"{name}: {key} must not be negative, not {value!r}")
     function = sp.lambdify([symbols[key] for key in sorted(symbols)], expression, "math")
     return float(function(*[values[key] for key in sorted(symbols)]))
 

@@ -1,0 +1,599 @@
+# ------------------------------------------------------------------------------
+# compare.py    sizing engine against ngspice of the sized cell
+# ------------------------------------------------------------------------------
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+import argparse
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from brosize import engine
+from brosize.devices import CAP_LIB, KIT, PROCESS_LIB
+from brosize.wiring import WiringError, read_table as read_wiring
+
+BENCHES = engine.ROOT / "benches"
+PORTS   = ("vin", "vout", "pre", "trk", "hld", "hldd", "pd", "vdd", "vss")
+MODELS  = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+LEVELS  = ("low", "mid", "high")
+
+# Corner lines of the deck templates, swapped for each run
+TEMPLATE_LINES = (".lib cornerMOShv.lib mos_tt", ".lib cornerCAP.lib cap_typ", ".temp 27")
+
+# ss_hot has the highest on-resistance, ff_hot the largest loss
+DEFAULT_CORNERS = ("tt", "ss_hot", "ff_hot")
+
+# Bench timing beside the specification's, as in benches/boost.sp
+GAP        = 2e-9
+DELAY      = 0.5e-9
+OVERLAP    = 5e-9
+STEP       = 1e-9
+READ_EARLY = 5e-9
+TAIL       = 20e-9
+
+RON_RATIO  = (0.75, 1.25)
+LOSS_RATIO = (0.75, 1.25)
+LOSS_SHARE = 0.25
+TIME_RATIO = (0.5, 2.0)
+
+# Phases count as low below this fraction of vdd and as high above one less it
+PHASE_MARGIN = 0.01
+
+RON_COLUMNS  = ["v-sweep", "ron_low", "ron_mid", "ron_high"]
+WAVE_COLUMNS = ["time", "v(vin)", "v(x1.gate)", "v(x1.top)", "v(x1.bot)", "v(hld)", "v(trk)"]
+
+
+class CompareError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Figures and limits
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Ratio:
+    low:  float
+    high: float
+
+    def judge(self, expected, measured):
+        if expected == 0 or not math.isfinite(expected) or not math.isfinite(measured):
+            return f"no ratio of {measured:g} to {expected:g}", False
+        ratio = measured / expected
+        return f"ratio {ratio:.3f} ({(ratio - 1) * 100:+.1f} %)", self.low <= ratio <= self.high
+
+    def text(self, unit):
+        return f"ratio {self.low:g} to {self.high:g}"
+
+
+@dataclass
+class Within:
+    limit: float
+
+    def judge(self, expected, measured):
+        if not (math.isfinite(expected) and math.isfinite(measured) and math.isfinite(self.limit)):
+            return f"no error of {measured:g} from {expected:g}", False
+        error = measured - expected
+        share = error / expected * 100 if expected else math.inf
+        return (f"{scaled(error, self.unit_scale)} {self.unit_name} ({share:+.2f} %)",
+                abs(error) <= self.limit)
+
+    unit_scale = 1e-3
+    unit_name  = "mV"
+
+    def text(self, unit):
+        return f"within {scaled(self.limit, self.unit_scale, sign=False)} {self.unit_name}"
+
+
+UNITS = {"ohm": (1.0, "ohm"), "V": (1.0, "V"), "": (1.0, ""), "s_ps": (1e-12, "ps"), "s_ns": (1e-9, "ns")}
+
+
+def scaled(value, scale, sign=True):
+    return f"{value / scale:{'+' if sign else ''}.1f}"
+
+
+@dataclass
+class Figure:
+    name:    str
+    level:   float
+    corner:  str
+    design:  str
+    unit:    str
+    engine:  float
+    ngspice: float = None
+    limit:   object = None
+    missing: str = ""
+
+    def verdict(self):
+        """Agreement text and PASS, FAIL or INFO."""
+        if self.missing:
+            return f"missing: {self.missing}", "FAIL"
+        if self.ngspice is None or not math.isfinite(self.ngspice):
+            return "no ngspice value", "FAIL"
+        if self.limit is None:
+            return "information", "INFO"
+        text, good = self.limit.judge(self.engine, self.ngspice)
+        return text, "PASS" if good else "FAIL"
+
+    def value(self, number):
+        if number is None:
+            return "-"
+        scale, name = UNITS[self.unit]
+        digits = {"ohm": 2, "V": 5, "": 5}.get(self.unit, 2)
+        return f"{number / scale:.{digits}f} {name}".rstrip()
+
+    def line(self):
+        agreement, result = self.verdict()
+        level = f"{self.level:.2f} V" if self.level is not None else "-"
+        limit = self.limit.text(self.unit) if self.limit is not None else "-"
+        return (f"{self.name:<16} {level:>7}  {self.corner:<8} {self.design:<8} {self.value(self.engine):>14} "
+                f"{self.value(self.ngspice):>14}  {agreement:<24} {limit:<20} {result}")
+
+
+HEADER = (f"{'figure':<16} {'input':>7}  {'corner':<8} {'design':<8} {'engine':>14} {'ngspice':>14}  "
+          f"{'agreement':<24} {'limit':<20} result")
+
+
+def failed(figures):
+    return [figure for figure in figures if figure.verdict()[1] == "FAIL"]
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def read_table(path, columns, rows=None):
+    """Columns of a wrdata table by header name, checked for names, shape and finite values."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: missing")
+    with path.open() as handle:
+        header = handle.readline().split()
+    if header != columns:
+        raise CompareError(f"{path}: header {' '.join(header) or '(empty)'} where {' '.join(columns)} "
+                           f"was expected")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise CompareError(f"{path}: {error}") from None
+    if data.shape[0] == 0 or data.shape[1] != len(columns):
+        raise CompareError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns where "
+                           f"{len(columns)} columns were expected")
+    if rows is not None and data.shape[0] != rows:
+        raise CompareError(f"{path}: {data.shape[0]} rows where {rows} were expected")
+    if not np.all(np.isfinite(data)):
+        raise CompareError(f"{path}: a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def read_sizing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"sizing file {path} is missing")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CompareError(f"sizing file {path} is garbled: {error}") from None
+
+
+def specification(record):
+    """The Specification that a sizing record was made from."""
+    try:
+        fields = record["specification"]
+        low, high = fields["input_range_v"]
+        return engine.Specification(
+            resolution=fields["resolution_bits"], input_low=low, input_high=high,
+            sampling_cap=fields["sampling_cap_f"], sample_rate=fields["sample_rate_hz"],
+            track_window=fields["track_window_s"], input_frequency=fields["input_frequency_hz"],
+            jitter=fields["jitter_s"], supply=fields["supply_v"], corners=fields["corners"],
+            pretrack=fields["pretrack_s"], edges=fields["edges_s"], hold_edge=fields["hold_edge_s"],
+            ron_fraction=fields["ron_fraction"], max_loss=fields["max_loss"],
+            sfdr_target=fields["sfdr_target_db"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise CompareError(f"sizing record lacks a specification field: {error!r}") from None
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def sample(time, wave, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise CompareError(f"{instant * 1e9:.3f} ns is outside the run of {time[0] * 1e9:.3f} to "
+                           f"{time[-1] * 1e9:.3f} ns")
+    return float(np.interp(instant, time, wave))
+
+
+def crossing(time, wave, level, start, stop, rising=False):
+    """First time from start to stop at which wave passes level, linear between points."""
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    if inside.size < 2:
+        raise CompareError(f"fewer than two points from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    excess = wave[inside] - level
+    if rising:
+        excess = -excess
+    if excess[0] <= 0:
+        raise CompareError(f"already past {level:.6g} V at {start * 1e9:.3f} ns")
+    past = np.flatnonzero(excess <= 0)
+    if not past.size:
+        raise CompareError(f"never passes {level:.6g} V from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    before, after = inside[past[0] - 1], inside[past[0]]
+    share = excess[past[0] - 1] / (excess[past[0] - 1] - excess[past[0]])
+    return float(time[before] + share * (time[after] - time[before]))
+
+
+@dataclass
+class Schedule:
+    period:   float
+    track:    float
+    pretrack: float
+    edge:     float
+
+    @property
+    def first(self):
+        return self.period - self.track
+
+    def opens(self, window):
+        return self.first + window * self.period
+
+    def boost(self, window):
+        return self.opens(window) + self.pretrack
+
+    def reading(self, window):
+        return self.opens(window) + self.track - READ_EARLY
+
+    def hold(self, window):
+        return self.opens(window) + self.track + self.edge + GAP
+
+    @property
+    def stop(self):
+        return self.hold(len(LEVELS) - 1) + TAIL
+
+
+def check_phases(table, schedule, vdd):
+    """The phases of a run at the instants the readings assume."""
+    time = table["time"]
+    low, high = PHASE_MARGIN * vdd, (1 - PHASE_MARGIN) * vdd
+    for window in range(len(LEVELS)):
+        expected = [("v(trk)", schedule.boost(window), False), ("v(trk)", schedule.reading(window), True),
+                    ("v(hld)", schedule.reading(window), False), ("v(hld)", schedule.hold(window), False),
+                    ("v(hld)", schedule.hold(window) + schedule.edge, True)]
+        for name, instant, on in expected:
+            value = sample(time, table[name], instant)
+            if (value < high) if on else (value > low):
+                raise CompareError(f"{name} is {value:.3f} V at {instant * 1e9:.3f} ns, not "
+                                   f"{'high' if on else 'low'} as the schedule has it")
+
+
+def boost_figures(table, schedule, threshold, vdd, error):
+    """VGS, voltage across Cb, loss and turn-off of each window, and the recharge of the first hold."""
+    check_phases(table, schedule, vdd)
+    time, vin, gate = table["time"], table["v(vin)"], table["v(x1.gate)"]
+    top, bottom = table["v(x1.top)"], table["v(x1.bot)"]
+    vgs = gate - vin
+    figures = {"vgs": [], "cb": [], "loss": [], "turn_off": []}
+    for window in range(len(LEVELS)):
+        value = sample(time, vgs, schedule.reading(window))
+        across = sample(time, top - bottom, schedule.boost(window))
+        if across <= 0:
+            raise CompareError(f"Cb holds {across:.3f} V at the end of hold {window}")
+        figures["vgs"].append(value)
+        figures["cb"].append(across)
+        figures["loss"].append(1 - value / across)
+        start = schedule.hold(window)
+        end = schedule.opens(window + 1) if window + 1 < len(LEVELS) else schedule.stop
+        figures["turn_off"].append(crossing(time, vgs, threshold, start, end) - start)
+    figures["recharge"] = crossing(time, top, vdd - error, 0.0, schedule.boost(0), rising=True)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Netlists and decks
+# ------------------------------------------------------------------------------
+
+def cell_netlist(cell, sizes):
+    """bootstrap_switch of the cell template with the sizes of a sizing record."""
+    names = set(cell.transistors) | set(cell.capacitors)
+    if names != set(sizes):
+        raise CompareError(f"the sizing record's devices differ from the cell template's: "
+                           f"{', '.join(sorted(names ^ set(sizes)))}")
+    lines = [f".subckt {cell.name} {' '.join(PORTS)}"]
+    try:
+        for device in cell.transistors.values():
+            size = sizes[device.name]
+            lines.append(f"X{device.name:<5} {device.drain:<5} {device.gate:<5} {device.source:<5} "
+                         f"{device.bulk:<5} {MODELS[device.kind]} w={float(size['w_um']):g}u "
+                         f"l={float(size['l_um']):g}u ng={int(size['fingers'])}")
+        for device in cell.capacitors.values():
+            size = sizes[device.name]
+            lines.append(f"X{device.name:<5} {device.top:<5} {device.bottom:<5} cap_cmim "
+                         f"w={float(size['w_um']):g}u l={float(size['l_um']):g}u")
+    except (KeyError, TypeError, ValueError) as error:
+        raise CompareError(f"the sizing record's device sizes are garbled: {error!r}") from None
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def cell_nets(cell):
+    nets = {net for device in cell.transistors.values()
+            for net in (device.drain, device.gate, device.source, device.bulk)}
+    return nets | {net for device in cell.capacitors.values() for net in (device.top, device.bottom)}
+
+
+def wiring_netlist(pairs, nets):
+    """Wiring capacitors between the cell's nets, reached from the top of the bench."""
+    lines = ["* wiring capacitance of the sizing run"]
+    for index, ((first, second), value) in enumerate(sorted(pairs.items())):
+        unknown = [net for net in (first, second) if net not in nets]
+        if unknown:
+            raise CompareError(f"wiring net {unknown[0]} is not in the cell")
+        nodes = [net if net in PORTS else f"x1.{net}" for net in (first, second)]
+        lines.append(f"Cw{index:<4} {nodes[0]:<8} {nodes[1]:<8} {value * 1e15:.4f}f")
+    return "\n".join(lines) + "\n"
+
+
+def parameters(values):
+    width = max(len(name) for name in values)
+    return "".join(f".param {name:<{width}} = {value}\n" for name, value in values.items())
+
+
+def corner_deck(template, corner):
+    """Deck text with the three corner lines of the template swapped."""
+    lines = template.splitlines()
+    swaps = {TEMPLATE_LINES[0]: f".lib cornerMOShv.lib {PROCESS_LIB[corner['process']]}",
+             TEMPLATE_LINES[1]: f".lib cornerCAP.lib {CAP_LIB[corner['cap']]}",
+             TEMPLATE_LINES[2]: f".temp {corner['temp']:g}"}
+    for line in TEMPLATE_LINES:
+        if lines.count(line) != 1:
+            raise CompareError(f"deck template has {lines.count(line)} lines '{line}' where one was expected")
+    return "\n".join(swaps.get(line, line) for line in lines) + "\n"
+
+
+def run_deck(folder, template, corner, files, pdk_root, ngspice):
+    """Fresh run folder, kit .spiceinit, deck and its files, and one ngspice run."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise CompareError(f"no kit .spiceinit at {spiceinit}")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    template = Path(template)
+    if not template.is_file():
+        raise CompareError(f"deck template {template} is missing")
+    (folder / template.name).write_text(corner_deck(template.read_text(), corner))
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    if shutil.which(ngspice) is None:
+        raise CompareError(f"{ngspice} is not on PATH")
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", template.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise CompareError(f"ngspice exited with {result.returncode} in {folder}, see run.log")
+    if "error" in log.lower():
+        raise CompareError(f"ngspice reported an error in {folder}, see run.log")
+
+
+# ------------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Design:
+    """One sizing record and the wiring its bench carries."""
+    name:   str
+    record: dict
+    pairs:  dict
+    wiring: str
+
+
+@dataclass
+class Setup:
+    sizing:   dict
+    spec:     object
+    table:    object
+    cell:     object
+    run_dir:  Path
+    pdk_root: Path
+    ngspice:  str
+
+
+def engine_figures(record, name):
+    try:
+        figures = record["corners"][name]
+        result = {"vgs": [float(value) for value in figures["vgs_v"]], "loss": float(figures["loss"]),
+                  "ron": [float(value) for value in figures["ron_ohm"]],
+                  "turn_off": [float(value) for value in figures["turn_off_s"]],
+                  "recharge": float(record["recharge"]["by_corner_s"][name]),
+                  "error": float(record["recharge"]["error_v"])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise CompareError(f"sizing record has no figure {error!r} at {name}") from None
+    if not all(len(result[key]) == len(LEVELS) for key in ("vgs", "ron", "turn_off")):
+        raise CompareError(f"sizing record has not three input levels at {name}")
+    return result
+
+
+def switch_size(record):
+    try:
+        switch = record["devices"][record["switch"]["device"]]
+        return float(switch["w_um"]), float(switch["l_um"]), int(switch["fingers"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise CompareError(f"sizing record has no size of the switch: {error!r}") from None
+
+
+def ron_job(setup, design, name):
+    spec, expected = setup.spec, engine_figures(design.record, name)
+    width, length, fingers = switch_size(design.record)
+    inputs = (spec.input_low, (spec.input_low + spec.input_high) / 2, spec.input_high)
+    values = {"w_switch": f"{width:g}u", "l_switch": f"{length:g}u", "fingers": fingers}
+    values.update({f"vin_{level}": f"{vin:.6g}" for level, vin in zip(LEVELS, inputs)})
+    values.update({f"vgs_{level}": f"{vgs:.6g}" for level, vgs in zip(LEVELS, expected["vgs"])})
+    folder = setup.run_dir / f"{design.name}-{name}-ron"
+
+    def run():
+        run_deck(folder, BENCHES / "compare_ron.sp", setup.table.corners[name], {"case.sp": parameters(values)},
+                 setup.pdk_root, setup.ngspice)
+        table = read_table(folder / "ron.txt", RON_COLUMNS, rows=1)
+        return {"ron": [float(table[f"ron_{level}"][0]) for level in LEVELS]}
+
+    figures = [Figure("ron", vin, name, design.name, "ohm", value, limit=Ratio(*RON_RATIO))
+               for vin, value in zip(inputs, expected["ron"])]
+    return run, figures, lambda measured: [measured["ron"][index] for index in range(len(LEVELS))]
+
+
+def boost_job(setup, design, name):
+    spec, expected = setup.spec, engine_figures(design.record, name)
+    corner = setup.table.corner(name, spec.supply)
+    vdd = corner.vdd
+    width, _, fingers = switch_size(design.record)
+    threshold = corner.vth("nmos", width / fingers)
+    inputs = (spec.input_low, (spec.input_low + spec.input_high) / 2, spec.input_high)
+    schedule = Schedule(1 / spec.sample_rate, spec.track_window, spec.pretrack, spec.hold_edge)
+    case = parameters({
+        "vdd": f"{vdd:g}", "period": f"{schedule.period:.6g}", "track": f"{schedule.track:.6g}",
+        "tpre": f"{schedule.pretrack:.6g}", "edge": f"{schedule.edge:.6g}", "first": f"{schedule.first:.6g}",
+        "gap": f"{GAP:g}", "delay": f"{DELAY:g}", "tover": f"{OVERLAP:g}", "vstep": f"{STEP:g}",
+        "vlow": f"{inputs[0]:.6g}", "vmid": f"{inputs[1]:.6g}", "vhigh": f"{inputs[2]:.6g}",
+        "cload": f"{spec.sampling_cap:.6g}", "stop": f"{schedule.stop:.6g}"})
+    files = {"case.sp": case, "cell.spice": cell_netlist(setup.cell, design.record.get("devices", {})),
+             "wiring.sp": wiring_netlist(design.pairs, cell_nets(setup.cell))}
+    folder = setup.run_dir / f"{design.name}-{name}-boost"
+
+    def run():
+        run_deck(folder, BENCHES / "compare_boost.sp", setup.table.corners[name], files, setup.pdk_root,
+                 setup.ngspice)
+        return boost_figures(read_table(folder / "waves.txt", WAVE_COLUMNS), schedule, threshold, vdd,
+                             expected["error"])
+
+    share = [Within(LOSS_SHARE * (vdd - value)) for value in expected["vgs"]]
+    low, high = expected["turn_off"][0], expected["turn_off"][-1]
+    figures = [Figure("vgs", vin, name, design.name, "V", value, limit=limit)
+               for vin, value, limit in zip(inputs, expected["vgs"], share)]
+    figures += [Figure("loss", inputs[1], name, design.name, "", expected["loss"], limit=Ratio(*LOSS_RATIO)),
+                Figure("turn_off", inputs[0], name, design.name, "s_ps", low, limit=Ratio(*TIME_RATIO)),
+                Figure("turn_off", inputs[-1], name, design.name, "s_ps", high, limit=Ratio(*TIME_RATIO)),
+                Figure("turn_off_spread", None, name, design.name, "s_ps", high - low),
+                Figure("recharge", None, name, design.name, "s_ns", expected["recharge"],
+                       limit=Ratio(*TIME_RATIO))]
+
+    def values(measured):
+        turn_off = measured["turn_off"]
+        return (measured["vgs"] + [measured["loss"][1], turn_off[0], turn_off[-1], turn_off[-1] - turn_off[0],
+                                   measured["recharge"]])
+
+    return run, figures, values
+
+
+def designs(setup, sizing, wiring, devices, cell):
+    """The sizing record with its wiring, and the engine's record without wiring."""
+    try:
+        extracted = sizing["bootstrap"]["wiring"] == "extracted"
+        gate_wiring = float(sizing["bootstrap"].get("gate_wiring_f", 0.0))
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise CompareError(f"sizing record has no wiring entry: {error!r}") from None
+    pairs = {}
+    if extracted:
+        try:
+            pairs = read_wiring(wiring)
+        except WiringError as error:
+            raise CompareError(str(error)) from None
+    if gate_wiring:
+        pairs[("gate", "vss")] = pairs.get(("gate", "vss"), 0.0) + gate_wiring
+    yield Design("sizing", sizing, pairs, "extracted" if extracted else "none")
+    try:
+        bare = engine.size(setup.spec, devices, cell, wiring=None)
+    except engine.SizingError as error:
+        raise CompareError(f"engine without wiring: {error}") from None
+    yield Design("unwired", bare, {}, "none")
+
+
+def compare(sizing_path, run_dir, corners=DEFAULT_CORNERS, jobs=None, pdk_root="/opt/pdk",
+            devices=engine.DESIGN / "devices.json", cell=engine.DESIGN / "cell.toml",
+            wiring=engine.DESIGN / "wiring.toml", ngspice="ngspice"):
+    """Every figure of every corner of both designs, each with its ngspice value or the reason it lacks one."""
+    sizing = read_sizing(sizing_path)
+    spec = specification(sizing)
+    try:
+        table = engine.DeviceTable(devices)
+        template = engine.Cell.read(cell)
+    except engine.SizingError as error:
+        raise CompareError(str(error)) from None
+    unknown = [name for name in corners if name not in sizing.get("corners", {}) or name not in table.corners]
+    if unknown:
+        raise CompareError(f"corner {unknown[0]} is not in both the sizing record and the device table")
+    setup = Setup(sizing, spec, table, template, Path(run_dir), Path(pdk_root), ngspice)
+
+    def attempt(run):
+        try:
+            return run(), None
+        except CompareError as error:
+            return None, str(error)
+
+    pending = []
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        for design in designs(setup, sizing, wiring, devices, cell):
+            for name in corners:
+                for job in (ron_job, boost_job):
+                    run, figures, values = job(setup, design, name)
+                    pending.append((pool.submit(attempt, run), figures, values))
+        results = []
+        for future, figures, values in pending:
+            measured, reason = future.result()
+            if reason:
+                for figure in figures:
+                    figure.missing = reason
+            else:
+                for figure, value in zip(figures, values(measured), strict=True):
+                    figure.ngspice = value
+            results += figures
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m brosize.compare",
+                                     description="Compare the figures of a sizing file with ngspice runs of "
+                                                 "the sized device and cell.")
+    parser.add_argument("--sizing", type=Path, default=engine.DESIGN / "sampler.json")
+    parser.add_argument("--run-dir", type=Path, default=Path("build/compare"))
+    parser.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS), metavar="NAME")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once")
+    parser.add_argument("--devices", type=Path, default=engine.DESIGN / "devices.json")
+    parser.add_argument("--cell", type=Path, default=engine.DESIGN / "cell.toml")
+    parser.add_argument("--wiring", type=Path, default=engine.DESIGN / "wiring.toml",
+                        help="wiring table of the sizing run, used where the sizing file says extracted")
+    parser.add_argument("--pdk-root", type=Path, default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    arguments = parser.parse_args(argv)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    try:
+        figures = compare(arguments.sizing, arguments.run_dir, arguments.corners, arguments.jobs,
+                          arguments.pdk_root, arguments.devices, arguments.cell, arguments.wiring)
+    except CompareError as error:
+        print(f"compare: error: {error}", file=sys.stderr)
+        return 2
+    print(HEADER)
+    for figure in figures:
+        print(figure.line())
+    bad = failed(figures)
+    print(f"{len(figures) - len(bad)} of {len(figures)} figures agree" if not bad else
+          f"compare: {len(bad)} of {len(figures)} figures fail or are missing")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

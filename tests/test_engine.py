@@ -1,0 +1,449 @@
+# ------------------------------------------------------------------------------
+# test_engine.py    unit tests of the sizing engine
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import re
+
+import numpy as np
+import pytest
+
+from brosize import formulas
+from brosize.engine import (DESIGN, FINGER_GRID, MIN_FINGER, RECORD_POINTS, ROOT, Cell, DeviceTable,
+                            SizingError, Sizer, Specification, boosted_vgs, harmonic_level,
+                            incremental_capacitance, linearity)
+
+DEVICES   = DESIGN / "devices.json"
+CELL      = DESIGN / "cell.toml"
+SAMPLER   = DESIGN / "sampler.json"
+SCHEMATIC = ROOT / "xschem" / "bootstrap_switch.sch"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return DeviceTable(DEVICES)
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return Cell.read(CELL)
+
+
+@pytest.fixture(scope="module")
+def tt(table):
+    return table.corner("tt")
+
+
+@pytest.fixture(scope="module")
+def raw():
+    return json.loads(DEVICES.read_text())
+
+
+def edited(text, old, new):
+    assert old in text, f"{old!r} is not in the committed file"
+    return text.replace(old, new, 1)
+
+
+# ------------------------------------------------------------------------------
+# Specification
+# ------------------------------------------------------------------------------
+
+PERIOD = 1 / 2e6
+
+REFUSED = [
+    # field              value               message
+    ("resolution",       3,                  "resolution"),
+    ("resolution",       21,                 "resolution"),
+    ("resolution",       12.0,               "whole number"),
+    ("resolution",       True,               "whole number"),
+    ("resolution",       "12",               "whole number"),
+    ("sampling_cap",     0.0,                "sampling capacitance"),
+    ("sampling_cap",     -4e-12,             "sampling capacitance"),
+    ("sampling_cap",     math.nan,           "sampling capacitance"),
+    ("sampling_cap",     "4p",               "sampling capacitance"),
+    ("sample_rate",      0.0,                "sample rate"),
+    ("sample_rate",      -2e6,               "sample rate"),
+    ("track_window",     0.0,                "track window"),
+    ("track_window",     -250e-9,            "track window"),
+    ("track_window",     PERIOD,             "not shorter than"),
+    ("jitter",           0.0,                "jitter"),
+    ("jitter",           -1e-12,             "jitter"),
+    ("pretrack",         0.0,                "pre-track"),
+    ("edges",            -15e-9,             "edge allowance"),
+    ("hold_edge",        0.0,                "hold edge"),
+    ("supply",           0.0,                "supply"),
+    ("supply",           -3.3,               "supply"),
+    ("pretrack",         235e-9,             "leave nothing"),
+    ("input_low",        -0.01,              "low end"),
+    ("input_low",        3.0,                "empty"),
+    ("input_low",        3.1,                "empty"),
+    ("input_frequency",  1e6,                "half the sample rate"),
+    ("ron_fraction",     0.549,              "on-resistance fraction"),
+    ("ron_fraction",     0.751,              "on-resistance fraction"),
+    ("max_loss",         0.0,                "charge-sharing loss"),
+    ("max_loss",         -0.1,               "charge-sharing loss"),
+    ("max_loss",         0.5,                "charge-sharing loss"),
+    ("sfdr_target",      19.99,              "SFDR target"),
+    ("sfdr_target",      160.01,             "SFDR target"),
+    ("sfdr_target",      "78",               "SFDR target"),
+]
+
+ACCEPTED = [
+    ("resolution",       4),
+    ("resolution",       20),
+    ("track_window",     PERIOD * 0.999),
+    ("pretrack",         234.9e-9),
+    ("input_low",        0.0),
+    ("input_low",        2.99),
+    ("input_frequency",  1e6 * 0.999),
+    ("ron_fraction",     0.55),
+    ("ron_fraction",     0.75),
+    ("max_loss",         0.001),
+    ("max_loss",         0.499),
+    ("sfdr_target",      20),
+    ("sfdr_target",      160.0),
+]
+
+
+@pytest.mark.parametrize("name, value, message", REFUSED)
+def test_specification_refused(name, value, message):
+    with pytest.raises(SizingError, match=message):
+        Specification(**{name: value}).check()
+
+
+@pytest.mark.parametrize("name, value", ACCEPTED)
+def test_specification_accepted(name, value):
+    Specification(**{name: value}).check()
+
+
+def test_default_specification_is_valid():
+    spec = Specification()
+    spec.check()
+    assert spec.input_frequency == pytest.approx(2e6 * 7 / 128)
+    assert spec.sfdr_target == pytest.approx(6.02 * 12 + 6.0)
+
+
+# ------------------------------------------------------------------------------
+# Device table
+# ------------------------------------------------------------------------------
+
+def test_device_table_missing(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        DeviceTable(tmp_path / "devices.json")
+
+
+def test_device_table_garbled(tmp_path):
+    path = tmp_path / "devices.json"
+    path.write_text(DEVICES.read_text()[:5000])
+    with pytest.raises(SizingError, match="garbled"):
+        DeviceTable(path)
+
+
+@pytest.mark.parametrize("keys", [("tt", "nmos", "cdrain_ff_um"), ("ss_hot", "pmos", "id_a_um"),
+                                  ("ff_cold", "mim", "area_ff_um2"), ("tt", "vdd"), ("tt_hot", "temp"),
+                                  ("tt", "pmos")])
+def test_device_table_corner_lacks_a_key(tmp_path, raw, keys):
+    data = json.loads(json.dumps(raw))
+    entry = data["corners"]
+    for key in keys[:-1]:
+        entry = entry[key]
+    del entry[keys[-1]]
+    path = tmp_path / "devices.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(SizingError, match="lacks"):
+        DeviceTable(path)
+
+
+def test_device_table_without_corners(tmp_path, raw):
+    path = tmp_path / "devices.json"
+    path.write_text(json.dumps(dict(raw, corners={})))
+    with pytest.raises(SizingError, match="no corner"):
+        DeviceTable(path)
+
+
+def test_unknown_corner(table, cell):
+    with pytest.raises(SizingError, match="nokit"):
+        table.corner("nokit")
+    with pytest.raises(SizingError, match="nokit"):
+        Sizer(Specification(corners=["tt", "nokit"]), table, cell)
+
+
+@pytest.mark.parametrize("supply, refused", [(2.99, True), (3.0, False)])
+def test_input_range_against_the_supply(table, cell, supply, refused):
+    spec = Specification(supply=supply, corners=["tt"])
+    if refused:
+        with pytest.raises(SizingError, match="above"):
+            Sizer(spec, table, cell)
+    else:
+        Sizer(spec, table, cell)
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+def test_cell_missing(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        Cell.read(tmp_path / "cell.toml")
+
+
+GARBLED_CELLS = [
+    # old text                                  new text                                  message
+    ('[cell]\nname = "bootstrap_switch"',       '[cell\nname = "bootstrap_switch"',       "garbled"),
+    ('M1   = ["nmos", "vout", "gate", "vin",  "pwsw", 0.7, 0.6, 2]',
+     'M1   = ["nmos", "vout", "gate", "vin",  "pwsw", 0.7, 0.6]',                         "garbled"),
+    ('M1   = ["nmos", "vout", "gate", "vin",  "pwsw", 0.7, 0.6, 2]',
+     'M1   = ["nmos", "vout", "gate", "vin",  "pwsw", 0.0, 0.6, 2]',                      "M1 is garbled"),
+    ('Mp   = ["pmos",',                         'Mp   = ["pfet",',                         "Mp is garbled"),
+    ('casc = ["0",   "vdd"]\n',                 '',                                        "net casc has no levels"),
+    ('gate = ["0",   "boost"]',                 'gate = ["0",   "boost +"]',               "garbled"),
+    ('switch     = "M1"',                       'switch     = "M9"',                       "role switch names"),
+    ('bootstrap  = "Cb"',                       'bootstrap  = "Cx"',                       "role bootstrap names"),
+    ('precharge  = ["Mpd", "Mp"]',              'precharge  = ["Mpd", "Mpx"]',             "precharge device Mpx"),
+    ('bottom_plate = ["bot", "pg"]',            'bottom_plate = ["bot", "pgx"]',           "bottom-plate net"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", GARBLED_CELLS)
+def test_cell_garbled(tmp_path, old, new, message):
+    path = tmp_path / "cell.toml"
+    path.write_text(edited(CELL.read_text(), old, new))
+    with pytest.raises(SizingError, match=message):
+        Cell.read(path)
+
+
+def test_committed_cell(cell):
+    assert cell.switch.name == "M1" and cell.bootstrap.name == "Cb"
+    assert cell.boosted == {"gate", "top", "qg", "nwp"}
+    assert cell.floating == {"bot", "pg"}
+
+
+# Pin offsets of the unrotated kit symbols, as in their .sym files
+PINS = {
+    "sg13_hv_nmos": {"drain": (20, -30), "gate": (-20, 0), "source": (20, 30),  "bulk": (20, 0)},
+    "sg13_hv_pmos": {"drain": (20, 30),  "gate": (-20, 0), "source": (20, -30), "bulk": (20, 0)},
+    "cap_cmim":     {"top":   (0, -30),  "bottom": (0, 30)},
+}
+
+
+def schematic_devices():
+    """{name: (symbol, nets, w_um, l_um, fingers)} from the labels at each pin."""
+    pattern = r"^C \{(?:sg13g2_pr/)?(\w+)\.sym\} (\S+) (\S+) (\S+) (\S+) \{([^}]*)\}"
+    labels, placed = {}, []
+    for symbol, x, y, rotation, flip, body in re.findall(pattern, SCHEMATIC.read_text(), re.M):
+        properties = dict(re.findall(r"(\w+)=(\S+)", body))
+        if symbol == "lab_pin":
+            labels[(float(x), float(y))] = properties["lab"]
+        elif symbol in PINS:
+            assert (rotation, flip) == ("0", "0"), f"{properties['name']} is rotated or flipped"
+            placed.append((symbol, float(x), float(y), properties))
+    devices = {}
+    for symbol, x, y, properties in placed:
+        nets = tuple(labels.get((x + dx, y + dy)) for dx, dy in PINS[symbol].values())
+        size = [float(properties[key].rstrip("u")) for key in ("w", "l")]
+        devices[properties["name"]] = (symbol, nets, *size, int(properties.get("ng", 0)))
+    return devices
+
+
+def test_cell_matches_the_schematic(cell):
+    listed = {name: (f"sg13_hv_{device.kind}", (device.drain, device.gate, device.source, device.bulk),
+                     device.width, device.length, device.fingers) for name, device in cell.transistors.items()}
+    listed.update({name: ("cap_cmim", (device.top, device.bottom), device.width, device.length, 0)
+                   for name, device in cell.capacitors.items()})
+    assert schematic_devices() == listed
+
+
+# ------------------------------------------------------------------------------
+# Corner data
+# ------------------------------------------------------------------------------
+
+def test_junction_charge_is_the_trapezoid_integral(tt, raw):
+    grid = raw["grid"]
+    index = grid["finger_um"].index(0.7)
+    column = raw["corners"]["tt"]["nmos"]["cdrain_ff_um"][index]
+    reverse = grid["reverse_v"]
+
+    # hand trapezoid in fC/um
+    charge = [0.0]
+    for i in range(1, len(reverse)):
+        charge.append(charge[-1] + (reverse[i] - reverse[i - 1]) * (column[i] + column[i - 1]) / 2)
+
+    for i in (1, 6, len(reverse) - 1):
+        assert tt.junction_charge("nmos", "drain", 0.7, reverse[i]) == pytest.approx(charge[i] * 1e-15, rel=1e-12)
+    beyond = charge[-1] + column[-1] * 0.3
+    assert tt.junction_charge("nmos", "drain", 0.7, reverse[-1] + 0.3) == pytest.approx(beyond * 1e-15, rel=1e-12)
+    assert tt.junction_charge("nmos", "drain", 0.7, -0.2) == pytest.approx(-0.2 * column[0] * 1e-15, rel=1e-12)
+    assert tt.junction_charge("nmos", "drain", 0.7, 0.0) == 0.0
+
+
+@pytest.fixture(scope="module")
+def iv(raw):
+    grid = raw["grid"]
+    return grid["iv_vgs_v"], grid["iv_vds_v"], raw["corners"]["tt"]["nmos"]["id_a_um"]
+
+
+def test_current_at_a_grid_midpoint(tt, iv):
+    vgs, vds, table = iv
+    hand = (table[6][1] + table[7][1] + table[6][2] + table[7][2]) / 4
+    assert tt.current("nmos", (vgs[6] + vgs[7]) / 2, (vds[1] + vds[2]) / 2) == pytest.approx(hand, rel=1e-9)
+
+
+def test_current_off_centre(tt, iv):
+    vgs, vds, table = iv
+    x, y = 0.25, 0.75
+    hand = ((1 - x) * (1 - y) * table[6][1] + x * (1 - y) * table[7][1] +
+            (1 - x) * y * table[6][2] + x * y * table[7][2])
+    point = (vgs[6] + x * (vgs[7] - vgs[6]), vds[1] + y * (vds[2] - vds[1]))
+    assert tt.current("nmos", *point) == pytest.approx(hand, rel=1e-9)
+
+
+def test_current_sign_and_floor(tt, iv):
+    vgs, vds, table = iv
+    forward = tt.current("nmos", 2.1, 0.3)
+    assert forward > 0
+    assert tt.current("nmos", 2.1, -0.3) == pytest.approx(-forward, rel=1e-12)
+    assert tt.current("nmos", vgs[0] - 0.01, 1.0) == 0.0
+    assert tt.current("nmos", vgs[0], vds[3]) == pytest.approx(table[0][3], rel=1e-9)
+
+
+def test_mim_from_the_table(tt, raw):
+    mim = raw["corners"]["tt"]["mim"]
+    width, length = 24.0, 10.0
+    hand = (mim["area_ff_um2"] * width * length + mim["perimeter_ff_um"] * 2 * (width + length)) * 1e-15
+    assert tt.mim(width, length) == pytest.approx(hand, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Harmonics and linearity
+# ------------------------------------------------------------------------------
+
+PHASE = 2 * math.pi * np.arange(RECORD_POINTS) / RECORD_POINTS
+
+
+@pytest.mark.parametrize("second, third", [(-80.0, -70.0), (-70.0, -80.0)])
+def test_harmonic_level_takes_the_largest(second, third):
+    amplitude = 1.35
+    record = amplitude * (np.sin(PHASE) + 10 ** (second / 20) * np.sin(2 * PHASE) +
+                          10 ** (third / 20) * np.cos(3 * PHASE))
+    assert harmonic_level(record, amplitude) == pytest.approx(-70.0, abs=1e-6)
+
+
+VGS = np.full(28, 3.1)
+
+
+@pytest.fixture(scope="module")
+def swing():
+    spec = Specification()
+    inputs = np.linspace(spec.input_low, spec.input_high, 28)
+    centre = (spec.input_low + spec.input_high) / 2
+    amplitude = (spec.input_high - spec.input_low) / 2
+    return spec, inputs, centre, amplitude
+
+
+def test_linear_ron_gives_the_closed_form(swing):
+    spec, inputs, centre, amplitude = swing
+    base, slope = 3000.0, 0.05
+    ron = base * (1 + slope * (inputs - centre))
+    figures = linearity(spec, inputs, VGS, ron, 0 * inputs, 0 * inputs)
+    closed = formulas.evaluate("ron_hd2", f_in=spec.input_frequency, C_s=spec.sampling_cap, R_on=base,
+                               a_1=slope, A=amplitude)
+    assert figures["ron_dbc"] == pytest.approx(closed, abs=0.2)
+    assert figures["sfdr_db"] == pytest.approx(-closed, abs=0.2)
+
+
+def test_linear_delay_gives_the_closed_form(swing):
+    spec, inputs, centre, amplitude = swing
+    slope = 20e-12
+    delay = 2e-9 + slope * (inputs - centre)
+    figures = linearity(spec, inputs, VGS, 0 * inputs, delay, 0 * inputs)
+    omega = 2 * math.pi * spec.input_frequency
+    assert figures["instant_dbc"] == pytest.approx(20 * math.log10(omega * slope * amplitude / 2), abs=0.2)
+
+
+def test_constant_held_error_gives_no_harmonic(swing):
+    spec, inputs, centre, amplitude = swing
+    figures = linearity(spec, inputs, VGS, 0 * inputs, 0 * inputs, np.full_like(inputs, -1e-3))
+    assert figures["charge_dbc"] < -200
+
+
+# ------------------------------------------------------------------------------
+# Boosted VGS
+# ------------------------------------------------------------------------------
+
+def test_vgs_falls_with_the_input(cell, tt):
+    low, high = boosted_vgs(cell, tt, 0.3), boosted_vgs(cell, tt, 3.0)
+    assert low > high, f"VGS {low:.4f} V at 0.3 V, {high:.4f} V at 3.0 V"
+
+
+def test_vgs_falls_with_half_the_cb(cell, tt):
+    side = cell.bootstrap.width
+    half = cell.sized(cell.switch.width, cell.switch.fingers, side / math.sqrt(2))
+    assert tt.mim(side / math.sqrt(2), side / math.sqrt(2)) < 0.51 * tt.mim(side, side)
+    assert boosted_vgs(half, tt, 1.65) < boosted_vgs(cell, tt, 1.65)
+
+
+def test_vgs_against_first_order_sharing(cell, tt):
+    middle = 1.65
+    vgs = boosted_vgs(cell, tt, middle)
+    boot = tt.mim(cell.bootstrap.width, cell.bootstrap.length)
+
+    # The gate, top plate, qg and nwp move together in track, and their dQ/dV
+    # holds Cb as well; what is left is the parasitic Cb shares its charge with.
+    track = cell.state(1, middle, tt.vdd, middle + vgs)
+    parasitic = incremental_capacitance(cell, tt, track, cell.boosted) - boot
+    hand = tt.vdd * boot / (boot + parasitic)
+    closed = formulas.evaluate("boost_vgs", V_dd=tt.vdd, C_boot=boot, C_p=parasitic, v_in=middle)
+
+    assert formulas.evaluate("boost_vgs", V_dd=tt.vdd, C_boot=boot, C_p=parasitic, v_in=0.0) == pytest.approx(hand)
+    note = (f"engine {vgs:.4f} V, vdd Cb/(Cb+Cp) {hand:.4f} V, boost_vgs at {middle} V {closed:.4f} V, "
+            f"Cb {boot * 1e15:.1f} fF, Cp {parasitic * 1e15:.2f} fF")
+    assert vgs == pytest.approx(hand, rel=0.10), note
+    assert vgs == pytest.approx(closed, rel=0.10), note
+
+
+# ------------------------------------------------------------------------------
+# Width choice
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sizer(table, cell):
+    return Sizer(Specification(), table, cell)
+
+
+@pytest.mark.parametrize("width", [0.3, 0.7, 0.801, 1.234, 5.6, 5.61, 11.3, 37.77])
+def test_layout_fingers_and_grid(sizer, width):
+    total, fingers = sizer.layout(width)
+    finger = total / fingers
+    assert fingers % 2 == 0 and fingers >= 2
+    assert abs(finger / FINGER_GRID - round(finger / FINGER_GRID)) < 1e-6
+    assert MIN_FINGER - 1e-9 <= finger <= sizer.table.grid["finger_um"][-1] + 1e-9
+    assert width - 1e-9 <= total < max(width, fingers * MIN_FINGER) + fingers * FINGER_GRID
+
+
+@pytest.mark.parametrize("width, fingers", [(5.6, 2), (5.61, 4)])
+def test_layout_splits_past_the_widest_finger(sizer, width, fingers):
+    assert sizer.layout(width)[1] == fingers
+
+
+@pytest.mark.parametrize("width, total", [(2 * MIN_FINGER - 0.01, 2 * MIN_FINGER),
+                                          (2 * MIN_FINGER, 2 * MIN_FINGER),
+                                          (2 * MIN_FINGER + 0.01, 2 * MIN_FINGER + 2 * FINGER_GRID)])
+def test_layout_around_the_narrowest_finger(sizer, width, total):
+    assert sizer.layout(width) == (pytest.approx(total, abs=1e-9), 2)
+
+
+@pytest.mark.parametrize("names", [["tt", "ss_hot"], ["ss_hot", "tt"]])
+def test_worst_ron_in_either_order(table, cell, names):
+    ron, corner, level = Sizer(Specification(corners=names), table, cell).worst_ron(cell)
+    alone = Sizer(Specification(corners=["ss_hot"]), table, cell).worst_ron(cell)
+    assert corner == "ss_hot"
+    assert (ron, corner, level) == alone
+
+
+def test_committed_design_in_its_window():
+    switch = json.loads(SAMPLER.read_text())["switch"]
+    widths = switch["w_range"]
+    assert 0.55 <= switch["ron_fraction"] <= 0.75
+    assert widths["settling_um"] <= switch["w_um"] <= widths["injection_ceiling_um"]
+    assert widths["window_um"][0] <= switch["w_um"] <= widths["window_um"][1]

@@ -8,6 +8,37 @@ brosize sizes gate-bootstrapped NMOS sampling switches on IHP SG13G2 3.3 V devic
 a 12-bit track-and-hold for duty-cycled SAR front ends. The sampler takes 0.3 to 3.0 V at 2 MS/s with a
 250 ns track window onto a 4 pF MIM capacitor.
 
+## Sizing a switch
+
+    make test                   # first run: creates .venv/py with the package
+    .venv/py/bin/brosize size   # sizes the specification's point, writes design/sampler.json
+
+With no options `brosize size` sizes the specification's point: 12 bits, 0.3 to 3.0 V, 4 pF, 2 MS/s, a
+250 ns track window and an input at bin 7 of 128 (109.375 kHz). Another point is given by options, for
+example
+
+    .venv/py/bin/brosize size --resolution 10 --input-range 0.3 3.0 --sampling-cap 1p \
+        --sample-rate 500k --track-window 1u --output design/sampler_1p.json
+
+`brosize size --help` lists them all (`--input-frequency`, `--jitter`, `--supply`, `--corner` and the
+design choices). An input outside its range stops the tool with an error and exit code 2. The tool prints
+a summary and writes a JSON sizing file that holds the budget, M1 and Cb with their W range and
+charge-sharing loss, the boost, on-resistance, turn-off instant, held error and predicted SFDR terms at
+every corner, the recharge time of Cb after wake-up, the jitter-limited SNR, and the size of every device
+of the cell.
+
+The tool reads three committed files, each written by a generator of the package:
+
+| File | Contents | Written by |
+|---|---|---|
+| design/devices.json | on-resistance, threshold, gate, overlap and junction capacitance, drain current and leakage of sg13_hv_nmos and sg13_hv_pmos, and the MIM capacitance, at the seven corners | `make devices` (ngspice sweeps of the kit) |
+| design/cell.toml | devices of `bootstrap_switch` with terminals and sizes, and every net's level in hold and track | by hand, checked against the schematic by the tests |
+| design/wiring.toml | extracted wiring capacitance between the nets of the cell | `make wiring` (from the klayout-pex netlist) |
+
+Before a layout exists, `--wiring none --gate-wiring 10f` replaces the extracted table by an estimate.
+The models and the figures of the specification's point are in doc/design_notes.rst, section 7.
+`make compare` checks the sizing file against ngspice runs of the device and the cell.
+
 ## Design
 
 The central cell is `bootstrap_switch`: an NMOS switch whose gate is driven from a bootstrap capacitor that
@@ -35,7 +66,7 @@ build/step/VARIANT/report.txt with `python -m brosize.step_report`.
 
 | Cell | State |
 |---|---|
-| `bootstrap_switch` | schematic, symbol and generated layout |
+| `bootstrap_switch` | schematic, symbol and generated layout, hand sizes (the tool's sizes are not emitted into it yet) |
 | `isolated_nmos` | one hv NMOS in an isolbox, kept as a check of the isolated p-well flow |
 | `clock_generator`, `sampler` | not built yet |
 
@@ -47,7 +78,7 @@ and stands in for it (doc/design_notes.rst, section 4.3).
 ## Commands
 
     make          # builds every netlist and layout into build/, runs the own checks and the sign-off
-    make test     # runs the unit tests
+    make test     # runs the unit tests, the device-table and sizing-file checks and the comparisons
 
 Either command works as the first one on a fresh clone. The first run creates `.venv/py` with the package
 (editable) and its test extras, and `make` also creates `.venv/kpex` with klayout-pex. Later runs reuse
