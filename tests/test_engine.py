@@ -4,7 +4,6 @@
 
 import json
 import math
-import re
 
 import numpy as np
 import pytest
@@ -17,7 +16,6 @@ from brosize.engine import (DESIGN, FINGER_GRID, MIN_FINGER, RECORD_POINTS, ROOT
 DEVICES   = DESIGN / "devices.json"
 CELL      = DESIGN / "cell.toml"
 SAMPLER   = DESIGN / "sampler.json"
-SCHEMATIC = ROOT / "xschem" / "bootstrap_switch.sch"
 
 
 @pytest.fixture(scope="module")
@@ -217,41 +215,6 @@ def test_committed_cell(cell):
     assert cell.switch.name == "M1" and cell.bootstrap.name == "Cb"
     assert cell.boosted == {"gate", "top", "qg", "nwp"}
     assert cell.floating == {"bot", "pg"}
-
-
-# Pin offsets of the unrotated kit symbols, as in their .sym files
-PINS = {
-    "sg13_hv_nmos": {"drain": (20, -30), "gate": (-20, 0), "source": (20, 30),  "bulk": (20, 0)},
-    "sg13_hv_pmos": {"drain": (20, 30),  "gate": (-20, 0), "source": (20, -30), "bulk": (20, 0)},
-    "cap_cmim":     {"top":   (0, -30),  "bottom": (0, 30)},
-}
-
-
-def schematic_devices():
-    """{name: (symbol, nets, w_um, l_um, fingers)} from the labels at each pin."""
-    pattern = r"^C \{(?:sg13g2_pr/)?(\w+)\.sym\} (\S+) (\S+) (\S+) (\S+) \{([^}]*)\}"
-    labels, placed = {}, []
-    for symbol, x, y, rotation, flip, body in re.findall(pattern, SCHEMATIC.read_text(), re.M):
-        properties = dict(re.findall(r"(\w+)=(\S+)", body))
-        if symbol == "lab_pin":
-            labels[(float(x), float(y))] = properties["lab"]
-        elif symbol in PINS:
-            assert (rotation, flip) == ("0", "0"), f"{properties['name']} is rotated or flipped"
-            placed.append((symbol, float(x), float(y), properties))
-    devices = {}
-    for symbol, x, y, properties in placed:
-        nets = tuple(labels.get((x + dx, y + dy)) for dx, dy in PINS[symbol].values())
-        size = [float(properties[key].rstrip("u")) for key in ("w", "l")]
-        devices[properties["name"]] = (symbol, nets, *size, int(properties.get("ng", 0)))
-    return devices
-
-
-def test_cell_matches_the_schematic(cell):
-    listed = {name: (f"sg13_hv_{device.kind}", (device.drain, device.gate, device.source, device.bulk),
-                     device.width, device.length, device.fingers) for name, device in cell.transistors.items()}
-    listed.update({name: ("cap_cmim", (device.top, device.bottom), device.width, device.length, 0)
-                   for name, device in cell.capacitors.items()})
-    assert schematic_devices() == listed
 
 
 # ------------------------------------------------------------------------------

@@ -159,6 +159,10 @@ def size_command(arguments):
     if not 0.55 <= fraction <= 0.75:
         print(f"brosize: warning: the worst on-resistance is {fraction * 100:.1f} % of the bound, outside "
               f"55 to 75 %; M1 is at its smallest drawn size", file=sys.stderr)
+    widths = record["switch"]["w_range"]
+    if widths["conflict"]:
+        print(f"brosize: warning: M1 at {record['switch']['w_um']:g} um is above the charge-injection ceiling "
+              f"of {widths['injection_ceiling_um']:g} um; the settling bound is kept", file=sys.stderr)
     if not record["sfdr"]["met"]:
         print(f"brosize: warning: no Cb reaches the SFDR target of {spec.sfdr_target:g} dB; the best "
               f"design is written", file=sys.stderr)

@@ -69,34 +69,28 @@ class Ratio:
         ratio = measured / expected
         return f"ratio {ratio:.3f} ({(ratio - 1) * 100:+.1f} %)", self.low <= ratio <= self.high
 
-    def text(self, unit):
+    def text(self):
         return f"ratio {self.low:g} to {self.high:g}"
 
 
 @dataclass
 class Within:
+    """Absolute limit on a voltage, shown in mV."""
     limit: float
 
     def judge(self, expected, measured):
-        if not (math.isfinite(expected) and math.isfinite(measured) and math.isfinite(self.limit)):
+        numbers = (expected, measured, self.limit)
+        if not all(math.isfinite(number) for number in numbers) or not expected:
             return f"no error of {measured:g} from {expected:g}", False
         error = measured - expected
-        share = error / expected * 100 if expected else math.inf
-        return (f"{scaled(error, self.unit_scale)} {self.unit_name} ({share:+.2f} %)",
-                abs(error) <= self.limit)
+        return f"{error * 1e3:+.1f} mV ({error / expected * 100:+.2f} %)", abs(error) <= self.limit
 
-    unit_scale = 1e-3
-    unit_name  = "mV"
-
-    def text(self, unit):
-        return f"within {scaled(self.limit, self.unit_scale, sign=False)} {self.unit_name}"
+    def text(self):
+        return f"within {self.limit * 1e3:.1f} mV"
 
 
-UNITS = {"ohm": (1.0, "ohm"), "V": (1.0, "V"), "": (1.0, ""), "s_ps": (1e-12, "ps"), "s_ns": (1e-9, "ns")}
-
-
-def scaled(value, scale, sign=True):
-    return f"{value / scale:{'+' if sign else ''}.1f}"
+UNITS = {"ohm": (1.0, "ohm", 2), "V": (1.0, "V", 5), "": (1.0, "", 5), "ps": (1e-12, "ps", 1),
+         "ns": (1e-9, "ns", 2)}
 
 
 @dataclass
@@ -125,24 +119,19 @@ class Figure:
     def value(self, number):
         if number is None:
             return "-"
-        scale, name = UNITS[self.unit]
-        digits = {"ohm": 2, "V": 5, "": 5}.get(self.unit, 2)
+        scale, name, digits = UNITS[self.unit]
         return f"{number / scale:.{digits}f} {name}".rstrip()
 
     def line(self):
         agreement, result = self.verdict()
         level = f"{self.level:.2f} V" if self.level is not None else "-"
-        limit = self.limit.text(self.unit) if self.limit is not None else "-"
+        limit = self.limit.text() if self.limit is not None else "-"
         return (f"{self.name:<16} {level:>7}  {self.corner:<8} {self.design:<8} {self.value(self.engine):>14} "
                 f"{self.value(self.ngspice):>14}  {agreement:<24} {limit:<20} {result}")
 
 
 HEADER = (f"{'figure':<16} {'input':>7}  {'corner':<8} {'design':<8} {'engine':>14} {'ngspice':>14}  "
           f"{'agreement':<24} {'limit':<20} result")
-
-
-def failed(figures):
-    return [figure for figure in figures if figure.verdict()[1] == "FAIL"]
 
 
 # ------------------------------------------------------------------------------
@@ -178,9 +167,12 @@ def read_sizing(path):
     if not path.is_file():
         raise CompareError(f"sizing file {path} is missing")
     try:
-        return json.loads(path.read_text())
+        record = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise CompareError(f"sizing file {path} is garbled: {error}") from None
+    if not isinstance(record, dict) or not isinstance(record.get("corners"), dict):
+        raise CompareError(f"sizing file {path} holds no corners")
+    return record
 
 
 def specification(record):
@@ -391,16 +383,14 @@ def run_deck(folder, template, corner, files, pdk_root, ngspice):
 
 @dataclass
 class Design:
-    """One sizing record and the wiring its bench carries."""
+    """One sizing record and the wiring capacitors its bench carries."""
     name:   str
     record: dict
     pairs:  dict
-    wiring: str
 
 
 @dataclass
 class Setup:
-    sizing:   dict
     spec:     object
     table:    object
     cell:     object
@@ -432,10 +422,14 @@ def switch_size(record):
         raise CompareError(f"sizing record has no size of the switch: {error!r}") from None
 
 
+def input_levels(spec):
+    return spec.input_low, (spec.input_low + spec.input_high) / 2, spec.input_high
+
+
 def ron_job(setup, design, name):
     spec, expected = setup.spec, engine_figures(design.record, name)
     width, length, fingers = switch_size(design.record)
-    inputs = (spec.input_low, (spec.input_low + spec.input_high) / 2, spec.input_high)
+    inputs = input_levels(spec)
     values = {"w_switch": f"{width:g}u", "l_switch": f"{length:g}u", "fingers": fingers}
     values.update({f"vin_{level}": f"{vin:.6g}" for level, vin in zip(LEVELS, inputs)})
     values.update({f"vgs_{level}": f"{vgs:.6g}" for level, vgs in zip(LEVELS, expected["vgs"])})
@@ -449,7 +443,7 @@ def ron_job(setup, design, name):
 
     figures = [Figure("ron", vin, name, design.name, "ohm", value, limit=Ratio(*RON_RATIO))
                for vin, value in zip(inputs, expected["ron"])]
-    return run, figures, lambda measured: [measured["ron"][index] for index in range(len(LEVELS))]
+    return run, figures, lambda measured: measured["ron"]
 
 
 def boost_job(setup, design, name):
@@ -458,7 +452,7 @@ def boost_job(setup, design, name):
     vdd = corner.vdd
     width, _, fingers = switch_size(design.record)
     threshold = corner.vth("nmos", width / fingers)
-    inputs = (spec.input_low, (spec.input_low + spec.input_high) / 2, spec.input_high)
+    inputs = input_levels(spec)
     schedule = Schedule(1 / spec.sample_rate, spec.track_window, spec.pretrack, spec.hold_edge)
     case = parameters({
         "vdd": f"{vdd:g}", "period": f"{schedule.period:.6g}", "track": f"{schedule.track:.6g}",
@@ -481,10 +475,10 @@ def boost_job(setup, design, name):
     figures = [Figure("vgs", vin, name, design.name, "V", value, limit=limit)
                for vin, value, limit in zip(inputs, expected["vgs"], share)]
     figures += [Figure("loss", inputs[1], name, design.name, "", expected["loss"], limit=Ratio(*LOSS_RATIO)),
-                Figure("turn_off", inputs[0], name, design.name, "s_ps", low, limit=Ratio(*TIME_RATIO)),
-                Figure("turn_off", inputs[-1], name, design.name, "s_ps", high, limit=Ratio(*TIME_RATIO)),
-                Figure("turn_off_spread", None, name, design.name, "s_ps", high - low),
-                Figure("recharge", None, name, design.name, "s_ns", expected["recharge"],
+                Figure("turn_off", inputs[0], name, design.name, "ps", low, limit=Ratio(*TIME_RATIO)),
+                Figure("turn_off", inputs[-1], name, design.name, "ps", high, limit=Ratio(*TIME_RATIO)),
+                Figure("turn_off_spread", None, name, design.name, "ps", high - low),
+                Figure("recharge", None, name, design.name, "ns", expected["recharge"],
                        limit=Ratio(*TIME_RATIO))]
 
     def values(measured):
@@ -510,12 +504,12 @@ def designs(setup, sizing, wiring, devices, cell):
             raise CompareError(str(error)) from None
     if gate_wiring:
         pairs[("gate", "vss")] = pairs.get(("gate", "vss"), 0.0) + gate_wiring
-    yield Design("sizing", sizing, pairs, "extracted" if extracted else "none")
+    yield Design("sizing", sizing, pairs)
     try:
         bare = engine.size(setup.spec, devices, cell, wiring=None)
     except engine.SizingError as error:
         raise CompareError(f"engine without wiring: {error}") from None
-    yield Design("unwired", bare, {}, "none")
+    yield Design("unwired", bare, {})
 
 
 def compare(sizing_path, run_dir, corners=DEFAULT_CORNERS, jobs=None, pdk_root="/opt/pdk",
@@ -529,10 +523,10 @@ def compare(sizing_path, run_dir, corners=DEFAULT_CORNERS, jobs=None, pdk_root="
         template = engine.Cell.read(cell)
     except engine.SizingError as error:
         raise CompareError(str(error)) from None
-    unknown = [name for name in corners if name not in sizing.get("corners", {}) or name not in table.corners]
+    unknown = [name for name in corners if name not in sizing["corners"] or name not in table.corners]
     if unknown:
         raise CompareError(f"corner {unknown[0]} is not in both the sizing record and the device table")
-    setup = Setup(sizing, spec, table, template, Path(run_dir), Path(pdk_root), ngspice)
+    setup = Setup(spec, table, template, Path(run_dir), Path(pdk_root), ngspice)
 
     def attempt(run):
         try:
@@ -589,10 +583,9 @@ def main(argv=None):
     print(HEADER)
     for figure in figures:
         print(figure.line())
-    bad = failed(figures)
-    print(f"{len(figures) - len(bad)} of {len(figures)} figures agree" if not bad else
-          f"compare: {len(bad)} of {len(figures)} figures fail or are missing")
-    return 1 if bad else 0
+    results = [figure.verdict()[1] for figure in figures]
+    print(f"{results.count('PASS')} passed, {results.count('FAIL')} failed, {results.count('INFO')} for information")
+    return 1 if "FAIL" in results else 0
 
 
 if __name__ == "__main__":

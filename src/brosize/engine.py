@@ -756,9 +756,7 @@ def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wirin
     bound = sizer.budget["ron_bound_ohm"]
     worst_ron, worst_corner, worst_input = sizer.worst_ron(sized)
     widths = sizer.width_range(sized, corners)
-    if widths["injection_ceiling_um"] < switch.width:
-        raise SizingError(f"the settling bound needs W {switch.width:g} um, above the charge-injection "
-                          f"ceiling of {widths['injection_ceiling_um']:g} um")
+    widths["conflict"] = widths["injection_ceiling_um"] < switch.width
 
     lsb = sizer.budget["lsb_v"]
     recharge = {corner.name: recharge_time(sized, corner, lsb) for corner in sizer.corners}

@@ -5,6 +5,7 @@
 from pathlib import Path
 import argparse
 import hashlib
+import math
 import sys
 import tomllib
 
@@ -69,9 +70,13 @@ def read_table(path):
     pairs = {}
     for key, value in table.items():
         names = key.split()
-        if len(names) != 2 or not isinstance(value, (int, float)) or value < 0:
+        if (len(names) != 2 or isinstance(value, bool) or not isinstance(value, (int, float)) or
+                not math.isfinite(value) or value < 0):
             raise WiringError(f"{path}: garbled entry {key} = {value}")
-        pairs[tuple(sorted(names))] = value * 1e-15
+        pair = tuple(sorted(names))
+        if pair in pairs:
+            raise WiringError(f"{path}: the pair {key} is given twice")
+        pairs[pair] = value * 1e-15
     return pairs
 
 

@@ -1,0 +1,286 @@
+# ------------------------------------------------------------------------------
+# test_sizing_file.py    tests of the committed sizing, wiring and cell files
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from brosize import wiring
+from brosize.wiring import WiringError
+
+ROOT     = Path(__file__).resolve().parents[1]
+CASES    = Path(__file__).parent / "cases" / "wiring"
+DESIGN   = ROOT / "design"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+XSCHEMRC = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
+FF       = 1e-15
+
+sys.path.insert(0, str(ROOT / "layout"))
+
+from schematic import read_subckt  # noqa: E402
+
+KIND = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+
+# Pairs of tests/cases/wiring/extracted.spice. The netlist joins bot and casc
+# twice, once in each order, and has a capacitor from top to top that drops out.
+EXTRACTED = {
+    ("bot", "casc"):  0.75 * FF,
+    ("gate", "vss"):  1.2 * FF,
+    ("gate", "vin"):  0.1 * FF,
+    ("vin", "vout"):  0.25 * FF,
+    ("vdd", "vss"):   8.6639 * FF,
+}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+
+def first_difference(ours, theirs, where="sampler"):
+    """Place of the first difference of two parsed JSON values, or None."""
+    if isinstance(ours, dict) and isinstance(theirs, dict):
+        for key in list(theirs) + [key for key in ours if key not in theirs]:
+            if key not in ours or key not in theirs:
+                return f"{where}.{key} (only in {'ours' if key in ours else 'the committed file'})"
+            found = first_difference(ours[key], theirs[key], f"{where}.{key}")
+            if found:
+                return found
+        return None
+    if isinstance(ours, list) and isinstance(theirs, list):
+        for index, (mine, other) in enumerate(zip(ours, theirs)):
+            found = first_difference(mine, other, f"{where}[{index}]")
+            if found:
+                return found
+        if len(ours) != len(theirs):
+            return f"{where} ({len(ours)} items against {len(theirs)})"
+        return None
+    if ours != theirs or type(ours) is not type(theirs):
+        return f"{where} ({ours!r} against {theirs!r})"
+    return None
+
+
+def table(tmp_path, body):
+    path = tmp_path / "wiring.toml"
+    path.write_text("[capacitance_ff]\n" + body)
+    return path
+
+
+def xschem_netlist(cell, folder):
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    result = subprocess.run(
+        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
+         "--tcl", "set undo_type memory; set top_is_subckt 1",
+         "-o", str(folder), "-N", f"{cell}.spice", str(ROOT / "xschem" / f"{cell}.sch")],
+        cwd=ROOT, env=dict(os.environ, HOME=str(home)), capture_output=True, text=True, timeout=120)
+    netlist = folder / f"{cell}.spice"
+    assert result.returncode == 0 and netlist.is_file(), result.stdout + result.stderr
+    return netlist
+
+
+# ------------------------------------------------------------------------------
+# Sizing file
+# ------------------------------------------------------------------------------
+
+
+def test_brosize_size_reproduces_the_committed_file(tmp_path):
+    script = Path(sys.executable).parent / "brosize"
+    output = tmp_path / "sampler.json"
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
+    result = subprocess.run([str(script), "size", "--output", str(output)], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert f"wrote {output}" in result.stdout
+
+    ours = json.loads(output.read_text())
+    committed = json.loads((DESIGN / "sampler.json").read_text())
+    difference = first_difference(ours, committed)
+    if difference:
+        print(f"first difference at {difference}")
+    assert difference is None, f"first difference at {difference}"
+    assert ours == committed
+
+
+@pytest.mark.parametrize("ours, theirs, place", [
+    ({"a": {"b": 1}}, {"a": {"b": 2}}, "sampler.a.b"),
+    ({"a": [1, 2]}, {"a": [1, 2, 3]}, "sampler.a (2 items"),
+    ({"a": [1, 2, 3]}, {"a": [1, 2]}, "sampler.a (3 items"),
+    ({"a": 1}, {"a": 1, "b": 2}, "sampler.b (only in the committed file)"),
+    ({"a": 1, "b": 2}, {"a": 1}, "sampler.b (only in ours)"),
+    ({"a": 1}, {"a": 1.0}, "sampler.a (1 against 1.0)"),
+])
+def test_first_difference_names_the_key(ours, theirs, place):
+    assert first_difference(ours, theirs).startswith(place)
+
+
+# ------------------------------------------------------------------------------
+# Wiring table
+# ------------------------------------------------------------------------------
+
+
+def test_wiring_table_round_trip(tmp_path):
+    pairs = {("bot", "casc"): 0.7361 * FF, ("gate", "vss"): 12.5 * FF, ("vin", "vout"): 0.0001 * FF,
+             ("pg", "top"): 0.0}
+    source = CASES / "extracted.spice"
+    text = wiring.write_table(pairs, source, "hand pairs")
+    assert f"md5 {hashlib.md5(source.read_bytes()).hexdigest()[:12]}" in text
+
+    path = tmp_path / "wiring.toml"
+    path.write_text(text)
+    read = wiring.read_table(path)
+    assert sorted(read) == sorted(pairs)
+    for key, value in pairs.items():
+        assert read[key] == pytest.approx(value, rel=1e-12, abs=1e-24)
+
+
+def test_committed_wiring_table_reads_back(tmp_path):
+    pairs = wiring.read_table(DESIGN / "wiring.toml")
+    assert pairs and all(first < second for first, second in pairs)
+    path = tmp_path / "wiring.toml"
+    path.write_text(wiring.write_table(pairs, DESIGN / "wiring.toml", "again"))
+    again = wiring.read_table(path)
+    assert again.keys() == pairs.keys()
+    for key, value in pairs.items():
+        assert again[key] == pytest.approx(value, rel=1e-9, abs=1e-24)
+
+
+def test_wiring_table_sorts_the_names_of_a_pair(tmp_path):
+    pairs = wiring.read_table(table(tmp_path, '"vin bot" = 3.2911\n'))
+    assert pairs == {("bot", "vin"): pytest.approx(3.2911 * FF)}
+
+
+@pytest.mark.parametrize("body", [
+    '"bot" = 1.0\n',
+    '"bot casc gate" = 1.0\n',
+    '"" = 1.0\n',
+    '"bot casc" = -0.1\n',
+    '"bot casc" = "wide"\n',
+    '"bot casc" = [1.0]\n',
+    '"bot casc" = 1.0\n"bot casc" = 2.0\n',
+    '"bot casc" = \n',
+])
+def test_wiring_table_with_a_garbled_entry(tmp_path, body):
+    with pytest.raises(WiringError):
+        wiring.read_table(table(tmp_path, body))
+
+
+def test_wiring_table_with_a_truth_value(tmp_path):
+    with pytest.raises(WiringError):
+        wiring.read_table(table(tmp_path, '"bot casc" = true\n'))
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_wiring_table_with_a_value_not_finite(tmp_path, value):
+    with pytest.raises(WiringError):
+        wiring.read_table(table(tmp_path, f'"bot casc" = {value}\n'))
+
+
+@pytest.mark.parametrize("body", ['"bot casc" = 1.0\n"casc bot" = 2.0\n',
+                                  '"casc bot" = 2.0\n"bot casc" = 1.0\n'])
+def test_wiring_table_naming_a_pair_twice(tmp_path, body):
+    with pytest.raises(WiringError):
+        wiring.read_table(table(tmp_path, body))
+
+
+def test_wiring_table_without_its_section(tmp_path):
+    path = tmp_path / "wiring.toml"
+    path.write_text('[capacitance]\n"bot casc" = 1.0\n')
+    with pytest.raises(WiringError):
+        wiring.read_table(path)
+
+
+def test_missing_wiring_table(tmp_path):
+    with pytest.raises(WiringError):
+        wiring.read_table(tmp_path / "wiring.toml")
+
+
+# ------------------------------------------------------------------------------
+# Extracted netlist
+# ------------------------------------------------------------------------------
+
+
+def test_read_extracted_pairs():
+    pairs = wiring.read_extracted(CASES / "extracted.spice", "bootstrap_switch")
+    assert sorted(pairs) == sorted(EXTRACTED)
+    for key, value in EXTRACTED.items():
+        assert pairs[key] == pytest.approx(value, rel=1e-9)
+
+
+def test_read_extracted_keeps_to_its_cell():
+    pairs = wiring.read_extracted(CASES / "extracted.spice", "isolated_nmos")
+    assert pairs == {("d", "g"): pytest.approx(9 * FF)}
+
+
+@pytest.mark.parametrize("path, cell, message", [
+    (CASES / "extracted.spice", "tap",              "no wiring capacitors in tap"),
+    (CASES / "extracted.spice", "sampler",          "no subcircuit sampler"),
+    (CASES / "garbled.spice",   "bootstrap_switch", "Not enough specs"),
+    (CASES / "missing.spice",   "bootstrap_switch", "missing"),
+])
+def test_read_extracted_refuses(path, cell, message):
+    with pytest.raises(WiringError, match=message):
+        wiring.read_extracted(path, cell)
+
+
+# ------------------------------------------------------------------------------
+# Cell template against the schematic
+# ------------------------------------------------------------------------------
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    netlist = xschem_netlist("bootstrap_switch", tmp_path_factory.mktemp("netlist"))
+    return read_subckt(netlist, "bootstrap_switch")
+
+
+@pytest.fixture(scope="module")
+def template():
+    return tomllib.loads((DESIGN / "cell.toml").read_text())
+
+
+def test_cell_lists_the_transistors_of_the_schematic(schematic, template):
+    drawn = sorted(name for name, device in schematic.items() if device.model in KIND)
+    assert drawn == sorted(template["transistors"])
+
+
+@pytest.mark.parametrize("name", sorted(tomllib.loads((DESIGN / "cell.toml").read_text())["transistors"]))
+def test_cell_transistor_matches_the_schematic(schematic, template, name):
+    kind, drain, gate, source, bulk, width, length, fingers = template["transistors"][name]
+    device = schematic[name]
+    assert KIND[device.model] == kind
+    assert device.nets == [drain, gate, source, bulk]
+    assert device.size("w") == pytest.approx(width, rel=1e-9)
+    assert device.size("l") == pytest.approx(length, rel=1e-9)
+    assert device.fingers == fingers
+
+
+def test_cell_bootstrap_capacitor_matches_the_schematic(schematic, template):
+    drawn = sorted(name for name, device in schematic.items() if device.model == "cap_cmim")
+    assert drawn == sorted(template["capacitors"]) == ["Cb"]
+    top, bottom, width, length = template["capacitors"]["Cb"]
+    device = schematic["Cb"]
+    assert device.nets == [top, bottom]
+    assert device.size("w") == pytest.approx(width, rel=1e-9)
+    assert device.size("l") == pytest.approx(length, rel=1e-9)
+
+
+def test_schematic_holds_nothing_else(schematic):
+    other = {name: device.model for name, device in schematic.items()
+             if device.model not in KIND and device.model != "cap_cmim"}
+    assert set(other.values()) == {"isolbox"}, other
+
+
+def test_cell_roles_name_devices_of_the_schematic(schematic, template):
+    roles = template["roles"]
+    named = [roles[role] for role in ("switch", "bootstrap", "cascode", "discharge", "top_switch", "pull_up")]
+    named += roles["precharge"]
+    assert not [name for name in named if name not in schematic]
