@@ -1019,3 +1019,32 @@ The table below compares the tool's sizes with the hand sizes of section 2.
 The cell keeps its hand sizes until the emission of sizes into the schematic and the layout is built
 (signoff/pending, brosize:emit:schematic_parameters), so every bench figure in sections 3 to 6 is of
 M1 at 0.7 um.
+
+7.8 Worked figures of the reference
+-----------------------------------
+
+tests/test_formulas.py recomputes the worked figures of "Sampling Circuit System Design: From ADC
+Specifications to Bootstrapped Switch Sizing, Layout and Measurement" with the tool's relations and checks
+each against a hand computation written out in the test. Where the document's figure does not recompute,
+the test keeps it beside the recomputed one and compares only the latter. The table below lists them.
+
+.. table:: Worked figures of the reference, recomputed
+
+   ===================================== ======= ========== ============ ==============
+   Figure                                Section Document   Recomputed   Ratio
+   ===================================== ======= ========== ============ ==============
+   VGS loss, Cboot 10 times Cg           2.2     9 %        9.09 %       0.990
+   VGS loss, Cboot 30 times Cg           2.2     3 %        3.23 %       0.929
+   1 LSB, 12 bits, 2 V                   4.1     488 uV     488.28 uV    0.999
+   0.5 LSB, 12 bits, 2 V                 4.1     244 uV     244.14 uV    0.999
+   time constant, 0.5 LSB in 10 ns       2.2     0.42 ns    1.110 ns     0.378
+   Ron at 2 pF, 0.5 LSB in 10 ns         2.2     210 ohm    554.9 ohm    0.378
+   time constant, 0.5 LSB in 5 ns        2.2     0.84 ns    0.555 ns     1.514
+   Ron at 2 pF, 0.5 LSB in 5 ns          2.2     420 ohm    277.4 ohm    1.514
+   jitter SNR, 10 MHz, 50 ps             3.2     70 dB      50.06 dB     1.398
+   ===================================== ======= ========== ============ ==============
+
+The two loss figures and the LSB agree within rounding. The settling figures do not. Half an LSB at
+12 bits needs ``ln(2**13) = 9.01`` time constants, so a 10 ns window allows 1.11 ns, not 0.42 ns, and
+halving the window halves the time constant where the document doubles it. The jitter figure is 20 dB
+off, and 70 dB would need 5 ps of jitter at 10 MHz.
