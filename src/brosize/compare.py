@@ -143,16 +143,18 @@ def read_table(path, columns, rows=None):
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"{path}: missing")
-    with path.open() as handle:
-        header = handle.readline().split()
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
     if header != columns:
         raise CompareError(f"{path}: header {' '.join(header) or '(empty)'} where {' '.join(columns)} "
                            f"was expected")
+    if not any(line.strip() for line in lines[1:]):
+        raise CompareError(f"{path}: no rows")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        data = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as error:
         raise CompareError(f"{path}: {error}") from None
-    if data.shape[0] == 0 or data.shape[1] != len(columns):
+    if data.shape[1] != len(columns):
         raise CompareError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns where "
                            f"{len(columns)} columns were expected")
     if rows is not None and data.shape[0] != rows:
@@ -266,6 +268,8 @@ def check_phases(table, schedule, vdd):
 
 def boost_figures(table, schedule, threshold, vdd, error):
     """VGS, voltage across Cb, loss and turn-off of each window, and the recharge of the first hold."""
+    if np.any(np.diff(table["time"]) <= 0):
+        raise CompareError("time does not rise from point to point")
     check_phases(table, schedule, vdd)
     time, vin, gate = table["time"], table["v(vin)"], table["v(x1.gate)"]
     top, bottom = table["v(x1.top)"], table["v(x1.bot)"]
@@ -584,7 +588,8 @@ def main(argv=None):
     for figure in figures:
         print(figure.line())
     results = [figure.verdict()[1] for figure in figures]
-    print(f"{results.count('PASS')} passed, {results.count('FAIL')} failed, {results.count('INFO')} for information")
+    print(f"{results.count('PASS')} figures agree, {results.count('FAIL')} fail or are missing, "
+          f"{results.count('INFO')} for information")
     return 1 if "FAIL" in results else 0
 
 
