@@ -930,8 +930,8 @@ drain-current table, into the gate's own capacitance. While the gate is above bo
 threshold of Mpu and the input plus the threshold of Ms, Ms conducts and the top plate falls with the
 gate. Over that fraction of a nanosecond Cb keeps its charge, so the bottom plate and ``pg`` follow the
 top plate and load the stack with their own capacitance only. A first form of the model held the bottom
-plate at the input and predicted 335 to 905 ps at tt (hand sizes), against about 104 to 116 ps after
-the hld edge in the boost transient of the schematic, so that form was dropped.
+plate at the input and predicted 335 ps at 0.3 V and 905 ps at 3.0 V at tt (hand sizes), several times
+the transient of the cell (section 7.7), so that form was dropped.
 
 The recharge time is the time for an empty Cb to come within 1 LSB of ``vdd`` through Mpd and Mp in
 series, with ``qg`` and ``bot`` at ``vss``, the node between the two devices solved at each step from
@@ -1019,6 +1019,52 @@ The table below compares the tool's sizes with the hand sizes of section 2.
 The cell keeps its hand sizes until the emission of sizes into the schematic and the layout is built
 (signoff/pending, brosize:emit:schematic_parameters), so every bench figure in sections 3 to 6 is of
 M1 at 0.7 um.
+
+7.7 Second simulations
+----------------------
+
+``make compare`` (``python -m brosize.compare``) checks design/sampler.json against ngspice runs, each in
+its own folder under build/compare with one thread. The on-resistance is an operating point of one
+sg13_hv_nmos with M1's size at the engine's boost, bulk on the source. The boost, the loss, the turn-off
+instant and the recharge come from a transient of ``bootstrap_switch`` built from design/cell.toml with
+the sizes of the sizing file, driven by ideal phases as in the boost bench, with Cb starting empty and
+the input at 0.3, 1.65 and 3.0 V in three track windows (benches/compare_boost.sp). The extracted wiring
+of design/wiring.toml is added to that testbench as plain capacitors between the named nets. A second
+design, sized by the engine without wiring (M1 0.78 um, Cb 18 x 18 um), is run on the same deck without
+them. The tolerances are 25 % on the on-resistance and the loss, 25 % of the engine's drop below ``vdd``
+on the boost, and a factor of two on the turn-off instant and the recharge time.
+
+The table below gives the figures of ``make compare`` (2026-12-25, sizing file of this section). All 60
+checked figures agree. tests/test_compare.py runs the same comparison in ``make test``.
+
+.. table:: Engine against ngspice, the sizing file with its wiring
+
+   ========= ================ ================ ================ ================ ================
+   Corner    Ron at 3.0 V     VGS at 3.0 V     loss at 1.65 V   turn-off at      recharge
+             (ohm)            (V)                               0.3 / 3.0 V (ps) (ns)
+   ========= ================ ================ ================ ================ ================
+   tt        2645 / 2670      2.967 / 2.932    0.0858 / 0.0937  188 / 210,       31.5 / 32.8
+                                                                211 / 195
+   ss_hot    3445 / 3483      3.000 / 2.970    0.0771 / 0.0839  215 / 235,       48.3 / 50.4
+                                                                243 / 220
+   ff_hot    3038 / 3070      2.925 / 2.886    0.0972 / 0.1056  193 / 224,       27.1 / 28.5
+                                                                218 / 203
+   ========= ================ ================ ================ ================ ================
+
+Each cell gives the engine's figure first. The on-resistance agrees within 1.1 %. The engine's boost is
+optimistic by 1 to 4 mV at 0.3 V and by 30 to 39 mV at 3.0 V, so ngspice's loss is 1.09 times the
+engine's with the wiring and 1.13 to 1.15 times without it. The engine leaves out the charge that Mp
+returns into ``vp`` at the start of the boost (section 6.5) and the well and isolation diodes, which
+neither design/cell.toml nor this testbench holds, so the loss of the extracted netlist will be somewhat
+higher still.
+
+The turn-off spread does not agree. With the wiring the engine turns M1 off 20 to 29 ps later at 3.0 V
+than at 0.3 V, and ngspice 11 to 22 ps earlier, at each of the seven corners (``python -m
+brosize.compare`` with all seven corners named, 2026-12-25). Without the wiring both put 3.0 V first, the
+engine by 6 to 7 ps and ngspice by 16 to 26 ps at tt, ss_hot and ff_hot. The engine's aperture term of
+-102.5 to -107.0 dBc rests on that spread, so it is wrong in sign and probably in size. It stays far
+below the Ron term even at twice the size, and the settle bench on the extracted sampler will print the
+instant at 0.3 and 3.0 V.
 
 7.8 Worked figures of the reference
 -----------------------------------
