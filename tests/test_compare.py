@@ -38,6 +38,15 @@ def test_committed_sizing_agrees_with_ngspice(tmp_path, capsys):
             assert (tmp_path / f"{design}-{corner}-ron" / "ron.txt").is_file()
 
 
+@pytest.mark.xfail(strict=True, reason="with the extracted wiring the engine turns M1 off later at 3.0 V "
+                                       "than at 0.3 V, and ngspice earlier (design notes 7.7)")
+def test_turn_off_spread_has_the_sign_of_ngspice(tmp_path):
+    figures = compare.compare(SIZING, tmp_path, corners=["tt"], jobs=2)
+    spread, = [figure for figure in figures if figure.name == "turn_off_spread" and figure.design == "sizing"]
+    assert spread.ngspice is not None
+    assert np.sign(spread.engine) == np.sign(spread.ngspice), (spread.engine, spread.ngspice)
+
+
 def test_missing_ngspice_fails_every_figure(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     code = compare.main(["--run-dir", str(tmp_path / "runs"), "--corners", "tt", "--jobs", "2"])
