@@ -989,7 +989,10 @@ The Ron term sets the SFDR at every corner (-85.0 dBc at ff_hot, the worst), the
 error is close to linear in the input (-441 to -681 uV over the range at tt), a gain error of 0.009 %.
 With the bulk on ``vss`` the Ron term alone would be -62.7 to -68.6 dBc, which is why the p-well
 follows the input in track. The turn-off spread is within the 50 ps of the plan at ss_hot (40.7 ps). The
-recharge needs at most 48.3 ns (ss_hot) of the 250 ns hold phase. The jitter-limited SNR is 123.3 dB at
+recharge needs at most 48.3 ns (ss_hot) of the 250 ns hold phase. The tool's leakage of M1 is an upper
+bound, with the gate and the bulk on the source and 2.7 V across the channel, and reaches 2.86 pA at
+ff_hot, 0.71 uV over 1 us on 4 pF. With the gate and the p-well at ``vss`` as in hold, the hand deck of
+section 6.3 gives 0.011 pA at ff and 85 C. The jitter-limited SNR is 123.3 dB at
 the default of 1 ps rms, and 1 ps is an assumption of the tool, not a figure of the specification.
 
 7.6 Tool against hand sizes

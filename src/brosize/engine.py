@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass, field, replace
-from functools import lru_cache
 from pathlib import Path
 import copy
 import json
@@ -659,7 +658,11 @@ class Sizer:
         boot = corner.mim(cell.bootstrap.width, cell.bootstrap.length)
         middle = len(self.inputs) // 2
         vgs_mid = float(np.interp(self.ends[1], self.inputs, vgs))
+        channel, junction = corner.leakage("nmos", spec.input_high - spec.input_low)
+        leakage = cell.switch.width * (channel + junction)
         return {
+            "m1_leakage_a":     float(f"{leakage:.4g}"),
+            "m1_droop_1us_v":   float(f"{leakage * 1e-6 / spec.sampling_cap:.4g}"),
             "vgs_v":            [round(float(np.interp(vin, self.inputs, vgs)), 5) for vin in self.ends],
             "loss":             round(1 - vgs_mid / corner.vdd, 5),
             "parasitic_f":      float(f"{boot * (corner.vdd - vgs_mid) / vgs_mid:.5g}"),
@@ -672,7 +675,6 @@ class Sizer:
             "held_error_parts_v": {name: [float(f"{parts[index][name]:.5g}") for index in (0, middle, -1)]
                                    for name in parts[0]},
             "sfdr": figures,
-            "_error": error,
         }
 
     def design(self, side, width=None, fingers=None):
@@ -763,8 +765,6 @@ def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wirin
     slow = max(recharge, key=recharge.get)
     sfdr_corner = min(corners, key=lambda name: corners[name]["sfdr"]["sfdr_db"])
     temperature = max(corner.temp for corner in sizer.corners) + 273.15
-    for figures in corners.values():
-        figures.pop("_error")
 
     return {
         "generated": "by brosize size; do not edit, run it again",
