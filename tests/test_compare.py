@@ -38,8 +38,9 @@ def test_committed_sizing_agrees_with_ngspice(tmp_path, capsys):
             assert (tmp_path / f"{design}-{corner}-ron" / "ron.txt").is_file()
 
 
-@pytest.mark.xfail(strict=True, reason="with the extracted wiring the engine turns M1 off later at 3.0 V "
-                                       "than at 0.3 V, and ngspice earlier (design notes 7.7)")
+@pytest.mark.xfail(strict=True, reason="known miss of the engine, not waived: its turn-off model puts the "
+                                       "3.0 V instant after the 0.3 V one with the extracted wiring, and "
+                                       "ngspice puts it before (design notes 7.7)")
 def test_turn_off_spread_has_the_sign_of_ngspice(tmp_path):
     figures = compare.compare(SIZING, tmp_path, corners=["tt"], jobs=2)
     spread, = [figure for figure in figures if figure.name == "turn_off_spread" and figure.design == "sizing"]

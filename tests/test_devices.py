@@ -68,8 +68,8 @@ def mismatches(ours, theirs, where="table"):
         assert ours == theirs, f"{where} is {ours!r}, committed {theirs!r}"
 
 
-def wrdata(path, rows):
-    path.write_text("scale a b\n" + "".join(" ".join(row) + "\n" for row in rows))
+def write(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "".join(" ".join(row) + "\n" for row in rows))
     return path
 
 
@@ -165,41 +165,32 @@ def test_corner_library_is_in_the_kit(library, section):
 # ------------------------------------------------------------------------------
 
 
-def test_read_table_gives_columns(tmp_path):
-    path = wrdata(tmp_path / "ron.txt", [["0", "1.5", "2e-3"], ["0.3", "3.5", "-4e-3"]])
-    table = devices.read_table(path, 2, 2)
+# The reader itself is tested in tests/test_compare.py, which shares it.
+
+def test_read_vectors_gives_rows_per_vector(tmp_path):
+    names = devices.vectors("nmos")["leak"]
+    write(tmp_path / "leak.txt", ["v-sweep"] + names, [["0", "1.5", "2e-3"], ["0.3", "3.5", "-4e-3"]])
+    table = devices.read_vectors(tmp_path, "nmos", "leak", 2)
     assert np.array_equal(table, [[1.5, 3.5], [2e-3, -4e-3]])
 
 
-def test_read_table_of_a_missing_file(tmp_path):
+def test_read_vectors_of_a_missing_table(tmp_path):
     with pytest.raises(CharacterisationError, match="missing"):
-        devices.read_table(tmp_path / "ron.txt", 2, 2)
+        devices.read_vectors(tmp_path, "nmos", "leak", 2)
 
 
-@pytest.mark.parametrize("columns, rows", [(2, 3), (2, 1), (3, 2), (1, 2)])
-def test_read_table_of_the_wrong_shape(tmp_path, columns, rows):
-    path = wrdata(tmp_path / "ron.txt", [["0", "1", "2"], ["1", "3", "4"]])
+def test_read_vectors_of_another_device(tmp_path):
+    write(tmp_path / "leak.txt", ["v-sweep"] + devices.vectors("pmos")["leak"], [["0", "1", "2"]])
+    with pytest.raises(CharacterisationError, match="header"):
+        devices.read_vectors(tmp_path, "nmos", "leak", 1)
+
+
+@pytest.mark.parametrize("rows", [1, 3])
+def test_read_vectors_of_the_wrong_length(tmp_path, rows):
+    names = devices.vectors("nmos")["leak"]
+    write(tmp_path / "leak.txt", ["v-sweep"] + names, [["0", "1", "2"], ["1", "3", "4"]])
     with pytest.raises(CharacterisationError, match="expected"):
-        devices.read_table(path, columns, rows)
-
-
-@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
-def test_read_table_with_a_value_not_finite(tmp_path, value):
-    path = wrdata(tmp_path / "ron.txt", [["0", "1", "2"], ["1", value, "4"]])
-    with pytest.raises(CharacterisationError, match="not finite"):
-        devices.read_table(path, 2, 2)
-
-
-def test_read_table_with_a_garbled_value(tmp_path):
-    path = wrdata(tmp_path / "ron.txt", [["0", "1", "2"], ["1", "3", "four"]])
-    with pytest.raises(CharacterisationError):
-        devices.read_table(path, 2, 2)
-
-
-def test_read_table_with_a_short_row(tmp_path):
-    path = wrdata(tmp_path / "ron.txt", [["0", "1", "2"], ["1", "3"]])
-    with pytest.raises(CharacterisationError):
-        devices.read_table(path, 2, 2)
+        devices.read_vectors(tmp_path, "nmos", "leak", rows)
 
 
 # ------------------------------------------------------------------------------
@@ -271,7 +262,7 @@ def test_run_without_the_kit(tmp_path):
 
 def test_run_of_a_deck_that_ngspice_refuses(tmp_path):
     deck = "broken deck\nXq d g s b nokit_model w=1u l=1u\nvd d 0 dc 1\n.op\n.end\n"
-    with pytest.raises(CharacterisationError, match="ngspice failed"):
+    with pytest.raises(CharacterisationError, match="ngspice (exited|reported)"):
         devices.run_deck(tmp_path / "run", deck, PDK_ROOT)
     assert (tmp_path / "run" / "run.log").is_file()
 

@@ -9,14 +9,13 @@ import argparse
 import json
 import math
 import os
-import shutil
-import subprocess
 import sys
 
 import numpy as np
 
 from brosize import engine
-from brosize.devices import CAP_LIB, KIT, PROCESS_LIB
+from brosize.devices import CAP_LIB, PROCESS_LIB
+from brosize.ngspice import SimulationError, prepare, read_table, run
 from brosize.wiring import WiringError, read_table as read_wiring
 
 BENCHES = engine.ROOT / "benches"
@@ -50,8 +49,8 @@ RON_COLUMNS  = ["v-sweep", "ron_low", "ron_mid", "ron_high"]
 WAVE_COLUMNS = ["time", "v(vin)", "v(x1.gate)", "v(x1.top)", "v(x1.bot)", "v(hld)", "v(trk)"]
 
 
-class CompareError(RuntimeError):
-    pass
+# A failed or unreadable run is the same error as a bad sizing file here
+CompareError = SimulationError
 
 
 # ------------------------------------------------------------------------------
@@ -137,32 +136,6 @@ HEADER = (f"{'figure':<16} {'input':>7}  {'corner':<8} {'design':<8} {'engine':>
 # ------------------------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------------------------
-
-def read_table(path, columns, rows=None):
-    """Columns of a wrdata table by header name, checked for names, shape and finite values."""
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    header = lines[0].split() if lines else []
-    if header != columns:
-        raise CompareError(f"{path}: header {' '.join(header) or '(empty)'} where {' '.join(columns)} "
-                           f"was expected")
-    if not any(line.strip() for line in lines[1:]):
-        raise CompareError(f"{path}: no rows")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise CompareError(f"{path}: {error}") from None
-    if data.shape[1] != len(columns):
-        raise CompareError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns where "
-                           f"{len(columns)} columns were expected")
-    if rows is not None and data.shape[0] != rows:
-        raise CompareError(f"{path}: {data.shape[0]} rows where {rows} were expected")
-    if not np.all(np.isfinite(data)):
-        raise CompareError(f"{path}: a value is not finite")
-    return {name: data[:, index] for index, name in enumerate(columns)}
-
 
 def read_sizing(path):
     path = Path(path)
@@ -353,32 +326,15 @@ def corner_deck(template, corner):
 
 
 def run_deck(folder, template, corner, files, pdk_root, ngspice):
-    """Fresh run folder, kit .spiceinit, deck and its files, and one ngspice run."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise CompareError(f"no kit .spiceinit at {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    """Fresh run folder, deck with its corner lines and its files, and one ngspice run."""
     template = Path(template)
     if not template.is_file():
         raise CompareError(f"deck template {template} is missing")
+    folder = prepare(folder, pdk_root)
     (folder / template.name).write_text(corner_deck(template.read_text(), corner))
     for name, text in files.items():
         (folder / name).write_text(text)
-    if shutil.which(ngspice) is None:
-        raise CompareError(f"{ngspice} is not on PATH")
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", template.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise CompareError(f"ngspice exited with {result.returncode} in {folder}, see run.log")
-    if "error" in log.lower():
-        raise CompareError(f"ngspice reported an error in {folder}, see run.log")
+    run(folder, template.name, pdk_root, ngspice)
 
 
 # ------------------------------------------------------------------------------

@@ -8,14 +8,13 @@ import argparse
 import json
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 
 import numpy as np
 
-KIT          = "ihp-sg13g2"
+from brosize.ngspice import KIT, SimulationError, prepare, read_table, run
+
 LIMITS       = Path(__file__).resolve().parents[2] / "signoff" / "sampler.limits.toml"
 DIGITS       = 5
 RUN_STEPS    = 20000
@@ -44,8 +43,8 @@ PROCESS_LIB = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 CAP_LIB     = {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 
 
-class CharacterisationError(RuntimeError):
-    pass
+# A failed or unreadable run is the same error as a bad limits file here
+CharacterisationError = SimulationError
 
 
 # ------------------------------------------------------------------------------
@@ -91,6 +90,21 @@ def instance(name, drain, gate, source, bulk, model, width, length, fingers):
 
 def op_vector(name, model, item):
     return f"@n.x{name}.n{model}[{item}]"
+
+
+def vectors(kind):
+    """Vectors of each wrdata table of a deck, after its scale."""
+    model, count = DEVICES[kind]["model"], len(GRID["finger_um"])
+    tables = {
+        "ron":  [f"i(vd{index}{bulk})" for index in range(count) for bulk in "sr"],
+        "caps": [op_vector(f"c{index}", model, item) for index in range(count)
+                 for item in ("cgg", "cgsol", "cgdol", "vth", "cjd", "cjs")],
+        "iv":   ["i(vdi)"],
+        "leak": [op_vector("l", model, item) for item in ("ids", "ijd")],
+    }
+    if kind == "nmos":
+        tables["mim"] = ["cmim", "cmim_large"]
+    return tables
 
 
 def deck(corner, kind):
@@ -141,10 +155,8 @@ def deck(corner, kind):
             lines.append(f"XCm{index} m{index} 0 cap_cmim w={side:g}u l={side:g}u")
 
     # analyses
-    ron = [f"i(vd{index}{bulk})" for index in range(len(fingers)) for bulk in "sr"]
-    caps = [op_vector(f"c{index}", model, item) for index in range(len(fingers))
-            for item in ("cgg", "cgsol", "cgdol", "vth", "cjd", "cjs")]
-    leak = [op_vector("l", model, item) for item in ("ids", "ijd")]
+    tables = vectors(kind)
+    ron, caps, leak = tables["ron"], tables["caps"], tables["leak"]
     level, vgs = GRID["level_v"], GRID["vgs_v"]
     reverse, ivg, ivd = GRID["reverse_v"], GRID["iv_vgs_v"], GRID["iv_vds_v"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -177,43 +189,24 @@ def deck(corner, kind):
 # ------------------------------------------------------------------------------
 
 def run_deck(folder, text, pdk_root, ngspice="ngspice"):
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.txt"):
-        old.unlink()
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise CharacterisationError(f"no kit .spiceinit at {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    if shutil.which(ngspice) is None:
-        raise CharacterisationError(f"{ngspice} is not on PATH")
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise CharacterisationError(f"ngspice failed in {folder}, see run.log")
+    prepare(folder, pdk_root)
+    (Path(folder) / "deck.sp").write_text(text)
+    run(folder, "deck.sp", pdk_root, ngspice)
 
 
-def read_table(path, columns, rows):
-    """Columns of a wrdata file as an array [column][row], checked for its shape."""
-    if not path.is_file():
-        raise CharacterisationError(f"{path}: missing")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise CharacterisationError(f"{path}: {error}") from None
-    if table.shape != (rows, columns + 1):
-        raise CharacterisationError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns "
-                                    f"where {rows} of {columns + 1} were expected")
-    if not np.all(np.isfinite(table)):
-        raise CharacterisationError(f"{path}: a value is not finite")
-    return table[:, 1:].T
+def read_vectors(folder, kind, name, rows):
+    """One wrdata table of a run as an array [vector][row]."""
+    scale = "frequency" if name == "mim" else "v-sweep"
+    names = vectors(kind)[name]
+    columns = read_table(Path(folder) / f"{name}.txt", [scale] + names, rows)
+    return np.array([columns[vector] for vector in names])
 
 
 def rounded(values):
-    return json.loads(json.dumps(np.asarray(values, dtype=float).tolist(),
-                                 default=float), parse_float=lambda text: float(f"{float(text):.{DIGITS}g}"))
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 0:
+        return float(f"{values:.{DIGITS}g}")
+    return [rounded(value) for value in values]
 
 
 def reduce(folder, corner, kind):
@@ -226,7 +219,7 @@ def reduce(folder, corner, kind):
     reverse, ivg, ivd = GRID["reverse_v"], GRID["iv_vgs_v"], GRID["iv_vds_v"]
 
     # on-resistance [bulk][finger][vgs][level], the level sweep innermost
-    currents = read_table(folder / "ron.txt", 2 * len(fingers), len(level) * len(vgs))
+    currents = read_vectors(folder, kind, "ron", len(level) * len(vgs))
     currents = np.abs(currents).reshape(len(fingers), 2, len(vgs), len(level))
     if np.any(currents <= 0):
         raise CharacterisationError(f"{folder}: a switch carries no current")
@@ -234,7 +227,7 @@ def reduce(folder, corner, kind):
     ron = np.transpose(ron, (1, 0, 2, 3))
 
     # capacitance [finger][state][reverse]
-    caps = read_table(folder / "caps.txt", 6 * len(fingers), 2 * len(reverse))
+    caps = read_vectors(folder, kind, "caps", 2 * len(reverse))
     caps = caps.reshape(len(fingers), 6, 2, len(reverse))
     cgg, cgsol, cgdol, vth, cjd, cjs = (caps[:, item] for item in range(6))
     area = (widths * length)[:, None, None]
@@ -244,9 +237,9 @@ def reduce(folder, corner, kind):
     source = cjs / widths[:, None, None] * 1e15
 
     # drain current [vgs][vds] per um, and the off state [vds] per um
-    iv = read_table(folder / "iv.txt", 1, len(ivg) * len(ivd))[0]
+    iv = read_vectors(folder, kind, "iv", len(ivg) * len(ivd))[0]
     iv = np.abs(iv).reshape(len(ivg), len(ivd)) / (2 * GRID["iv_finger_um"])
-    leak = read_table(folder / "leak.txt", 2, len(reverse))
+    leak = read_vectors(folder, kind, "leak", len(reverse))
     leak = np.abs(leak) / (2 * fingers[1])
 
     figures = {
@@ -263,7 +256,7 @@ def reduce(folder, corner, kind):
         "ijunction_a_um":   rounded(leak[1]),
     }
     if kind == "nmos":
-        small, large = read_table(folder / "mim.txt", 2, 1)[:, 0]
+        small, large = read_vectors(folder, kind, "mim", 1)[:, 0]
         side_small, side_large = GRID["mim_side_um"]
         # C / side = side * area_cap + 4 * perimeter for two squares
         area_cap = (large / side_large - small / side_small) / (side_large - side_small)

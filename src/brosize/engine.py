@@ -16,6 +16,7 @@ from scipy.optimize import brentq
 import sympy as sp
 
 from brosize import formulas
+from brosize.wiring import WiringError, read_table as read_wiring
 
 ROOT    = Path(__file__).resolve().parents[2]
 DESIGN  = ROOT / "design"
@@ -611,10 +612,13 @@ class Sizer:
                 worst = (float(ron[index]), corner.name, float(self.ends[index]))
         return worst
 
+    def fingers(self, width):
+        """Even finger count with no finger wider than the table's widest."""
+        return 2 * max(1, math.ceil(width / (2 * self.table.grid["finger_um"][-1])))
+
     def layout(self, width):
         """Even finger count and a finger width on the grid, at least the given width."""
-        top = self.table.grid["finger_um"][-1]
-        fingers = 2 * max(1, math.ceil(width / (2 * top)))
+        fingers = self.fingers(width)
         finger = max(MIN_FINGER, math.ceil(round(width / fingers / FINGER_GRID, 6)) * FINGER_GRID)
         return round(finger * fingers, 4), fingers
 
@@ -623,9 +627,8 @@ class Sizer:
         target = fraction * self.budget["ron_bound_ohm"]
 
         def excess(width):
-            fingers = 2 * max(1, math.ceil(width / (2 * self.table.grid["finger_um"][-1])))
             try:
-                return self.worst_ron(self.cell.sized(width, fingers, side))[0] - target
+                return self.worst_ron(self.cell.sized(width, self.fingers(width), side))[0] - target
             except SizingError:
                 return target
 
@@ -740,12 +743,11 @@ def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wirin
     wiring is an extracted wiring table, and gate_wiring a capacitance from the
     gate to vss added to it, such as a per-um estimate of the route before layout.
     """
-    from brosize.wiring import WiringError, read_table
     table = DeviceTable(devices)
     pairs = {}
     if wiring is not None:
         try:
-            pairs = read_table(wiring)
+            pairs = read_wiring(wiring)
         except WiringError as error:
             raise SizingError(str(error)) from None
     if not isinstance(gate_wiring, (int, float)) or not math.isfinite(gate_wiring) or gate_wiring < 0:
