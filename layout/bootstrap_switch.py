@@ -38,11 +38,11 @@ SHIELD     = 0.2
 # The gate trunk has a free slot on each side, as every fF on it costs boost. In hold
 # vin moves full scale while vout and the weakly held nodes must keep still, so the
 # vin trunk has bot and pwsw (both tied to vss in hold) on one side and vss on the
-# other, and vout lies beyond vss with only the short hld trunk after it. vp, the
-# source of the precharge PMOS, is held by the power-down switch alone and has vdd
-# on one side and a free slot towards qg on the other, because qg and the top plate
-# would lift it above vdd at every boost.
-BUS = ["top", None, "gate", None, "vdd", "vp", None, "qg", "pg", "casc", "pre", "preb", "pwsw", "bot", "vin", "vss", "vout", "hld"]
+# other, and vout lies beyond vss with only the short hld trunk after it. vr and vp,
+# the supply side of the precharge path, lie beside vdd with a free slot towards qg,
+# because qg and the top plate lift vp at every boost. trk joins the bleeders of the
+# pre-track and discharge rows to Mpt.
+BUS = ["top", None, "gate", None, "vdd", "vr", "vp", None, "qg", "pg", "casc", "pre", "trk", "preb", "pwsw", "bot", "vin", "vss", "vout", "hld"]
 
 # A row runs left to right and names each device with the net of its leftmost strip.
 # Tracks below and above the row are listed from the row outwards. A strip drops to
@@ -54,25 +54,25 @@ BUS = ["top", None, "gate", None, "vdd", "vp", None, "qg", "pg", "casc", "pre", 
 # and drain strips do not face each other.
 LEFT = [
     dict(name="pullup", kind="well", row=[("tap", "vdd"), ("Mpu", "pg"), ("Mk", "vdd")],
-         below=["vdd", "pg", "casc"], above=["gate", "hld"]),
+         below=["vdd", "vr", "pg", "casc"], above=["gate", "hld"]),
     dict(name="cascode", kind="isolbox", box="D3", row=[("tie", "casc"), ("Mc", "casc")],
          below=["gate", "casc"], above=["vdd"]),
-    dict(name="pretrack_n", kind="substrate", row=[("tie", "vss"), ("Min", "preb"), ("Mtn", "vin"), ("tie", "vss")],
-         below=["vin", "vss", "preb"], above=["pre", "vss", "vout"], shield={"Mtn": "vss"}),
+    dict(name="pretrack_n", kind="substrate", row=[("tie", "vss"), ("Mvb", "vp"), ("Min", "preb"), ("Mtn", "vin"), ("tie", "vss")],
+         below=["vin", "vss", "preb", "vp"], above=["pre", "trk", "vss", "vout"], shield={"Mtn": "vss"}),
     dict(name="switch", kind="isolbox", box="D1", row=[("tie", "pwsw"), ("Mwk", "pwsw"), ("M1", "vin")],
          below=["vin", "vss", "pwsw"], above=["gate", "vss", "vout"], screen="vss", shield={"M1": "vss"}),
     dict(name="driver", kind="well", row=[("tap", "top"), ("Mqp", "qg"), ("Ms", "top")],
          below=["gate", "top", "qg"], above=["pg"]),
     dict(name="precharge", kind="well", row=[("tap", "nwp"), ("Mw3", "nwp"), ("Mp", "vp"), ("Mw4", "top")],
          below=["vp", "vdd", "top", "nwp"], above=["qg", "vdd"]),
-    dict(name="powerdown", kind="well", row=[("tap", "vdd"), ("Mpd", "vdd")],
-         below=["vp", "vdd"], above=["pd"]),
+    dict(name="powerdown", kind="well", row=[("tap", "vdd"), ("Mr", "vdd"), ("Mpd", "vr")],
+         below=["vp", "vr", "vdd"], above=["pd", "vss"]),
 ]
 RIGHT = [
-    dict(name="discharge", kind="substrate", row=[("tie", "vss"), ("Md", "vss"), ("Mb", "vss"), ("Mwp", "vss"), ("tie", "vss")],
-         below=["vss", "casc", "bot", "pwsw"], above=["hld", "hldd"]),
+    dict(name="discharge", kind="substrate", row=[("tie", "vss"), ("Mcb", "casc"), ("Md", "vss"), ("Mb", "vss"), ("Mwp", "vss"), ("tie", "vss")],
+         below=["vss", "casc", "bot", "pwsw", "preb"], above=["hld", "hldd", "trk"]),
     dict(name="bottom", kind="isolbox", box="D2", row=[("tie", "bot"), ("Mbin", "vin"), ("Mpb", "bot"), ("Mpt", "pg"), ("Mqn", "bot")],
-         below=["vin", "bot", "qg"], above=["gate", "trk", "pg"], screen="vss"),
+         below=["vin", "bot", "qg"], above=["gate", "pg", "trk"], screen="vss"),
     dict(name="pretrack_p", kind="well", row=[("Mtp", "vout"), ("Mip", "vdd"), ("tap", "vdd")],
          below=["vin", "vdd"], above=["vout", "vdd", "preb", "pre"], shield={"Mtp": "vdd"}),
 ]
@@ -363,7 +363,7 @@ port("hldd", regions["discharge"].above["hldd"], 1.0)
 INNER = [("gate", "switch", "above"), ("top", "driver", "below"), ("bot", "discharge", "below"),
          ("pg", "driver", "above"), ("qg", "driver", "below"), ("casc", "pullup", "below"),
          ("pwsw", "switch", "below"), ("nwp", "precharge", "below"), ("preb", "pretrack_n", "below"),
-         ("vp", "precharge", "below")]
+         ("vp", "precharge", "below"), ("vr", "powerdown", "below")]
 for net, name, side in INNER:
     track = getattr(regions[name], side)[net]
     canvas.label(net, "metal2", around(track.low, track.at, 0.3, 0.3), pin=False)

@@ -17,7 +17,7 @@ pytestmark = pytest.mark.skipif(NGSPICE is None, reason="ngspice is not on PATH"
 
 # Each bench runs with an ideal stand-in for bootstrap_switch, whose vout, gate
 # and supply current follow PWL sources, so that every figure is known.
-INNER = ["gate", "top", "bot", "pg", "qg", "casc", "nwp", "pwsw", "preb", "vp"]
+INNER = ["gate", "top", "bot", "pg", "qg", "casc", "nwp", "pwsw", "preb", "vp", "vr"]
 
 # Droop windows as in benches/droop.sp
 PERIOD = 1750e-9

@@ -10,8 +10,8 @@ import pytest
 
 from brosize import formulas
 from brosize.engine import (DESIGN, FINGER_GRID, MIN_FINGER, RECORD_POINTS, ROOT, Cell, DeviceTable,
-                            SizingError, Sizer, Specification, boosted_vgs, harmonic_level,
-                            incremental_capacitance, linearity)
+                            SizingError, Sizer, Specification, boosted_vgs, chain_current,
+                            harmonic_level, incremental_capacitance, linearity)
 
 DEVICES   = DESIGN / "devices.json"
 CELL      = DESIGN / "cell.toml"
@@ -198,7 +198,7 @@ GARBLED_CELLS = [
     ('gate = ["0",   "boost"]',                 'gate = ["0",   "boost +"]',               "garbled"),
     ('switch     = "M1"',                       'switch     = "M9"',                       "role switch names"),
     ('bootstrap  = "Cb"',                       'bootstrap  = "Cx"',                       "role bootstrap names"),
-    ('precharge  = ["Mpd", "Mp"]',              'precharge  = ["Mpd", "Mpx"]',             "precharge device Mpx"),
+    ('precharge  = ["Mr", "Mpd", "Mp"]',       'precharge  = ["Mr", "Mpd", "Mpx"]',      "precharge device Mpx"),
     ('bottom_plate = ["bot", "pg"]',            'bottom_plate = ["bot", "pgx"]',           "bottom-plate net"),
 ]
 
@@ -333,6 +333,37 @@ def test_constant_held_error_gives_no_harmonic(swing):
 # ------------------------------------------------------------------------------
 # Boosted VGS
 # ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Precharge chain
+# ------------------------------------------------------------------------------
+
+def test_chain_of_one_is_the_device(tt):
+    assert chain_current([8.0], tt, 3.3, 1.0) == pytest.approx(8.0 * tt.current("pmos", 3.3, 2.3))
+
+
+def test_chain_of_two_balances_at_the_middle(tt):
+    current = chain_current([8.0, 2.0], tt, 3.3, 0.5)
+    upper = lambda middle: 8.0 * tt.current("pmos", 3.3, 3.3 - middle)
+    lower = lambda middle: 2.0 * tt.current("pmos", middle, middle - 0.5)
+    middle = next(m for m in np.linspace(3.3, 0.5, 28001) if upper(m) >= lower(m))
+    assert current == pytest.approx(lower(middle), rel=2e-3)
+
+
+@pytest.mark.parametrize("widths", [[8.0, 8.0, 2.0], [2.0, 8.0, 8.0]])
+def test_chain_carries_less_than_its_narrowest_device(tt, widths):
+    alone = 2.0 * tt.current("pmos", 3.3, 3.3)
+    assert 0 < chain_current(widths, tt, 3.3, 0.0) < alone
+
+
+def test_chain_against_a_wide_supply_device(tt):
+    wide = chain_current([1e4, 2.0], tt, 3.3, 0.0)
+    assert wide == pytest.approx(2.0 * tt.current("pmos", 3.3, 3.3), rel=1e-2)
+
+
+def test_chain_at_the_supply_carries_nothing(tt):
+    assert chain_current([8.0, 2.0], tt, 3.3, 3.3) == pytest.approx(0.0, abs=1e-12)
+
 
 def test_vgs_falls_with_the_input(cell, tt):
     low, high = boosted_vgs(cell, tt, 0.3), boosted_vgs(cell, tt, 3.0)

@@ -168,7 +168,7 @@ def test_ports_labelled_on_metal(tmp_path, cell):
 # vin moves full scale in hold, while vout holds the sample and the other nets named
 # here are held by weak devices. No track or trunk of vin may run beside one of them on
 # the same metal with nothing in between, and neither may vout beside pwsw or preb.
-QUIET = {"vin": {"vout", "pg", "qg", "pre", "preb", "gate", "casc", "pwsw"}, "vout": {"pwsw", "preb"}}
+QUIET = {"vin": {"vout", "pg", "qg", "pre", "preb", "gate", "casc", "pwsw", "vp", "vr"}, "vout": {"pwsw", "preb"}}
 PITCH = 0.7
 
 

@@ -12,7 +12,7 @@ import zlib
 import numpy as np
 import pytest
 
-from brosize.terminal_pairs import (InputError, KitLimits, check, magnitude, main,
+from brosize.terminal_pairs import (InputError, KitLimits, Phase, check, clip, magnitude, main,
                                     read_devices, read_hv_maximum, read_soa_limits,
                                     sustained_peak)
 from brosize.waveforms import WaveformError, read_wrdata
@@ -46,10 +46,10 @@ def write_cell(path, body):
     return path
 
 
-def run(tmp_path, body, traces):
+def run(tmp_path, body, traces, phases=()):
     netlist = write_cell(tmp_path / "deck.sp", body)
     waves = write_waves(tmp_path / "waves.txt", traces)
-    return check(read_devices(netlist, LIMITS), read_wrdata(waves), LIMITS)
+    return check(read_devices(netlist, LIMITS), read_wrdata(waves), LIMITS, phases=phases)
 
 
 def flat(value, end=20):
@@ -381,6 +381,143 @@ def test_level_between_samples_matches_brute_force():
         brute = max(window_minimum(t, y, a, window) for a in starts)
         assert level == pytest.approx(brute, abs=1e-9)
         assert window_minimum(t, y, start, window) == pytest.approx(level, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Phases
+# ------------------------------------------------------------------------------
+
+TWO_GATES = ("XMA d g1 s b sg13_hv_nmos w=1u l=0.6u\n"
+             "XMB d g2 s b sg13_hv_nmos w=1u l=0.6u")
+SPLIT     = [Phase("sample", 0, 10 * NS), Phase("hold", 10 * NS, 20 * NS)]
+HOLD      = [Phase("hold", 10 * NS, 20 * NS)]
+
+
+def test_tail_hidden_behind_a_larger_one_shows_in_its_phase(tmp_path):
+    traces = {"d": flat(0), "s": flat(0), "b": flat(0),
+              "g1": pulse(0, 3.6, 3, 3), "g2": pulse(0, 3.2, 12, 2)}
+    report = run(tmp_path, TWO_GATES, traces, SPLIT)
+    assert (report.worst_sustained.device, report.margin_mv) == ("xma", pytest.approx(-300))
+    sample, hold = report.phases
+    assert (sample.device, sample.pair, sample.margin_mv) == ("xma", "gs", pytest.approx(-300))
+    assert (hold.device, hold.pair, hold.level, hold.margin_mv) == (
+        "xmb", "gs", pytest.approx(3.2), pytest.approx(100))
+    assert hold.time == pytest.approx(12.01 * NS)
+
+
+@pytest.mark.parametrize("order", ["a_worse", "b_worse"])
+def test_worse_tail_in_a_phase_is_picked_in_both_orders(tmp_path, order):
+    high, low = (3.2, 3.1) if order == "a_worse" else (3.1, 3.2)
+    gate = merge(pulse(0, 4.0, 2, 3), pulse(0, high, 12, 2)[1:-1])
+    traces = {"d": flat(0), "s": flat(0), "b": flat(0), "g1": gate, "g2": pulse(0, low, 13, 2)}
+    report = run(tmp_path, TWO_GATES, traces, HOLD)
+    assert report.margin_mv == pytest.approx(-700)
+    worst = report.phases[0]
+    assert worst.device == ("xma" if order == "a_worse" else "xmb")
+    assert worst.margin_mv == pytest.approx(100)
+
+
+@pytest.mark.parametrize("top, margin", [(3.301, -1.0), (3.3, 0.0)])
+def test_phase_just_past_and_at_the_limit(tmp_path, top, margin):
+    report = run(tmp_path, NMOS, {"d": flat(0), "g": pulse(0, top, 12, 2), "s": flat(0),
+                                  "b": flat(0)}, HOLD)
+    assert report.phases[0].margin_mv == pytest.approx(margin, abs=1e-9)
+    assert (report.phases[0].margin_mv < 0) == (top > 3.3)
+
+
+@pytest.mark.parametrize("start, end, when", [(0, 6.5, 5.5), (7.5, 20, 7.5)])
+def test_phase_clips_a_straddling_excursion(tmp_path, start, end, when):
+    # 3.6 V for 2 ns with 1 ns edges. A phase that ends 0.5 ns into the top can
+    # only hold a window that starts halfway up the rising edge, at 1.8 V, and
+    # a phase that starts 0.5 ns before the falling edge mirrors it.
+    gate = [(0, 0), (5, 0), (6, 3.6), (8, 3.6), (9, 0), (20, 0)]
+    report = run(tmp_path, NMOS, {"d": flat(0), "g": gate, "s": flat(0), "b": flat(0)},
+                 [Phase("edge", start * NS, end * NS)])
+    assert report.worst_sustained.sustained == pytest.approx(3.6)
+    edge = report.phases[0]
+    assert (edge.device, edge.pair, edge.level) == ("xm1", "gs", pytest.approx(1.8))
+    assert edge.margin_mv == pytest.approx(1500)
+    assert edge.time == pytest.approx(when * NS)
+
+
+def test_clipped_level_matches_brute_force():
+    rng = np.random.default_rng(11)
+    for _ in range(60):
+        time = np.sort(rng.uniform(0, 10 * NS, 12))
+        time[0], time[-1] = 0, 10 * NS
+        values = rng.uniform(-4, 4, 12)
+        first = rng.choice([rng.uniform(0, 5 * NS), time[3]])
+        last = min(10 * NS, first + rng.uniform(1, 5) * NS)
+        level, start = sustained_peak(*clip(time, values, first, last))
+
+        t, y = magnitude(time, values)
+        slope = np.diff(y) / np.diff(t)
+        starts = [first, last - NS] + list(t) + list(t - NS)
+        for i in range(t.size - 1):
+            for j in range(t.size - 1):
+                if slope[i] != slope[j]:
+                    starts.append((y[j] - y[i] + slope[i] * t[i] - slope[j] * (t[j] - NS))
+                                  / (slope[i] - slope[j]))
+        starts = [a for a in starts if first <= a <= last - NS]
+        assert level == pytest.approx(max(window_minimum(t, y, a, NS) for a in starts), abs=1e-9)
+        assert first <= start <= last - NS + 1e-18
+        assert window_minimum(t, y, start, NS) == pytest.approx(level, abs=1e-6)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ("--phase short 2 2.5", "shorter than the 1 ns window"),
+    ("--phase backwards 5 4", "not after its start"),
+    ("--phase empty 4 4", "not after its start"),
+    ("--phase early -1 4", "reaches outside the waveforms"),
+    ("--phase late 4 12.5", "reaches outside the waveforms"),
+    ("--phase hold 0 4 --phase hold 4 8", "phase hold given twice"),
+    ("--phase Hold 0 4", "phase name 'Hold'"),
+    ("--phase 1st 0 4", "phase name '1st'"),
+    ("--phase hold-on 0 4", "phase name 'hold-on'"),
+    ("--phase hold nan 4", "'nan' is not a plain decimal number"),
+    ("--phase hold 0 inf", "'inf' is not a plain decimal number"),
+    ("--phase hold 0 4ns", "'4ns' is not a plain decimal number"),
+])
+def test_bad_phase_fails(capsys, arguments, message):
+    code = main([str(CASES / "bench.sp"), str(CASES / "waves.txt"), "--pdk-root", str(PDK_ROOT)]
+                + arguments.split())
+    error = capsys.readouterr().err
+    assert code == 2
+    assert message in error and error.count("\n") == 1
+
+
+def test_phase_of_exactly_one_window_and_the_whole_trace_passes(capsys):
+    # 4 to 5 ns comes out an ulp short of 1 ns once in seconds
+    code = main([str(CASES / "bench.sp"), str(CASES / "waves.txt"), "--pdk-root", str(PDK_ROOT),
+                 "--phase", "one", "4", "5", "--phase", "whole", "0", "12"])
+    assert code == 0, capsys.readouterr().err
+    assert "margin_whole_mv      =   -400.000" in capsys.readouterr().out.splitlines()
+
+
+def cli(*arguments):
+    result = subprocess.run([sys.executable, "-m", "brosize.terminal_pairs", str(CASES / "bench.sp"),
+                             str(CASES / "waves.txt"), "--top", "X1", "--pdk-root", str(PDK_ROOT),
+                             *arguments], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_cli_prints_phase_margins_in_order():
+    # The first top of the gate holds 1.95 V, so below 4 ns xmp gd at 2.7 V binds.
+    lines = cli("--phase", "second", "4", "12", "--phase", "first", "0", "4").splitlines()
+    assert lines[:6] == ["margin_mv            =   -400.000",
+                         "peak_margin_mv       =   -600.000",
+                         "model_card_margin_mv =  -1100.000",
+                         "margin_second_mv     =   -400.000",
+                         "margin_first_mv      =    600.000",
+                         ""]
+    rows = [line.split() for line in lines if line.startswith(("second ", "first "))]
+    assert rows == [["second", "4.000", "12.000", "-400.000", "x1.xma", "gb", "3.700", "5.100"],
+                    ["first", "0.000", "4.000", "600.000", "x1.xmp", "gd", "2.700", "0.000"]]
+
+
+def test_cli_without_phases_prints_as_before():
+    assert cli() == (CASES / "report.txt").read_text()
 
 
 # ------------------------------------------------------------------------------

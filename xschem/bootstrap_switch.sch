@@ -194,7 +194,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 -170 0 1 {name=l65 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1180 -200 0 0 {name=l66 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1220 -230 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -230 0 1 {name=l67 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1220 -200 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=Mk
 l=0.5u
@@ -311,5 +311,41 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 -920 0 1 {name=l100 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1180 -950 0 0 {name=l101 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1220 -980 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -980 0 1 {name=l102 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1220 -950 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=Mvb
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 70 0 1 {name=l104 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 980 100 0 0 {name=l105 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 1020 130 0 1 {name=l106 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 1020 100 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=Mcb
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 70 0 1 {name=l108 sig_type=std_logic lab=casc}
+C {lab_pin.sym} 1180 100 0 0 {name=l109 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 1220 130 0 1 {name=l110 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 1220 100 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -950 0 0 {name=Mr
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -920 0 1 {name=l112 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1380 -950 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 -980 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 -950 0 1 {name=l115 sig_type=std_logic lab=vdd}

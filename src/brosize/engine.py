@@ -499,21 +499,41 @@ def turn_off_delay(cell, corner, vin, vgs, edge=0.2e-9):
     return float(result.t_events[0][0])
 
 
+def chain_current(widths, corner, vdd, top):
+    """Current of PMOS in series from vdd down to top, each with its gate at 0 V."""
+    def drop(width, source, current):
+        # the drain level at which one device carries the current, or None
+        if width * corner.current("pmos", source, source - top) < current:
+            return None
+        if width * corner.current("pmos", source, 0.0) >= current:
+            return source
+        return brentq(lambda drain: width * corner.current("pmos", source, source - drain) - current,
+                      top, source, xtol=1e-9)
+
+    def surplus(current):
+        level = vdd
+        for width in widths:
+            level = drop(width, level, current)
+            if level is None:
+                return top - vdd
+        return level - top
+
+    ceiling = min(width * corner.current("pmos", vdd, vdd - top) for width in widths)
+    if ceiling <= 0:
+        return 0.0
+    return brentq(surplus, 0.0, ceiling, xtol=ceiling * 1e-9)
+
+
 def recharge_time(cell, corner, error):
     """Time for the precharge path to charge an empty Cb to within error of vdd."""
     vdd = corner.vdd
-    supply_switch, precharge = (cell.transistors[name] for name in cell.roles["precharge"])
+    widths = [cell.transistors[name].width for name in cell.roles["precharge"]]
     hold = cell.state(0, 0.0, vdd, 0.0)
     hold["top"] = 0.0
     load = incremental_capacitance(cell, corner, hold, {"top"})
 
     def path_current(top):
-        def mismatch(middle):
-            upper = supply_switch.width * corner.current("pmos", vdd, vdd - middle)
-            lower = precharge.width * corner.current("pmos", middle, middle - top)
-            return upper - lower
-        middle = brentq(mismatch, top, vdd, xtol=1e-9)
-        return precharge.width * corner.current("pmos", middle, middle - top)
+        return chain_current(widths, corner, vdd, top)
 
     def reached(time, state):
         return state[0] - (vdd - error)

@@ -25,6 +25,8 @@ PAIRS       = (("gs", "g", "s"), ("gd", "g", "d"), ("gb", "g", "b"),
 SOA_KEYS    = {"gs": "vgs_max", "gd": "vgd_max", "gb": "vgb_max",
                "ds": "vds_max", "db": "vdb_max", "sb": "vsb_max"}
 WINDOW      = 1e-9
+PHASE_NAME  = re.compile(r"[a-z][a-z0-9_]*")
+PLAIN_NS    = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)")
 
 KIT         = "ihp-sg13g2"
 MODELS_DIR  = "libs.tech/ngspice/models"
@@ -453,6 +455,14 @@ def sustained_peak(time, values, window=WINDOW):
     return float(best), float(start[np.argmax(end - start)])
 
 
+def clip(time, values, start, end):
+    """Trace cut to [start, end], with its levels at both ends interpolated."""
+    keep = (time >= start) & (time <= end)
+    return (np.concatenate(([start], time[keep], [end])),
+            np.concatenate((np.interp([start], time, values), values[keep],
+                            np.interp([end], time, values))))
+
+
 @dataclass
 class Run:
     start:    float
@@ -490,6 +500,48 @@ class PairResult:
 
 
 @dataclass
+class Phase:
+    name:  str
+    start: float
+    end:   float
+
+
+@dataclass
+class PhaseResult:
+    phase:  Phase
+    device: str
+    pair:   str
+    limit:  float
+    level:  float
+    time:   float
+
+    @property
+    def margin_mv(self):
+        return 1e3 * (self.limit - self.level)
+
+
+def read_phases(triples):
+    """Phases given as (name, start_ns, end_ns) text, times returned in seconds."""
+    phases = []
+    for name, *bounds in triples or ():
+        if not PHASE_NAME.fullmatch(name):
+            raise InputError(f"phase name {name!r} must be lowercase letters, digits and "
+                             "underscores, starting with a letter")
+        if name in [phase.name for phase in phases]:
+            raise InputError(f"phase {name} given twice")
+        for text in bounds:
+            if not PLAIN_NS.fullmatch(text):
+                raise InputError(f"phase {name}: {text!r} is not a plain decimal number "
+                                 "of nanoseconds")
+        start, end = (float(text + "e-9") for text in bounds)
+        if start >= end:
+            raise InputError(f"phase {name} ends at {bounds[1]} ns, not after its start "
+                             f"at {bounds[0]} ns")
+        phases.append(Phase(name, start, end))
+    return phases
+
+
+@dataclass
 class Report:
     devices:          list
     pairs:            list
@@ -497,6 +549,7 @@ class Report:
     worst_peak:       PairResult
     worst_card:       PairResult
     long_runs:        list
+    phases:           list = field(default_factory=list)
 
     @property
     def margin_mv(self):
@@ -511,14 +564,29 @@ class Report:
         return 1e3 * (self.worst_card.card_limit - self.worst_card.peak)
 
 
-def check(devices, waveforms, kit, window=WINDOW):
+def check(devices, waveforms, kit, window=WINDOW, phases=()):
     nets = {net for device in devices for net in device.nets.values()}
     missing = waveforms.missing(nets)
     if missing:
         raise InputError(f"{waveforms.path}: nodes missing from the waveforms: {' '.join(missing)}")
 
+    # phase spans
     time = waveforms.time
-    results = []
+    windows = {}
+    for phase in phases:
+        if phase.start < time[0] or phase.end > time[-1]:
+            raise InputError(f"phase {phase.name} ({phase.start * 1e9:g} to "
+                             f"{phase.end * 1e9:g} ns) reaches outside the waveforms "
+                             f"({time[0] * 1e9:g} to {time[-1] * 1e9:g} ns)")
+        # A phase of exactly one window can come out an ulp short once converted to
+        # seconds, so lengths within a part in 1e9 pass and use the phase itself.
+        length = phase.end - phase.start
+        if length < window * (1 - 1e-9):
+            raise InputError(f"phase {phase.name} lasts {length * 1e9:g} ns, shorter than "
+                             f"the {window * 1e9:g} ns window")
+        windows[phase.name] = min(window, length)
+
+    results, phase_results = [], {phase.name: [] for phase in phases}
     for device in devices:
         if device.model not in kit.hv_maximum or device.model not in kit.soa:
             raise InputError(f"the kit gives no limit for {device.model}")
@@ -531,6 +599,11 @@ def check(devices, waveforms, kit, window=WINDOW):
                                       kit.soa[device.model][pair], sustained, sustained_time,
                                       float(abs(values[index])), float(time[index]),
                                       runs_beyond(time, values, limit)))
+            for phase in phases:
+                level, when = sustained_peak(*clip(time, values, phase.start, phase.end),
+                                             windows[phase.name])
+                phase_results[phase.name].append(PhaseResult(phase, device.name, pair, limit,
+                                                             level, when))
 
     long_runs = [(result, run) for result in results for run in result.runs
                  if run.duration > window]
@@ -539,7 +612,9 @@ def check(devices, waveforms, kit, window=WINDOW):
                   min(results, key=lambda r: r.limit - r.sustained),
                   min(results, key=lambda r: r.limit - r.peak),
                   min(results, key=lambda r: r.card_limit - r.peak),
-                  long_runs)
+                  long_runs,
+                  [min(phase_results[phase.name], key=lambda r: r.limit - r.level)
+                   for phase in phases])
 
 
 # ------------------------------------------------------------------------------
@@ -547,10 +622,12 @@ def check(devices, waveforms, kit, window=WINDOW):
 # ------------------------------------------------------------------------------
 
 def format_report(report):
-    lines = [f"margin_mv            = {report.margin_mv:10.3f}",
-             f"peak_margin_mv       = {report.peak_margin_mv:10.3f}",
-             f"model_card_margin_mv = {report.model_card_margin_mv:10.3f}",
-             ""]
+    figures = [("margin_mv", report.margin_mv),
+               ("peak_margin_mv", report.peak_margin_mv),
+               ("model_card_margin_mv", report.model_card_margin_mv)]
+    figures += [(f"margin_{r.phase.name}_mv", r.margin_mv) for r in report.phases]
+    width = max(len(name) for name, _ in figures)
+    lines = [f"{name:<{width}} = {value:10.3f}" for name, value in figures] + [""]
 
     # worst pairs
     lines.append(f"{'worst':<12}{'device':<14}{'pair':<6}{'level_v':>9}{'limit_v':>9}"
@@ -565,6 +642,18 @@ def format_report(report):
         lines.append(f"{label:<12}{result.device:<14}{result.pair:<6}{level:9.3f}{limit:9.3f}"
                      f"{when * 1e9:11.3f}")
     lines.append("")
+
+    # phases
+    if report.phases:
+        width = max(12, 2 + max(len(result.phase.name) for result in report.phases))
+        lines.append(f"{'phase':<{width}}{'start_ns':>9}{'end_ns':>9}{'margin_mv':>11}  "
+                     f"{'device':<14}{'pair':<6}{'level_v':>9}{'time_ns':>11}")
+        for result in report.phases:
+            phase = result.phase
+            lines.append(f"{phase.name:<{width}}{phase.start * 1e9:9.3f}{phase.end * 1e9:9.3f}"
+                         f"{result.margin_mv:11.3f}  {result.device:<14}{result.pair:<6}"
+                         f"{result.level:9.3f}{result.time * 1e9:11.3f}")
+        lines.append("")
 
     # runs beyond the limit
     lines.append(f"pairs beyond the HV maximum for more than {WINDOW * 1e9:g} ns")
@@ -599,14 +688,17 @@ def main(argv=None):
     parser.add_argument("--top", help="instance of the cell in the testbench, such as X1")
     parser.add_argument("--pdk-root", type=Path, default=os.environ.get("PDK_ROOT"),
                         help="kit root, by default $PDK_ROOT")
+    parser.add_argument("--phase", nargs=3, action="append", metavar=("NAME", "START", "END"),
+                        help="also give the margin inside START to END ns, repeatable")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.pdk_root is None:
             raise InputError("no kit root, set PDK_ROOT or give --pdk-root")
+        phases = read_phases(arguments.phase)
         kit = KitLimits.from_kit(arguments.pdk_root)
         devices = read_devices(arguments.netlist, kit, arguments.top)
-        report = check(devices, read_wrdata(arguments.waveforms), kit)
+        report = check(devices, read_wrdata(arguments.waveforms), kit, phases=phases)
     except (InputError, WaveformError, OSError) as error:
         print(f"terminal_pairs: error: {error}", file=sys.stderr)
         return 2

@@ -16,13 +16,16 @@ XMw3 nwp qg vdd nwp sg13_hv_pmos w=0.6u l=0.5u ng=1
 XMw4 nwp vdd top nwp sg13_hv_pmos w=0.6u l=0.5u ng=1
 XMs gate pg top top sg13_hv_pmos w=2u l=0.5u ng=1
 XMqp qg pg top top sg13_hv_pmos w=1u l=0.5u ng=1
-XMpu pg gate vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMpu pg gate vr vdd sg13_hv_pmos w=4u l=0.5u ng=1
 XMk casc hld vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
 XMtn vout pre vin vss sg13_hv_nmos w=2u l=0.6u ng=1
 XMtp vin preb vout vdd sg13_hv_pmos w=4u l=0.5u ng=1
 XMin preb pre vss vss sg13_hv_nmos w=4u l=0.6u ng=1
 XMip preb pre vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1
-XMpd vp pd vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMpd vp pd vr vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMr vr vss vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1
+XMvb vp trk preb vss sg13_hv_nmos w=0.3u l=2u ng=1
+XMcb casc trk preb vss sg13_hv_nmos w=0.4u l=2u ng=1
 XCb top bot cap_cmim w=24u l=24u
 XD1 pwsw vdd vss isolbox l=9.5u w=8.5u
 XD2 bot vdd vss isolbox l=12.5u w=11u
