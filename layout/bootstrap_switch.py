@@ -72,7 +72,7 @@ RIGHT = [
     dict(name="discharge", kind="substrate", row=[("tie", "vss"), ("Mcb", "casc"), ("Md", "vss"), ("Mb", "vss"), ("Mwp", "vss"), ("tie", "vss")],
          below=["vss", "casc", "bot", "pwsw", "preb"], above=["hld", "hldd", "trk"]),
     dict(name="bottom", kind="isolbox", box="D2", row=[("tie", "bot"), ("Mbin", "vin"), ("Mpb", "bot"), ("Mpt", "pg"), ("Mqn", "bot")],
-         below=["vin", "bot", "qg"], above=["gate", "pg", "trk"], screen="vss"),
+         below=["vin", "bot", "qg"], above=["gate", "trk", "pg"], screen="vss"),
     dict(name="pretrack_p", kind="well", row=[("Mtp", "vout"), ("Mip", "vdd"), ("tap", "vdd")],
          below=["vin", "vdd"], above=["vout", "vdd", "preb", "pre"], shield={"Mtp": "vdd"}),
 ]
