@@ -11,9 +11,14 @@ import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-NGSPICE = shutil.which("ngspice")
 
-pytestmark = pytest.mark.skipif(NGSPICE is None, reason="ngspice is not on PATH")
+
+def ngspice():
+    """The ngspice on PATH. Without it every case fails, since a bench that cannot run checks nothing."""
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not on PATH")
+    return path
 
 # Each bench runs with an ideal stand-in for bootstrap_switch, whose vout, gate
 # and supply current follow PWL sources, so that every figure is known.
@@ -58,7 +63,7 @@ def simulate(tmp_path, bench, cell, edit=None):
         body = edit(body)
     deck = tmp_path / f"{bench}.sp"
     deck.write_text(f"{title}\n.param vdd=3.3\n{cell}{body}")
-    done = subprocess.run([NGSPICE, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    done = subprocess.run([ngspice(), "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+.0-9eE]+)$", log, re.M)}
     return figures, log
@@ -158,3 +163,13 @@ def test_powerdown_of_a_short_run_is_not_printed(tmp_path):
                             lambda body: body.replace("tran 50p 3000n 0 50p", "tran 50p 1800n 0 50p"))
     assert "vgs_second_v" not in figures
     assert re.search(r"error|failed", log, re.I)
+
+# ------------------------------------------------------------------------------
+# Missing simulator
+# ------------------------------------------------------------------------------
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="ngspice is not on PATH"):
+        simulate(tmp_path, "droop", stand_in({"vout": held_output((0, 0, 0, 0, 0))}))
