@@ -57,12 +57,15 @@ The devices and their roles are listed below. Names match the schematic xschem/b
    Md         nmos   gate discharge, gate on hld                  vss
    Mb         nmos   bottom-plate reset, gate on hldd             vss
    Mp         pmos   top-plate precharge from vp, gate node qg    nwp
-   Mpd        pmos   power-down switch from vdd to vp, gate pd    vdd
+   Mr         pmos   precharge supply from vdd to vr, gate on vss vdd
+   Mpd        pmos   power-down switch from vr to vp, gate pd     vdd
    Mw3, Mw4   pmos   well select, nwp at the higher of vdd, top   nwp
    Ms         pmos   connects top to gate during track            top
    Mqp        pmos   holds qg at top while pg is low              top
-   Mpu        pmos   pulls pg to vdd once the gate is low         vdd
+   Mpu        pmos   pulls pg to vr once the gate is low          vdd
    Mk         pmos   holds casc at vdd during track               vdd
+   Mvb, Mcb   nmos   bleed vp and casc into preb as the boost     vss
+                     starts, gate on trk
    Mtn        nmos   pre-track gate, gate on pre                  vss
    Mtp        pmos   pre-track gate, gate on preb                 vdd
    Min, Mip   both   inverter from pre to preb                    vss, vdd
@@ -86,7 +89,9 @@ that the transmission gate releases as it turns off is settled out by M1 before 
 ``bot``, which is still at ``vss``, so Ms and Mqp turn on. Ms joins the top plate to the gate, and Mqp
 pulls ``qg`` up to the top plate, which turns Mp off. The top plate starts to rise within the same few
 hundred picoseconds, so Mp still conducts briefly from the top plate back into its source ``vp``
-(section 6.5). The gate rises to about ``vdd * Cb / (Cb + Cp)``, Mbin turns on and lifts ``bot`` to
+(section 6.5). For the 5 ns in which ``trk`` and ``pre`` are both high, ``preb`` is at ``vss`` and the
+bleeders Mvb and Mcb hold ``vp`` and ``casc`` about 70 mV below ``vdd``, so that this current and the
+rising gate cannot lift them above it (section 3.5). The gate rises to about ``vdd * Cb / (Cb + Cp)``, Mbin turns on and lifts ``bot`` to
 ``vin``, and the top plate and the gate follow to ``vin`` plus the boost. Mwk lifts the p-well from
 ``vss`` to ``vin`` with the gate. Once the gate is high, Mpb keeps ``pg`` at ``bot``, so Ms and Mqp see
 exactly the voltage across Cb from gate to source.
@@ -97,7 +102,7 @@ exactly the voltage across Cb from gate to source.
 ``trk`` falls first and changes nothing but Mpt, so the gate stays boosted through the non-overlap gap
 and the sampling instant is the rising edge of ``hld``. ``hld`` turns Md on, and the gate is pulled to
 ``vss`` through the cascode Mc. M1 turns off while ``bot`` is still at ``vin``. As the gate falls, Mpu
-pulls ``pg`` to ``vdd``, which turns Ms off at low inputs. At high inputs the top plate stays more than a
+pulls ``pg`` to ``vr``, which turns Ms off at low inputs. At high inputs the top plate stays more than a
 threshold above ``vdd``, so Ms stays on until the top plate comes down. About 0.5 ns later ``hldd`` turns
 Mb on, ``bot`` falls to ``vss`` and the top plate falls to about ``vdd``, and it turns Mwp on, which parks
 the floating p-well at ``vss`` (section 6.1). In between, Ms holds the top
@@ -125,7 +130,9 @@ at the top plate until the top plate has come down near ``vdd``, that is until `
 1.4 Hold
 --------
 
-Mp recharges Cb to ``vdd`` through Mpd. Mw3, whose gate is ``qg``, ties the precharge well ``nwp`` to
+Mp recharges Cb to ``vdd`` through Mpd and the always-on Mr. The charge current makes ``vr`` sag below
+``vdd``, and Mpu, whose source is ``vr``, holds ``pg`` at or below ``vdd`` while the top plate rises
+(section 3.5). Mw3, whose gate is ``qg``, ties the precharge well ``nwp`` to
 ``vdd`` while Mp is on, and Mw4 ties it to the top plate whenever the top plate rises above ``vdd``. The
 keeper Mk is off and Md holds ``casc`` at ``vss``. Mwp holds the p-well of M1 at ``vss``, so nothing in
 that well moves when ``vin`` does, and M1's ``vout`` junction is reverse biased by the held level.
@@ -133,11 +140,13 @@ that well moves when ``vin`` does, and M1's ``vout`` junction is reverse biased 
 1.5 Power-down
 --------------
 
-With ``pd`` high, Mpd opens the precharge path between ``vdd`` and the source ``vp`` of Mp, and the clock
+With ``pd`` high, Mpd opens the precharge path between ``vr`` and the source ``vp`` of Mp, and the clock
 generator holds the four phases in the hold state (``pre`` and ``trk`` low, ``hld`` and ``hldd`` high). The
 gate of M1 is then held at ``vss`` by Mc and Md, the bottom plate by Mb and the p-well by Mwp, and no
-device conducts from ``vdd`` to ``vss``. Cb keeps its charge until leakage takes it, and after ``pd``
-falls it is recharged from ``vdd`` through Mpd and Mp in the first hold phase. Section 6.5 gives the
+device conducts from ``vdd`` to ``vss``. Mr stays on, so Mpu still holds ``pg`` at ``vdd``. Cb keeps its
+charge until leakage takes it, and after ``pd`` falls it is recharged from ``vdd`` through Mr, Mpd and Mp in
+the first hold phase. ``pd`` reaches the cell with the rising edge of ``hldd`` at the end of a track
+(section 5). Section 6.5 gives the
 figures.
 
 2 Hand sizing
@@ -194,11 +203,13 @@ about 94 mV at the typical corner.
    Mc, Md     8 / 0.6      2      fast gate fall, and a firm hold of the gate against input steps
    Mb         8 / 0.6      4      ``bot`` falls within about 0.5 ns after ``hldd``
    Mp         2 / 0.5      1      Cb recharges in a few nanoseconds
-   Mpd        8 / 0.5      1      holds ``vp`` at ``vdd`` at the start of track, see 6.5
+   Mr         8 / 0.5      1      ``vr`` sags while an empty Cb charges, see 3.5
+   Mpd        8 / 0.5      1      holds ``vp`` at the start of track, see 6.5
    Mw3, Mw4   0.6 / 0.5    1      well currents only
    Ms         2 / 0.5      1      gate rise
    Mqp        2 / 0.5      1      strong against Mqn, turns Mp off at the start of track, see 6.5
-   Mpu, Mk    4 / 0.5      1      hold ``pg`` and ``casc`` at ``vdd`` against coupling
+   Mpu, Mk    4 / 0.5      1      hold ``pg`` at ``vr`` and ``casc`` at ``vdd`` against coupling
+   Mvb, Mcb   0.3 / 2      1      48 uA each while ``trk`` and ``pre`` overlap, see 3.5
    Mtn        2 / 0.6      1      pre-track gate, with Mtp 2.7 V on 4 pF within 65 mV in 40 ns
    Mtp        4 / 0.5      1      at ss_hot, see 3.4
    Min        4 / 0.6      1      holds ``preb`` at ``vss`` while the gate channel of Mtp moves
@@ -364,41 +375,47 @@ wider gate or a longer phase.
 ------------------
 
 Once M1's excess is gone, the binding figure is set by nodes that a transistor holds at a rail and that a
-moving node pushes past it by a few millivolts, for longer than 1 ns. The soa bench (section 3.6) was read
-window by window on the schematic at tt (signoff sim, 2026-12-25). The table below gives the highest
-level held for a whole nanosecond in each window, as the margin to 3.3 V.
+moving node pushes past it for longer than 1 ns. Since the limit equals the 3.3 V supply, a device with
+one terminal on such a node and another on the opposite rail is beyond the limit for as long as the push
+lasts. The soa bench prints the worst level held for a whole nanosecond in each phase of its stimulus
+(section 3.6). The table below gives the range over the seven corners on the extracted cell, before the
+changes of this section (the bench run by hand on the klayout-pex netlist of ``make build`` at commit
+21bf2d4, whose layout is that of 68020d1) and after them (``signoff sim signoff/sampler.toml soa``,
+``make build`` at 97a1bfa), both on 2026-12-25, with the pair at the worst corner.
 
-.. table:: Margin by phase of the soa bench, schematic, tt
+.. table:: Margin by phase of the soa bench, extracted cell, mV over seven corners
 
-   ================================= ============ =================== ===============================
-   Phase                             margin (mV)  Pair                Cause
-   ================================= ============ =================== ===============================
-   wake-up hold, Cb from 0 V         -4.063       Mpt gate to drain   rising top plate lifts ``pg``
-   hold, 0.3 to 3.0 V step in 1 ns   -0.658       Min gate to drain   input lifts ``preb`` via Mtp
-   track at 3.0 V                    -0.002       Mpt gate to drain
-   hold, 3.0 to 0.3 V step in 1 ns   -1.835       Mc gate to drain    input pulls the gate below vss
-   track at 0.3 V after it           -0.826       Mtp gate to bulk    falling vout pulls ``preb`` down
-   hold, 0.3 to 1.42 V step          -0.283       Min gate to drain
-   hold, 1.42 to 1.88 V step         -0.188       Mpb gate to drain
-   hold, 1.88 to 1.42 V step         -0.200       Mpt gate to drain
-   ================================= ============ =================== ===============================
+   ============== ==================== ============== ==================== ==============
+   Phase          before               pair           after                pair
+   ============== ==================== ============== ==================== ==============
+   wake           -5.168 to -4.450     Mpt gd         -0.065 to -0.028     Mwp gd
+   boost_0p3      -0.090 to 0.000      Mpd gd         -0.000 to 0.000      ..
+   step_up        -1.094 to -0.650     Mip gd         -1.148 to -0.679     Mip gd
+   pretrack_3p0   -0.030 to -0.025     Mpt gd         -0.019 to -0.016     Mpt gd
+   boost_3p0      -4.453 to -0.920     Mpd gd         -0.005 to -0.000     Ms ds
+   hold_3p0       -0.371 to -0.306     Mpt gd         -0.711 to -0.040     Mc gd
+   step_down      -2.993 to -1.857     Mwp gd         -2.997 to -1.835     Mwp gd
+   pretrack_0p3   -0.998 to -0.745     Mip gd         -0.954 to -0.723     Mip gd
+   step_1p42      -0.466 to -0.277     Mip gd         -0.487 to -0.288     Mip gd
+   step_1p88      -0.192 to -0.114     Mip gd         -0.200 to -0.119     Mip gd
+   step_1p42b     -0.503 to -0.316     Mw3 gd         -0.502 to -0.313     Mwp gd
+   pd_entry       -0.241 to -0.015     Mc gd          -0.197 to -0.016     Mcb gd
+   pd_release     -1.259 to -0.367     Mpd gd         -0.274 to -0.035     Mc gd
+   ============== ==================== ============== ==================== ==============
 
-The wake-up tail is the largest at every corner. While the empty Cb charges, the top plate rises by
-3.3 V in about 15 ns and couples into ``pg`` through the gate-to-bulk capacitance of Ms and Mqp, whose
-bulk is the top plate, faster than Mpu returns ``pg`` to ``vdd``. Doubling Mpu halved it to about 2 mV
-but took 60 mV off VGS through its gate capacitance, and moving the bulk of Ms and Mqp onto ``nwp`` put
-3.49 V on Ms from gate to bulk in track, because ``nwp`` floats up to 3.78 V at low inputs. Neither was
-kept. The other tails scale with the edge of the input step, here 2.7 V in 1 ns.
+The wake-up and boost-start tails are mended, and the row is now set by the input steps at every corner.
+A figure of -0.000 is a level a few microvolts beyond the limit, which the bench prints to 1 uV.
 
-The tail follows from the way ``pg`` is held. While the top plate rises, a displacement current
-``C dV/dt`` flows through the coupling capacitance into ``pg``, and Mpu can only return it by letting
-``pg`` sit above ``vdd`` by that current times its on-resistance. The level therefore stays above
-``vdd`` for as long as the top plate rises, and since the limit equals the 3.3 V supply, any such
-current breaks the row. A third trial slowed the wake-up charge instead. In copies of the schematic soa
-deck at tt, each run by hand on 2026-12-25, the peak excess of Mpt from gate to drain scaled with the
-rate of the top plate, and the run above the limit grew in proportion:
+Wake-up
+~~~~~~~
 
-.. table:: Wake-up tail against the rate of the top plate, schematic soa deck, tt
+While an empty Cb charges, the top plate rises by 3.3 V in about 15 ns and couples into ``pg`` through the
+gate-to-bulk capacitance of Ms and Mqp, whose bulk is the top plate. A displacement current ``C dV/dt``
+flows into ``pg``, and a pull-up that returns it to ``vdd`` must let ``pg`` sit above ``vdd`` by that
+current times its on-resistance. Three attempts with Mpu on ``vdd`` were recorded first, each in a copy of
+the schematic soa deck at tt run by hand on 2026-12-25:
+
+.. table:: Wake-up tail with Mpu on vdd, schematic soa deck, tt
 
    ==================== ============ ================= =============
    Change               margin_mv    peak excess (mV)  run (ns)
@@ -409,12 +426,99 @@ rate of the top plate, and the run above the limit grew in proportion:
    Mpu at 8 um          -2.074       12.0              38.0
    ==================== ============ ================= =============
 
-Each halving of the rate halves the excess, and none brings it to zero. A smaller Mp also slows the
-recharge of Cb in every hold, and at 0.5 um the worst pair moves to the down-step tail of Mc. With these
-three attempts (a wider Mpu, Ms on ``nwp``, a slower charge), the wake-up tail is out of reach for the
-present way of holding ``pg``. A fix needs ``pg`` held by a path that can sink the coupled current
-without rising above ``vdd``, or a wake-up in which the top plate does not move while ``pg`` is held
-against ``vss``-side nodes; neither is built.
+Moving the bulk of Ms and Mqp onto ``nwp`` put 3.49 V on Ms from gate to bulk in track. The fix takes the
+charge current itself as the reference: Mpu pulls ``pg`` to ``vr``, the node between the always-on PMOS Mr
+and the power-down switch Mpd, and ``vr`` sags below ``vdd`` by the charge current times Mr's
+on-resistance for as long as the top plate rises. ``pg`` then stays at or below ``vdd`` through the whole
+charge. Mr is needed, because a first version that took ``pg`` from ``vp`` behind Mpd lost its pull-up in
+power-down. There Mpu drew the charge of ``pg`` out of the isolated ``vp`` at the end of the track in which
+``pd`` rose, the top plate refilled ``vp`` through Mp, and the bottom plate dipped through Cb (pd_entry
+-4.150 mV at ss_hot on that layout). With Mr, ``vr`` stays on ``vdd`` in power-down. The cost is that
+``pg`` follows the sag of ``vr`` at the start of every recharge, which is behind the hold_3p0 figure below.
+The remaining wake-up tail is Mwp, whose p-well ``pwsw`` the bottom plate pulls below ``vss`` by about
+0.1 mV while the charge current flows through Mb (4.2 fF of wiring between the two trunks).
+
+Boost start
+~~~~~~~~~~~
+
+At the start of track Mqp turns Mp off by pulling ``qg`` up to the top plate, while the same edge of
+``pg`` starts the boost. On the extracted cell the bottom plate also starts to rise before the gate, as
+``pg`` discharges into it through Mpt, so Mp conducts for a few hundred picoseconds from the rising top
+plate back into ``vp``. Behind Mpd, ``vp`` then rose above ``vdd`` for 1 to 2 ns, and the rising gate
+lifted ``casc`` above ``vdd`` through 1.1 fF of wiring and the gate overlap of Mc while Mk held it. Mpd
+and Mk can only return that current with their drains above ``vdd``. Section 6.5 records the trials on
+Mqp and Mpd. Mk at 16 um, in a copy of the extracted netlist of d32490e at ss_hot, raised that figure from
+-5.289 to -4.236 mV and left the wake-up tail as the worst pair.
+
+Two bleeders now hold both nodes below ``vdd`` while the boost couples into them. Mvb and Mcb (NMOS,
+0.3 / 2 um) connect ``vp`` and ``casc`` to ``preb`` with their gates on ``trk``, so they conduct only
+while ``trk`` is high and ``pre`` still is, the 5 ns between the start of the boost and the fall of ``pre``.
+Each draws 48 uA, which holds ``vp`` and ``casc`` 72 mV below ``vdd`` at tt over that window, and they stop
+when ``preb`` rises. Together they take 0.48 pC per period, 0.96 uA at 2 MS/s (a copy of the extracted soa
+run at tt with a source in series with each, run by hand on 2026-12-25). Bleeders gated by
+``casc`` or by ``hld`` were tried in copies of the extracted netlist and kept the rising ``preb`` coupled
+into ``casc`` (Md gd -1.03 mV at ss_hot at the fall of ``pre``), so the gate is ``trk``. What is left
+in boost_3p0 is a few microvolts that ``pg`` and ``vp`` carry from the pre-track phase before it, where
+the falling output couples into them through 0.07 fF of wiring each.
+
+End of track and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the discharge at the 3.0 V track-to-hold edge the gate rings below ``vss``, and as Mp starts the
+recharge, ``pg`` follows the sag of ``vr`` and pulls the gate down through the gate overlaps of Mpu, Ms and
+Mpb. Mc from gate to drain holds 3.3007 V for a nanosecond at ss_hot. ``pd`` enters with the rising edge of
+``hldd`` (section 5), where the top plate is still below ``vdd`` after the boost. Raised later in the hold,
+Mpd's turn-off charge lifts the isolated top plate above ``vdd`` for the whole power-down.
+
+Input steps
+~~~~~~~~~~~
+
+A 2.7 V step in 1 ns couples into the bottom plate through the ``vin`` junction of Mbin and the trunk
+beside it, into ``pwsw`` through M1's source junction, and into ``preb`` through the gate overlap of Mtp.
+Mb, Mwp and the Min and Mip inverter hold these nodes, and ``qg`` and ``nwp`` follow the bottom plate. A
+node held by an on-resistance R against a coupled current I that lasts exactly as long as the 1 ns edge
+stays beyond the rail for a whole nanosecond at about I R / 2, so a finite holder cannot bring the tail to
+zero, and each attempt below narrows it. Every trial is a copy of the extracted soa run folder of
+97a1bfa with devices added in parallel or wiring capacitors set to zero, run by hand on 2026-12-25.
+
+.. table:: Input-step tails, trials on the extracted cell, margin in mV
+
+   ===================================================== ============= ============= ==============
+   Change                                                step_down     step_up       pretrack_0p3
+                                                         ss_hot        ss_hot        ff_hot
+   ===================================================== ============= ============= ==============
+   none                                                  -2.997        -1.148        -0.954
+   Mwp at 4 um                                           -2.927 (Mw3)  -1.149        -0.986
+   Mwp at 4 um, Mqn and Mb doubled                       -1.515 (Mw3)  -1.149        -0.986
+   as above, bot and vin wiring to pwsw and qg removed   -1.198 (Mc)   -1.150        -0.988
+   Min and Mip doubled                                   -2.993        -0.830 (Mpt)  -0.442 (Mw3)
+   Min and Mip at four times                             -2.991        -0.830 (Mpt)  -0.391 (Mw3)
+   Min and Mip doubled, Mtp at 2 um                      -2.991        -0.830 (Mpt)  -0.333 (Mw3)
+   ===================================================== ============= ============= ==============
+
+Each widening moves the tail to the next node in line, and none reaches zero. They are not kept, because
+each also loads a phase or the held output. The steps of the sine (step_1p42, step_1p88 and step_1p42b)
+follow the same devices at a sixth of the size.
+
+The end-of-track and power-down tails had three attempts each in the same way, all at ss_hot:
+
+.. table:: End-of-track and power-down tails, trials on the extracted cell, ss_hot, margin in mV
+
+   ======================================== ============ ============ ============ =============
+   Change                                   hold_3p0     pd_entry     pd_release   wake
+   ======================================== ============ ============ ============ =============
+   none                                     -0.711       -0.197       -0.274       -0.037
+   Mc and Md doubled                        -0.376       -0.281       -0.281       -0.037
+   Mr doubled                               -0.500       -0.202       -0.308       -0.046
+   Mpu back on ``vdd``                      -0.307       -0.281       -0.313       -3.764
+   ``pd`` 2 ns after ``hldd``               -0.711       -0.274       -0.274       -0.037
+   ``pd`` 5 ns after ``hldd``               -0.711       -2.975       -0.274       -0.037
+   ``pd`` 20 ns after ``hldd``              -0.711       -4.814       -1.108       -0.037
+   ======================================== ============ ============ ============ =============
+
+The small tails before and at the 3.0 V boost were tried three ways: with the wiring from ``vout`` to
+``pg`` and ``vp`` removed, pretrack_3p0 read -0.005 mV and boost_3p0 -0.001 mV at ss_hot. Mpu doubled
+gave -0.012 and -0.003 mV, and Mpu and Mr doubled -0.009 and -0.002 mV.
 
 Three changes made while choosing the sizes did mend tails. Mwk at 0.6 / 0.6 um lifts the p-well within
 1 ns of the boost, where the classic 0.3 / 2 um device left M1 31.8 mV beyond the limit from gate to bulk
@@ -423,11 +527,10 @@ the floating p-well further down at the end of each track, and the held output t
 following hold at a 0.46 V input step against 0.22 to 0.47 mV at 0.6 um. Mip at 8 um, against 4 um,
 brought the input step in hold from 2 mV to about 1 mV on the inverter.
 
-The tails under a millivolt were run again with ``reltol=1e-5`` (the soa deck at tt with the option added,
-2026-12-25). ``margin_mv`` stayed at -4.063, and the tails kept their size, for example 0.549 against
-0.555 mV on Md at the start of hold and 0.247 against 0.200 mV on Mpt after the 0.3 V track. They come from
-the circuit, not from the tolerance of the simulator. Runs that reach 3.3 V within half a microvolt, such
-as those of Mp and Mw3 during the 3.0 V track, appear at both tolerances.
+The tails under a millivolt were run again with ``reltol=1e-5`` (the soa deck of commit 7de6661 at tt with
+the option added, 2026-12-25). ``margin_mv`` stayed at -4.063, and the tails kept their size, for example
+0.549 against 0.555 mV on Md at the start of hold and 0.247 against 0.200 mV on Mpt after the 0.3 V track.
+They come from the circuit, not from the tolerance of the simulator.
 
 3.6 soa bench
 -------------
@@ -436,44 +539,58 @@ The soa bench (benches/soa.sp, ``[[bench]] soa`` in signoff/sampler.toml) drives
 the four phases from the testbench. It wakes from an empty Cb at 0.3 V, steps the input to 3.0 V and back
 to 0.3 V, then to 1.42 V, and through the sine's largest change between two samples (0.46 V, from 1.42 to
 1.88 V and back), each step taking 1 ns in the middle of a hold, and it holds the track-to-hold edge at
-3.0 V. ``pd`` asserted in the middle of a track joins the stimulus with the clock generator. The
-terminal-pair checker reads the deck as simulated and prints ``margin_mv``, ``peak_margin_mv`` and
-``model_card_margin_mv``.
+3.0 V. In the seventh window the sampler's ``pd`` rises 100 ns into the track. The bench passes it to the
+cell with ``hldd`` at the end of that window, as the clock generator must (section 5), holds the phases in
+the hold state until ``pd`` falls at 3800 ns, and opens one more window at 4250 ns. The terminal-pair
+checker reads the deck as simulated and prints ``margin_mv``, ``peak_margin_mv`` and
+``model_card_margin_mv``, and the margin inside each phase of the table below as ``margin_PHASE_mv``.
+
+.. table:: Phases of the soa bench
+
+   ============== ============== ==========================================================
+   Phase          window (ns)    Stimulus
+   ============== ============== ==========================================================
+   wake           0 to 250       hold with Cb charging from 0 V
+   boost_0p3      288 to 300     first boost at 0.3 V
+   step_up        620 to 700     0.3 to 3.0 V in hold
+   pretrack_3p0   749 to 789     ``vout`` from 0.3 to 3.0 V through the pre-track gate
+   boost_3p0      789 to 800     boost at 3.0 V
+   hold_3p0       999 to 1010    track-to-hold edge at 3.0 V
+   step_down      1120 to 1200   3.0 to 0.3 V in hold
+   pretrack_0p3   1249 to 1289   ``vout`` from 3.0 to 0.3 V through the pre-track gate
+   step_1p42      1620 to 1700   0.3 to 1.42 V in hold
+   step_1p88      2120 to 2200   1.42 to 1.88 V in hold
+   step_1p42b     2620 to 2700   1.88 to 1.42 V in hold
+   pd_entry       3340 to 3600   end of the seventh track and ``pd`` rising with ``hldd``
+   pd_release     3790 to 4510   ``pd`` falling, a hold and the eighth window
+   ============== ============== ==========================================================
 
 The locked soa row is about the sampler, so signoff prints this bench's figures and leaves the row
-unmeasured until the sampler exists. The table below gives the figures on the schematic (``signoff sim
-signoff/sampler.toml soa --schematic``, 2026-12-25, schematic commit 7de6661) and on the extracted cell
-(``signoff sim signoff/sampler.toml soa``, 2026-12-25, klayout-pex netlist of ``make build`` at commit
-7de6661) at every corner.
+unmeasured until the sampler exists. The table below gives ``margin_mv`` on the schematic (``signoff sim
+signoff/sampler.toml soa --schematic``) and on the extracted cell (``signoff sim signoff/sampler.toml
+soa``, klayout-pex netlist of ``make build``), both at commit 97a1bfa on 2026-12-25, beside the extracted
+figures of 7de6661 with the bench of that commit.
 
-.. table:: soa bench figures
+.. table:: soa bench, margin_mv
 
-   ========= ============================ ============================
-   Corner    schematic (margin, peak)     extracted (margin, peak)
-   ========= ============================ ============================
-   tt        -4.406, -1865.4              -4.631, -1782.7
-   tt_cold   -4.416, -1856.4              -4.631, -1787.8
-   tt_hot    -4.388, -1846.7              -4.648, -1767.6
-   ss_cold   -4.219, -1935.8              -4.450, -1850.3
-   ss_hot    -4.169, -1915.1              -4.462, -1831.2
-   ff_cold   -4.929, -1792.4              -5.142, -1723.6
-   ff_hot    -4.920, -1778.5              -5.168, -1698.7
-   ========= ============================ ============================
+   ========= ============== ============== ====================
+   Corner    schematic      extracted      extracted, 7de6661
+   ========= ============== ============== ====================
+   tt        -1.021         -2.225         -4.631
+   tt_cold   -0.916         -2.010         -4.631
+   tt_hot    -1.268         -2.709         -4.648
+   ss_cold   -1.058         -2.181         -4.450
+   ss_hot    -1.464         -2.997         -4.462
+   ff_cold   -0.822         -1.835         -5.142
+   ff_hot    -1.079         -2.483         -5.168
+   ========= ============== ============== ====================
 
-On both netlists the binding figure is the wake-up tail at every corner, Mpt from gate to drain at 3.304
-to 3.305 V, and the extracted cell is 0.21 to 0.29 mV worse. The same runs on the cell with the p-well
-selector (schematic commit 7e528e9 and ``make build`` at d32490e) read -3.861 to -4.525 mV on the
-schematic and -4.218 to -5.289 mV extracted. The schematic lost 0.3 to 0.4 mV to the wider Mqp of section
-6.5, whose gate-to-bulk capacitance couples the rising top plate into ``pg``. The extracted cell at
-ss_hot then had its binding pair on Md from gate to drain, which ``casc`` held at 3.305 V for a
-nanosecond at the start of the 3.0 V track through 1.11 fF of wiring from the gate and 1.63 fF from
-``pg``, while Mk, at 4 um and slowest at ss_hot, returned it to ``vdd``. In a copy of that extracted
-netlist with Mk at 16 um, run by hand at ss_hot on 2026-12-25, the figure rose from -5.289 to -4.236 mV
-and the wake-up pair of Mpt took over. In the layout of 7de6661, with 1.11 fF from the gate and 1.73 fF
-from ``pg``, that pair of Md still runs beyond 3.3 V at ss_hot (peak excess 20.8 mV, 3.4 ns), but the
-level that it holds for a whole nanosecond stays below that of the wake-up pair. The instant peak
-is Ms from the top plate to the gate at the 3.0 V track-to-hold edge (section 1.3), and the model-card
-figure, which no 3.3 V circuit can meet, lies 1.7 V below it.
+On the extracted cell every figure is now the 3.0 to 0.3 V step in hold, Mwp or Mw3 from gate to drain.
+On the schematic it is Mwp on that step at six corners, and at ff_cold Mvb from drain to source at the
+start of the following 0.3 V pre-track, where the falling output pulls ``preb`` below ``vss``. The extracted cell has the larger tails, because the bottom-plate
+trunk lies beside ``vin`` and ``pwsw`` beside it. The instant peak is Ms from the top plate to the gate at
+the 3.0 V track-to-hold edge (section 1.3), and the model-card figure, which no 3.3 V circuit can meet,
+lies 1.7 V below it.
 
 4 Layout
 ========
@@ -484,18 +601,22 @@ figure, which no 3.3 V circuit can meet, lies 1.7 V below it.
 layout/bootstrap_switch.py draws the cell with the kit's SG13_dev PCells for the transistors, the isolboxes
 and Cb, and reads every size from the schematic netlist. The devices stand in rows, one row per region,
 and the regions form two columns on either side of a vertical bus of Metal2 to Metal4 trunks. The left
-column holds the pull-up PMOS (Mpu, Mk), the cascode in D3, the NMOS of the pre-track gate and its
-inverter in the substrate (Min, Mtn), the switch in D1 (Mwk, M1), the gate driver (Mqp, Ms), the
-precharge PMOS (Mw3, Mp, Mw4) and the power-down switch Mpd. The right column holds the discharge stack
-and the well park in the substrate (Md, Mb, Mwp), the bottom-plate devices in D2 (Mbin, Mpb, Mpt, Mqn)
-and the PMOS of the pre-track gate and its inverter (Mtp, Mip), with Cb above them. The cell measures
-49.15 x 71.59 um (``make build`` at 7de6661). The gate trunk has a free slot on each side, because every
-femtofarad on it lowers the boost. In hold the ``vin`` trunk has ``bot``, which is then at ``vss``, on one
-side and ``vss`` on the other, and the ``vout`` trunk lies beyond ``vss``, so no trunk of a node that
-moves in hold runs beside ``vout``. The ``pwsw`` trunk, parked in hold, lies one slot beyond ``bot``. The
-``vp`` trunk has ``vdd`` on one side and a free slot towards ``qg`` on the other, and Mpd sits in the
-row above the precharge PMOS, so that the trunk stays short (section 6.5). The rows of D1 and D2 carry a
-``vss`` rail between their lower and upper tracks as a screen.
+column holds the pull-up PMOS (Mpu, Mk), the cascode in D3, the NMOS of the pre-track gate, its
+inverter and the bleeder of ``vp`` in the substrate (Mvb, Min, Mtn), the switch in D1 (Mwk, M1), the gate
+driver (Mqp, Ms), the precharge PMOS (Mw3, Mp, Mw4) and the precharge supply (Mr, Mpd). The right column
+holds the discharge stack, the bleeder of ``casc`` and the well park in the substrate (Mcb, Md, Mb, Mwp),
+the bottom-plate devices in D2 (Mbin, Mpb, Mpt, Mqn) and the PMOS of the pre-track gate and its inverter
+(Mtp, Mip), with Cb above them. The cell measures 50.55 x 75.09 um (``make build`` at 97a1bfa, against
+49.15 x 71.59 um at 7de6661). The gate trunk has a free slot on each side, because every femtofarad on it
+lowers the boost. In hold the ``vin`` trunk has ``bot``, which is then at ``vss``, on one side and ``vss``
+on the other, and the ``vout`` trunk lies beyond ``vss``, so no trunk of a node that moves in hold runs
+beside ``vout``. The ``pwsw`` trunk, parked in hold, lies one slot beyond ``bot``. The ``vr`` and ``vp``
+trunks lie beside ``vdd`` with a free slot towards ``qg``, because ``qg`` and the top plate lift ``vp`` at
+every boost, and both run the height of the left column, since Mpu at its foot takes ``pg`` from ``vr``
+and Mvb bleeds ``vp`` in the pre-track row. The ``trk`` trunk joins Mvb and Mcb to Mpt. In the
+bottom-plate row the ``trk`` track runs between the ``gate`` and ``pg`` tracks, because ``pg`` falls as the
+gate rises and would cost more boost beside it (gate wiring 13.23 fF against 12.28 fF at 7de6661). The
+rows of D1 and D2 carry a ``vss`` rail between their lower and upper tracks as a screen.
 
 ``vout`` is shielded where it must pass ``vin``. Each device with both nets on its strips (M1, Mtn and
 Mtp) carries a Metal1 line on a rail over every gate, between its source and drain strips, dropped to the
@@ -530,9 +651,10 @@ extract a ptap1 device that the schematic does not hold.
 Every point of N+ Activ in the substrate must lie within 20 um of a substrate tie, and every point of N+
 in an isolated p-well within 20 um of a tie of that well. rules/latchup.py measures this with the
 Minkowski sum of the ties and a 128-sided circle, because the kit's LU.b only flags an N+ area that
-misses the sized ties altogether. In ``make build`` and ``make latchup`` of commit 7de6661 (2026-12-25)
-the farthest N+ of ``bootstrap_switch`` lies 5.08 um from a substrate tie and 7.62 um from a tie of its
-isolated p-well, and that of ``isolated_nmos`` 1.93 um from its well tie. At commit d32490e the cell read
+misses the sized ties altogether. In ``make build`` and ``make latchup`` of commit 97a1bfa (2026-12-25)
+the farthest N+ of ``bootstrap_switch`` lies 6.75 um from a substrate tie and 7.62 um from a tie of its
+isolated p-well, and that of ``isolated_nmos`` 1.93 um from its well tie. At 7de6661 the cell read 5.08
+and 7.62 um, before the bleeders joined the substrate rows, and at commit d32490e it read
 4.22 and 8.20 um, and the substrate figure then agreed with a hand calculation from the drawn
 coordinates, 4.21 um from the corners of two ties in the row of the discharge stack. No hand calculation
 was made for the layout of 7de6661.
@@ -555,26 +677,27 @@ otherwise, and on a missing or unreadable database. The deck compares device siz
 ----------------------
 
 The table below gives the wiring capacitance of the two boosted nodes, of the two signal nodes and of the
-whole cell from the klayout-pex netlist of ``make build`` at commit 7de6661 (2026-12-25), which signoff's
-pex check reads as the cell's extracted view (it reports the same 131.5 fF). Each figure is the sum of
-every wiring capacitor on the net, to ground and to other nets. The figures of commit d32490e, before the
-well park and the shields, are given beside them.
+whole cell from the klayout-pex netlist of ``make build`` at commit 97a1bfa (2026-12-25), beside those of
+commit 7de6661, before the bleeders and Mr, and of commit d32490e, before the well park and the shields.
+Each figure is the sum of every wiring capacitor on the net, to ground and to other nets. signoff's pex
+check reads the same netlist as the cell's extracted view.
 
 .. table:: Extracted wiring capacitance
 
-   ================ ============ ============ ==========================================================
-   Net              7de6661      d32490e      Largest parts at 7de6661
-   ================ ============ ============ ==========================================================
-   gate             12.28 fF     12.12 fF     3.93 fF to ``vss``, 2.82 fF to ``vdd``, 1.11 fF to ``casc``
-   top              11.40 fF     10.98 fF     5.49 fF to ``vss``, 2.42 fF to ``bot``, 0.90 fF to ``qg``
-   vin              15.05 fF     14.98 fF     7.93 fF to ``vss``, 3.29 fF to ``bot``, 2.51 fF to ``vdd``
-   vout             8.73 fF      9.32 fF      6.16 fF to ``vss``, 1.27 fF to ``vdd``, 0.26 fF to ``gate``
-   whole cell       131.49 fF    117.84 fF
-   ================ ============ ============ ==========================================================
+   ================ ============ ============ ============ ==========================================================
+   Net              97a1bfa      7de6661      d32490e      Largest parts at 97a1bfa
+   ================ ============ ============ ============ ==========================================================
+   gate             13.23 fF     12.28 fF     12.12 fF     3.95 fF to ``vss``, 2.77 fF to ``vdd``, 1.31 fF to ``trk``
+   top              11.50 fF     11.40 fF     10.98 fF     5.56 fF to ``vss``, 2.37 fF to ``bot``, 0.90 fF to ``qg``
+   vin              15.73 fF     15.05 fF     14.98 fF     8.36 fF to ``vss``, 3.35 fF to ``bot``, 2.46 fF to ``vdd``
+   vout             9.32 fF      8.73 fF      9.32 fF      6.58 fF to ``vss``, 1.25 fF to ``vdd``, 0.26 fF to ``gate``
+   whole cell       165.40 fF    131.49 fF    117.84 fF
+   ================ ============ ============ ============ ==========================================================
 
+The whole cell grew with the ``vr``, ``vp`` and ``trk`` trunks that now run the height of the bus.
 The gate wiring is well under the lower end of the 20 to 40 fF assumed for Cp in 2.2, where it was only
-one term beside the device capacitances. Between ``vin`` and ``vout`` the wiring holds 0.065 fF at
-7de6661, down from 0.47 fF at d32490e and from 5.02 fF before the ``vin`` trunk was screened, and ``vin``
+one term beside the device capacitances. Between ``vin`` and ``vout`` the wiring holds 0.064 fF at
+97a1bfa and 0.065 fF at 7de6661, down from 0.47 fF at d32490e and from 5.02 fF before the ``vin`` trunk was screened, and ``vin``
 couples 0.11 fF into ``pg``, 0.07 fF into ``qg`` and 0.34 fF into the gate. The second extraction was made
 once, at commit 0faf932 (2026-12-24), when signoff's pex check still extracted the cell with Magic: for
 the same nets Magic gave 11.52 fF on the gate, 11.13 fF on the top plate and 91.15 fF for the whole cell
@@ -597,7 +720,10 @@ runs named in the sections given.
    ``trk`` rises at least 30 ns after ``pre``   at 25 ns M1 is beyond 3.3 V for 2.2 ns at ss_hot
    at every corner, 40 ns by design             after a full-scale up-step (3.4)
    ``pre`` falls after ``trk`` has risen        ``vout`` must not float, and the transmission gate
-   (5 ns in the benches)                        must be off well before the sampling instant
+   (5 ns in the benches), at least 3 ns later   must be off well before the sampling instant. Mvb
+   at every corner                              and Mcb bleed ``vp`` and ``casc`` only in this
+                                                overlap, and the boost couples into them for 2 to
+                                                3 ns (3.5)
    ``hld`` and ``hldd`` fall with the rising    the keeper Mk must not lift ``casc`` before the
    edge of ``trk``, not of ``pre``              boost (1)
    ``trk`` falls a non-overlap gap before       the sampling instant is the rising edge of ``hld``
@@ -607,17 +733,36 @@ runs named in the sections given.
    ``hldd`` rises only once M1 is off           Mwp parks the p-well on it, and a well that moved
                                                 while M1 conducted would shift the sampling
                                                 instant (6.1)
-   in power-down ``pd`` is high, ``pre`` and    the precharge path is open and every node of the
-   ``trk`` are low, ``hld`` and ``hldd`` high   cell is held, with no path from ``vdd`` to ``vss``
-                                                (1.5)
-   a power-down that starts in a track ends     the boosted top plate must come down as in 1.3.
-   that track with the edge order above         ``pd`` itself may rise at any time, because Mp is
-                                                off while the gate is boosted (6.5)
-   after ``pd`` falls, a whole hold phase       Cb recharges from empty through Mpd and Mp in it
-   passes before ``pre`` rises                  (6.5)
+   while ``pd`` is high, ``pre`` and ``trk``    the precharge path is open and every node of the
+   stay low and ``hld`` and ``hldd`` stay high  cell is held, with no path from ``vdd`` to ``vss``
+                                                (1.5). With the phases left running, ``casc``
+                                                overshoots ``vdd`` at each boost as Cb drains (R16
+                                                below)
+   a power-down that starts in a track ends     the boosted top plate must come down as in 1.3
+   that track with the edge order above
+   ``pd`` reaches the cell with the rising      in a track ``vp`` is isolated and Mpd's turn-off
+   edge of ``hldd`` that ends a track, within   charge lifts it 0.36 V above ``vdd``, and later in
+   2 ns of it                                   the hold it lifts the full top plate above ``vdd``
+                                                for the whole power-down (3.5)
+   after ``pd`` falls, a whole hold phase       Cb recharges from empty through Mr, Mpd and Mp in
+   passes before ``pre`` rises                  it (6.5)
    the track window ends 250 ns after ``pre``   settling bound of 2.1
    rises
    ============================================ ====================================================
+
+R16 of the design review is the reason for the phases held in power-down. A review run asserted ``pd``
+100 ns into a track and left the four phases running. Cb then drained a little in every period, and at
+each boost ``casc`` overshot ``vdd``, so that Md held 3.3051 V from gate to drain for 3.2 ns at ss_cold
+after 2 us and 3.3069 V after 10 us. With the phases held in the hold state nothing was beyond 3.3 V. The
+soa bench and the long power-down bench (6.5) hold them so, and the sampler's soa bench will assert ``pd``
+in the middle of a track through the clock generator.
+
+The cell's ``pd`` needs a clock edge to align with. If the sampler's ``pd`` rises while ``clk`` idles low,
+the generator must still end a track before it passes ``pd`` on, or keep it from the cell until the next
+track ends. The figures behind the ``pd`` timing are trials on the extracted cell at ss_hot (3.5): with
+``pd`` 2 ns after ``hldd`` the power-down entry reads -0.274 mV, at 5 ns -2.975 mV and at 20 ns -4.814
+mV. A trial at tt that raised ``pd`` 100 ns into the track, on the extracted cell with the bleeders added
+by hand, read -360.98 mV on Mvb from drain to bulk, with ``vp`` 0.36 V above ``vdd``.
 
 A delay of 30 to 50 ns that tracks the process will serve, because the transmission gate is slowest at the
 slow corner too. Each nanosecond of pre-track comes out of the boosted part of the window. At 50 ns about
@@ -665,29 +810,31 @@ the levels with ngspice's meas, which keeps seven digits, so a change is resolve
 terminal-pair checker reads its waveforms as it does those of the soa bench.
 
 The table below gives ``droop_uv`` at every corner with the p-well selector (``signoff sim
-signoff/sampler.toml droop``, 2026-12-25, extracted cell of ``make build`` at d32490e) and with the parked
-well (the same command with and without ``--schematic``, 2026-12-25, commit 7de6661). The signed case
-behind each worst figure is given in the text below.
+signoff/sampler.toml droop``, 2026-12-25, extracted cell of ``make build`` at d32490e), with the parked
+well (the same command with and without ``--schematic``, 2026-12-25, commit 7de6661) and with the bleeders
+and Mr (the same commands at commit 97a1bfa). The signed case behind each worst figure is given in the
+text below.
 
 .. table:: droop_uv over 1 us of hold
 
-   ========= ===================== ===================== =====================
-   Corner    selector, extracted   parked, schematic     parked, extracted
-   ========= ===================== ===================== =====================
-   tt        1525                  0                     44.1
-   tt_cold   1522                  0                     44.0
-   tt_hot    1531                  0.7                   44.7
-   ss_cold   1509                  0                     44.0
-   ss_hot    1519                  0.2                   44.2
-   ff_cold   1536                  0.9                   44.9
-   ff_hot    1546                  4.4                   48.3
-   ========= ===================== ===================== =====================
+   ========= =================== =================== =================== =================== ===================
+   Corner    selector, extracted parked, schematic   parked, extracted   97a1bfa, schematic  97a1bfa, extracted
+   ========= =================== =================== =================== =================== ===================
+   tt        1525                0                   44.1                0.1                 43.3
+   tt_cold   1522                0                   44.0                0.1                 43.2
+   tt_hot    1531                0.7                 44.7                0.7                 43.9
+   ss_cold   1509                0                   44.0                0                   43.2
+   ss_hot    1519                0.2                 44.2                0.3                 43.4
+   ff_cold   1536                0.9                 44.9                1.0                 44.1
+   ff_hot    1546                4.4                 48.3                4.4                 47.5
+   ========= =================== =================== =================== =================== ===================
 
 With the selector the worst case was the falling input at every corner (-1509 to -1546 uV), and the
 rising input gave +432 to +451 uV. With the parked well the extracted cell reads -44 uV for the fall
 and +44 uV for the rise, 48.3 uV at ff_hot with its leakage, and the no-step cases read under 1 uV
 except the 0.3 V hold at ff_hot (+4.4 uV), which is leakage (section 6.3). On the schematic the steps
-leave only that leakage, at most 4.4 uV.
+leave only that leakage, at most 4.4 uV. At 97a1bfa the extracted cell reads -43 to -44 uV for the fall
+and +43.2 to +47.5 uV for the rise, the worst at ff_hot with 4.3 uV of leakage.
 
 The step study of section 3.3 was run again on the schematic of 7de6661 (``make -j6 step
 STEP_VARIANTS=schematic``, 2026-12-25). In the hold in which the input steps, the held output now moves
@@ -695,8 +842,9 @@ by at most 0.5 uV over the 4 pF cases at the three corners (1.4 uV with 1 pF), a
 for the kept attempt with the selector (section 3.3), and in case flat2p0, a hold at ``vin = vout =
 2.0 V``, by less than 0.03 uV. The locked droop row is about the sampler, so signoff prints these figures
 and leaves the row unmeasured until the sampler exists. The checker's figure on the droop bench is
--1.857 to -4.453 mV over the seven corners of the extracted cell, set by Mw3 or Mpd from gate to drain,
-within the soa bench's figures (section 3.6) and with no pair that the soa bench does not list.
+-1.835 to -2.997 mV over the seven corners of the extracted cell at 97a1bfa (-1.857 to -4.453 mV at
+7de6661), set by Mw3 or Mwp from gate to drain at the 3.0 to 0.3 V steps, equal to the soa bench's
+figures at every corner (section 3.6).
 
 6.3 Coupling and leakage budget
 -------------------------------
@@ -764,46 +912,58 @@ commit 7e528e9), the other rows by the runs of section 6.2.
    schematic, parked well (7de6661)    -656.6    -759      -848      -191.4    -6.7
    extracted, selector (d32490e)       -983.1    -1271     -1545     -561.9    -7.0
    extracted, parked well (7de6661)    -941.1    -1297     -1640     -698.9    -6.5
+   schematic, bleeders (97a1bfa)       -655.6    -758      -847      -191.4    -6.7
+   extracted, bleeders (97a1bfa)       -957.6    -1323     -1676     -718.4    -6.2
    =================================== ========= ========= ========= ========= =========
 
 The parked well adds a part that is close to linear in the input, 60 uV over the range on the schematic
 and 137 uV on the extracted cell, as the well falls by the input level through M1's ``vout`` junction
 and the 0.182 fF of wiring. That is a gain error of 0.005 %. The bow, which is the part that distorts,
-stays at -6.5 to -7.0 uV, about 1 % of an LSB, with and without the parked well.
+stays at -6.2 to -7.0 uV, about 1 % of an LSB, with and without the parked well. The bleeders and Mr of
+commit 97a1bfa leave the schematic figures within 1 uV, and the extracted slope grows by 20 uV.
 
 6.5 Power-down
 --------------
 
-Mpd (8 / 0.5 um, its own n-well on ``vdd``) sits between ``vdd`` and the source ``vp`` of Mp. With ``pd``
-high it opens the precharge path, so an empty Cb stays empty, and the rest of the cell is held as in
-hold. The powerdown bench (benches/powerdown.sp, ``[[bench]] powerdown``) starts from an empty Cb with
-``pd`` high and the phases in hold for 1 us, releases ``pd``, leaves a whole hold phase of 250 ns, and
+Mpd (8 / 0.5 um, its own n-well on ``vdd``) sits between ``vr`` and the source ``vp`` of Mp, and the
+always-on Mr (8 / 0.5 um, gate on ``vss``) between ``vdd`` and ``vr``. With ``pd`` high Mpd opens the
+precharge path, so an empty Cb stays empty, and the rest of the cell is held as in hold, with Mpu holding
+``pg`` at ``vr``. The powerdown bench (benches/powerdown.sp, ``[[bench]] powerdown``) starts from an empty Cb
+with ``pd`` high and the phases in hold for 1 us, releases ``pd``, leaves a whole hold phase of 250 ns, and
 tracks 3.0 V twice. In a third window it ends the track at mid-window with the usual edge order, raises
 ``pd`` with ``hldd`` and stays powered down for 620 ns. No row reads its figures, so signoff run leaves it
 out, and its figures come from ``signoff sim signoff/sampler.toml powerdown`` with and without
-``--schematic`` (2026-12-25, commit 7de6661).
+``--schematic`` (2026-12-25, commit 97a1bfa).
 
-.. table:: powerdown bench, extracted cell of make build at 7de6661
+.. table:: powerdown bench, extracted cell of make build at 97a1bfa
 
    ========= ================ ================ =============== ===================== ============
    Corner    supply in pd     top plate in pd  VGS, 1st track  2nd less 1st (mV)     margin_mv
    ========= ================ ================ =============== ===================== ============
-   tt        0.101 nA         0.2 uV           2.934 V         -0.009                -4.504
-   tt_cold   0.100 nA         0.1 uV           2.934 V         -0.006                -4.520
-   tt_hot    0.152 nA         5.3 uV           2.933 V         -0.018                -4.473
-   ss_cold   0.099 nA         0.0 uV           2.971 V         -0.018                -4.344
-   ss_hot    0.123 nA         1.8 uV           2.970 V         -0.040                -4.454
-   ff_cold   0.117 nA         1.7 uV           2.889 V         -0.002                -5.010
-   ff_hot    0.282 nA         22.1 uV          2.889 V         -0.008                -4.986
+   tt        0.101 nA         0.2 uV           2.917 V         -0.010                -0.224
+   tt_cold   0.100 nA         0.1 uV           2.917 V         -0.007                -0.092
+   tt_hot    0.154 nA         5.1 uV           2.918 V         -0.020                -0.536
+   ss_cold   0.099 nA         0.0 uV           2.955 V         -0.021                -0.270
+   ss_hot    0.123 nA         1.7 uV           2.955 V         -0.045                -0.711
+   ff_cold   0.118 nA         1.6 uV           2.871 V         -0.003                -0.048
+   ff_hot    0.286 nA         21.0 uV          2.873 V         -0.009                -0.347
    ========= ================ ================ =============== ===================== ============
 
 The supply current is the larger of the two power-downs, averaged over their last 500 ns. The top plate
 is read at the release, after 1 us with the precharge path open, where the cell without Mpd charged Cb
-in about 15 ns (section 3.5). The first track after the release has the boost of
-the second within 0.04 mV, so one hold phase recharges Cb from empty at every corner. On the schematic
-the same bench reads 0.099 to 0.286 nA and 3.076 to 3.128 V of VGS. The checker's worst pair is the
-wake-up tail of Mpt at the release, as in the soa bench, except at ss_hot, where Mpd from gate to drain
-sets the same figure.
+in about 15 ns (section 3.5). The first track after the release has the boost of the second within
+0.045 mV, so one hold phase recharges Cb from empty at every corner. On the schematic the same bench reads
+0.099 to 0.290 nA, 3.072 to 3.124 V of VGS and -0.000 to -0.008 mV. The extracted figures of 7de6661 were
+0.099 to 0.282 nA, 2.889 to 2.971 V and -4.344 to -5.010 mV, the last set by the wake-up tail. The
+checker's worst pair is now at the end of a 3.0 V track, Mc from gate to drain, or Mwp at ff_cold (3.5).
+
+A long power-down was run once at ff_hot, where leakage is largest (benches/pdlong.sp, ``signoff sim
+signoff/sampler.toml pdlong --corner ff_hot``, extracted cell, commit 97a1bfa, 2026-12-25). Two windows
+track 3.0 V from a charged Cb, ``pd`` rises with ``hldd`` at the end of the second, and the phases stay in
+the hold state for 100 us. The top plate, left at 2.820 V by the last boost, rose by 4.6 mV to 2.824 V
+over the 100 us and never approached ``vdd``. ``pg`` stayed between 3.2999 and 3.3001 V, ``qg`` within
+25 uV of ``vss`` and ``vp`` below 2.825 V. The checker read 0.000 mV over the parked 100 us, -0.196 mV at
+the entry and -0.377 mV in the window after the release.
 
 The series switch exposed a race at the start of track. Mqp turns Mp off by pulling ``qg`` up to the
 top plate, but the top plate starts to rise as the same edge of ``pg`` starts the boost. While ``vp`` was
@@ -811,12 +971,12 @@ top plate, but the top plate starts to rise as the same edge of ``pg`` starts th
 Mpd it lifts ``vp``. On the schematic at ss_hot with Mpd at 4 um and Mqp at 1 um the top plate reached
 3.75 V while ``qg`` was still at 0.23 V, and Mpd saw 3.541 V from gate to drain for 1.55 ns. In the
 extracted cell the bottom plate also starts to rise before the gate, as ``pg`` discharges into it through
-Mpt, so a faster ``qg`` helps less there. The table below gives the trials, each a hand-edited copy of
-the soa deck as signoff sim ran it at ss_hot, run by hand on 2026-12-25. The schematic rows change the
-schematic netlist of the day, and the extracted rows change the widths in the klayout-pex netlist of the
-layout with Mqp at 2 um and Mpd at 4 um.
+Mpt, so a faster ``qg`` helps less there. The table below gives the trials of commit 7de6661, before the
+bleeders and Mr, each a hand-edited copy of the soa deck as signoff sim ran it at ss_hot, run by hand on
+2026-12-25. The schematic rows change the schematic netlist of the day, and the extracted rows change
+the widths in the klayout-pex netlist of the layout with Mqp at 2 um and Mpd at 4 um.
 
-.. table:: Precharge source at the start of track, soa bench, ss_hot
+.. table:: Precharge source at the start of track, soa bench of 7de6661, ss_hot
 
    ============ ============== ============== ================================== ============
    Netlist      Mqp (um)       Mpd (um)       Mpd gate to drain, peak / run      margin_mv
@@ -835,11 +995,47 @@ layout with Mqp at 2 um and Mpd at 4 um.
    extracted    1              8              binding, 3.306 V held for 1 ns     -6.070
    ============ ============== ============== ================================== ============
 
-Where Mpd does not bind, the wake-up tail of Mpt does, and it grows as Mpd widens, because Cb then
-charges faster (section 3.5). Mqp at 2 um and Mpd at 8 um are kept. The built cell reads the same
--4.462 mV at ss_hot as its trial copy (section 3.6). ``vp`` still rises about 140 mV above ``vdd`` at
-each boost on the extracted cell, but the level that it holds for a whole nanosecond stays below that of
-the wake-up tail.
+No width of Mqp or Mpd held ``vp`` for a whole nanosecond at every corner, and the boost-start tail read
+-0.920 to -4.453 mV on the soa bench of 97a1bfa with the layout of 68020d1 (3.5). The bleeder Mvb now
+holds ``vp`` 72 mV below ``vdd`` through the boost, Mqp at 2 um and Mpd at 8 um are kept, and the
+boost_3p0 phase reads -0.005 to -0.000 mV.
+
+6.6 Kickback into the input driver
+----------------------------------
+
+Each boost lifts the bottom plate and the p-well from ``vss`` to ``vin`` through Mbin and Mwk, and each
+sampling instant moves the bottom plate again before Mb resets it. The driver of ``vin`` supplies that
+charge. The kickback bench (benches/kickback.sp, ``[[bench]] kickback``) holds ``vin`` at 0.3, 1.65 and
+3.0 V for three windows each and reads the third, whose boost is a steady one with Cb full and ``vout``
+at the input. It integrates the current drawn from the ideal source over 100 ns from the rising edge of
+``trk`` and over 20 ns from the rising edge of ``hld``, and prints the peak current of the larger
+magnitude with its sign. The table below gives the figures from ``signoff sim signoff/sampler.toml
+kickback`` on the extracted cell and with ``--schematic``, commit 97a1bfa, 2026-12-25. They are the
+input requirement for the datasheet's driver.
+
+.. table:: Charge drawn from vin, extracted cell (schematic in parentheses)
+
+   ========= ===================== ===================== ====================== =====================
+   Corner    boost, 0.3 V (pC)     boost, 1.65 V (pC)    boost, 3.0 V (pC)      peak at 3.0 V (uA)
+   ========= ===================== ===================== ====================== =====================
+   tt        0.012 (0.015)         0.248 (0.168)         0.501 (0.340)          734 (814)
+   tt_cold   0.013 (0.015)         0.247 (0.167)         0.498 (0.337)          792 (876)
+   tt_hot    0.011 (0.014)         0.248 (0.170)         0.506 (0.346)          629 (696)
+   ss_cold   0.016 (0.017)         0.250 (0.170)         0.501 (0.339)          698 (773)
+   ss_hot    0.014 (0.016)         0.252 (0.172)         0.509 (0.348)          560 (620)
+   ff_cold   0.010 (0.013)         0.244 (0.166)         0.494 (0.336)          879 (974)
+   ff_hot    0.007 (0.012)         0.245 (0.168)         0.502 (0.344)          694 (769)
+   ========= ===================== ===================== ====================== =====================
+
+The boost charge grows with the input, 0.50 pC at 3.0 V on the extracted cell. On the schematic of commit
+21bf2d4 at tt, Mbin carried about 70 % of it and Mwk about 30 %. The sampling instant draws a further 0.020 to 0.036 pC
+on the extracted cell (0.017 to 0.023 pC on the schematic). At 0.3 V the boost charge is small, because
+the charge that ``trk`` puts on the gate of Mpt returns through Mbin. A hand check on the schematic at
+tt, from the bottom-plate and p-well capacitances ramped one by one in ngspice, gave 156.5 and 314.1 fC
+at 1.65 and 3.0 V against 152.9 and 325.1 fC in the bench of commit 21bf2d4 before the bleeders. The
+extracted cell adds the wiring of ``bot`` and ``pwsw`` to fixed nets. The design review (R17) quotes the
+effect on the sample and on SFDR through a source resistance, which the sfdr bench of the sampler will
+measure.
 
 7 Sizing tool
 =============
@@ -933,9 +1129,9 @@ top plate and load the stack with their own capacitance only. A first form of th
 plate at the input and predicted 335 ps at 0.3 V and 905 ps at 3.0 V at tt (hand sizes), several times
 the transient of the cell (section 7.7), so that form was dropped.
 
-The recharge time is the time for an empty Cb to come within 1 LSB of ``vdd`` through Mpd and Mp in
-series, with ``qg`` and ``bot`` at ``vss``, the node between the two devices solved at each step from
-the drain-current table.
+The recharge time is the time for an empty Cb to come within 1 LSB of ``vdd`` through Mr, Mpd and Mp in
+series, with ``qg`` and ``bot`` at ``vss``. At each step the current of the chain is found from the
+drain-current table, with the node between each pair of devices at the level where both carry it.
 
 The held error is the step of ``vout`` at turn-off from three charges on the 4 pF capacitor. Half the
 channel charge of M1 at its boosted VGS goes to ``vout``, the overlap passes the fall of the gate from
@@ -964,10 +1160,10 @@ input range reaches half an LSB.
 7.5 The specification's point
 -----------------------------
 
-The tool gives M1 0.8 / 0.6 um in two fingers of 0.4 um and Cb 24 x 24 um (0.868 pF). The worst
-on-resistance is 3445 ohm at ss_hot and 3.0 V input, 63.7 % of the bound. The W range is 0.505 um
-(settling bound) to 1.080 um (charge-injection ceiling), and the window of 55 to 75 % of the bound
-spans 0.673 to 0.936 um. The table below gives the figures at every corner.
+The tool gives M1 0.8 / 0.6 um in two fingers of 0.4 um and Cb 24 x 24 um (0.868 pF), from the wiring of
+``make build`` at commit e687f7b. The worst on-resistance is 3450 ohm at ss_hot and 3.0 V input, 63.8 % of
+the bound. The W range is 0.505 um (settling bound) to 1.084 um (charge-injection ceiling), and the window
+of 55 to 75 % of the bound spans 0.674 to 0.938 um. The table below gives the figures at every corner.
 
 .. table:: Sizing of the specification's point by corner
 
@@ -975,21 +1171,22 @@ spans 0.673 to 0.936 um. The table below gives the figures at every corner.
    Corner    VGS at 0.3 /      loss    Ron at 3.0 V  turn-off     held error    SFDR   recharge
              3.0 V (V)         (%)     (ohm)         spread (ps)  spread (uV)   (dB)   (ns)
    ========= ================= ======= ============= ============ ============= ====== ========
-   tt        3.066 / 2.967     8.58    2645          29.1         240.1         89.4   31.5
-   tt_cold   3.067 / 2.968     8.57    2381          26.6         240.2         90.9   29.9
-   tt_hot    3.065 / 2.966     8.62    3247          35.5         240.0         86.8   35.3
-   ss_cold   3.092 / 3.002     7.67    2526          28.0         244.0         91.5   41.4
-   ss_hot    3.091 / 3.000     7.71    3445          40.7         244.0         87.5   48.3
-   ff_cold   3.035 / 2.927     9.66    2228          26.4         236.4         90.0   22.7
-   ff_hot    3.034 / 2.925     9.72    3038          32.9         235.8         86.1   27.1
+   tt        3.066 / 2.961     8.67    2649          31.4         239.1         88.8   37.4
+   tt_cold   3.067 / 2.962     8.66    2384          28.6         239.2         90.3   35.4
+   tt_hot    3.065 / 2.960     8.71    3252          38.6         239.0         86.2   41.9
+   ss_cold   3.092 / 2.996     7.75    2529          30.2         243.1         90.9   49.1
+   ss_hot    3.091 / 2.994     7.80    3450          42.8         243.2         86.9   57.3
+   ff_cold   3.036 / 2.920     9.76    2232          27.7         235.2         89.4   26.9
+   ff_hot    3.034 / 2.918     9.82    3043          35.7         234.6         85.5   32.2
    ========= ================= ======= ============= ============ ============= ====== ========
 
-The Ron term sets the SFDR at every corner (-85.0 dBc at ff_hot, the worst), the aperture term is
--102.5 to -107.0 dBc and the charge term -117.4 to -120.0 dBc. The charge term is small because the held
-error is close to linear in the input (-441 to -681 uV over the range at tt), a gain error of 0.009 %.
-With the bulk on ``vss`` the Ron term alone would be -62.7 to -68.6 dBc, which is why the p-well
-follows the input in track. The turn-off spread is within the 50 ps of the plan at ss_hot (40.7 ps). The
-recharge needs at most 48.3 ns (ss_hot) of the 250 ns hold phase. The tool's leakage of M1 is an upper
+The Ron term sets the SFDR at every corner (-84.4 dBc at ff_hot, the worst), the aperture term is
+-101.9 to -106.3 dBc and the charge term -117.4 to -119.5 dBc. The charge term is small because the held
+error is close to linear in the input (-441 to -680 uV over the range at tt), a gain error of 0.009 %.
+With the bulk on ``vss`` the Ron term alone would be -62.6 to -68.5 dBc, which is why the p-well
+follows the input in track. The turn-off spread is within the 50 ps of the plan at ss_hot (42.8 ps). The
+recharge needs at most 57.3 ns (ss_hot) of the 250 ns hold phase, against 48.3 ns before Mr joined the
+precharge path. The tool's leakage of M1 is an upper
 bound, with the gate and the bulk on the source and 2.7 V across the channel, and reaches 2.86 pA at
 ff_hot, 0.71 uV over 1 us on 4 pF. With the gate and the p-well at ``vss`` as in hold, the hand deck of
 section 6.3 gives 0.011 pA at ff and 85 C. The jitter-limited SNR is 123.3 dB at
@@ -1009,7 +1206,7 @@ The table below compares the tool's sizes with the hand sizes of section 2.
                                                            counts the extracted wiring, which lowers the
                                                            boost, where the hand sizing took 74 % at a
                                                            VGS of 3.0 V
-   worst Ron         4.01 kOhm (74 %)   3.45 kOhm (63.7 %) as above
+   worst Ron         4.01 kOhm (74 %)   3.45 kOhm (63.8 %) as above
    Cb                24 x 24 um         24 x 24 um         the same; the tool's side is set by the 10 %
                                                            loss with the extracted wiring
    gate-node Cp      20 to 40 fF        79 to 84 fF        the tool's Cp is the equivalent of the whole
@@ -1037,8 +1234,8 @@ design, sized by the engine without wiring (M1 0.78 um, Cb 18 x 18 um), is run o
 them. The tolerances are 25 % on the on-resistance and the loss, 25 % of the engine's drop below ``vdd``
 on the boost, and a factor of two on the turn-off instant and the recharge time.
 
-The table below gives the figures of ``make compare`` (2026-12-25, sizing file of this section). All 60
-checked figures agree. tests/test_compare.py runs the same comparison in ``make test``.
+The table below gives the figures of ``make compare`` (2026-12-25, commit 97a1bfa, sizing file of this
+section). All 60 checked figures agree. tests/test_compare.py runs the same comparison in ``make test``.
 
 .. table:: Engine against ngspice, the sizing file with its wiring
 
@@ -1046,26 +1243,27 @@ checked figures agree. tests/test_compare.py runs the same comparison in ``make 
    Corner    Ron at 3.0 V     VGS at 3.0 V     loss at 1.65 V   turn-off at      recharge
              (ohm)            (V)                               0.3 / 3.0 V (ps) (ns)
    ========= ================ ================ ================ ================ ================
-   tt        2645 / 2670      2.967 / 2.932    0.0858 / 0.0937  188 / 210,       31.5 / 32.8
-                                                                211 / 195
-   ss_hot    3445 / 3483      3.000 / 2.970    0.0771 / 0.0839  215 / 235,       48.3 / 50.4
-                                                                243 / 220
-   ff_hot    3038 / 3070      2.925 / 2.886    0.0972 / 0.1056  193 / 224,       27.1 / 28.5
-                                                                218 / 203
+   tt        2649 / 2674      2.961 / 2.920    0.0867 / 0.0965  193 / 212,       37.4 / 39.3
+                                                                217 / 198
+   ss_hot    3450 / 3488      2.994 / 2.959    0.0780 / 0.0865  220 / 240,       57.3 / 60.2
+                                                                252 / 223
+   ff_hot    3043 / 3076      2.918 / 2.873    0.0982 / 0.1085  197 / 226,       32.2 / 34.0
+                                                                225 / 205
    ========= ================ ================ ================ ================ ================
 
 Each cell gives the engine's figure first. The on-resistance agrees within 1.1 %. The engine's boost is
-optimistic by 1 to 4 mV at 0.3 V and by 30 to 39 mV at 3.0 V, so ngspice's loss is 1.09 times the
-engine's with the wiring and 1.13 to 1.15 times without it. The engine leaves out the charge that Mp
-returns into ``vp`` at the start of the boost (section 6.5) and the well and isolation diodes, which
-neither design/cell.toml nor this testbench holds, so the loss of the extracted netlist will be somewhat
-higher still.
+optimistic by 10 to 13 mV at 0.3 V and by 36 to 44 mV at 3.0 V, so ngspice's loss is 1.11 times the
+engine's with the wiring and 1.14 to 1.16 times without it. The engine leaves out the charge that Mp
+returns into ``vp`` at the start of the boost (section 6.5), the charge of the bleeders and the well and
+isolation diodes, which neither design/cell.toml nor this testbench holds, so the loss of the extracted
+netlist will be somewhat higher still.
 
-The turn-off spread does not agree. With the wiring the engine turns M1 off 20 to 29 ps later at 3.0 V
-than at 0.3 V, and ngspice 11 to 22 ps earlier, at each of the seven corners (``python -m
+The turn-off spread does not agree. With the wiring the engine turns M1 off 24 to 32 ps later at 3.0 V
+than at 0.3 V, and ngspice 14 to 21 ps earlier, at tt, ss_hot and ff_hot. The sizing file of commit
+21bf2d4 gave 20 to 29 ps against 11 to 22 ps earlier at each of the seven corners (``python -m
 brosize.compare`` with all seven corners named, 2026-12-25). Without the wiring both put 3.0 V first, the
-engine by 6 to 7 ps and ngspice by 16 to 26 ps at tt, ss_hot and ff_hot. The engine's aperture term of
--102.5 to -107.0 dBc rests on that spread, so it is wrong in sign and probably in size. It stays far
+engine by 6 to 7 ps and ngspice by 15 to 25 ps at tt, ss_hot and ff_hot. The engine's aperture term of
+-101.9 to -106.3 dBc rests on that spread, so it is wrong in sign and probably in size. It stays far
 below the Ron term even at twice the size, and the settle bench on the extracted sampler will print the
 instant at 0.3 and 3.0 V.
 

@@ -82,7 +82,7 @@ that the design carries, and the test or run that covers it. A cover that does n
      - A fall-time target under 100 ps would oversize the discharge stack.
      - low-medium
      - The requirement is a turn-off spread within 50 ps over the input range at ss_hot.
-     - The engine predicts 40.7 ps at ss_hot for the tool's sizes (design notes 7.5), and
+     - The engine predicts 42.8 ps at ss_hot for the tool's sizes (design notes 7.5), and
        ``make compare`` checks its turn-off instant against the schematic transient (design notes 7.7).
        Not built yet: the settle bench, which prints the instant on the extracted sampler.
    * - R10
@@ -123,6 +123,57 @@ that the design carries, and the test or run that covers it. A cover that does n
      - The droop bench on the extracted cell at seven corners reads 44.0 to 48.3 uV (design notes 6.2),
        and the terminal-pair checker reads its waveforms with no pair beyond those of the soa bench. The
        locked row stays pending until the sampler exists.
+   * - R14
+     - The wake-up tail on ``pg``. While an empty Cb charges, the rising top plate couples into ``pg``
+       through the gate-to-bulk capacitance of Ms and Mqp, and Mpu can return that current only by letting
+       ``pg`` sit above ``vdd``: Mpt from gate to drain at 3.304 V, soa -4.45 to -5.17 mV on the extracted
+       cell at every corner (68020d1).
+     - high
+     - Mpu takes ``pg`` from ``vr``, the node between the always-on PMOS Mr and the power-down switch Mpd,
+       which sags below ``vdd`` by the charge current (design notes 1.4 and 3.5). Mr keeps ``vr`` on
+       ``vdd`` in power-down.
+     - The soa bench prints ``margin_wake_mv``: -0.028 to -0.065 mV on the extracted cell at 97a1bfa, the
+       rest being Mwp from gate to drain through the bottom-plate wiring. Three further attempts are
+       recorded in design notes 3.5. The long power-down bench holds ``pg`` within 0.1 mV of ``vdd`` over
+       100 us at ff_hot (design notes 6.5).
+   * - R15
+     - The boost-start tail of ``vp`` on the extracted cell. Mp conducts back from the rising top plate
+       into ``vp``, and Mpd holds 3.3034 V from gate to drain for 1 ns (ss_cold -3.37 mV, ff_hot -2.14 mV),
+       while the rising gate lifts ``casc`` through the wiring.
+     - medium
+     - The bleeders Mvb and Mcb draw 48 uA each from ``vp`` and ``casc`` into ``preb`` while ``trk`` and
+       ``pre`` are both high, which holds both 72 mV below ``vdd`` through the boost (design notes 3.5).
+       ``pre`` must fall at least 3 ns after ``trk`` rises (design notes 5).
+     - The soa bench prints ``margin_boost_0p3_mv`` and ``margin_boost_3p0_mv``: -0.005 to 0.000 mV
+       extracted at 97a1bfa, the microvolts being carried from the pre-track phase. Before, -0.920 to
+       -4.453 mV on the same bench.
+   * - R16
+     - Power-down with the phases running: with ``pd`` asserted 100 ns into a track and the four phases
+       left running, Cb drains each period and Md holds 3.3051 V from gate to drain for 3.2 ns at ss_cold
+       after 2 us, 3.3069 V after 10 us.
+     - medium
+     - The clock generator holds the four phases in the hold state while ``pd`` is high, and passes ``pd``
+       to the cell with the rising edge of ``hldd`` that ends a track (design notes 5), because Mpd's
+       turn-off charge otherwise lifts ``vp`` or the full top plate above ``vdd``.
+     - The soa bench asserts ``pd`` in its seventh window as the generator will and prints
+       ``margin_pd_entry_mv`` and ``margin_pd_release_mv`` (-0.016 to -0.197 and -0.035 to -0.274 mV
+       extracted at 97a1bfa), and the long power-down bench holds 100 us at ff_hot with no pair beyond
+       3.3 V while parked. The sampler's soa bench through the clock generator is not built yet.
+   * - R17
+     - Kickback into the input driver: each boost draws about 0.50 pC from ``vin`` within 2 ns at 3.0 V
+       (733 uA peak on an ideal source). Through a 100 ohm source the held sample shifts by 256 to 283 uV
+       and SFDR falls from 85.11 to 84.87 dB (extracted, tt), through 1 kohm to 81.54 dB.
+     - low
+     - The datasheet states the charge and the peak current as a driver requirement.
+     - The kickback bench at 0.3, 1.65 and 3.0 V: 0.007 to 0.016, 0.244 to 0.252 and 0.494 to 0.509 pC
+       per boost on the extracted cell at 97a1bfa, peak 560 to 879 uA at 3.0 V (design notes 6.6). Not
+       built yet: the datasheet and the SFDR against source resistance beside the sfdr bench.
+   * - R18
+     - tests/test_benches.py marked every case skipped when ngspice was not on PATH, so a machine without
+       it passed ``make test`` with those cases unrun.
+     - low
+     - The module looks ngspice up in each case and fails when it is missing.
+     - tests/test_benches.py, ``test_missing_ngspice_fails``, which empties PATH and expects the failure.
 
 2 Cases of the second review
 ============================
@@ -218,10 +269,12 @@ The cases below came up in the schematic runs of this cell.
      - high
      - Mpu, Mpt, Mk, Mc and Md were widened, which removed a 28 mV excess of ``casc`` at the start of
        track and halved the others. Mwk at 0.6 / 0.6 um and Mip at 8 um mended two more (design notes
-       3.5). The wake-up tail on ``pg`` is open: a doubled Mpu halved it but cost 60 mV of VGS, and the
-       bulk of Ms on ``nwp`` overstressed Ms in track. The soa row stays open on it.
-     - ``make boost`` lists every pair beyond 3.3 V for more than 1 ns, and the soa bench reads the
-       binding figure at seven corners. A rerun at ``reltol=1e-5`` kept -4.063 mV at tt.
+       3.5). The wake-up tail on ``pg`` is mended by R14 and the boost-start tails by R15. The input-step
+       tails stay open with three attempts each, because a node held by a finite on-resistance against a
+       coupled 1 ns edge stays beyond the rail for a whole nanosecond (design notes 3.5).
+     - The soa bench reads the margin of each phase at seven corners: -1.835 to -2.997 mV on the extracted
+       cell at 97a1bfa, set by the 3.0 to 0.3 V step in hold. A rerun at ``reltol=1e-5`` kept -4.063 mV at
+       tt on the cell of 7de6661.
    * - B4
      - The rising edge of ``hld`` lifts ``casc`` to 3.38 V for about 2 ns at the start of every hold at
        ss_hot, across the drain of Md. On the extracted cell the rising gate at the start of the 3.0 V
@@ -230,9 +283,9 @@ The cases below came up in the schematic runs of this cell.
        of 7de6661 the same tail peaks 20.8 mV above the limit for 3.4 ns but holds less for 1 ns than the
        wake-up tail of B3.
      - medium
-     - None taken. Mk at 16 um, tried in a copy of the extracted netlist, brought ss_hot to -4.236 mV and
-       left the wake-up tail of B3 as the worst pair (design notes 3.6).
-     - ``make boost``, ss_hot, and the soa bench on the extracted cell.
+     - The rising gate's part is mended by the bleeder Mcb (R15). The rising edge of ``hld`` still lifts
+       ``casc`` at the start of hold, under the level held for 1 ns.
+     - ``make boost``, ss_hot, and the soa bench on the extracted cell (``margin_boost_3p0_mv``).
    * - B5
      - The kit's ptap1 PCell carries a ``sub!`` text over a Substrate marker, which the LVS decks extract as
        a ptap1 device that no schematic holds.
@@ -254,5 +307,5 @@ The cases below came up in the schematic runs of this cell.
      - Mqp at 2 um turns Mp off first on the schematic, and Mpd at 8 um holds ``vp`` on the extracted
        cell, where the bottom plate also rises early. Mpd sits next to Mp with a short ``vp`` trunk beside
        ``vdd`` (design notes 4.1 and 6.5).
-     - The soa and powerdown benches at seven corners. ``vp`` still peaks about 140 mV above ``vdd`` on
-       the extracted cell at ss_hot, below the wake-up tail of B3 at the level held for 1 ns.
+     - The soa and powerdown benches at seven corners. The bleeder Mvb of R15 holds ``vp`` below ``vdd``
+       through the boost (design notes 6.5).

@@ -48,15 +48,19 @@ output to the input, and only then is the gate boosted, so that the switch never
 against a boosted gate. Every NMOS with a terminal on a boosted node sits in an isolbox with a local p-well
 rail, so that device pairs stay within the kit's 3.3 V maximum by construction. In hold the p-well of the
 switch is parked at `vss`, so that the held output does not follow a moving input, and a power-down input
-`pd` opens the precharge path. What remains beyond the maximum are coupling tails of a few millivolts on
-nodes held at a rail, which keep the soa row open (signoff/pending).
+`pd` opens the precharge path. The pull-up of `pg`, the gate of the top-plate switch, takes its supply from
+a node that sags while the bootstrap capacitor charges, and two bleeders hold the precharge source and the discharge
+cascode below the supply while the boost starts. What remains beyond the maximum are tails of one to three
+millivolts on nodes that a full-scale 1 ns input step pushes past a rail, which keep the soa row open
+(signoff/pending).
 The circuit, its phases, the three attempts at the start-of-track stress and the sizes are described in
 doc/design_notes.rst, and the review findings with their cover in doc/design_review.rst.
 
-The sign-off configuration holds three benches of the cell on its extracted netlist: `soa` (terminal
-pairs), `droop` (held output against full-scale input steps in hold) and `powerdown` (the parked state and
-the release from an empty Cb). signoff runs the first two whole, and `signoff sim signoff/sampler.toml
-powerdown` runs the third, which no row reads yet.
+The sign-off configuration holds five benches of the cell on its extracted netlist: `soa` (terminal
+pairs, with the margin of each phase of its stimulus), `droop` (held output against full-scale input steps
+in hold), `powerdown` (the parked state and the release from an empty Cb), `pdlong` (100 us of
+power-down) and `kickback` (charge drawn from the input per boost and per sample). signoff runs the first
+two whole, and `signoff sim signoff/sampler.toml BENCH` runs the others, which no row reads yet.
 
 Two schematic studies run outside the sign-off. `make boost` reruns the boost transient of
 doc/boost_transient.rst at tt, ss_hot and ff_cold, and `make step` runs the step study of the design
