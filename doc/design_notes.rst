@@ -171,7 +171,8 @@ with W 0.7 um in two fingers of 0.35 um, which gives 4.01 kOhm, or 74 % of the b
 same corner gives 8.03 kOhm, or 148 % of the bound. Once the transmission gate has left at most 65 mV
 (section 3.4), M1 needs ``ln(65 mV / 329.6 uV) = 5.28`` time constants, which relaxes the bound to
 9.2 kOhm. Every schematic run of the step study (section 3.2) with the 4 pF load ends its window within
-2.1 uV of the input (``make -j6 step STEP_VARIANTS=schematic``, 2026-12-25, schematic commit 7de6661).
+2.1 uV of the input (``make -j6 step STEP_VARIANTS=schematic``, 2026-12-25, schematic commits 7de6661
+and 97a1bfa).
 The study also loads the cell with 1, 2 and 8 pF. At 8 pF, twice the sampling capacitor that the cell is
 sized for, the full-scale up-step at ss_hot ends 345.2 uV short, beyond half an LSB, as the bound for that
 load is 2.7 kOhm.
@@ -366,8 +367,8 @@ down-step leaves at most 8 mV at 40 ns.
 
 The pre-track time scales with the load. In the run of the schematic variant of section 2.1 (commit
 7de6661) with 8 pF, the full-scale up-step at ss_hot leaves M1 259.7 mV beyond 3.3 V from gate to drain
-for 23.5 ns (``margin_mv`` -241.8), while 1 and 2 pF and the 0.46 V step at 8 pF keep the wake-up
-figure. The run of the cell with the p-well selector (schematic commit 7e528e9) gave 256 mV for 22.6 ns. The
+for 23.5 ns (``margin_mv`` -241.8), and 256.0 mV for 23.0 ns (-238.2) at commit 97a1bfa, while 1 and
+2 pF and the 0.46 V step at 8 pF keep the figures of the other cases. The run of the cell with the p-well selector (schematic commit 7e528e9) gave 256 mV for 22.6 ns. The
 transmission gate and the 40 ns are sized for the 4 pF sampling capacitor, and a larger load needs a
 wider gate or a longer phase.
 
@@ -838,7 +839,8 @@ and +43.2 to +47.5 uV for the rise, the worst at ff_hot with 4.3 uV of leakage.
 
 The step study of section 3.3 was run again on the schematic of 7de6661 (``make -j6 step
 STEP_VARIANTS=schematic``, 2026-12-25). In the hold in which the input steps, the held output now moves
-by at most 0.5 uV over the 4 pF cases at the three corners (1.4 uV with 1 pF), against up to 1.34 mV
+by at most 0.5 uV over the 4 pF cases at the three corners (1.4 uV with 1 pF, and 0.6 and 1.0 uV at
+commit 97a1bfa), against up to 1.34 mV
 for the kept attempt with the selector (section 3.3), and in case flat2p0, a hold at ``vin = vout =
 2.0 V``, by less than 0.03 uV. The locked droop row is about the sampler, so signoff prints these figures
 and leaves the row unmeasured until the sampler exists. The checker's figure on the droop bench is
