@@ -358,28 +358,37 @@ def window_minimum(t, y, start, window):
     return np.interp(inside, t, y).min()
 
 
+def random_trace(rng):
+    time = np.sort(rng.uniform(0, 10 * NS, 12))
+    time[0], time[-1] = 0, 10 * NS
+    return time, rng.uniform(-4, 4, 12)
+
+
+def brute_level(time, values, window, first, last):
+    """Greatest minimum of |v| over a window inside [first, last], by trying every candidate start.
+
+    The best window either has an end on a vertex or ends that sit at equal
+    levels, so every vertex and every pair of segments is tried.
+    """
+    t, y = magnitude(time, values)
+    slope = np.diff(y) / np.diff(t)
+    starts = [first, last - window] + list(t) + list(t - window)
+    for i in range(t.size - 1):
+        for j in range(t.size - 1):
+            if slope[i] != slope[j]:
+                starts.append((y[j] - y[i] + slope[i] * t[i] - slope[j] * (t[j] - window))
+                              / (slope[i] - slope[j]))
+    return max(window_minimum(t, y, a, window) for a in starts if first <= a <= last - window)
+
+
 def test_level_between_samples_matches_brute_force():
-    # The best window either has an end on a vertex or ends that sit at equal
-    # levels, so trying every vertex and every pair of segments is exact.
     rng = np.random.default_rng(7)
     for _ in range(60):
-        time = np.sort(rng.uniform(0, 10 * NS, 12))
-        time[0], time[-1] = 0, 10 * NS
-        values = rng.uniform(-4, 4, 12)
+        time, values = random_trace(rng)
         window = rng.uniform(0.3, 3) * NS
         level, start = sustained_peak(time, values, window)
-
+        assert level == pytest.approx(brute_level(time, values, window, 0, 10 * NS), abs=1e-9)
         t, y = magnitude(time, values)
-        slope = np.diff(y) / np.diff(t)
-        starts = list(t) + list(t - window)
-        for i in range(t.size - 1):
-            for j in range(t.size - 1):
-                if slope[i] != slope[j]:
-                    starts.append((y[j] - y[i] + slope[i] * t[i] - slope[j] * (t[j] - window))
-                                  / (slope[i] - slope[j]))
-        starts = [a for a in starts if 0 <= a <= t[-1] - window]
-        brute = max(window_minimum(t, y, a, window) for a in starts)
-        assert level == pytest.approx(brute, abs=1e-9)
         assert window_minimum(t, y, start, window) == pytest.approx(level, abs=1e-6)
 
 
@@ -443,24 +452,13 @@ def test_phase_clips_a_straddling_excursion(tmp_path, start, end, when):
 def test_clipped_level_matches_brute_force():
     rng = np.random.default_rng(11)
     for _ in range(60):
-        time = np.sort(rng.uniform(0, 10 * NS, 12))
-        time[0], time[-1] = 0, 10 * NS
-        values = rng.uniform(-4, 4, 12)
+        time, values = random_trace(rng)
         first = rng.choice([rng.uniform(0, 5 * NS), time[3]])
         last = min(10 * NS, first + rng.uniform(1, 5) * NS)
         level, start = sustained_peak(*clip(time, values, first, last))
-
-        t, y = magnitude(time, values)
-        slope = np.diff(y) / np.diff(t)
-        starts = [first, last - NS] + list(t) + list(t - NS)
-        for i in range(t.size - 1):
-            for j in range(t.size - 1):
-                if slope[i] != slope[j]:
-                    starts.append((y[j] - y[i] + slope[i] * t[i] - slope[j] * (t[j] - NS))
-                                  / (slope[i] - slope[j]))
-        starts = [a for a in starts if first <= a <= last - NS]
-        assert level == pytest.approx(max(window_minimum(t, y, a, NS) for a in starts), abs=1e-9)
+        assert level == pytest.approx(brute_level(time, values, NS, first, last), abs=1e-9)
         assert first <= start <= last - NS + 1e-18
+        t, y = magnitude(time, values)
         assert window_minimum(t, y, start, NS) == pytest.approx(level, abs=1e-6)
 
 

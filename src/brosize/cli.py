@@ -174,10 +174,7 @@ def main(argv=None):
     try:
         if arguments.command == "size":
             return size_command(arguments)
-    except engine.SizingError as error:
-        print(f"brosize: error: {error}", file=sys.stderr)
-        return 2
-    except OSError as error:
+    except (engine.SizingError, OSError) as error:
         print(f"brosize: error: {error}", file=sys.stderr)
         return 2
     return 2
