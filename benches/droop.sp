@@ -57,17 +57,22 @@ Cload vout 0 4p
 tran 50p 9050n 0 50p
 
 * Change over 1 us
+* meas keeps seven digits, which would round a held level near 3 V to 1 uV, so
+* vout is read as its small offset from the level that each window samples.
 let t0 = hold0 + start
-meas tran fall_from  find v(vout) at=t0
-meas tran fall_to    find v(vout) at=t0+span
-meas tran rise_from  find v(vout) at=t0+period
-meas tran rise_to    find v(vout) at=t0+period+span
-meas tran high_from  find v(vout) at=t0+2*period
-meas tran high_to    find v(vout) at=t0+2*period+span
-meas tran low_from   find v(vout) at=t0+3*period
-meas tran low_to     find v(vout) at=t0+3*period+span
-meas tran mid_from   find v(vout) at=t0+4*period
-meas tran mid_to     find v(vout) at=t0+4*period+span
+let high = v(vout) - 3.0
+let low  = v(vout) - 0.3
+let mid  = v(vout) - 1.65
+meas tran fall_from  find high at=t0
+meas tran fall_to    find high at=t0+span
+meas tran rise_from  find low  at=t0+period
+meas tran rise_to    find low  at=t0+period+span
+meas tran high_from  find high at=t0+2*period
+meas tran high_to    find high at=t0+2*period+span
+meas tran low_from   find low  at=t0+3*period
+meas tran low_to     find low  at=t0+3*period+span
+meas tran mid_from   find mid  at=t0+4*period
+meas tran mid_to     find mid  at=t0+4*period+span
 let droop_fall_uv = (fall_to - fall_from) * 1e6
 let droop_rise_uv = (rise_to - rise_from) * 1e6
 let droop_high_uv = (high_to - high_from) * 1e6
@@ -77,14 +82,11 @@ compose changes values droop_fall_uv droop_rise_uv droop_high_uv droop_low_uv dr
 let droop_uv = vecmax(abs(changes))
 
 * Pedestal
-* The input has been still for the whole window, so vout - vin after the
-* sampling instant is the step that the turn-off leaves.
-meas tran in_low   find v(vin)  at=t0+3*period
-meas tran in_mid   find v(vin)  at=t0+4*period
-meas tran in_high  find v(vin)  at=t0+2*period
-let pedestal_0p3_uv  = (low_from - in_low) * 1e6
-let pedestal_1p65_uv = (mid_from - in_mid) * 1e6
-let pedestal_3p0_uv  = (high_from - in_high) * 1e6
+* The input has sat at the sampled level for the whole window, so the offset
+* after the sampling instant is the step that the turn-off leaves.
+let pedestal_0p3_uv  = low_from * 1e6
+let pedestal_1p65_uv = mid_from * 1e6
+let pedestal_3p0_uv  = high_from * 1e6
 
 print droop_uv droop_fall_uv droop_rise_uv droop_high_uv droop_low_uv droop_mid_uv
 print pedestal_0p3_uv pedestal_1p65_uv pedestal_3p0_uv

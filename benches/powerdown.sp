@@ -8,6 +8,8 @@ bootstrap switch power-down and release
 * edge order before pd rises.
 
 .param vhigh  = 3.0
+.param period = 500n
+.param track  = 250n
 .param edge   = 0.2n
 .param gap    = 2n
 .param delay  = 0.5n
@@ -22,8 +24,9 @@ bootstrap switch power-down and release
 .param open2   = 1750n
 .param open3   = 2250n
 .param cut     = 2375n
-.param close1  = {open1 + 250n}
-.param close2  = {open2 + 250n}
+.param close1  = {open1 + track}
+.param close2  = {open2 + track}
+.param hldd3   = {cut + gap + delay + edge}
 .csparam vhigh   = {vhigh}
 .csparam release = {release}
 .csparam close1  = {close1}
@@ -34,24 +37,16 @@ vdd   vdd  0 {vdd}
 vss   vss  0 0
 vin   vin  0 {vhigh}
 
-vpd   pd   0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {cut+gap+delay} 0 {cut+gap+delay+edge} {vdd})
+vpd   pd   0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {hldd3} 0 {hldd3+edge} {vdd})
 
-vpre  pre  0 pwl(0 0
-+                {open1} 0 {open1+edge} {vdd} {open1+tpre+tover} {vdd} {open1+tpre+tover+edge} 0
-+                {open2} 0 {open2+edge} {vdd} {open2+tpre+tover} {vdd} {open2+tpre+tover+edge} 0
-+                {open3} 0 {open3+edge} {vdd} {open3+tpre+tover} {vdd} {open3+tpre+tover+edge} 0)
-vtrk  trk  0 pwl(0 0
-+                {open1+tpre} 0 {open1+tpre+edge} {vdd} {close1} {vdd} {close1+edge} 0
-+                {open2+tpre} 0 {open2+tpre+edge} {vdd} {close2} {vdd} {close2+edge} 0
-+                {open3+tpre} 0 {open3+tpre+edge} {vdd} {cut} {vdd} {cut+edge} 0)
-vhld  hld  0 pwl(0 {vdd}
-+                {open1+tpre} {vdd} {open1+tpre+edge} 0 {close1+gap} 0 {close1+gap+edge} {vdd}
-+                {open2+tpre} {vdd} {open2+tpre+edge} 0 {close2+gap} 0 {close2+gap+edge} {vdd}
-+                {open3+tpre} {vdd} {open3+tpre+edge} 0 {cut+gap} 0 {cut+gap+edge} {vdd})
-vhldd hldd 0 pwl(0 {vdd}
-+                {open1+tpre} {vdd} {open1+tpre+edge} 0 {close1+gap+delay} 0 {close1+gap+delay+edge} {vdd}
-+                {open2+tpre} {vdd} {open2+tpre+edge} 0 {close2+gap+delay} 0 {close2+gap+delay+edge} {vdd}
-+                {open3+tpre} {vdd} {open3+tpre+edge} 0 {cut+gap+delay} 0 {cut+gap+delay+edge} {vdd})
+* Each phase is a count of whole windows and, in series, the cut window.
+vpre   pre   0     pulse(0 {vdd} {open1} {edge} {edge} {tpre+tover-edge} {period} 3)
+vtrk   trk   trk1  pulse(0 {vdd} {open1+tpre} {edge} {edge} {track-tpre-edge} {period} 2)
+vtrk1  trk1  0     pulse(0 {vdd} {open3+tpre} {edge} {edge} {cut-open3-tpre-edge} {period} 1)
+vhld   hld   hld1  pulse({vdd} 0 {open1+tpre} {edge} {edge} {track-tpre+gap} {period} 2)
+vhld1  hld1  0     pulse(0 {-vdd} {open3+tpre} {edge} {edge} {cut-open3-tpre+gap} {period} 1)
+vhldd  hldd  hldd1 pulse({vdd} 0 {open1+tpre} {edge} {edge} {track-tpre+gap+delay} {period} 2)
+vhldd1 hldd1 0     pulse(0 {-vdd} {open3+tpre} {edge} {edge} {cut-open3-tpre+gap+delay} {period} 1)
 
 X1    vin vout pre trk hld hldd pd vdd vss bootstrap_switch
 Cload vout 0 4p

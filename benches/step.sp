@@ -3,8 +3,9 @@ bootstrap switch input step transient
 * step.sp    track after an input step in hold
 * ------------------------------------------------------------------------------
 * make copies this deck into a run folder with cell.spice, the cell under test,
-* and case.sp, which sets vfrom, vto, cload and tpre and places the cell as X1.
-* The corner lines below are swapped as in the boost transient.
+* and case.sp, which sets vfrom, vto, cload and tpre, places the cell as X1 and
+* starts its p-well where that variant holds it. The corner lines below are
+* swapped as in the boost transient.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -50,7 +51,7 @@ vin   vin  0 pwl(0 {vfrom} {first+track+period/4} {vfrom} {first+track+period/4+
 Cload vout 0 {cload}
 
 * Cboot starts empty and the held output at the first track's input.
-.ic v(x1.top)=0 v(x1.bot)=0 v(vout)={vfrom} v(x1.pwsw)={vfrom} v(x1.gate)=0 v(x1.casc)=0
+.ic v(x1.top)=0 v(x1.bot)=0 v(vout)={vfrom} v(x1.gate)=0 v(x1.casc)=0
 
 * ------------------------------------------------------------------------------
 * Run and figures

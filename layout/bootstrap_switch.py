@@ -164,9 +164,10 @@ class Region:
             else:
                 nets, flip = strips(token, net)
                 self.mos[token] = canvas.mos(devices[token], cursor, top - height, flip)
-                self.connect(token, nets)
-                if token in spec.get("shield", {}):
-                    self.shield(token, below[spec["shield"][token]])
+                shield = spec.get("shield", {}).get(token)
+                self.connect(token, nets, shielded=shield is not None)
+                if shield:
+                    self.shield(token, below[shield])
             cursor += width + gap
 
         # Rails as shields
@@ -197,12 +198,11 @@ class Region:
         else:
             canvas.rect("thickgateox", Box(first - 0.27, floor - 0.52, last + 0.27, top + 0.52))
 
-    def connect(self, token, nets):
+    def connect(self, token, nets, shielded):
         """The strips and the gate of a transistor to their tracks."""
         mos   = self.mos[token]
         gate  = canvas.gate_contact(mos)
         entry = gate.cx
-        shielded = token in self.spec.get("shield", {})
         for strip, net in zip(mos.strips, nets):
             if net in self.below:
                 # A shield's stub passes the via of a strip that drops, so the via moves

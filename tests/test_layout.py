@@ -193,7 +193,7 @@ def test_vin_screened_from_quiet_nets(tmp_path):
 
 
 def test_short_isolbox_refused(tmp_path):
-    schematic = resized(tmp_path, "bootstrap_switch", [(r"l=9\.5u w=8\.5u", "l=8u w=8u")])
+    schematic = resized(tmp_path, "bootstrap_switch", [(r"^(XD1 .* )l=\S+ w=\S+", r"\1l=8u w=8u")])
     done = generate("bootstrap_switch", schematic, tmp_path / "short.gds")
     assert done.returncode != 0
     assert "D1 needs at least" in done.stdout + done.stderr

@@ -60,6 +60,23 @@ def pulse(base, top, start, width, edge=0.01, end=20):
     return [(0, base), (start, base), (start + edge, top), (start + edge + width, top),
             (start + 2 * edge + width, base), (end, base)]
 
+def grounded(**gates):
+    """Traces of one or two NMOS with drain, source and bulk at 0 V."""
+    return {"d": flat(0), "s": flat(0), "b": flat(0), **gates}
+
+
+def on_case(*arguments, waves=CASES / "waves.txt", pdk_root=PDK_ROOT):
+    """The checker's main on the case bench, as the command line would call it."""
+    return main([str(CASES / "bench.sp"), str(waves), "--pdk-root", str(pdk_root), *arguments])
+
+
+def cli(*arguments):
+    result = subprocess.run([sys.executable, "-m", "brosize.terminal_pairs", str(CASES / "bench.sp"),
+                             str(CASES / "waves.txt"), "--top", "X1", "--pdk-root", str(PDK_ROOT),
+                             *arguments], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
 
 def write_pdf(path, pieces):
     """One page whose text is drawn piece by piece through a ToUnicode map."""
@@ -174,8 +191,7 @@ def test_garbled_number_fails(tmp_path):
     (tmp_path / "waves.txt").write_text(text)
     with pytest.raises(WaveformError, match="garbled number"):
         read_wrdata(tmp_path / "waves.txt")
-    code = main([str(CASES / "bench.sp"), str(tmp_path / "waves.txt"), "--pdk-root", str(PDK_ROOT)])
-    assert code != 0
+    assert on_case(waves=tmp_path / "waves.txt") != 0
 
 
 def test_missing_node_fails(tmp_path):
@@ -254,11 +270,7 @@ def read_part(path, net, end):
 
 
 def test_cli_prints_the_figures(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "brosize.terminal_pairs", str(CASES / "bench.sp"),
-                             str(CASES / "waves.txt"), "--top", "X1", "--pdk-root", str(PDK_ROOT)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
+    lines = cli().splitlines()
     assert lines[:3] == ["margin_mv            =   -400.000",
                          "peak_margin_mv       =   -600.000",
                          "model_card_margin_mv =  -1100.000"]
@@ -267,8 +279,7 @@ def test_cli_prints_the_figures(tmp_path):
 
 @pytest.mark.parametrize("width, counts", [(0.9, False), (1.1, True), (0.99, False), (1.01, True)])
 def test_only_excursions_longer_than_one_ns_count(tmp_path, width, counts):
-    report = run(tmp_path, NMOS, {"d": flat(0), "g": pulse(0, 3.5, 5, width), "s": flat(0),
-                                  "b": flat(0)})
+    report = run(tmp_path, NMOS, grounded(g=pulse(0, 3.5, 5, width)))
     assert (report.margin_mv < 0) == counts
     assert bool(report.long_runs) == counts
     assert report.peak_margin_mv == pytest.approx(-200)
@@ -277,8 +288,7 @@ def test_only_excursions_longer_than_one_ns_count(tmp_path, width, counts):
 
 
 def test_pair_at_exactly_the_limit_is_within(tmp_path):
-    report = run(tmp_path, NMOS, {"d": flat(0), "g": pulse(0, 3.3, 5, 5), "s": flat(0),
-                                  "b": flat(0)})
+    report = run(tmp_path, NMOS, grounded(g=pulse(0, 3.3, 5, 5)))
     assert report.margin_mv == 0
     assert report.peak_margin_mv == 0
     assert report.long_runs == []
@@ -286,8 +296,7 @@ def test_pair_at_exactly_the_limit_is_within(tmp_path):
 
 
 def test_pair_just_past_the_limit_for_two_ns_is_beyond(tmp_path):
-    report = run(tmp_path, NMOS, {"d": flat(0), "g": pulse(0, 3.301, 5, 2), "s": flat(0),
-                                  "b": flat(0)})
+    report = run(tmp_path, NMOS, grounded(g=pulse(0, 3.301, 5, 2)))
     assert report.margin_mv == pytest.approx(-1.0)
     assert {(r.device, r.pair) for r, _ in report.long_runs} == {("xm1", "gs"), ("xm1", "gd"),
                                                                  ("xm1", "gb")}
@@ -332,7 +341,7 @@ def test_longer_excursion_wins_in_both_orders(tmp_path, order):
     # a 1.5 ns excursion to 3.5 V and a 0.5 ns one to 4.5 V
     long_start, short_start = (3, 10) if order == "long_first" else (10, 3)
     gate = merge(pulse(0, 3.5, long_start, 1.5), pulse(0, 4.5, short_start, 0.5)[1:-1])
-    report = run(tmp_path, NMOS, {"d": flat(0), "g": gate, "s": flat(0), "b": flat(0)})
+    report = run(tmp_path, NMOS, grounded(g=gate))
     assert report.margin_mv == pytest.approx(-200)
     assert report.peak_margin_mv == pytest.approx(-1200)
     assert report.worst_sustained.sustained_time == pytest.approx((long_start + 0.01) * NS)
@@ -403,8 +412,7 @@ HOLD      = [Phase("hold", 10 * NS, 20 * NS)]
 
 
 def test_tail_hidden_behind_a_larger_one_shows_in_its_phase(tmp_path):
-    traces = {"d": flat(0), "s": flat(0), "b": flat(0),
-              "g1": pulse(0, 3.6, 3, 3), "g2": pulse(0, 3.2, 12, 2)}
+    traces = grounded(g1=pulse(0, 3.6, 3, 3), g2=pulse(0, 3.2, 12, 2))
     report = run(tmp_path, TWO_GATES, traces, SPLIT)
     assert (report.worst_sustained.device, report.margin_mv) == ("xma", pytest.approx(-300))
     sample, hold = report.phases
@@ -418,7 +426,7 @@ def test_tail_hidden_behind_a_larger_one_shows_in_its_phase(tmp_path):
 def test_worse_tail_in_a_phase_is_picked_in_both_orders(tmp_path, order):
     high, low = (3.2, 3.1) if order == "a_worse" else (3.1, 3.2)
     gate = merge(pulse(0, 4.0, 2, 3), pulse(0, high, 12, 2)[1:-1])
-    traces = {"d": flat(0), "s": flat(0), "b": flat(0), "g1": gate, "g2": pulse(0, low, 13, 2)}
+    traces = grounded(g1=gate, g2=pulse(0, low, 13, 2))
     report = run(tmp_path, TWO_GATES, traces, HOLD)
     assert report.margin_mv == pytest.approx(-700)
     worst = report.phases[0]
@@ -428,8 +436,7 @@ def test_worse_tail_in_a_phase_is_picked_in_both_orders(tmp_path, order):
 
 @pytest.mark.parametrize("top, margin", [(3.301, -1.0), (3.3, 0.0)])
 def test_phase_just_past_and_at_the_limit(tmp_path, top, margin):
-    report = run(tmp_path, NMOS, {"d": flat(0), "g": pulse(0, top, 12, 2), "s": flat(0),
-                                  "b": flat(0)}, HOLD)
+    report = run(tmp_path, NMOS, grounded(g=pulse(0, top, 12, 2)), HOLD)
     assert report.phases[0].margin_mv == pytest.approx(margin, abs=1e-9)
     assert (report.phases[0].margin_mv < 0) == (top > 3.3)
 
@@ -440,8 +447,7 @@ def test_phase_clips_a_straddling_excursion(tmp_path, start, end, when):
     # only hold a window that starts halfway up the rising edge, at 1.8 V, and
     # a phase that starts 0.5 ns before the falling edge mirrors it.
     gate = [(0, 0), (5, 0), (6, 3.6), (8, 3.6), (9, 0), (20, 0)]
-    report = run(tmp_path, NMOS, {"d": flat(0), "g": gate, "s": flat(0), "b": flat(0)},
-                 [Phase("edge", start * NS, end * NS)])
+    report = run(tmp_path, NMOS, grounded(g=gate), [Phase("edge", start * NS, end * NS)])
     assert report.worst_sustained.sustained == pytest.approx(3.6)
     edge = report.phases[0]
     assert (edge.device, edge.pair, edge.level) == ("xm1", "gs", pytest.approx(1.8))
@@ -477,8 +483,7 @@ def test_clipped_level_matches_brute_force():
     ("--phase hold 0 4ns", "'4ns' is not a plain decimal number"),
 ])
 def test_bad_phase_fails(capsys, arguments, message):
-    code = main([str(CASES / "bench.sp"), str(CASES / "waves.txt"), "--pdk-root", str(PDK_ROOT)]
-                + arguments.split())
+    code = on_case(*arguments.split())
     error = capsys.readouterr().err
     assert code == 2
     assert message in error and error.count("\n") == 1
@@ -486,18 +491,9 @@ def test_bad_phase_fails(capsys, arguments, message):
 
 def test_phase_of_exactly_one_window_and_the_whole_trace_passes(capsys):
     # 4 to 5 ns comes out an ulp short of 1 ns once in seconds
-    code = main([str(CASES / "bench.sp"), str(CASES / "waves.txt"), "--pdk-root", str(PDK_ROOT),
-                 "--phase", "one", "4", "5", "--phase", "whole", "0", "12"])
+    code = on_case("--phase", "one", "4", "5", "--phase", "whole", "0", "12")
     assert code == 0, capsys.readouterr().err
     assert "margin_whole_mv      =   -400.000" in capsys.readouterr().out.splitlines()
-
-
-def cli(*arguments):
-    result = subprocess.run([sys.executable, "-m", "brosize.terminal_pairs", str(CASES / "bench.sp"),
-                             str(CASES / "waves.txt"), "--top", "X1", "--pdk-root", str(PDK_ROOT),
-                             *arguments], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return result.stdout
 
 
 def test_cli_prints_phase_margins_in_order():
@@ -578,4 +574,4 @@ def test_garbled_model_card_fails(tmp_path, old, new, message):
 def test_missing_kit_fails(tmp_path):
     with pytest.raises(InputError, match="no kit model folder"):
         KitLimits.from_kit(tmp_path)
-    assert main([str(CASES / "bench.sp"), str(CASES / "waves.txt"), "--pdk-root", str(tmp_path)]) != 0
+    assert on_case(pdk_root=tmp_path) != 0
