@@ -6,17 +6,13 @@ from pathlib import Path
 import argparse
 import json
 import os
-import subprocess
-import sys
 
 import pytest
 
-from brosize import cli, engine
+from brosize import cli
+from brosize.engine import DESIGN
 
-ROOT    = Path(__file__).resolve().parents[1]
-CASES   = Path(__file__).parent / "cases" / "cli"
-DESIGN  = ROOT / "design"
-PERIOD  = 500e-9
+CASES = Path(__file__).parent / "cases" / "cli"
 
 FLAGS = ["--resolution", "--input-range", "--sampling-cap", "--sample-rate", "--track-window",
          "--input-frequency", "--jitter", "--supply", "--corner", "--ron-fraction", "--max-loss",
@@ -53,10 +49,6 @@ def rejected(capsys, *flags):
     return capsys.readouterr().err
 
 
-def subprocess_environment():
-    return dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
-
-
 # ------------------------------------------------------------------------------
 # Help
 # ------------------------------------------------------------------------------
@@ -77,10 +69,8 @@ def test_help_lists_no_other_flag():
     assert options == set(FLAGS) | {"-h", "--help"}
 
 
-def test_console_script_help():
-    script = Path(sys.executable).parent / "brosize"
-    result = subprocess.run([str(script), "size", "--help"], capture_output=True, text=True, timeout=60,
-                            env=subprocess_environment())
+def test_console_script_help(run_brosize):
+    result = run_brosize("size", "--help", timeout=60)
     assert result.returncode == 0, result.stderr
     assert "--sampling-cap" in result.stdout
 
@@ -163,31 +153,6 @@ def test_out_of_range_input_is_refused(tmp_path, capsys, flags, message):
     assert message in refused(tmp_path, capsys, *flags)
 
 
-@pytest.mark.parametrize("changes", [
-    {"resolution": 4},
-    {"resolution": 20},
-    {"track_window": PERIOD * (1 - 1e-9)},
-    {"track_window": 499e-9},
-    {"input_low": 0.0},
-    {"ron_fraction": 0.55},
-    {"ron_fraction": 0.75},
-    {"max_loss": 0.4999},
-    {"sfdr_target": 20.0},
-    {"sfdr_target": 160.0},
-])
-def test_input_at_its_limit_passes_the_check(changes):
-    engine.Specification(**changes).check()
-
-
-def test_window_equal_to_the_period_fails_the_check():
-    with pytest.raises(engine.SizingError, match="not shorter than"):
-        engine.Specification(track_window=PERIOD).check()
-
-
-def test_default_point_passes_the_check():
-    engine.Specification().check()
-
-
 # ------------------------------------------------------------------------------
 # Garbled numbers
 # ------------------------------------------------------------------------------
@@ -206,11 +171,9 @@ def test_garbled_argument_is_rejected(capsys, flags, message):
     assert "error:" in error and message in error, error
 
 
-def test_console_script_exit_status(tmp_path):
-    script = Path(sys.executable).parent / "brosize"
+def test_console_script_exit_status(tmp_path, run_brosize):
     output = tmp_path / "sampler.json"
-    result = subprocess.run([str(script), "size", "--resolution", "21", "--output", str(output)],
-                            capture_output=True, text=True, timeout=60, env=subprocess_environment())
+    result = run_brosize("size", "--resolution", "21", "--output", str(output), timeout=60)
     assert result.returncode == 2
     assert result.stderr.startswith("brosize: error: resolution 21 bits"), result.stderr
     assert not output.exists()
@@ -231,17 +194,15 @@ def test_truncated_device_table(tmp_path, capsys):
     assert "devices_truncated.json is garbled" in error
 
 
-def test_device_table_lacking_a_figure(tmp_path, capsys):
+def test_device_table_lacking_a_figure(tmp_path, capsys, devices_file):
     table = json.loads((DESIGN / "devices.json").read_text())
     del table["corners"]["ss_hot"]["pmos"]["vth_v"]
-    path = tmp_path / "devices.json"
-    path.write_text(json.dumps(table))
+    path = devices_file(table)
     assert "ss_hot pmos lacks vth_v" in refused(tmp_path, capsys, "--devices", str(path))
 
 
-def test_device_table_of_the_wrong_shape(tmp_path, capsys):
-    path = tmp_path / "devices.json"
-    path.write_text("[1, 2, 3]\n")
+def test_device_table_of_the_wrong_shape(tmp_path, capsys, devices_file):
+    path = devices_file([1, 2, 3])
     assert "device table" in refused(tmp_path, capsys, "--devices", str(path))
 
 
@@ -273,11 +234,9 @@ def test_missing_wiring_table(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 
 
-def test_module_writes_json_to_standard_output(tmp_path):
+def test_module_writes_json_to_standard_output(tmp_path, run_brosize):
     flags = ["--corner", "tt", "--corner", "ss_hot", "--jitter", "2ps"]
-    result = subprocess.run([sys.executable, "-m", "brosize", "size", *flags, "--output", "-"],
-                            cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                            env=subprocess_environment())
+    result = run_brosize("size", *flags, "--output", "-", module=True, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     record = json.loads(result.stdout)
     assert record["specification"]["corners"] == ["tt", "ss_hot"]

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
+import copy
 import json
 
 import numpy as np
@@ -10,21 +11,30 @@ import pytest
 
 from brosize import compare, engine
 from brosize.compare import (CompareError, Figure, Ratio, Schedule, Within, boost_figures, cell_netlist,
-                             corner_deck, crossing, read_table, run_deck, wiring_netlist)
+                             corner_deck, crossing, wiring_netlist)
 
 ROOT   = Path(__file__).resolve().parents[1]
-CASES  = ROOT / "tests" / "cases" / "compare"
 SIZING = ROOT / "design" / "sampler.json"
+RECORD = json.loads(SIZING.read_text())
+CELL   = engine.Cell.read(engine.DESIGN / "cell.toml")
 TT     = {"process": "tt", "temp": 27.0, "cap": "typ"}
 SS_HOT = {"process": "ss", "temp": 85.0, "cap": "wcs"}
+JOBS   = 2
 
 # ------------------------------------------------------------------------------
 # Full comparison
 # ------------------------------------------------------------------------------
 
 
-def test_committed_sizing_agrees_with_ngspice(tmp_path, capsys):
-    code = compare.main(["--sizing", str(SIZING), "--run-dir", str(tmp_path), "--jobs", "2"])
+@pytest.fixture(scope="module")
+def compared(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("compare")
+    return folder, compare.compare(SIZING, folder, corners=compare.DEFAULT_CORNERS, jobs=JOBS)
+
+
+def test_committed_sizing_agrees_with_ngspice(compared, capsys):
+    folder, figures = compared
+    code = compare.report(figures)
     output = capsys.readouterr().out
     lines = output.splitlines()
     rows = lines[1:-1]
@@ -34,23 +44,24 @@ def test_committed_sizing_agrees_with_ngspice(tmp_path, capsys):
     assert sum(row.endswith("INFO") for row in rows) == 2 * len(compare.DEFAULT_CORNERS)
     for design in ("sizing", "unwired"):
         for corner in compare.DEFAULT_CORNERS:
-            assert (tmp_path / f"{design}-{corner}-boost" / "waves.txt").is_file()
-            assert (tmp_path / f"{design}-{corner}-ron" / "ron.txt").is_file()
+            assert (folder / f"{design}-{corner}-boost" / "waves.txt").is_file()
+            assert (folder / f"{design}-{corner}-ron" / "ron.txt").is_file()
 
 
 @pytest.mark.xfail(strict=True, reason="known miss of the engine, not waived: its turn-off model puts the "
                                        "3.0 V instant after the 0.3 V one with the extracted wiring, and "
                                        "ngspice puts it before (design notes 7.7)")
-def test_turn_off_spread_has_the_sign_of_ngspice(tmp_path):
-    figures = compare.compare(SIZING, tmp_path, corners=["tt"], jobs=2)
-    spread, = [figure for figure in figures if figure.name == "turn_off_spread" and figure.design == "sizing"]
+def test_turn_off_spread_has_the_sign_of_ngspice(compared):
+    _, figures = compared
+    spread, = [figure for figure in figures
+               if figure.name == "turn_off_spread" and figure.design == "sizing" and figure.corner == "tt"]
     assert spread.ngspice is not None
     assert np.sign(spread.engine) == np.sign(spread.ngspice), (spread.engine, spread.ngspice)
 
 
 def test_missing_ngspice_fails_every_figure(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    code = compare.main(["--run-dir", str(tmp_path / "runs"), "--corners", "tt", "--jobs", "2"])
+    code = compare.main(["--run-dir", str(tmp_path / "runs"), "--corners", "tt", "--jobs", str(JOBS)])
     rows = capsys.readouterr().out.splitlines()[1:-1]
     assert code == 1
     assert rows and all(row.endswith("FAIL") and "not on PATH" in row for row in rows)
@@ -118,38 +129,12 @@ def test_verdicts():
 # ------------------------------------------------------------------------------
 
 
-def test_ron_table_reads():
-    table = read_table(CASES / "ron.txt", compare.RON_COLUMNS, rows=1)
-    assert table["ron_mid"][0] == pytest.approx(2640.692872)
-
-
-def test_missing_table_fails(tmp_path):
-    with pytest.raises(CompareError, match="missing"):
-        read_table(tmp_path / "waves.txt", compare.WAVE_COLUMNS)
-
-
-@pytest.mark.parametrize("edit", [
-    lambda text: text.replace("2.640692872e+03", "2.64O692872e+03"),
-    lambda text: text.replace("2.640692872e+03", "nan"),
-    lambda text: text.replace("ron_mid", "ron_middle"),
-    lambda text: text.replace("  2.670037158e+03", ""),
-    lambda text: text + text.splitlines()[1] + "\n",
-    lambda text: text.splitlines()[0] + "\n",
-    lambda text: "",
-])
-def test_garbled_table_fails(tmp_path, edit):
-    path = tmp_path / "ron.txt"
-    path.write_text(edit((CASES / "ron.txt").read_text()))
-    with pytest.raises(CompareError):
-        read_table(path, compare.RON_COLUMNS, rows=1)
-
-
 def test_garbled_sizing_fails(tmp_path):
     path = tmp_path / "sampler.json"
     path.write_text('{"corners": {"tt": ')
     with pytest.raises(CompareError, match="garbled"):
         compare.read_sizing(path)
-    record = json.loads(SIZING.read_text())
+    record = copy.deepcopy(RECORD)
     del record["specification"]["hold_edge_s"]
     with pytest.raises(CompareError, match="hold_edge_s"):
         compare.specification(record)
@@ -161,11 +146,12 @@ def test_garbled_sizing_fails(tmp_path):
 # Measurements
 # ------------------------------------------------------------------------------
 
-SCHEDULE = Schedule(500e-9, 250e-9, 40e-9, 0.2e-9)
-VDD      = 3.3
-ERROR    = 659.18e-6
-FALL     = 1e-9
-INPUTS   = (0.3, 1.65, 3.0)
+SCHEDULE  = Schedule(500e-9, 250e-9, 40e-9, 0.2e-9)
+VDD       = 3.3
+ERROR     = 659.18e-6
+FALL      = 1e-9
+INPUTS    = (0.3, 1.65, 3.0)
+THRESHOLD = 0.67
 
 
 def waves(vgs=(3.06, 3.0, 2.94), fall=(True, True, True), full=VDD, recharge=40e-9):
@@ -195,44 +181,40 @@ def waves(vgs=(3.06, 3.0, 2.94), fall=(True, True, True), full=VDD, recharge=40e
             "v(x1.bot)": trace(bottom), "v(hld)": trace(hld), "v(trk)": trace(trk)}
 
 
+def measure(table, schedule=SCHEDULE):
+    return boost_figures(table, schedule, THRESHOLD, VDD, ERROR)
+
+
 def test_boost_figures_of_ideal_waves():
-    vgs, threshold = (3.06, 3.0, 2.94), 0.67
-    figures = boost_figures(waves(vgs), SCHEDULE, threshold, VDD, ERROR)
+    vgs = (3.06, 3.0, 2.94)
+    figures = measure(waves(vgs))
     assert figures["vgs"] == pytest.approx(vgs, abs=1e-9)
     assert figures["cb"] == pytest.approx([VDD] * 3, abs=1e-9)
     assert figures["loss"][1] == pytest.approx(1 - 3.0 / VDD, abs=1e-9)
-    expected = [(value - threshold) / (vin + value) * FALL for vin, value in zip(INPUTS, vgs)]
+    expected = [(value - THRESHOLD) / (vin + value) * FALL for vin, value in zip(INPUTS, vgs)]
     assert figures["turn_off"] == pytest.approx(expected, abs=1e-15)
     assert figures["recharge"] == pytest.approx(40e-9 * (1 - ERROR / VDD), abs=1e-15)
 
 
 def test_turn_off_without_a_fall_is_missing():
     with pytest.raises(CompareError, match="never passes"):
-        boost_figures(waves(fall=(True, True, False)), SCHEDULE, 0.67, VDD, ERROR)
+        measure(waves(fall=(True, True, False)))
 
 
 def test_gate_below_threshold_at_the_hold_edge_is_undecided():
     with pytest.raises(CompareError, match="already past"):
-        boost_figures(waves(vgs=(0.5, 3.0, 2.94)), SCHEDULE, 0.67, VDD, ERROR)
+        measure(waves(vgs=(0.5, 3.0, 2.94)))
 
 
 def test_recharge_short_of_one_lsb_is_missing():
     with pytest.raises(CompareError, match="never passes"):
-        boost_figures(waves(full=VDD - 2 * ERROR), SCHEDULE, 0.67, VDD, ERROR)
+        measure(waves(full=VDD - 2 * ERROR))
 
 
 def test_phases_off_the_schedule_fail():
     late = Schedule(500e-9, 250e-9, 45e-9, 0.2e-9)
     with pytest.raises(CompareError, match="v\\(trk\\)"):
-        boost_figures(waves(), late, 0.67, VDD, ERROR)
-
-
-def test_time_running_backwards_fails():
-    table = waves()
-    table["time"] = table["time"].copy()
-    table["time"][1000] = table["time"][998]
-    with pytest.raises(CompareError, match="time"):
-        boost_figures(table, SCHEDULE, 0.67, VDD, ERROR)
+        measure(waves(), late)
 
 
 def test_crossing_interpolates_both_ways():
@@ -246,7 +228,7 @@ def test_crossing_interpolates_both_ways():
         compare.sample(time, wave, 3.5)
 
 # ------------------------------------------------------------------------------
-# Netlists and runs
+# Netlists and decks
 # ------------------------------------------------------------------------------
 
 
@@ -260,36 +242,21 @@ def test_corner_lines_swapped():
 
 
 def test_cell_follows_the_sizing_record():
-    cell = engine.Cell.read(engine.DESIGN / "cell.toml")
-    sizes = json.loads(SIZING.read_text())["devices"]
-    sizes = dict(sizes, M1={"w_um": 1.23, "l_um": 0.6, "fingers": 4}, Cb={"w_um": 30.0, "l_um": 30.0})
-    netlist = cell_netlist(cell, sizes)
+    sizes = dict(RECORD["devices"], M1={"w_um": 1.23, "l_um": 0.6, "fingers": 4},
+                 Cb={"w_um": 30.0, "l_um": 30.0})
+    netlist = cell_netlist(CELL, sizes)
     assert "XM1    vout  gate  vin   pwsw  sg13_hv_nmos w=1.23u l=0.6u ng=4" in netlist
     assert "XCb    top   bot   cap_cmim w=30u l=30u" in netlist
     with pytest.raises(CompareError, match="Mpd"):
-        cell_netlist(cell, {name: size for name, size in sizes.items() if name != "Mpd"})
+        cell_netlist(CELL, {name: size for name, size in sizes.items() if name != "Mpd"})
     with pytest.raises(CompareError, match="garbled"):
-        cell_netlist(cell, dict(sizes, Mp={"w_um": "2,0", "l_um": 0.5, "fingers": 1}))
+        cell_netlist(CELL, dict(sizes, Mp={"w_um": "2,0", "l_um": 0.5, "fingers": 1}))
 
 
 def test_wiring_reaches_inner_nets():
-    nets = compare.cell_nets(engine.Cell.read(engine.DESIGN / "cell.toml"))
+    nets = CELL.nets
     text = wiring_netlist({("gate", "vss"): 3.9345e-15, ("bot", "top"): 2.4178e-15}, nets)
     assert "x1.bot   x1.top   2.4178f" in text and "x1.gate  vss      3.9345f" in text
     with pytest.raises(CompareError, match="shield"):
         wiring_netlist({("gate", "shield"): 1e-15}, nets)
 
-
-def test_missing_ngspice_is_an_error(tmp_path):
-    with pytest.raises(CompareError, match="not on PATH"):
-        run_deck(tmp_path / "run", ROOT / "benches" / "compare_ron.sp", TT, {"case.sp": ""},
-                 "/opt/pdk", "ngspice-that-is-not-installed")
-
-
-def test_ngspice_error_fails_the_run(tmp_path):
-    template = tmp_path / "bad.sp"
-    template.write_text("bad deck\n.lib cornerMOShv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.temp 27\n"
-                        "XM1 d g 0 0 no_such_model w=1u l=1u\nvd d 0 1\nvg g 0 1\n"
-                        ".control\nset num_threads=1\nop\n.endc\n.end\n")
-    with pytest.raises(CompareError, match="error|exited"):
-        run_deck(tmp_path / "run", template, TT, {}, "/opt/pdk", "ngspice")

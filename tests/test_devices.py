@@ -13,12 +13,13 @@ import pytest
 
 from brosize import devices
 from brosize.devices import CharacterisationError
+from brosize.ngspice import KIT
 
 ROOT      = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "design" / "devices.json"
 LIMITS    = ROOT / "signoff" / "sampler.limits.toml"
 PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS    = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS    = PDK_ROOT / KIT / "libs.tech" / "ngspice" / "models"
 TOLERANCE = 1e-4
 JOBS      = 2
 
@@ -70,6 +71,12 @@ def mismatches(ours, theirs, where="table"):
 
 def write(path, header, rows):
     path.write_text(" ".join(header) + "\n" + "".join(" ".join(row) + "\n" for row in rows))
+    return path
+
+
+def limits_file(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
     return path
 
 
@@ -125,6 +132,12 @@ def test_mismatch_walk_refuses_another_structure():
         list(mismatches({"a": float("nan")}, {"a": 1.0}))
 
 
+def test_rounding_keeps_five_significant_digits():
+    assert devices.rounded([[1234.5678, -0.0], [1.234567e-15, 99999.5]]) == [[1234.6, -0.0], [1.2346e-15, 1e5]]
+    value = devices.rounded(np.float64(2.718281828))
+    assert value == 2.7183 and type(value) is float
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -165,11 +178,11 @@ def test_corner_library_is_in_the_kit(library, section):
 # ------------------------------------------------------------------------------
 
 
-# The reader itself is tested in tests/test_compare.py, which shares it.
+# The reader itself is tested in tests/test_ngspice.py.
 
 def test_read_vectors_gives_rows_per_vector(tmp_path):
-    names = devices.vectors("nmos")["leak"]
-    write(tmp_path / "leak.txt", ["v-sweep"] + names, [["0", "1.5", "2e-3"], ["0.3", "3.5", "-4e-3"]])
+    rows = [["0", "1.5", "2e-3"], ["0.3", "3.5", "-4e-3"]]
+    write(tmp_path / "leak.txt", devices.vectors("nmos")["leak"], rows)
     table = devices.read_vectors(tmp_path, "nmos", "leak", 2)
     assert np.array_equal(table, [[1.5, 3.5], [2e-3, -4e-3]])
 
@@ -180,15 +193,14 @@ def test_read_vectors_of_a_missing_table(tmp_path):
 
 
 def test_read_vectors_of_another_device(tmp_path):
-    write(tmp_path / "leak.txt", ["v-sweep"] + devices.vectors("pmos")["leak"], [["0", "1", "2"]])
+    write(tmp_path / "leak.txt", devices.vectors("pmos")["leak"], [["0", "1", "2"]])
     with pytest.raises(CharacterisationError, match="header"):
         devices.read_vectors(tmp_path, "nmos", "leak", 1)
 
 
 @pytest.mark.parametrize("rows", [1, 3])
 def test_read_vectors_of_the_wrong_length(tmp_path, rows):
-    names = devices.vectors("nmos")["leak"]
-    write(tmp_path / "leak.txt", ["v-sweep"] + names, [["0", "1", "2"], ["1", "3", "4"]])
+    write(tmp_path / "leak.txt", devices.vectors("nmos")["leak"], [["0", "1", "2"], ["1", "3", "4"]])
     with pytest.raises(CharacterisationError, match="expected"):
         devices.read_vectors(tmp_path, "nmos", "leak", rows)
 
@@ -207,25 +219,21 @@ def test_read_corners_of_the_locked_file():
 
 @pytest.mark.parametrize("process, cap", [("nokit", "typ"), ("tt", "nokit")])
 def test_read_corners_refuses_an_unknown_model_set(tmp_path, process, cap):
-    path = tmp_path / "limits.toml"
-    path.write_text(ONE_CORNER.format(process=process, cap=cap))
+    path = limits_file(tmp_path, ONE_CORNER.format(process=process, cap=cap))
     with pytest.raises(CharacterisationError, match="unknown model set"):
         devices.read_corners(path)
 
 
 def test_read_corners_refuses_a_corner_without_a_temperature(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text(ONE_CORNER.format(process="tt", cap="typ").replace("temp    = 27\n", ""))
+    path = limits_file(tmp_path, ONE_CORNER.format(process="tt", cap="typ").replace("temp    = 27\n", ""))
     with pytest.raises(CharacterisationError, match="without 'temp'"):
         devices.read_corners(path)
 
 
-@pytest.mark.parametrize("text", ['kit = "ihp-sg13g2"\n', "[[corner]\nname = 'tt'\n"])
+@pytest.mark.parametrize("text", [f'kit = "{KIT}"\n', "[[corner]\nname = 'tt'\n"])
 def test_read_corners_refuses_a_file_without_corners(tmp_path, text):
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
     with pytest.raises(CharacterisationError):
-        devices.read_corners(path)
+        devices.read_corners(limits_file(tmp_path, text))
 
 
 def test_read_corners_of_a_missing_file(tmp_path):
@@ -260,16 +268,8 @@ def test_run_without_the_kit(tmp_path):
         devices.characterise(tmp_path / "devices.json", tmp_path / "run", tmp_path / "nokit", jobs=1)
 
 
-def test_run_of_a_deck_that_ngspice_refuses(tmp_path):
-    deck = "broken deck\nXq d g s b nokit_model w=1u l=1u\nvd d 0 dc 1\n.op\n.end\n"
-    with pytest.raises(CharacterisationError, match="ngspice (exited|reported)"):
-        devices.run_deck(tmp_path / "run", deck, PDK_ROOT)
-    assert (tmp_path / "run" / "run.log").is_file()
-
-
 def test_command_reports_a_bad_limits_file(tmp_path, capsys):
-    limits = tmp_path / "limits.toml"
-    limits.write_text(ONE_CORNER.format(process="nokit", cap="typ"))
+    limits = limits_file(tmp_path, ONE_CORNER.format(process="nokit", cap="typ"))
     status = devices.main(["--limits", str(limits), "--output", str(tmp_path / "devices.json"),
                            "--run-dir", str(tmp_path / "run"), "--jobs", "1"])
     assert status == 2

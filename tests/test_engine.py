@@ -2,6 +2,7 @@
 # test_engine.py    unit tests of the sizing engine
 # ------------------------------------------------------------------------------
 
+import copy
 import json
 import math
 
@@ -9,9 +10,9 @@ import numpy as np
 import pytest
 
 from brosize import formulas
-from brosize.engine import (DESIGN, FINGER_GRID, MIN_FINGER, RECORD_POINTS, ROOT, Cell, DeviceTable,
-                            SizingError, Sizer, Specification, boosted_vgs, chain_current,
-                            harmonic_level, incremental_capacitance, linearity)
+from brosize.engine import (DESIGN, FINGER_GRID, INPUT_POINTS, MIN_FINGER, RECORD_POINTS, RON_WINDOW, Cell,
+                            DeviceTable, SizingError, Sizer, Specification, boosted_vgs, chain_current,
+                            harmonic_level, incremental_capacitance, linearity, wiring_pairs)
 
 DEVICES   = DESIGN / "devices.json"
 CELL      = DESIGN / "cell.toml"
@@ -50,56 +51,60 @@ def edited(text, old, new):
 PERIOD = 1 / 2e6
 
 REFUSED = [
-    # field              value               message
-    ("resolution",       3,                  "resolution"),
-    ("resolution",       21,                 "resolution"),
-    ("resolution",       12.0,               "whole number"),
-    ("resolution",       True,               "whole number"),
-    ("resolution",       "12",               "whole number"),
-    ("sampling_cap",     0.0,                "sampling capacitance"),
-    ("sampling_cap",     -4e-12,             "sampling capacitance"),
-    ("sampling_cap",     math.nan,           "sampling capacitance"),
-    ("sampling_cap",     "4p",               "sampling capacitance"),
-    ("sample_rate",      0.0,                "sample rate"),
-    ("sample_rate",      -2e6,               "sample rate"),
-    ("track_window",     0.0,                "track window"),
-    ("track_window",     -250e-9,            "track window"),
-    ("track_window",     PERIOD,             "not shorter than"),
-    ("jitter",           0.0,                "jitter"),
-    ("jitter",           -1e-12,             "jitter"),
-    ("pretrack",         0.0,                "pre-track"),
-    ("edges",            -15e-9,             "edge allowance"),
-    ("hold_edge",        0.0,                "hold edge"),
-    ("supply",           0.0,                "supply"),
-    ("supply",           -3.3,               "supply"),
-    ("pretrack",         235e-9,             "leave nothing"),
-    ("input_low",        -0.01,              "low end"),
-    ("input_low",        3.0,                "empty"),
-    ("input_low",        3.1,                "empty"),
-    ("input_frequency",  1e6,                "half the sample rate"),
-    ("ron_fraction",     0.549,              "on-resistance fraction"),
-    ("ron_fraction",     0.751,              "on-resistance fraction"),
-    ("max_loss",         0.0,                "charge-sharing loss"),
-    ("max_loss",         -0.1,               "charge-sharing loss"),
-    ("max_loss",         0.5,                "charge-sharing loss"),
-    ("sfdr_target",      19.99,              "SFDR target"),
-    ("sfdr_target",      160.01,             "SFDR target"),
-    ("sfdr_target",      "78",               "SFDR target"),
+    # field              value                    message
+    ("resolution",       3,                       "resolution"),
+    ("resolution",       21,                      "resolution"),
+    ("resolution",       12.0,                    "whole number"),
+    ("resolution",       True,                    "whole number"),
+    ("resolution",       "12",                    "whole number"),
+    ("sampling_cap",     0.0,                     "sampling capacitance"),
+    ("sampling_cap",     -4e-12,                  "sampling capacitance"),
+    ("sampling_cap",     math.nan,                "sampling capacitance"),
+    ("sampling_cap",     "4p",                    "sampling capacitance"),
+    ("sample_rate",      0.0,                     "sample rate"),
+    ("sample_rate",      -2e6,                    "sample rate"),
+    ("track_window",     0.0,                     "track window"),
+    ("track_window",     -250e-9,                 "track window"),
+    ("track_window",     PERIOD,                  "not shorter than"),
+    ("jitter",           0.0,                     "jitter"),
+    ("jitter",           -1e-12,                  "jitter"),
+    ("pretrack",         0.0,                     "pre-track"),
+    ("edges",            -15e-9,                  "edge allowance"),
+    ("hold_edge",        0.0,                     "hold edge"),
+    ("supply",           0.0,                     "supply"),
+    ("supply",           -3.3,                    "supply"),
+    ("pretrack",         235e-9,                  "leave nothing"),
+    ("input_low",        -0.01,                   "low end"),
+    ("input_low",        3.0,                     "empty"),
+    ("input_low",        3.1,                     "empty"),
+    ("input_frequency",  1e6,                     "half the sample rate"),
+    ("ron_fraction",     RON_WINDOW[0] - 0.001,   "on-resistance fraction"),
+    ("ron_fraction",     RON_WINDOW[1] + 0.001,   "on-resistance fraction"),
+    ("max_loss",         0.0,                     "charge-sharing loss"),
+    ("max_loss",         -0.1,                    "charge-sharing loss"),
+    ("max_loss",         0.5,                     "charge-sharing loss"),
+    ("sfdr_target",      19.99,                   "SFDR target"),
+    ("sfdr_target",      160.01,                  "SFDR target"),
+    ("sfdr_target",      "78",                    "SFDR target"),
 ]
 
 ACCEPTED = [
     ("resolution",       4),
     ("resolution",       20),
     ("track_window",     PERIOD * 0.999),
+    ("track_window",     PERIOD * (1 - 1e-9)),
+    ("track_window",     499e-9),
     ("pretrack",         234.9e-9),
     ("input_low",        0.0),
     ("input_low",        2.99),
     ("input_frequency",  1e6 * 0.999),
-    ("ron_fraction",     0.55),
-    ("ron_fraction",     0.75),
+    ("ron_fraction",     RON_WINDOW[0]),
+    ("ron_fraction",     RON_WINDOW[1]),
     ("max_loss",         0.001),
     ("max_loss",         0.499),
+    ("max_loss",         0.4999),
     ("sfdr_target",      20),
+    ("sfdr_target",      20.0),
     ("sfdr_target",      160.0),
 ]
 
@@ -122,6 +127,14 @@ def test_default_specification_is_valid():
     assert spec.sfdr_target == pytest.approx(6.02 * 12 + 6.0)
 
 
+def test_specification_record_round_trip():
+    spec = Specification(resolution=10, input_low=0.2, input_high=2.8, sampling_cap=1e-12, jitter=2e-12,
+                         supply=3.3, corners=["tt", "ss_hot"], hold_edge=0.3e-9, ron_fraction=0.6)
+    fields = json.loads(json.dumps(spec.record()))
+    assert fields["input_range_v"] == [0.2, 2.8] and fields["resolution_bits"] == 10
+    assert Specification.from_record(fields) == spec
+
+
 # ------------------------------------------------------------------------------
 # Device table
 # ------------------------------------------------------------------------------
@@ -139,25 +152,21 @@ def test_device_table_garbled(tmp_path):
 
 
 @pytest.mark.parametrize("keys", [("tt", "nmos", "cdrain_ff_um"), ("ss_hot", "pmos", "id_a_um"),
-                                  ("ff_cold", "mim", "area_ff_um2"), ("tt", "vdd"), ("tt_hot", "temp"),
-                                  ("tt", "pmos")])
-def test_device_table_corner_lacks_a_key(tmp_path, raw, keys):
-    data = json.loads(json.dumps(raw))
+                                  ("ff_cold", "mim", "area_ff_um2"), ("tt", "mim", "perimeter_ff_um"),
+                                  ("tt", "vdd"), ("tt_hot", "temp"), ("tt", "pmos")])
+def test_device_table_corner_lacks_a_key(raw, devices_file, keys):
+    data = copy.deepcopy(raw)
     entry = data["corners"]
     for key in keys[:-1]:
         entry = entry[key]
     del entry[keys[-1]]
-    path = tmp_path / "devices.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(SizingError, match="lacks"):
-        DeviceTable(path)
+    with pytest.raises(SizingError, match=f"lacks {keys[-1]}"):
+        DeviceTable(devices_file(data))
 
 
-def test_device_table_without_corners(tmp_path, raw):
-    path = tmp_path / "devices.json"
-    path.write_text(json.dumps(dict(raw, corners={})))
+def test_device_table_without_corners(raw, devices_file):
     with pytest.raises(SizingError, match="no corner"):
-        DeviceTable(path)
+        DeviceTable(devices_file(dict(raw, corners={})))
 
 
 def test_unknown_corner(table, cell):
@@ -215,6 +224,24 @@ def test_committed_cell(cell):
     assert cell.switch.name == "M1" and cell.bootstrap.name == "Cb"
     assert cell.boosted == {"gate", "top", "qg", "nwp"}
     assert cell.floating == {"bot", "pg"}
+    assert {"vin", "vout", "gate", "top", "bot", "pwsw", "vss", "vdd"} <= cell.nets <= set(cell.levels)
+
+
+def test_sized_cell_leaves_the_template(cell):
+    sized = cell.sized(1.2, 4, 30.0)
+    assert (sized.switch.width, sized.switch.fingers) == (1.2, 4)
+    assert (sized.bootstrap.width, sized.bootstrap.length) == (30.0, 30.0)
+    assert (cell.switch.width, cell.switch.fingers, cell.bootstrap.width) == (0.7, 2, 24.0)
+    assert sized.state(1, 1.0, 3.3, 4.0) == cell.state(1, 1.0, 3.3, 4.0)
+
+
+def test_gate_wiring_adds_onto_the_table():
+    pairs = wiring_pairs(DESIGN / "wiring.toml", 1e-15)
+    extracted = wiring_pairs(DESIGN / "wiring.toml")
+    assert pairs[("gate", "vss")] == pytest.approx(extracted.get(("gate", "vss"), 0.0) + 1e-15, rel=1e-12)
+    assert wiring_pairs(None, 2e-15) == {("gate", "vss"): 2e-15}
+    with pytest.raises(SizingError, match="gate wiring"):
+        wiring_pairs(None, -1e-15)
 
 
 # ------------------------------------------------------------------------------
@@ -246,18 +273,18 @@ def iv(raw):
     return grid["iv_vgs_v"], grid["iv_vds_v"], raw["corners"]["tt"]["nmos"]["id_a_um"]
 
 
-def test_current_at_a_grid_midpoint(tt, iv):
+def bilinear(iv, row, column, x, y):
+    """Point at fractions x and y of one cell of the current table, and the hand current there."""
     vgs, vds, table = iv
-    hand = (table[6][1] + table[7][1] + table[6][2] + table[7][2]) / 4
-    assert tt.current("nmos", (vgs[6] + vgs[7]) / 2, (vds[1] + vds[2]) / 2) == pytest.approx(hand, rel=1e-9)
+    point = (vgs[row] + x * (vgs[row + 1] - vgs[row]), vds[column] + y * (vds[column + 1] - vds[column]))
+    current = ((1 - x) * (1 - y) * table[row][column] + x * (1 - y) * table[row + 1][column] +
+               (1 - x) * y * table[row][column + 1] + x * y * table[row + 1][column + 1])
+    return point, current
 
 
-def test_current_off_centre(tt, iv):
-    vgs, vds, table = iv
-    x, y = 0.25, 0.75
-    hand = ((1 - x) * (1 - y) * table[6][1] + x * (1 - y) * table[7][1] +
-            (1 - x) * y * table[6][2] + x * y * table[7][2])
-    point = (vgs[6] + x * (vgs[7] - vgs[6]), vds[1] + y * (vds[2] - vds[1]))
+@pytest.mark.parametrize("x, y", [(0.5, 0.5), (0.25, 0.75)])
+def test_current_inside_a_grid_cell(tt, iv, x, y):
+    point, hand = bilinear(iv, 6, 1, x, y)
     assert tt.current("nmos", *point) == pytest.approx(hand, rel=1e-9)
 
 
@@ -292,13 +319,10 @@ def test_harmonic_level_takes_the_largest(second, third):
     assert harmonic_level(record, amplitude) == pytest.approx(-70.0, abs=1e-6)
 
 
-VGS = np.full(28, 3.1)
-
-
 @pytest.fixture(scope="module")
 def swing():
     spec = Specification()
-    inputs = np.linspace(spec.input_low, spec.input_high, 28)
+    inputs = np.linspace(spec.input_low, spec.input_high, INPUT_POINTS)
     centre = (spec.input_low + spec.input_high) / 2
     amplitude = (spec.input_high - spec.input_low) / 2
     return spec, inputs, centre, amplitude
@@ -308,7 +332,7 @@ def test_linear_ron_gives_the_closed_form(swing):
     spec, inputs, centre, amplitude = swing
     base, slope = 3000.0, 0.05
     ron = base * (1 + slope * (inputs - centre))
-    figures = linearity(spec, inputs, VGS, ron, 0 * inputs, 0 * inputs)
+    figures = linearity(spec, inputs, ron, 0 * inputs, 0 * inputs)
     closed = formulas.evaluate("ron_hd2", f_in=spec.input_frequency, C_s=spec.sampling_cap, R_on=base,
                                a_1=slope, A=amplitude)
     assert figures["ron_dbc"] == pytest.approx(closed, abs=0.2)
@@ -319,51 +343,20 @@ def test_linear_delay_gives_the_closed_form(swing):
     spec, inputs, centre, amplitude = swing
     slope = 20e-12
     delay = 2e-9 + slope * (inputs - centre)
-    figures = linearity(spec, inputs, VGS, 0 * inputs, delay, 0 * inputs)
+    figures = linearity(spec, inputs, 0 * inputs, delay, 0 * inputs)
     omega = 2 * math.pi * spec.input_frequency
     assert figures["instant_dbc"] == pytest.approx(20 * math.log10(omega * slope * amplitude / 2), abs=0.2)
 
 
 def test_constant_held_error_gives_no_harmonic(swing):
     spec, inputs, centre, amplitude = swing
-    figures = linearity(spec, inputs, VGS, 0 * inputs, 0 * inputs, np.full_like(inputs, -1e-3))
+    figures = linearity(spec, inputs, 0 * inputs, 0 * inputs, np.full_like(inputs, -1e-3))
     assert figures["charge_dbc"] < -200
 
 
 # ------------------------------------------------------------------------------
 # Boosted VGS
 # ------------------------------------------------------------------------------
-
-# ------------------------------------------------------------------------------
-# Precharge chain
-# ------------------------------------------------------------------------------
-
-def test_chain_of_one_is_the_device(tt):
-    assert chain_current([8.0], tt, 3.3, 1.0) == pytest.approx(8.0 * tt.current("pmos", 3.3, 2.3))
-
-
-def test_chain_of_two_balances_at_the_middle(tt):
-    current = chain_current([8.0, 2.0], tt, 3.3, 0.5)
-    upper = lambda middle: 8.0 * tt.current("pmos", 3.3, 3.3 - middle)
-    lower = lambda middle: 2.0 * tt.current("pmos", middle, middle - 0.5)
-    middle = next(m for m in np.linspace(3.3, 0.5, 28001) if upper(m) >= lower(m))
-    assert current == pytest.approx(lower(middle), rel=2e-3)
-
-
-@pytest.mark.parametrize("widths", [[8.0, 8.0, 2.0], [2.0, 8.0, 8.0]])
-def test_chain_carries_less_than_its_narrowest_device(tt, widths):
-    alone = 2.0 * tt.current("pmos", 3.3, 3.3)
-    assert 0 < chain_current(widths, tt, 3.3, 0.0) < alone
-
-
-def test_chain_against_a_wide_supply_device(tt):
-    wide = chain_current([1e4, 2.0], tt, 3.3, 0.0)
-    assert wide == pytest.approx(2.0 * tt.current("pmos", 3.3, 3.3), rel=1e-2)
-
-
-def test_chain_at_the_supply_carries_nothing(tt):
-    assert chain_current([8.0, 2.0], tt, 3.3, 3.3) == pytest.approx(0.0, abs=1e-12)
-
 
 def test_vgs_falls_with_the_input(cell, tt):
     low, high = boosted_vgs(cell, tt, 0.3), boosted_vgs(cell, tt, 3.0)
@@ -394,6 +387,37 @@ def test_vgs_against_first_order_sharing(cell, tt):
             f"Cb {boot * 1e15:.1f} fF, Cp {parasitic * 1e15:.2f} fF")
     assert vgs == pytest.approx(hand, rel=0.10), note
     assert vgs == pytest.approx(closed, rel=0.10), note
+
+
+# ------------------------------------------------------------------------------
+# Precharge chain
+# ------------------------------------------------------------------------------
+
+def test_chain_of_one_is_the_device(tt):
+    assert chain_current([8.0], tt, 3.3, 1.0) == pytest.approx(8.0 * tt.current("pmos", 3.3, 2.3))
+
+
+def test_chain_of_two_balances_at_the_middle(tt):
+    current = chain_current([8.0, 2.0], tt, 3.3, 0.5)
+    upper = lambda middle: 8.0 * tt.current("pmos", 3.3, 3.3 - middle)
+    lower = lambda middle: 2.0 * tt.current("pmos", middle, middle - 0.5)
+    middle = next(m for m in np.linspace(3.3, 0.5, 28001) if upper(m) >= lower(m))
+    assert current == pytest.approx(lower(middle), rel=2e-3)
+
+
+@pytest.mark.parametrize("widths", [[8.0, 8.0, 2.0], [2.0, 8.0, 8.0]])
+def test_chain_carries_less_than_its_narrowest_device(tt, widths):
+    alone = 2.0 * tt.current("pmos", 3.3, 3.3)
+    assert 0 < chain_current(widths, tt, 3.3, 0.0) < alone
+
+
+def test_chain_against_a_wide_supply_device(tt):
+    wide = chain_current([1e4, 2.0], tt, 3.3, 0.0)
+    assert wide == pytest.approx(2.0 * tt.current("pmos", 3.3, 3.3), rel=1e-2)
+
+
+def test_chain_at_the_supply_carries_nothing(tt):
+    assert chain_current([8.0, 2.0], tt, 3.3, 3.3) == pytest.approx(0.0, abs=1e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -435,9 +459,17 @@ def test_worst_ron_in_either_order(table, cell, names):
     assert (ron, corner, level) == alone
 
 
+def test_input_grid_holds_the_three_levels(sizer):
+    assert len(sizer.inputs) == INPUT_POINTS + 1
+    assert np.all(np.diff(sizer.inputs) > 0)
+    assert np.array_equal(sizer.inputs[sizer.end_index], sizer.ends)
+    assert sizer.ends == pytest.approx([0.3, 1.65, 3.0], abs=1e-12)
+
+
 def test_committed_design_in_its_window():
     switch = json.loads(SAMPLER.read_text())["switch"]
     widths = switch["w_range"]
-    assert 0.55 <= switch["ron_fraction"] <= 0.75
+    assert RON_WINDOW[0] <= switch["ron_fraction"] <= RON_WINDOW[1]
+    assert switch["ron_in_window"] is True
     assert widths["settling_um"] <= switch["w_um"] <= widths["injection_ceiling_um"]
     assert widths["window_um"][0] <= switch["w_um"] <= widths["window_um"][1]

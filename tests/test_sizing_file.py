@@ -15,11 +15,10 @@ import tomllib
 import pytest
 
 from brosize import wiring
+from brosize.engine import DESIGN, ROLES, ROOT
 from brosize.wiring import WiringError
 
-ROOT     = Path(__file__).resolve().parents[1]
 CASES    = Path(__file__).parent / "cases" / "wiring"
-DESIGN   = ROOT / "design"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 XSCHEMRC = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
 FF       = 1e-15
@@ -28,7 +27,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 from schematic import read_subckt  # noqa: E402
 
-KIND = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+KIND     = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+TEMPLATE = tomllib.loads((DESIGN / "cell.toml").read_text())
 
 # Pairs of tests/cases/wiring/extracted.spice. The netlist joins bot and casc
 # twice, once in each order, and has a capacitor from top to top that drops out.
@@ -103,12 +103,9 @@ def xschem_netlist(cell, folder):
 # ------------------------------------------------------------------------------
 
 
-def test_brosize_size_reproduces_the_committed_file(tmp_path):
-    script = Path(sys.executable).parent / "brosize"
+def test_brosize_size_reproduces_the_committed_file(tmp_path, run_brosize):
     output = tmp_path / "sampler.json"
-    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
-    result = subprocess.run([str(script), "size", "--output", str(output)], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    result = run_brosize("size", "--output", str(output), cwd=tmp_path, timeout=300)
     assert result.returncode == 0, result.stderr
     assert f"wrote {output}" in result.stdout
 
@@ -185,26 +182,13 @@ def test_wiring_table_sorts_the_names_of_a_pair(tmp_path):
     '"bot casc" = [1.0]\n',
     '"bot casc" = 1.0\n"bot casc" = 2.0\n',
     '"bot casc" = \n',
+    '"bot casc" = true\n',
+    '"bot casc" = nan\n',
+    '"bot casc" = inf\n',
+    '"bot casc" = 1.0\n"casc bot" = 2.0\n',
+    '"casc bot" = 2.0\n"bot casc" = 1.0\n',
 ])
 def test_wiring_table_with_a_garbled_entry(tmp_path, body):
-    with pytest.raises(WiringError):
-        wiring.read_table(table(tmp_path, body))
-
-
-def test_wiring_table_with_a_truth_value(tmp_path):
-    with pytest.raises(WiringError):
-        wiring.read_table(table(tmp_path, '"bot casc" = true\n'))
-
-
-@pytest.mark.parametrize("value", ["nan", "inf"])
-def test_wiring_table_with_a_value_not_finite(tmp_path, value):
-    with pytest.raises(WiringError):
-        wiring.read_table(table(tmp_path, f'"bot casc" = {value}\n'))
-
-
-@pytest.mark.parametrize("body", ['"bot casc" = 1.0\n"casc bot" = 2.0\n',
-                                  '"casc bot" = 2.0\n"bot casc" = 1.0\n'])
-def test_wiring_table_naming_a_pair_twice(tmp_path, body):
     with pytest.raises(WiringError):
         wiring.read_table(table(tmp_path, body))
 
@@ -261,19 +245,14 @@ def schematic(tmp_path_factory):
     return read_subckt(netlist, "bootstrap_switch")
 
 
-@pytest.fixture(scope="module")
-def template():
-    return tomllib.loads((DESIGN / "cell.toml").read_text())
-
-
-def test_cell_lists_the_transistors_of_the_schematic(schematic, template):
+def test_cell_lists_the_transistors_of_the_schematic(schematic):
     drawn = sorted(name for name, device in schematic.items() if device.model in KIND)
-    assert drawn == sorted(template["transistors"])
+    assert drawn == sorted(TEMPLATE["transistors"])
 
 
-@pytest.mark.parametrize("name", sorted(tomllib.loads((DESIGN / "cell.toml").read_text())["transistors"]))
-def test_cell_transistor_matches_the_schematic(schematic, template, name):
-    kind, drain, gate, source, bulk, width, length, fingers = template["transistors"][name]
+@pytest.mark.parametrize("name", sorted(TEMPLATE["transistors"]))
+def test_cell_transistor_matches_the_schematic(schematic, name):
+    kind, drain, gate, source, bulk, width, length, fingers = TEMPLATE["transistors"][name]
     device = schematic[name]
     assert KIND[device.model] == kind
     assert device.nets == [drain, gate, source, bulk]
@@ -282,10 +261,10 @@ def test_cell_transistor_matches_the_schematic(schematic, template, name):
     assert device.fingers == fingers
 
 
-def test_cell_bootstrap_capacitor_matches_the_schematic(schematic, template):
+def test_cell_bootstrap_capacitor_matches_the_schematic(schematic):
     drawn = sorted(name for name, device in schematic.items() if device.model == "cap_cmim")
-    assert drawn == sorted(template["capacitors"]) == ["Cb"]
-    top, bottom, width, length = template["capacitors"]["Cb"]
+    assert drawn == sorted(TEMPLATE["capacitors"]) == ["Cb"]
+    top, bottom, width, length = TEMPLATE["capacitors"]["Cb"]
     device = schematic["Cb"]
     assert device.nets == [top, bottom]
     assert device.size("w") == pytest.approx(width, rel=1e-9)
@@ -298,8 +277,8 @@ def test_schematic_holds_nothing_else(schematic):
     assert set(other.values()) == {"isolbox"}, other
 
 
-def test_cell_roles_name_devices_of_the_schematic(schematic, template):
-    roles = template["roles"]
-    named = [roles[role] for role in ("switch", "bootstrap", "cascode", "discharge", "top_switch", "pull_up")]
+def test_cell_roles_name_devices_of_the_schematic(schematic):
+    roles = TEMPLATE["roles"]
+    named = [roles[role] for role in ROLES]
     named += roles["precharge"]
     assert not [name for name in named if name not in schematic]

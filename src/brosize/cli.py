@@ -46,6 +46,7 @@ def parser():
                     "With no options it sizes the specification's point: 12 bits, 0.3 to 3.0 V, 4 pF, "
                     "2 MS/s, 250 ns track window and an input at bin 7 of 128.")
     default = engine.Specification()
+    low, high = engine.RON_WINDOW
 
     point = size.add_argument_group("design point")
     point.add_argument("--resolution", type=whole, default=default.resolution, metavar="BITS",
@@ -69,8 +70,8 @@ def parser():
 
     design = size.add_argument_group("design choices")
     design.add_argument("--ron-fraction", type=quantity(""), default=default.ron_fraction,
-                        help="worst-corner on-resistance as a fraction of the settling bound, 0.55 to 0.75 "
-                             "(default %(default)s)")
+                        help=f"worst-corner on-resistance as a fraction of the settling bound, {low:g} to "
+                             f"{high:g} (default %(default)s)")
     design.add_argument("--max-loss", type=quantity(""), default=default.max_loss,
                         help="largest charge-sharing loss of the boosted VGS (default %(default)s)")
     design.add_argument("--sfdr-target", type=quantity("dB"), default=None, metavar="DB",
@@ -155,10 +156,11 @@ def size_command(arguments):
         arguments.output.write_text(text)
         print(summary(record))
         print(f"wrote {arguments.output}")
-    fraction = record["switch"]["ron_fraction"]
-    if not 0.55 <= fraction <= 0.75:
-        print(f"brosize: warning: the worst on-resistance is {fraction * 100:.1f} % of the bound, outside "
-              f"55 to 75 %; M1 is at its smallest drawn size", file=sys.stderr)
+    if not record["switch"]["ron_in_window"]:
+        low, high = engine.RON_WINDOW
+        print(f"brosize: warning: the worst on-resistance is {record['switch']['ron_fraction'] * 100:.1f} % of "
+              f"the bound, outside {low * 100:g} to {high * 100:g} %; M1 is at its smallest drawn size",
+              file=sys.stderr)
     widths = record["switch"]["w_range"]
     if widths["conflict"]:
         print(f"brosize: warning: M1 at {record['switch']['w_um']:g} um is above the charge-injection ceiling "
@@ -172,13 +174,7 @@ def size_command(arguments):
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        if arguments.command == "size":
-            return size_command(arguments)
+        return size_command(arguments)
     except (engine.SizingError, OSError) as error:
         print(f"brosize: error: {error}", file=sys.stderr)
         return 2
-    return 2
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -2,29 +2,27 @@
 # compare.py    sizing engine against ngspice of the sized cell
 # ------------------------------------------------------------------------------
 
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 import argparse
 import json
 import math
-import os
 import sys
 
 import numpy as np
 
 from brosize import engine
-from brosize.devices import CAP_LIB, PROCESS_LIB
-from brosize.ngspice import SimulationError, prepare, read_table, run
-from brosize.wiring import WiringError, read_table as read_wiring
+from brosize.devices import DEVICES
+from brosize.ngspice import SimulationError, add_run_arguments, corner_lines, pool, read_table, run_deck
 
-BENCHES = engine.ROOT / "benches"
-PORTS   = ("vin", "vout", "pre", "trk", "hld", "hldd", "pd", "vdd", "vss")
-MODELS  = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
-LEVELS  = ("low", "mid", "high")
+BENCHES     = engine.ROOT / "benches"
+RON_BENCH   = "compare_ron.sp"
+BOOST_BENCH = "compare_boost.sp"
+PORTS       = ("vin", "vout", "pre", "trk", "hld", "hldd", "pd", "vdd", "vss")
+LEVELS      = ("low", "mid", "high")
 
 # Corner lines of the deck templates, swapped for each run
-TEMPLATE_LINES = (".lib cornerMOShv.lib mos_tt", ".lib cornerCAP.lib cap_typ", ".temp 27")
+TEMPLATE_LINES = corner_lines({"process": "tt", "cap": "typ", "temp": 27.0})
 
 # ss_hot has the highest on-resistance, ff_hot the largest loss
 DEFAULT_CORNERS = ("tt", "ss_hot", "ff_hot")
@@ -153,16 +151,7 @@ def read_sizing(path):
 def specification(record):
     """The Specification that a sizing record was made from."""
     try:
-        fields = record["specification"]
-        low, high = fields["input_range_v"]
-        return engine.Specification(
-            resolution=fields["resolution_bits"], input_low=low, input_high=high,
-            sampling_cap=fields["sampling_cap_f"], sample_rate=fields["sample_rate_hz"],
-            track_window=fields["track_window_s"], input_frequency=fields["input_frequency_hz"],
-            jitter=fields["jitter_s"], supply=fields["supply_v"], corners=fields["corners"],
-            pretrack=fields["pretrack_s"], edges=fields["edges_s"], hold_edge=fields["hold_edge_s"],
-            ron_fraction=fields["ron_fraction"], max_loss=fields["max_loss"],
-            sfdr_target=fields["sfdr_target_db"])
+        return engine.Specification.from_record(record["specification"])
     except (KeyError, TypeError, ValueError) as error:
         raise CompareError(f"sizing record lacks a specification field: {error!r}") from None
 
@@ -241,8 +230,6 @@ def check_phases(table, schedule, vdd):
 
 def boost_figures(table, schedule, threshold, vdd, error):
     """VGS, voltage across Cb, loss and turn-off of each window, and the recharge of the first hold."""
-    if np.any(np.diff(table["time"]) <= 0):
-        raise CompareError("time does not rise from point to point")
     check_phases(table, schedule, vdd)
     time, vin, gate = table["time"], table["v(vin)"], table["v(x1.gate)"]
     top, bottom = table["v(x1.top)"], table["v(x1.bot)"]
@@ -278,7 +265,7 @@ def cell_netlist(cell, sizes):
         for device in cell.transistors.values():
             size = sizes[device.name]
             lines.append(f"X{device.name:<5} {device.drain:<5} {device.gate:<5} {device.source:<5} "
-                         f"{device.bulk:<5} {MODELS[device.kind]} w={float(size['w_um']):g}u "
+                         f"{device.bulk:<5} {DEVICES[device.kind]['model']} w={float(size['w_um']):g}u "
                          f"l={float(size['l_um']):g}u ng={int(size['fingers'])}")
         for device in cell.capacitors.values():
             size = sizes[device.name]
@@ -288,12 +275,6 @@ def cell_netlist(cell, sizes):
         raise CompareError(f"the sizing record's device sizes are garbled: {error!r}") from None
     lines.append(".ends")
     return "\n".join(lines) + "\n"
-
-
-def cell_nets(cell):
-    nets = {net for device in cell.transistors.values()
-            for net in (device.drain, device.gate, device.source, device.bulk)}
-    return nets | {net for device in cell.capacitors.values() for net in (device.top, device.bottom)}
 
 
 def wiring_netlist(pairs, nets):
@@ -316,25 +297,19 @@ def parameters(values):
 def corner_deck(template, corner):
     """Deck text with the three corner lines of the template swapped."""
     lines = template.splitlines()
-    swaps = {TEMPLATE_LINES[0]: f".lib cornerMOShv.lib {PROCESS_LIB[corner['process']]}",
-             TEMPLATE_LINES[1]: f".lib cornerCAP.lib {CAP_LIB[corner['cap']]}",
-             TEMPLATE_LINES[2]: f".temp {corner['temp']:g}"}
+    swaps = dict(zip(TEMPLATE_LINES, corner_lines(corner)))
     for line in TEMPLATE_LINES:
         if lines.count(line) != 1:
             raise CompareError(f"deck template has {lines.count(line)} lines '{line}' where one was expected")
     return "\n".join(swaps.get(line, line) for line in lines) + "\n"
 
 
-def run_deck(folder, template, corner, files, pdk_root, ngspice):
-    """Fresh run folder, deck with its corner lines and its files, and one ngspice run."""
-    template = Path(template)
+def bench(name, corner):
+    """A deck template of benches/ with the lines of a corner."""
+    template = BENCHES / name
     if not template.is_file():
         raise CompareError(f"deck template {template} is missing")
-    folder = prepare(folder, pdk_root)
-    (folder / template.name).write_text(corner_deck(template.read_text(), corner))
-    for name, text in files.items():
-        (folder / name).write_text(text)
-    run(folder, template.name, pdk_root, ngspice)
+    return corner_deck(template.read_text(), corner)
 
 
 # ------------------------------------------------------------------------------
@@ -356,7 +331,6 @@ class Setup:
     cell:     object
     run_dir:  Path
     pdk_root: Path
-    ngspice:  str
 
 
 def engine_figures(record, name):
@@ -376,59 +350,75 @@ def engine_figures(record, name):
 
 def switch_size(record):
     try:
-        switch = record["devices"][record["switch"]["device"]]
+        switch = record["switch"]
         return float(switch["w_um"]), float(switch["l_um"]), int(switch["fingers"])
     except (KeyError, TypeError, ValueError) as error:
         raise CompareError(f"sizing record has no size of the switch: {error!r}") from None
 
 
-def input_levels(spec):
-    return spec.input_low, (spec.input_low + spec.input_high) / 2, spec.input_high
+@dataclass
+class Case:
+    """One design at one corner, with what the engine expects of it."""
+    design:   Design
+    corner:   str
+    expected: dict
+    inputs:   tuple
+    switch:   tuple
+
+    @classmethod
+    def of(cls, setup, design, corner):
+        return cls(design, corner, engine_figures(design.record, corner), setup.spec.ends,
+                   switch_size(design.record))
+
+    def folder(self, setup, kind):
+        return setup.run_dir / f"{self.design.name}-{self.corner}-{kind}"
 
 
-def ron_job(setup, design, name):
-    spec, expected = setup.spec, engine_figures(design.record, name)
-    width, length, fingers = switch_size(design.record)
-    inputs = input_levels(spec)
+# Each job gives a run, which returns the ngspice values, and the figures that
+# the values fill in order.
+
+def ron_job(setup, case):
+    width, length, fingers = case.switch
     values = {"w_switch": f"{width:g}u", "l_switch": f"{length:g}u", "fingers": fingers}
-    values.update({f"vin_{level}": f"{vin:.6g}" for level, vin in zip(LEVELS, inputs)})
-    values.update({f"vgs_{level}": f"{vgs:.6g}" for level, vgs in zip(LEVELS, expected["vgs"])})
-    folder = setup.run_dir / f"{design.name}-{name}-ron"
+    values.update({f"vin_{level}": f"{vin:.6g}" for level, vin in zip(LEVELS, case.inputs)})
+    values.update({f"vgs_{level}": f"{vgs:.6g}" for level, vgs in zip(LEVELS, case.expected["vgs"])})
+    folder = case.folder(setup, "ron")
 
     def run():
-        run_deck(folder, BENCHES / "compare_ron.sp", setup.table.corners[name], {"case.sp": parameters(values)},
-                 setup.pdk_root, setup.ngspice)
+        run_deck(folder, RON_BENCH, bench(RON_BENCH, setup.table.corners[case.corner]), setup.pdk_root,
+                 {"case.sp": parameters(values)})
         table = read_table(folder / "ron.txt", RON_COLUMNS, rows=1)
-        return {"ron": [float(table[f"ron_{level}"][0]) for level in LEVELS]}
+        return [float(table[f"ron_{level}"][0]) for level in LEVELS]
 
-    figures = [Figure("ron", vin, name, design.name, "ohm", value, limit=Ratio(*RON_RATIO))
-               for vin, value in zip(inputs, expected["ron"])]
-    return run, figures, lambda measured: measured["ron"]
+    figures = [Figure("ron", vin, case.corner, case.design.name, "ohm", value, limit=Ratio(*RON_RATIO))
+               for vin, value in zip(case.inputs, case.expected["ron"])]
+    return run, figures
 
 
-def boost_job(setup, design, name):
-    spec, expected = setup.spec, engine_figures(design.record, name)
+def boost_job(setup, case):
+    spec, expected, inputs, name, design = setup.spec, case.expected, case.inputs, case.corner, case.design
     corner = setup.table.corner(name, spec.supply)
     vdd = corner.vdd
-    width, _, fingers = switch_size(design.record)
+    width, _, fingers = case.switch
     threshold = corner.vth("nmos", width / fingers)
-    inputs = input_levels(spec)
     schedule = Schedule(1 / spec.sample_rate, spec.track_window, spec.pretrack, spec.hold_edge)
-    case = parameters({
+    values = parameters({
         "vdd": f"{vdd:g}", "period": f"{schedule.period:.6g}", "track": f"{schedule.track:.6g}",
         "tpre": f"{schedule.pretrack:.6g}", "edge": f"{schedule.edge:.6g}", "first": f"{schedule.first:.6g}",
         "gap": f"{GAP:g}", "delay": f"{DELAY:g}", "tover": f"{OVERLAP:g}", "vstep": f"{STEP:g}",
         "vlow": f"{inputs[0]:.6g}", "vmid": f"{inputs[1]:.6g}", "vhigh": f"{inputs[2]:.6g}",
         "cload": f"{spec.sampling_cap:.6g}", "stop": f"{schedule.stop:.6g}"})
-    files = {"case.sp": case, "cell.spice": cell_netlist(setup.cell, design.record.get("devices", {})),
-             "wiring.sp": wiring_netlist(design.pairs, cell_nets(setup.cell))}
-    folder = setup.run_dir / f"{design.name}-{name}-boost"
+    includes = {"case.sp": values, "cell.spice": cell_netlist(setup.cell, design.record.get("devices", {})),
+                "wiring.sp": wiring_netlist(design.pairs, setup.cell.nets)}
+    folder = case.folder(setup, "boost")
 
     def run():
-        run_deck(folder, BENCHES / "compare_boost.sp", setup.table.corners[name], files, setup.pdk_root,
-                 setup.ngspice)
-        return boost_figures(read_table(folder / "waves.txt", WAVE_COLUMNS), schedule, threshold, vdd,
-                             expected["error"])
+        run_deck(folder, BOOST_BENCH, bench(BOOST_BENCH, setup.table.corners[name]), setup.pdk_root, includes)
+        measured = boost_figures(read_table(folder / "waves.txt", WAVE_COLUMNS), schedule, threshold, vdd,
+                                 expected["error"])
+        turn_off = measured["turn_off"]
+        return measured["vgs"] + [measured["loss"][1], turn_off[0], turn_off[-1], turn_off[-1] - turn_off[0],
+                                  measured["recharge"]]
 
     share = [Within(LOSS_SHARE * (vdd - value)) for value in expected["vgs"]]
     low, high = expected["turn_off"][0], expected["turn_off"][-1]
@@ -440,13 +430,7 @@ def boost_job(setup, design, name):
                 Figure("turn_off_spread", None, name, design.name, "ps", high - low),
                 Figure("recharge", None, name, design.name, "ns", expected["recharge"],
                        limit=Ratio(*TIME_RATIO))]
-
-    def values(measured):
-        turn_off = measured["turn_off"]
-        return (measured["vgs"] + [measured["loss"][1], turn_off[0], turn_off[-1], turn_off[-1] - turn_off[0],
-                                   measured["recharge"]])
-
-    return run, figures, values
+    return run, figures
 
 
 def designs(setup, sizing, wiring, devices, cell):
@@ -456,14 +440,10 @@ def designs(setup, sizing, wiring, devices, cell):
         gate_wiring = float(sizing["bootstrap"].get("gate_wiring_f", 0.0))
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise CompareError(f"sizing record has no wiring entry: {error!r}") from None
-    pairs = {}
-    if extracted:
-        try:
-            pairs = read_wiring(wiring)
-        except WiringError as error:
-            raise CompareError(str(error)) from None
-    if gate_wiring:
-        pairs[("gate", "vss")] = pairs.get(("gate", "vss"), 0.0) + gate_wiring
+    try:
+        pairs = engine.wiring_pairs(wiring if extracted else None, gate_wiring)
+    except engine.SizingError as error:
+        raise CompareError(str(error)) from None
     yield Design("sizing", sizing, pairs)
     try:
         bare = engine.size(setup.spec, devices, cell, wiring=None)
@@ -474,7 +454,7 @@ def designs(setup, sizing, wiring, devices, cell):
 
 def compare(sizing_path, run_dir, corners=DEFAULT_CORNERS, jobs=None, pdk_root="/opt/pdk",
             devices=engine.DESIGN / "devices.json", cell=engine.DESIGN / "cell.toml",
-            wiring=engine.DESIGN / "wiring.toml", ngspice="ngspice"):
+            wiring=engine.DESIGN / "wiring.toml"):
     """Every figure of every corner of both designs, each with its ngspice value or the reason it lacks one."""
     sizing = read_sizing(sizing_path)
     spec = specification(sizing)
@@ -486,7 +466,7 @@ def compare(sizing_path, run_dir, corners=DEFAULT_CORNERS, jobs=None, pdk_root="
     unknown = [name for name in corners if name not in sizing["corners"] or name not in table.corners]
     if unknown:
         raise CompareError(f"corner {unknown[0]} is not in both the sizing record and the device table")
-    setup = Setup(spec, table, template, Path(run_dir), Path(pdk_root), ngspice)
+    setup = Setup(spec, table, template, Path(run_dir), Path(pdk_root))
 
     def attempt(run):
         try:
@@ -494,21 +474,24 @@ def compare(sizing_path, run_dir, corners=DEFAULT_CORNERS, jobs=None, pdk_root="
         except CompareError as error:
             return None, str(error)
 
+    # Jobs are queued while the unwired design is sized, so the runs of the
+    # sizing record start at once.
     pending = []
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    with pool(jobs) as workers:
         for design in designs(setup, sizing, wiring, devices, cell):
             for name in corners:
+                case = Case.of(setup, design, name)
                 for job in (ron_job, boost_job):
-                    run, figures, values = job(setup, design, name)
-                    pending.append((pool.submit(attempt, run), figures, values))
+                    run, figures = job(setup, case)
+                    pending.append((workers.submit(attempt, run), figures))
         results = []
-        for future, figures, values in pending:
-            measured, reason = future.result()
+        for future, figures in pending:
+            values, reason = future.result()
             if reason:
                 for figure in figures:
                     figure.missing = reason
             else:
-                for figure, value in zip(figures, values(measured), strict=True):
+                for figure, value in zip(figures, values, strict=True):
                     figure.ngspice = value
             results += figures
     return results
@@ -518,28 +501,8 @@ def compare(sizing_path, run_dir, corners=DEFAULT_CORNERS, jobs=None, pdk_root="
 # Command line
 # ------------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m brosize.compare",
-                                     description="Compare the figures of a sizing file with ngspice runs of "
-                                                 "the sized device and cell.")
-    parser.add_argument("--sizing", type=Path, default=engine.DESIGN / "sampler.json")
-    parser.add_argument("--run-dir", type=Path, default=Path("build/compare"))
-    parser.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS), metavar="NAME")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once")
-    parser.add_argument("--devices", type=Path, default=engine.DESIGN / "devices.json")
-    parser.add_argument("--cell", type=Path, default=engine.DESIGN / "cell.toml")
-    parser.add_argument("--wiring", type=Path, default=engine.DESIGN / "wiring.toml",
-                        help="wiring table of the sizing run, used where the sizing file says extracted")
-    parser.add_argument("--pdk-root", type=Path, default=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    arguments = parser.parse_args(argv)
-    if arguments.jobs is not None and arguments.jobs < 1:
-        parser.error("--jobs must be 1 or more")
-    try:
-        figures = compare(arguments.sizing, arguments.run_dir, arguments.corners, arguments.jobs,
-                          arguments.pdk_root, arguments.devices, arguments.cell, arguments.wiring)
-    except CompareError as error:
-        print(f"compare: error: {error}", file=sys.stderr)
-        return 2
+def report(figures):
+    """Print the figures and their tally; 1 where a figure fails or is missing."""
     print(HEADER)
     for figure in figures:
         print(figure.line())
@@ -547,6 +510,28 @@ def main(argv=None):
     print(f"{results.count('PASS')} figures agree, {results.count('FAIL')} fail or are missing, "
           f"{results.count('INFO')} for information")
     return 1 if "FAIL" in results else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m brosize.compare",
+                                     description="Compare the figures of a sizing file with ngspice runs of "
+                                                 "the sized device and cell.")
+    parser.add_argument("--sizing", type=Path, default=engine.DESIGN / "sampler.json")
+    parser.add_argument("--run-dir", type=Path, default=Path("build/compare"))
+    parser.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS), metavar="NAME")
+    parser.add_argument("--devices", type=Path, default=engine.DESIGN / "devices.json")
+    parser.add_argument("--cell", type=Path, default=engine.DESIGN / "cell.toml")
+    parser.add_argument("--wiring", type=Path, default=engine.DESIGN / "wiring.toml",
+                        help="wiring table of the sizing run, used where the sizing file says extracted")
+    add_run_arguments(parser)
+    arguments = parser.parse_args(argv)
+    try:
+        figures = compare(arguments.sizing, arguments.run_dir, arguments.corners, arguments.jobs,
+                          arguments.pdk_root, arguments.devices, arguments.cell, arguments.wiring)
+    except CompareError as error:
+        print(f"compare: error: {error}", file=sys.stderr)
+        return 2
+    return report(figures)
 
 
 if __name__ == "__main__":

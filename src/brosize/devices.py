@@ -2,22 +2,20 @@
 # devices.py    device table from ngspice sweeps of the kit
 # ------------------------------------------------------------------------------
 
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 import argparse
 import json
-import os
 import re
 import sys
 import tomllib
 
 import numpy as np
 
-from brosize.ngspice import KIT, SimulationError, prepare, read_table, run
+from brosize.ngspice import (CAP_LIB, KIT, PROCESS_LIB, SimulationError, add_run_arguments, corner_lines, pool,
+                             read_table, run_deck)
 
 LIMITS       = Path(__file__).resolve().parents[2] / "signoff" / "sampler.limits.toml"
 DIGITS       = 5
-RUN_STEPS    = 20000
 
 # Sweep grids. Levels are source potentials over the supply, VGS values cover
 # the boost of a supply from 2.4 to 3.6 V, and the I-V grid reaches the 6.4 V
@@ -38,9 +36,6 @@ DEVICES = {
     "nmos": {"model": "sg13_hv_nmos", "length_um": 0.6, "polarity": 1},
     "pmos": {"model": "sg13_hv_pmos", "length_um": 0.5, "polarity": -1},
 }
-
-PROCESS_LIB = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
-CAP_LIB     = {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 
 
 # A failed or unreadable run is the same error as a bad limits file here
@@ -92,18 +87,22 @@ def op_vector(name, model, item):
     return f"@n.x{name}.n{model}[{item}]"
 
 
+def sweep(source, grid):
+    return f"{source} {grid[0]} {grid[-1]} {grid[1] - grid[0]:.4g}"
+
+
 def vectors(kind):
-    """Vectors of each wrdata table of a deck, after its scale."""
+    """Columns of each wrdata table of a deck, its scale first."""
     model, count = DEVICES[kind]["model"], len(GRID["finger_um"])
     tables = {
-        "ron":  [f"i(vd{index}{bulk})" for index in range(count) for bulk in "sr"],
-        "caps": [op_vector(f"c{index}", model, item) for index in range(count)
-                 for item in ("cgg", "cgsol", "cgdol", "vth", "cjd", "cjs")],
-        "iv":   ["i(vdi)"],
-        "leak": [op_vector("l", model, item) for item in ("ids", "ijd")],
+        "ron":  ["v-sweep"] + [f"i(vd{index}{bulk})" for index in range(count) for bulk in "sr"],
+        "caps": ["v-sweep"] + [op_vector(f"c{index}", model, item) for index in range(count)
+                               for item in ("cgg", "cgsol", "cgdol", "vth", "cjd", "cjs")],
+        "iv":   ["v-sweep", "i(vdi)"],
+        "leak": ["v-sweep"] + [op_vector("l", model, item) for item in ("ids", "ijd")],
     }
     if kind == "nmos":
-        tables["mim"] = ["cmim", "cmim_large"]
+        tables["mim"] = ["frequency", "cmim", "cmim_large"]
     return tables
 
 
@@ -114,9 +113,7 @@ def deck(corner, kind):
     fingers = GRID["finger_um"]
     rail = "0" if polarity > 0 else "rail"
     lines = [f"{model} characterisation at {corner['process']}, {corner['temp']:g} C",
-             f".lib cornerMOShv.lib {PROCESS_LIB[corner['process']]}",
-             f".lib cornerCAP.lib {CAP_LIB[corner['cap']]}",
-             f".temp {corner['temp']:g}", ""]
+             *corner_lines(corner), ""]
 
     # on-resistance, bulk on the source and on the rail
     lines += ["* on-resistance",
@@ -155,31 +152,26 @@ def deck(corner, kind):
             lines.append(f"XCm{index} m{index} 0 cap_cmim w={side:g}u l={side:g}u")
 
     # analyses
-    tables = vectors(kind)
-    ron, caps, leak = tables["ron"], tables["caps"], tables["leak"]
-    level, vgs = GRID["level_v"], GRID["vgs_v"]
-    reverse, ivg, ivd = GRID["reverse_v"], GRID["iv_vgs_v"], GRID["iv_vds_v"]
+    names = {table: " ".join(columns[1:]) for table, columns in vectors(kind).items()}
+    vgs_on = GRID["cap_on_vgs_v"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=9",
-               f"dc vlevel {level[0]} {level[-1]} {level[1] - level[0]:.4g} "
-               f"vgsw {vgs[0]} {vgs[-1]} {vgs[1] - vgs[0]:.4g}",
-               "wrdata ron.txt " + " ".join(ron),
-               f"save {' '.join(caps)}",
-               f"dc vbc {reverse[0]} {reverse[-1]} {reverse[1] - reverse[0]:.4g} "
-               f"vgc 0 {GRID['cap_on_vgs_v']} {GRID['cap_on_vgs_v']}",
-               "wrdata caps.txt " + " ".join(caps),
+               f"dc {sweep('vlevel', GRID['level_v'])} {sweep('vgsw', GRID['vgs_v'])}",
+               f"wrdata ron.txt {names['ron']}",
+               f"save {names['caps']}",
+               f"dc {sweep('vbc', GRID['reverse_v'])} vgc 0 {vgs_on} {vgs_on}",
+               f"wrdata caps.txt {names['caps']}",
                "save all",
-               f"dc vdi {ivd[0]} {ivd[-1]} {ivd[1] - ivd[0]:.4g} vgi {ivg[0]} {ivg[-1]} "
-               f"{ivg[1] - ivg[0]:.4g}",
-               "wrdata iv.txt i(vdi)",
-               f"save {' '.join(leak)}",
-               f"dc vdl {reverse[0]} {reverse[-1]} {reverse[1] - reverse[0]:.4g}",
-               "wrdata leak.txt " + " ".join(leak)]
+               f"dc {sweep('vdi', GRID['iv_vds_v'])} {sweep('vgi', GRID['iv_vgs_v'])}",
+               f"wrdata iv.txt {names['iv']}",
+               f"save {names['leak']}",
+               f"dc {sweep('vdl', GRID['reverse_v'])}",
+               f"wrdata leak.txt {names['leak']}"]
     if kind == "nmos":
         control += ["save all", "ac lin 1 1meg 1meg",
                     "let cmim = -imag(i(vm0)) / (2 * pi * 1meg)",
                     "let cmim_large = -imag(i(vm1)) / (2 * pi * 1meg)",
-                    "wrdata mim.txt cmim cmim_large"]
+                    f"wrdata mim.txt {names['mim']}"]
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 
@@ -188,31 +180,21 @@ def deck(corner, kind):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_deck(folder, text, pdk_root, ngspice="ngspice"):
-    prepare(folder, pdk_root)
-    (Path(folder) / "deck.sp").write_text(text)
-    run(folder, "deck.sp", pdk_root, ngspice)
-
-
 def read_vectors(folder, kind, name, rows):
     """One wrdata table of a run as an array [vector][row]."""
-    scale = "frequency" if name == "mim" else "v-sweep"
-    names = vectors(kind)[name]
-    columns = read_table(Path(folder) / f"{name}.txt", [scale] + names, rows)
-    return np.array([columns[vector] for vector in names])
+    columns = vectors(kind)[name]
+    table = read_table(Path(folder) / f"{name}.txt", columns, rows)
+    return np.array([table[vector] for vector in columns[1:]])
 
 
 def rounded(values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim == 0:
-        return float(f"{values:.{DIGITS}g}")
-    return [rounded(value) for value in values]
+    """Nested lists of floats cut to DIGITS significant digits."""
+    return np.char.mod(f"%.{DIGITS}g", np.asarray(values, dtype=float)).astype(float).tolist()
 
 
-def reduce(folder, corner, kind):
+def reduce(folder, kind):
     """Per-width and per-area figures of one device type at one corner."""
-    device = DEVICES[kind]
-    length, polarity = device["length_um"], device["polarity"]
+    length = DEVICES[kind]["length_um"]
     fingers = GRID["finger_um"]
     widths = np.array([2 * finger for finger in fingers])
     level, vgs = GRID["level_v"], GRID["vgs_v"]
@@ -281,12 +263,11 @@ def characterise(output, run_dir, pdk_root, limits=LIMITS, jobs=None, ngspice="n
     def one(item):
         name, kind = item
         folder = Path(run_dir) / f"{name}-{kind}"
-        run_deck(folder, deck(corners[name], kind), pdk_root, ngspice)
-        return item, reduce(folder, corners[name], kind)
+        run_deck(folder, "deck.sp", deck(corners[name], kind), pdk_root, ngspice=ngspice)
+        return item, reduce(folder, kind)
 
-    jobs = jobs or os.cpu_count() or 1
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(pool.map(one, work))
+    with pool(jobs) as workers:
+        results = dict(workers.map(one, work))
 
     table = {
         "generated": "by python -m brosize.devices from ngspice operating-point sweeps of the kit's "
@@ -311,8 +292,7 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, default=Path("design/devices.json"))
     parser.add_argument("--run-dir", type=Path, default=Path("build/devices"))
     parser.add_argument("--limits", type=Path, default=LIMITS)
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once")
-    parser.add_argument("--pdk-root", type=Path, default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    add_run_arguments(parser)
     arguments = parser.parse_args(argv)
     try:
         characterise(arguments.output, arguments.run_dir, arguments.pdk_root, arguments.limits,

@@ -4,33 +4,42 @@
 
 from dataclasses import dataclass, field, replace
 from pathlib import Path
-import copy
 import json
 import math
 import tomllib
 
 import numpy as np
-from scipy.integrate import solve_ivp
-from scipy.interpolate import RegularGridInterpolator
+from scipy.integrate import cumulative_trapezoid, solve_ivp
+from scipy.interpolate import RegularGridInterpolator, make_interp_spline
 from scipy.optimize import brentq
 import sympy as sp
 
 from brosize import formulas
 from brosize.wiring import WiringError, read_table as read_wiring
 
-ROOT    = Path(__file__).resolve().parents[2]
-DESIGN  = ROOT / "design"
+ROOT      = Path(__file__).resolve().parents[2]
+DESIGN    = ROOT / "design"
 BOLTZMANN = 1.380649e-23
 
 # Half of the channel charge leaves through each terminal. The gate falls fast
 # against the settling time constant, so neither side takes the whole of it.
 CHANNEL_SHARE = 0.5
 
-INPUT_POINTS  = 28
-RECORD_POINTS = 512
-FINGER_GRID   = 0.01
-MIN_FINGER    = 0.3
-HARMONICS     = 10
+INPUT_POINTS   = 28
+RECORD_POINTS  = 512
+FINGER_GRID    = 0.01
+MIN_FINGER     = 0.3
+SMALLEST_WIDTH = 0.05
+HARMONICS      = 10
+
+# Worst-corner on-resistance as a fraction of the settling bound
+RON_WINDOW = (0.55, 0.75)
+
+KINDS = ("nmos", "pmos")
+ROLES = ("switch", "bootstrap", "cascode", "discharge", "top_switch", "pull_up")
+
+# Symbols of the net levels in the cell file
+LEVEL_SYMBOLS = {name: sp.Symbol(name) for name in ("vin", "vdd", "boost")}
 
 
 class SizingError(ValueError):
@@ -40,6 +49,26 @@ class SizingError(ValueError):
 # ------------------------------------------------------------------------------
 # Specification
 # ------------------------------------------------------------------------------
+
+# Specification fields and their keys in the sizing record
+RECORD_KEYS = {
+    "resolution":      "resolution_bits",
+    "input_range":     "input_range_v",
+    "sampling_cap":    "sampling_cap_f",
+    "sample_rate":     "sample_rate_hz",
+    "track_window":    "track_window_s",
+    "input_frequency": "input_frequency_hz",
+    "jitter":          "jitter_s",
+    "supply":          "supply_v",
+    "corners":         "corners",
+    "pretrack":        "pretrack_s",
+    "edges":           "edges_s",
+    "hold_edge":       "hold_edge_s",
+    "ron_fraction":    "ron_fraction",
+    "max_loss":        "max_loss",
+    "sfdr_target":     "sfdr_target_db",
+}
+
 
 @dataclass
 class Specification:
@@ -65,6 +94,26 @@ class Specification:
             self.input_frequency = self.sample_rate * 7 / 128
         if self.sfdr_target is None and isinstance(self.resolution, int):
             self.sfdr_target = round(6.02 * self.resolution + 6.0, 2)
+
+    @property
+    def input_range(self):
+        return [self.input_low, self.input_high]
+
+    @property
+    def ends(self):
+        """The three input levels of every per-level figure: both ends and the middle."""
+        return self.input_low, (self.input_low + self.input_high) / 2, self.input_high
+
+    def record(self):
+        """The fields under their keys in the sizing record."""
+        return {key: getattr(self, name) for name, key in RECORD_KEYS.items()}
+
+    @classmethod
+    def from_record(cls, fields):
+        """The specification that a sizing record's fields were written from."""
+        values = {name: fields[key] for name, key in RECORD_KEYS.items()}
+        values["input_low"], values["input_high"] = values.pop("input_range")
+        return cls(**values)
 
     def check(self):
         """Every input inside its range, or SizingError naming the first that is not."""
@@ -95,8 +144,9 @@ class Specification:
                               f"nothing of the {self.track_window * 1e9:g} ns track window")
         if self.input_frequency >= self.sample_rate / 2:
             raise SizingError(f"input frequency {self.input_frequency:g} Hz is not below half the sample rate")
-        if not 0.55 <= self.ron_fraction <= 0.75:
-            raise SizingError(f"on-resistance fraction {self.ron_fraction:g} is outside 0.55 to 0.75")
+        low, high = RON_WINDOW
+        if not low <= self.ron_fraction <= high:
+            raise SizingError(f"on-resistance fraction {self.ron_fraction:g} is outside {low:g} to {high:g}")
         if not 0 < self.max_loss < 0.5:
             raise SizingError(f"charge-sharing loss {self.max_loss:g} is outside 0 to 0.5")
         if not isinstance(self.sfdr_target, (int, float)) or not 20 <= self.sfdr_target <= 160:
@@ -107,20 +157,31 @@ class Specification:
 # Device table
 # ------------------------------------------------------------------------------
 
+# Figures of the table given at each finger width
+PER_FINGER = ("vth_v", "cgate_on_ff_um2", "cgate_off_ff_um2", "coverlap_on_ff_um", "coverlap_off_ff_um",
+              "cdrain_ff_um", "csource_ff_um")
+
+
 class Corner:
     """Interpolated device figures of one corner of the table."""
 
-    def __init__(self, name, data, grid, lengths, supply=None):
+    def __init__(self, name, data, grid, supply=None):
         self.name = name
         self.data = data
         self.grid = grid
-        self.lengths = lengths
         self.vdd = supply if supply is not None else data["vdd"]
         self.temp = data["temp"]
         self.fingers = np.array(grid["finger_um"])
         self.reverse = np.array(grid["reverse_v"])
+        self.splines = {(kind, item): make_interp_spline(self.fingers, data[kind][item], k=1, axis=0)
+                        for kind in KINDS for item in PER_FINGER}
+
+        # drain current
+        self.iv_vgs = np.array(grid["iv_vgs_v"])
+        self.iv_vds = np.array(grid["iv_vds_v"])
+        self.iv = {kind: np.array(data[kind]["id_a_um"]) for kind in KINDS}
+
         self._ron = {}
-        self._current = {}
         self._cache = {}
 
     def finger(self, finger_um):
@@ -148,12 +209,8 @@ class Corner:
     def per_finger(self, kind, item, finger_um):
         key = (kind, item, finger_um)
         if key not in self._cache:
-            values = np.array(self.data[kind][item])
-            if values.ndim == 1:
-                self._cache[key] = float(np.interp(self.finger(finger_um), self.fingers, values))
-            else:
-                self._cache[key] = np.array([np.interp(self.finger(finger_um), self.fingers, column)
-                                             for column in values.T])
+            value = self.splines[kind, item](self.finger(finger_um))
+            self._cache[key] = float(value) if value.ndim == 0 else value
         return self._cache[key]
 
     def vth(self, kind, finger_um, reverse=0.0):
@@ -178,8 +235,7 @@ class Corner:
         capacitance = self.junction(kind, terminal, finger_um)
         key = (kind, terminal, finger_um, "charge")
         if key not in self._cache:
-            self._cache[key] = np.concatenate([[0.0], np.cumsum(np.diff(self.reverse) *
-                                                                (capacitance[1:] + capacitance[:-1]) / 2)])
+            self._cache[key] = cumulative_trapezoid(capacitance, self.reverse, initial=0)
         charge = self._cache[key]
         if reverse <= 0:
             return capacitance[0] * reverse
@@ -189,10 +245,7 @@ class Corner:
 
     def current(self, kind, vgs, vds):
         """Drain current per um, bulk on the source, signed with VDS, bilinear in the table."""
-        if kind not in self._current:
-            self._current[kind] = (np.array(self.grid["iv_vgs_v"]), np.array(self.grid["iv_vds_v"]),
-                                   np.array(self.data[kind]["id_a_um"]))
-        vgs_grid, vds_grid, table = self._current[kind]
+        vgs_grid, vds_grid, table = self.iv_vgs, self.iv_vds, self.iv[kind]
         if vgs < vgs_grid[0]:
             return 0.0
         sign = 1.0 if vds >= 0 else -1.0
@@ -218,9 +271,11 @@ class Corner:
 
 
 class DeviceTable:
-    KEYS = ("ron_ohm_um", "vth_v", "cgate_on_ff_um2", "cgate_off_ff_um2", "coverlap_on_ff_um",
-            "coverlap_off_ff_um", "cdrain_ff_um", "csource_ff_um", "id_a_um", "ioff_a_um",
-            "ijunction_a_um")
+    DEVICE_KEYS = ("ron_ohm_um", "vth_v", "cgate_on_ff_um2", "cgate_off_ff_um2", "coverlap_on_ff_um",
+                   "coverlap_off_ff_um", "cdrain_ff_um", "csource_ff_um", "id_a_um", "ioff_a_um",
+                   "ijunction_a_um")
+    MIM_KEYS    = ("area_ff_um2", "perimeter_ff_um")
+    PARTS       = {"nmos": DEVICE_KEYS, "pmos": DEVICE_KEYS, "mim": MIM_KEYS}
 
     def __init__(self, path):
         self.path = Path(path)
@@ -232,25 +287,28 @@ class DeviceTable:
             raise SizingError(f"device table {self.path} is garbled: {error}") from None
         try:
             self.grid = table["grid"]
-            self.lengths = {kind: device["length_um"] for kind, device in table["devices"].items()}
             self.corners = table["corners"]
             for name, corner in self.corners.items():
-                for kind in ("nmos", "pmos"):
-                    missing = [key for key in self.KEYS if key not in corner[kind]]
-                    if missing:
-                        raise SizingError(f"device table {self.path}: {name} {kind} lacks {missing[0]}")
-                corner["mim"]["area_ff_um2"]
-                corner["vdd"], corner["temp"]
+                self.check(name, corner)
         except (KeyError, TypeError) as error:
             raise SizingError(f"device table {self.path} lacks {error}") from None
         if not self.corners:
             raise SizingError(f"device table {self.path} holds no corner")
 
+    def check(self, name, corner):
+        for key in ("vdd", "temp", *self.PARTS):
+            if key not in corner:
+                raise SizingError(f"device table {self.path}: {name} lacks {key}")
+        for part, keys in self.PARTS.items():
+            missing = [key for key in keys if key not in corner[part]]
+            if missing:
+                raise SizingError(f"device table {self.path}: {name} {part} lacks {missing[0]}")
+
     def corner(self, name, supply=None):
         if name not in self.corners:
             raise SizingError(f"corner {name} is not in the device table {self.path} "
                               f"(it holds {', '.join(self.corners)})")
-        return Corner(name, self.corners[name], self.grid, self.lengths, supply)
+        return Corner(name, self.corners[name], self.grid, supply)
 
 
 # ------------------------------------------------------------------------------
@@ -273,6 +331,10 @@ class Transistor:
     def finger(self):
         return self.width / self.fingers
 
+    @property
+    def polarity(self):
+        return 1.0 if self.kind == "nmos" else -1.0
+
 
 @dataclass
 class Capacitor:
@@ -290,6 +352,7 @@ class Cell:
     capacitors:  dict
     roles:       dict
     levels:      dict
+    functions:   dict
     wiring:      dict = field(default_factory=dict)
 
     @classmethod
@@ -303,23 +366,23 @@ class Cell:
                            for name, entry in table["transistors"].items()}
             capacitors = {name: Capacitor(name, entry[0], entry[1], float(entry[2]), float(entry[3]))
                           for name, entry in table["capacitors"].items()}
-            symbols = {name: sp.Symbol(name) for name in ("vin", "vdd", "boost")}
-            levels = {net: tuple(sp.sympify(text, locals=symbols) for text in pair)
+            levels = {net: tuple(sp.sympify(text, locals=LEVEL_SYMBOLS) for text in pair)
                       for net, pair in table["levels"].items()}
-            cell = cls(table["cell"]["name"], transistors, capacitors, table["roles"], levels)
+            symbols = list(LEVEL_SYMBOLS.values())
+            functions = {net: tuple(sp.lambdify(symbols, level, "math") for level in pair)
+                         for net, pair in levels.items()}
+            cell = cls(table["cell"]["name"], transistors, capacitors, table["roles"], levels, functions,
+                       wiring or {})
         except (OSError, tomllib.TOMLDecodeError, KeyError, IndexError, TypeError, ValueError,
                 sp.SympifyError) as error:
             raise SizingError(f"cell file {path} is garbled: {error!r}") from None
         for device in transistors.values():
-            if device.kind not in ("nmos", "pmos") or device.width <= 0 or device.length <= 0 or device.fingers < 1:
+            if device.kind not in KINDS or device.width <= 0 or device.length <= 0 or device.fingers < 1:
                 raise SizingError(f"cell file {path}: device {device.name} is garbled")
-        nets = {net for device in transistors.values()
-                for net in (device.drain, device.gate, device.source, device.bulk)}
-        nets |= {net for device in capacitors.values() for net in (device.top, device.bottom)}
-        unknown = sorted(nets - set(levels))
+        unknown = sorted(cell.nets - set(levels))
         if unknown:
             raise SizingError(f"cell file {path}: net {unknown[0]} has no levels")
-        for role in ("switch", "bootstrap", "cascode", "discharge", "top_switch", "pull_up"):
+        for role in ROLES:
             if cell.roles.get(role) not in transistors and cell.roles.get(role) not in capacitors:
                 raise SizingError(f"cell file {path}: role {role} names no device")
         if not set(cell.roles.get("bottom_plate", [])) <= set(levels):
@@ -327,8 +390,13 @@ class Cell:
         for name in cell.roles.get("precharge", []):
             if name not in transistors:
                 raise SizingError(f"cell file {path}: precharge device {name} is not in the cell")
-        cell.wiring = wiring or {}
         return cell
+
+    @property
+    def nets(self):
+        nets = {net for device in self.transistors.values()
+                for net in (device.drain, device.gate, device.source, device.bulk)}
+        return nets | {net for device in self.capacitors.values() for net in (device.top, device.bottom)}
 
     @property
     def switch(self):
@@ -339,10 +407,11 @@ class Cell:
         return self.capacitors[self.roles["bootstrap"]]
 
     def sized(self, width, fingers, side):
-        cell = copy.deepcopy(self)
-        cell.transistors[self.roles["switch"]] = replace(self.switch, width=width, fingers=fingers)
-        cell.capacitors[self.roles["bootstrap"]] = replace(self.bootstrap, width=side, length=side)
-        return cell
+        """A copy with M1 and a square Cb resized, sharing everything else."""
+        switch = replace(self.switch, width=width, fingers=fingers)
+        bootstrap = replace(self.bootstrap, width=side, length=side)
+        return replace(self, transistors={**self.transistors, switch.name: switch},
+                       capacitors={**self.capacitors, bootstrap.name: bootstrap})
 
     @property
     def floating(self):
@@ -351,15 +420,12 @@ class Cell:
 
     @property
     def boosted(self):
-        boost = sp.Symbol("boost")
+        boost = LEVEL_SYMBOLS["boost"]
         return {net for net, (hold, track) in self.levels.items() if boost in track.free_symbols}
 
     def state(self, phase, vin, vdd, boost):
-        if not hasattr(self, "_functions"):
-            symbols = [sp.Symbol(name) for name in ("vin", "vdd", "boost")]
-            self._functions = {net: [sp.lambdify(symbols, level, "math") for level in pair]
-                               for net, pair in self.levels.items()}
-        return {net: float(pair[phase](vin, vdd, boost)) for net, pair in self._functions.items()}
+        """Net voltages at the end of hold (phase 0) or once the boost has settled in track (phase 1)."""
+        return {net: float(pair[phase](vin, vdd, boost)) for net, pair in self.functions.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -371,7 +437,7 @@ class Cell:
 
 def gate_charge(corner, device, volts):
     """Charge on each terminal from the intrinsic gate capacitance."""
-    polarity = 1.0 if device.kind == "nmos" else -1.0
+    polarity = device.polarity
     finger = device.finger
     gate, drain, source, bulk = (volts[net] for net in (device.gate, device.drain, device.source, device.bulk))
     channel = min(drain, source) if polarity > 0 else max(drain, source)
@@ -407,7 +473,7 @@ def device_charges(corner, device, volts):
         add(device.gate, overlap * (volts[device.gate] - volts[net]))
         add(net, -overlap * (volts[device.gate] - volts[net]))
 
-    polarity = 1.0 if device.kind == "nmos" else -1.0
+    polarity = device.polarity
     for terminal in ("drain", "source"):
         net = getattr(device, terminal)
         reverse = polarity * (volts[net] - volts[device.bulk])
@@ -454,6 +520,11 @@ def boosted_vgs(cell, corner, vin):
         return brentq(balance, 0.05, vdd + 1.0, xtol=1e-7)
     except ValueError:
         raise SizingError(f"no boosted VGS balances the charge at {corner.name}, vin {vin:g} V") from None
+
+
+def sharing_loss(corner, vgs):
+    """Fraction of the supply that the boosted VGS loses to charge sharing."""
+    return 1 - vgs / corner.vdd
 
 
 # ------------------------------------------------------------------------------
@@ -555,11 +626,12 @@ def held_error(cell, corner, vin, vgs, sampling_cap):
     switch = cell.switch
     finger = switch.finger
     threshold = corner.vth("nmos", finger)
-    channel = (CHANNEL_SHARE * corner.cgate("nmos", True, finger) * switch.width * switch.length *
-               (vgs - threshold))
+    channel = formulas.evaluate("injection_step", alpha=CHANNEL_SHARE, W=switch.width, L=switch.length,
+                                C_ox=corner.cgate("nmos", True, finger), V_GS=vgs, V_T=threshold,
+                                C_s=sampling_cap)
     overlap = corner.coverlap("nmos", False, finger) * switch.width * (vin + threshold)
     well = corner.junction_charge("nmos", "drain", finger, vin) * switch.width
-    return {"channel": -channel / sampling_cap, "overlap": -overlap / sampling_cap, "well": -well / sampling_cap}
+    return {"channel": -channel, "overlap": -overlap / sampling_cap, "well": -well / sampling_cap}
 
 
 def harmonic_level(record, amplitude):
@@ -569,7 +641,7 @@ def harmonic_level(record, amplitude):
     return 20 * math.log10(largest / amplitude)
 
 
-def linearity(spec, inputs, vgs, ron, delay, error):
+def linearity(spec, inputs, ron, delay, error):
     """Harmonic level of each mechanism and the SFDR of their sum."""
     centre = (spec.input_low + spec.input_high) / 2
     amplitude = (spec.input_high - spec.input_low) / 2
@@ -604,6 +676,36 @@ def budget(spec):
     }
 
 
+# rounding of record figures
+def decimals(places):
+    return lambda value: round(value, places)
+
+
+def digits(count):
+    return lambda value: float(f"{value:.{count}g}")
+
+
+def worst_of(ron, levels):
+    """Largest on-resistance over corners and levels, with its corner and level."""
+    worst = (0.0, None, None)
+    for name, values in ron.items():
+        index = int(np.argmax(values))
+        if values[index] > worst[0]:
+            worst = (float(values[index]), name, float(levels[index]))
+    return worst
+
+
+@dataclass
+class Design:
+    cell:      Cell
+    corners:   dict
+    worst_ron: tuple
+
+    @property
+    def worst_sfdr(self):
+        return min(figures["sfdr"]["sfdr_db"] for figures in self.corners.values())
+
+
 class Sizer:
     def __init__(self, spec, table, cell):
         spec.check()
@@ -617,20 +719,25 @@ class Sizer:
                                   f"{corner.vdd:g} V supply")
         self.cell = cell
         self.budget = budget(spec)
-        self.inputs = np.linspace(spec.input_low, spec.input_high, INPUT_POINTS)
-        self.ends = np.array([spec.input_low, (spec.input_low + spec.input_high) / 2, spec.input_high])
+
+        # The low end, middle and high end of the range are points of the input
+        # grid, so the figures recorded at them need no interpolation.
+        self.ends = np.array(spec.ends)
+        self.inputs = np.union1d(np.linspace(spec.input_low, spec.input_high, INPUT_POINTS), self.ends)
+        self.end_index = np.searchsorted(self.inputs, self.ends)
+
+    def at_ends(self, values, shown):
+        """A figure on the input grid at the three levels, each as shown gives it."""
+        return [shown(float(values[index])) for index in self.end_index]
 
     # on-resistance
 
+    def ron_at_ends(self, cell, corner):
+        vgs = np.array([boosted_vgs(cell, corner, vin) for vin in self.ends])
+        return corner.ron_width("nmos", cell.switch.finger, vgs, self.ends) / cell.switch.width
+
     def worst_ron(self, cell):
-        worst = (0.0, None, None)
-        for corner in self.corners:
-            vgs = np.array([boosted_vgs(cell, corner, vin) for vin in self.ends])
-            ron = corner.ron_width("nmos", cell.switch.finger, vgs, self.ends) / cell.switch.width
-            index = int(np.argmax(ron))
-            if ron[index] > worst[0]:
-                worst = (float(ron[index]), corner.name, float(self.ends[index]))
-        return worst
+        return worst_of({corner.name: self.ron_at_ends(cell, corner) for corner in self.corners}, self.ends)
 
     def fingers(self, width):
         """Even finger count with no finger wider than the table's widest."""
@@ -642,7 +749,7 @@ class Sizer:
         finger = max(MIN_FINGER, math.ceil(round(width / fingers / FINGER_GRID, 6)) * FINGER_GRID)
         return round(finger * fingers, 4), fingers
 
-    def width_for(self, fraction, side, exact=False):
+    def width_for(self, fraction, side):
         """Width of M1 that puts the worst on-resistance at a fraction of the bound."""
         target = fraction * self.budget["ron_bound_ohm"]
 
@@ -652,60 +759,62 @@ class Sizer:
             except SizingError:
                 return target
 
-        smallest = 0.05 if exact else 2 * MIN_FINGER
-        if excess(smallest) <= 0:
-            return smallest if exact else self.layout(smallest)
-        low, high = smallest, smallest * 1.5
+        if excess(SMALLEST_WIDTH) <= 0:
+            return SMALLEST_WIDTH
+        low, high = SMALLEST_WIDTH, SMALLEST_WIDTH * 1.5
         while excess(high) > 0:
             low, high = high, high * 1.5
             if high > 200.0:
                 raise SizingError(f"no width of M1 up to 200 um reaches {target:.0f} ohm with a "
                                   f"{side:g} um Cb")
-        width = brentq(excess, low, high, xtol=1e-4)
-        return width if exact else self.layout(width)
+        return brentq(excess, low, high, xtol=1e-4)
 
     # one design
 
     def corner_figures(self, cell, corner):
-        spec = self.spec
+        """Record figures of a sized cell at one corner, and its unrounded Ron at the three levels."""
+        spec, switch = self.spec, cell.switch
         vgs = np.array([boosted_vgs(cell, corner, vin) for vin in self.inputs])
-        ron = corner.ron_width("nmos", cell.switch.finger, vgs, self.inputs) / cell.switch.width
-        rail = corner.ron_width("nmos", cell.switch.finger, vgs, self.inputs, "bulk_rail") / cell.switch.width
-        coarse = self.inputs[::2]
-        delay = np.interp(self.inputs, coarse, [turn_off_delay(cell, corner, vin, value, spec.hold_edge)
-                                                for vin, value in zip(coarse, vgs[::2])])
-        parts = [held_error(cell, corner, vin, value, spec.sampling_cap) for vin, value in zip(self.inputs, vgs)]
-        error = np.array([sum(part.values()) for part in parts])
-        figures = linearity(spec, self.inputs, vgs, ron, delay, error)
-        figures["ron_bulk_rail_dbc"] = linearity(spec, self.inputs, vgs, rail, 0 * delay, 0 * error)["ron_dbc"]
+        ron = corner.ron_width("nmos", switch.finger, vgs, self.inputs) / switch.width
+        rail = corner.ron_width("nmos", switch.finger, vgs, self.inputs, "bulk_rail") / switch.width
+        delay = np.array([turn_off_delay(cell, corner, vin, value, spec.hold_edge)
+                          for vin, value in zip(self.inputs, vgs)])
+        steps = [held_error(cell, corner, vin, value, spec.sampling_cap)
+                 for vin, value in zip(self.inputs, vgs)]
+        parts = {name: np.array([step[name] for step in steps]) for name in steps[0]}
+        error = sum(parts.values())
+
+        figures = linearity(spec, self.inputs, ron, delay, error)
+        figures["ron_bulk_rail_dbc"] = linearity(spec, self.inputs, rail, 0 * delay, 0 * error)["ron_dbc"]
         boot = corner.mim(cell.bootstrap.width, cell.bootstrap.length)
-        middle = len(self.inputs) // 2
-        vgs_mid = float(np.interp(self.ends[1], self.inputs, vgs))
+        vgs_middle = vgs[self.end_index[1]]
         channel, junction = corner.leakage("nmos", spec.input_high - spec.input_low)
-        leakage = cell.switch.width * (channel + junction)
-        return {
-            "m1_leakage_a":     float(f"{leakage:.4g}"),
-            "m1_droop_1us_v":   float(f"{leakage * 1e-6 / spec.sampling_cap:.4g}"),
-            "vgs_v":            [round(float(np.interp(vin, self.inputs, vgs)), 5) for vin in self.ends],
-            "loss":             round(1 - vgs_mid / corner.vdd, 5),
-            "parasitic_f":      float(f"{boot * (corner.vdd - vgs_mid) / vgs_mid:.5g}"),
-            "ron_ohm":          [round(float(np.interp(vin, self.inputs, ron)), 2) for vin in self.ends],
-            "ron_bulk_rail_ohm": [round(float(np.interp(vin, self.inputs, rail)), 2) for vin in self.ends],
-            "turn_off_s":       [float(f"{np.interp(vin, self.inputs, delay):.5g}") for vin in self.ends],
-            "turn_off_spread_s": float(f"{delay.max() - delay.min():.5g}"),
-            "held_error_v":     [float(f"{np.interp(vin, self.inputs, error):.5g}") for vin in self.ends],
+        leakage = switch.width * (channel + junction)
+        record = {
+            "m1_leakage_a":        float(f"{leakage:.4g}"),
+            "m1_droop_1us_v":      float(f"{leakage * 1e-6 / spec.sampling_cap:.4g}"),
+            "vgs_v":               self.at_ends(vgs, decimals(5)),
+            "loss":                round(float(sharing_loss(corner, vgs_middle)), 5),
+            "parasitic_f":         float(f"{boot * (corner.vdd - vgs_middle) / vgs_middle:.5g}"),
+            "ron_ohm":             self.at_ends(ron, decimals(2)),
+            "ron_bulk_rail_ohm":   self.at_ends(rail, decimals(2)),
+            "turn_off_s":          self.at_ends(delay, digits(5)),
+            "turn_off_spread_s":   float(f"{delay.max() - delay.min():.5g}"),
+            "held_error_v":        self.at_ends(error, digits(5)),
             "held_error_spread_v": float(f"{error.max() - error.min():.5g}"),
-            "held_error_parts_v": {name: [float(f"{parts[index][name]:.5g}") for index in (0, middle, -1)]
-                                   for name in parts[0]},
-            "sfdr": figures,
+            "held_error_parts_v":  {name: self.at_ends(values, digits(5)) for name, values in parts.items()},
+            "sfdr":                figures,
         }
+        return record, ron[self.end_index]
 
     def design(self, side, width=None, fingers=None):
         if width is None:
-            width, fingers = self.width_for(self.spec.ron_fraction, side)
+            width, fingers = self.layout(self.width_for(self.spec.ron_fraction, side))
         cell = self.cell.sized(width, fingers, side)
-        corners = {corner.name: self.corner_figures(cell, corner) for corner in self.corners}
-        return cell, corners
+        corners, ron = {}, {}
+        for corner in self.corners:
+            corners[corner.name], ron[corner.name] = self.corner_figures(cell, corner)
+        return Design(cell, corners, worst_of(ron, self.ends))
 
     def acceptable(self, corners):
         return (all(figures["loss"] <= self.spec.max_loss for figures in corners.values()) and
@@ -717,7 +826,7 @@ class Sizer:
         for side in sides:
             cell = self.cell.sized(self.cell.switch.width, self.cell.switch.fingers, float(side))
             try:
-                if all(1 - boosted_vgs(cell, corner, middle) / corner.vdd <= self.spec.max_loss
+                if all(sharing_loss(corner, boosted_vgs(cell, corner, middle)) <= self.spec.max_loss
                        for corner in self.corners):
                     return side
             except SizingError:
@@ -731,17 +840,16 @@ class Sizer:
         start = self.smallest_side(list(sides))
         for side in (side for side in sides if side >= start):
             try:
-                cell, corners = self.design(float(side))
+                design = self.design(float(side))
             except SizingError:
                 continue
-            worst = min(figures["sfdr"]["sfdr_db"] for figures in corners.values())
-            if best is None or worst > best[2]:
-                best = (cell, corners, worst)
-            if self.acceptable(corners):
-                return cell, corners, True
+            if best is None or design.worst_sfdr > best.worst_sfdr:
+                best = design
+            if self.acceptable(design.corners):
+                return design, True
         if best is None:
             raise SizingError("no size of Cb and M1 gives a design")
-        return best[0], best[1], False
+        return best, False
 
     # range of widths
 
@@ -749,12 +857,28 @@ class Sizer:
         side = cell.bootstrap.width
         spread = max(figures["held_error_spread_v"] for figures in corners.values())
         ceiling = cell.switch.width * self.budget["settle_error_v"] / spread
+        low, high = RON_WINDOW
         return {
-            "settling_um":   round(self.width_for(1.0, side, exact=True), 4),
-            "window_um":     [round(self.width_for(0.75, side, exact=True), 4),
-                              round(self.width_for(0.55, side, exact=True), 4)],
+            "settling_um":          round(self.width_for(1.0, side), 4),
+            "window_um":            [round(self.width_for(high, side), 4),
+                                     round(self.width_for(low, side), 4)],
             "injection_ceiling_um": round(ceiling, 4),
         }
+
+
+def wiring_pairs(path, gate_wiring=0.0):
+    """Wiring capacitance by net pair: the extracted table, if given, and the gate route to vss."""
+    pairs = {}
+    if path is not None:
+        try:
+            pairs = read_wiring(path)
+        except WiringError as error:
+            raise SizingError(str(error)) from None
+    if not isinstance(gate_wiring, (int, float)) or not math.isfinite(gate_wiring) or gate_wiring < 0:
+        raise SizingError(f"gate wiring must be 0 F or more, not {gate_wiring!r}")
+    if gate_wiring:
+        pairs[("gate", "vss")] = pairs.get(("gate", "vss"), 0.0) + gate_wiring
+    return pairs
 
 
 def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wiring=None, gate_wiring=0.0):
@@ -764,21 +888,12 @@ def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wirin
     gate to vss added to it, such as a per-um estimate of the route before layout.
     """
     table = DeviceTable(devices)
-    pairs = {}
-    if wiring is not None:
-        try:
-            pairs = read_wiring(wiring)
-        except WiringError as error:
-            raise SizingError(str(error)) from None
-    if not isinstance(gate_wiring, (int, float)) or not math.isfinite(gate_wiring) or gate_wiring < 0:
-        raise SizingError(f"gate wiring must be 0 F or more, not {gate_wiring!r}")
-    if gate_wiring:
-        pairs[("gate", "vss")] = pairs.get(("gate", "vss"), 0.0) + gate_wiring
-    sizer = Sizer(spec, table, Cell.read(cell, pairs))
-    sized, corners, met = sizer.size()
+    sizer = Sizer(spec, table, Cell.read(cell, wiring_pairs(wiring, gate_wiring)))
+    design, met = sizer.size()
+    sized, corners = design.cell, design.corners
     switch, boot = sized.switch, sized.bootstrap
-    bound = sizer.budget["ron_bound_ohm"]
-    worst_ron, worst_corner, worst_input = sizer.worst_ron(sized)
+    worst_ron, worst_corner, worst_input = design.worst_ron
+    fraction = round(worst_ron / sizer.budget["ron_bound_ohm"], 4)
     widths = sizer.width_range(sized, corners)
     widths["conflict"] = widths["injection_ceiling_um"] < switch.width
 
@@ -790,20 +905,14 @@ def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wirin
 
     return {
         "generated": "by brosize size; do not edit, run it again",
-        "specification": {
-            "resolution_bits": spec.resolution, "input_range_v": [spec.input_low, spec.input_high],
-            "sampling_cap_f": spec.sampling_cap, "sample_rate_hz": spec.sample_rate,
-            "track_window_s": spec.track_window, "input_frequency_hz": spec.input_frequency,
-            "jitter_s": spec.jitter, "supply_v": spec.supply, "corners": [c.name for c in sizer.corners],
-            "pretrack_s": spec.pretrack, "edges_s": spec.edges, "hold_edge_s": spec.hold_edge, "ron_fraction": spec.ron_fraction,
-            "max_loss": spec.max_loss, "sfdr_target_db": spec.sfdr_target,
-            "channel_share": CHANNEL_SHARE,
-        },
+        "specification": dict(spec.record(), corners=[corner.name for corner in sizer.corners],
+                              channel_share=CHANNEL_SHARE),
         "budget": {key: float(f"{value:.6g}") for key, value in sizer.budget.items()},
         "switch": {
             "device": switch.name, "w_um": switch.width, "l_um": switch.length, "fingers": switch.fingers,
             "ron_worst_ohm": round(worst_ron, 2), "ron_worst_corner": worst_corner,
-            "ron_worst_input_v": worst_input, "ron_fraction": round(worst_ron / bound, 4),
+            "ron_worst_input_v": worst_input, "ron_fraction": fraction,
+            "ron_in_window": RON_WINDOW[0] <= fraction <= RON_WINDOW[1],
             "gate_cap_f": float(f"{gate_capacitance(sized, sizer.corners[0]):.5g}"),
             "w_range": widths,
         },

@@ -2,6 +2,7 @@
 # formulas.py    closed-form sizing relations in sympy
 # ------------------------------------------------------------------------------
 
+import functools
 import math
 
 import sympy as sp
@@ -57,23 +58,29 @@ FORMULAS = {
 }
 
 
+@functools.cache
+def compiled(name):
+    """The symbols of a formula in name order, and the formula as a function of them."""
+    expression = FORMULAS[name]
+    symbols = sorted(expression.free_symbols, key=lambda symbol: symbol.name)
+    return symbols, sp.lambdify(symbols, expression, "math")
+
+
 def evaluate(name, **values):
     """One formula at numeric values given by symbol name, as a float."""
-    expression = FORMULAS[name]
-    symbols = {symbol.name: symbol for symbol in expression.free_symbols}
-    missing = set(symbols) - set(values)
+    symbols, function = compiled(name)
+    missing = [symbol.name for symbol in symbols if symbol.name not in values]
     if missing:
-        raise ValueError(f"{name} needs {', '.join(sorted(missing))}")
-    for key in sorted(symbols):
-        value = values[key]
+        raise ValueError(f"{name} needs {', '.join(missing)}")
+    for symbol in symbols:
+        value = values[symbol.name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{name}: {key} must be a finite number, not {value!r}")
-        if symbols[key].is_positive and value <= 0:
-            raise ValueError(f"{name}: {key} must be positive, not {value!r}")
-        if symbols[key].is_nonnegative and value < 0:
-            raise ValueError(f"{name}: {key} must not be negative, not {value!r}")
-    function = sp.lambdify([symbols[key] for key in sorted(symbols)], expression, "math")
-    return float(function(*[values[key] for key in sorted(symbols)]))
+            raise ValueError(f"{name}: {symbol.name} must be a finite number, not {value!r}")
+        if symbol.is_positive and value <= 0:
+            raise ValueError(f"{name}: {symbol.name} must be positive, not {value!r}")
+        if symbol.is_nonnegative and value < 0:
+            raise ValueError(f"{name}: {symbol.name} must not be negative, not {value!r}")
+    return float(function(*[values[symbol.name] for symbol in symbols]))
 
 
 def text(name):

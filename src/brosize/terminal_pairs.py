@@ -12,6 +12,7 @@ import sys
 import numpy as np
 import pypdf
 
+from brosize.ngspice import KIT
 from brosize.waveforms import GROUND, WaveformError, read_wrdata
 
 # ------------------------------------------------------------------------------
@@ -28,7 +29,6 @@ WINDOW      = 1e-9
 PHASE_NAME  = re.compile(r"[a-z][a-z0-9_]*")
 PLAIN_NS    = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)")
 
-KIT         = "ihp-sg13g2"
 MODELS_DIR  = "libs.tech/ngspice/models"
 MODEL_FILE  = "sg13g2_moshv_mod.lib"
 SPEC_PDF    = "libs.doc/doc/SG13G2_os_process_spec.pdf"

@@ -4,10 +4,11 @@
 
 from dataclasses import dataclass
 from pathlib import Path
-import math
 import re
 
 import numpy as np
+
+from brosize.ngspice import SimulationError, read_array
 
 GROUND = ("0", "gnd")
 
@@ -48,43 +49,23 @@ def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames set."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except UnicodeDecodeError as error:
-        raise WaveformError(f"{path}: not a text file ({error})") from None
-    lines = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
-    if not lines:
-        raise WaveformError(f"{path}: empty file")
+        columns, data = read_array(path)
+    except SimulationError as error:
+        raise WaveformError(str(error)) from None
 
     # header
-    number, header = lines[0]
-    columns = header.split()
     if columns[0].lower() != "time":
-        raise WaveformError(f"{path}:{number}: header must start with time "
+        raise WaveformError(f"{path}:1: header must start with time "
                             "(set wr_singlescale and wr_vecnames)")
     names = [vector_name(column) for column in columns[1:]]
     if not names:
-        raise WaveformError(f"{path}:{number}: no vectors after time")
+        raise WaveformError(f"{path}:1: no vectors after time")
     if len(set(names)) != len(names):
-        raise WaveformError(f"{path}:{number}: a vector appears twice")
+        raise WaveformError(f"{path}:1: a vector appears twice")
 
     # rows
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != len(columns):
-            raise WaveformError(f"{path}:{number}: {len(fields)} fields where the header "
-                                f"has {len(columns)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: garbled number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise WaveformError(f"{path}:{number}: value that is not finite")
-        rows.append(values)
-    if len(rows) < 2:
+    if len(data) < 2:
         raise WaveformError(f"{path}: fewer than two time points")
-
-    data = np.array(rows)
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time goes backwards")
