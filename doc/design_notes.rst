@@ -806,36 +806,38 @@ The droop bench (benches/droop.sp, ``[[bench]] droop`` in signoff/sampler.toml) 
 250 ns track and a 1.5 us hold. The first window samples 3.0 V and the input falls to 0.3 V in 1 ns
 during the hold, the second samples 0.3 V and the input rises to 3.0 V, and the last three hold 3.0,
 0.3 and 1.65 V with no step. Each change of ``vout`` is read from 50 ns after the sampling instant, 50 ns
-before the input moves, over 1 us, and ``droop_uv`` is the largest magnitude of the five. The bench reads
-the levels with ngspice's meas, which keeps seven digits, so a change is resolved to 1 uV. The
+before the input moves, over 1 us, and ``droop_uv`` is the largest magnitude of the five. ngspice's meas
+keeps seven digits, which would round a level near 3 V to 1 uV, so the bench reads ``vout`` as its offset
+from the level that the window samples and resolves a change to a few nanovolts. The
 terminal-pair checker reads its waveforms as it does those of the soa bench.
 
 The table below gives ``droop_uv`` at every corner with the p-well selector (``signoff sim
 signoff/sampler.toml droop``, 2026-12-25, extracted cell of ``make build`` at d32490e), with the parked
 well (the same command with and without ``--schematic``, 2026-12-25, commit 7de6661) and with the bleeders
-and Mr (the same commands at commit 97a1bfa). The signed case behind each worst figure is given in the
-text below.
+and Mr (the same commands at commit 78c6743, whose bench reads the offsets, on the klayout-pex netlist of
+``make build`` at 97a1bfa). The first three columns were read to 1 uV. The signed case behind each worst
+figure is given in the text below.
 
 .. table:: droop_uv over 1 us of hold
 
    ========= =================== =================== =================== =================== ===================
    Corner    selector, extracted parked, schematic   parked, extracted   97a1bfa, schematic  97a1bfa, extracted
    ========= =================== =================== =================== =================== ===================
-   tt        1525                0                   44.1                0.1                 43.3
-   tt_cold   1522                0                   44.0                0.1                 43.2
-   tt_hot    1531                0.7                 44.7                0.7                 43.9
-   ss_cold   1509                0                   44.0                0                   43.2
-   ss_hot    1519                0.2                 44.2                0.3                 43.4
-   ff_cold   1536                0.9                 44.9                1.0                 44.1
-   ff_hot    1546                4.4                 48.3                4.4                 47.5
+   tt        1525                0                   44.1                0.08                43.25
+   tt_cold   1522                0                   44.0                0.03                43.21
+   tt_hot    1531                0.7                 44.7                0.72                43.89
+   ss_cold   1509                0                   44.0                0.003               43.18
+   ss_hot    1519                0.2                 44.2                0.25                43.43
+   ff_cold   1536                0.9                 44.9                0.94                44.12
+   ff_hot    1546                4.4                 48.3                4.34                47.51
    ========= =================== =================== =================== =================== ===================
 
 With the selector the worst case was the falling input at every corner (-1509 to -1546 uV), and the
 rising input gave +432 to +451 uV. With the parked well the extracted cell reads -44 uV for the fall
 and +44 uV for the rise, 48.3 uV at ff_hot with its leakage, and the no-step cases read under 1 uV
 except the 0.3 V hold at ff_hot (+4.4 uV), which is leakage (section 6.3). On the schematic the steps
-leave only that leakage, at most 4.4 uV. At 97a1bfa the extracted cell reads -43 to -44 uV for the fall
-and +43.2 to +47.5 uV for the rise, the worst at ff_hot with 4.3 uV of leakage.
+leave only that leakage, at most 4.34 uV. At 78c6743 the extracted cell reads -43.14 to -43.18 uV for the
+fall and +43.18 to +47.51 uV for the rise, the worst at ff_hot with 4.33 uV of leakage.
 
 The step study of section 3.3 was run again on the schematic of 7de6661 (``make -j6 step
 STEP_VARIANTS=schematic``, 2026-12-25). In the hold in which the input steps, the held output now moves
@@ -914,15 +916,15 @@ commit 7e528e9), the other rows by the runs of section 6.2.
    schematic, parked well (7de6661)    -656.6    -759      -848      -191.4    -6.7
    extracted, selector (d32490e)       -983.1    -1271     -1545     -561.9    -7.0
    extracted, parked well (7de6661)    -941.1    -1297     -1640     -698.9    -6.5
-   schematic, bleeders (97a1bfa)       -655.6    -758      -847      -191.4    -6.7
-   extracted, bleeders (97a1bfa)       -957.6    -1323     -1676     -718.4    -6.2
+   schematic, bleeders (78c6743)       -655.6    -758.3    -847.2    -191.6    -6.9
+   extracted, bleeders (78c6743)       -957.6    -1323.3   -1675.7   -718.1    -6.7
    =================================== ========= ========= ========= ========= =========
 
 The parked well adds a part that is close to linear in the input, 60 uV over the range on the schematic
 and 137 uV on the extracted cell, as the well falls by the input level through M1's ``vout`` junction
 and the 0.182 fF of wiring. That is a gain error of 0.005 %. The bow, which is the part that distorts,
-stays at -6.2 to -7.0 uV, about 1 % of an LSB, with and without the parked well. The bleeders and Mr of
-commit 97a1bfa leave the schematic figures within 1 uV, and the extracted slope grows by 20 uV.
+stays at -6.5 to -7.0 uV, about 1 % of an LSB, with and without the parked well. The bleeders and Mr
+leave the schematic figures within 1 uV, and the extracted slope grows by 19 uV.
 
 6.5 Power-down
 --------------
@@ -935,18 +937,19 @@ with ``pd`` high and the phases in hold for 1 us, releases ``pd``, leaves a whol
 tracks 3.0 V twice. In a third window it ends the track at mid-window with the usual edge order, raises
 ``pd`` with ``hldd`` and stays powered down for 620 ns. No row reads its figures, so signoff run leaves it
 out, and its figures come from ``signoff sim signoff/sampler.toml powerdown`` with and without
-``--schematic`` (2026-12-25, commit 97a1bfa).
+``--schematic`` (2026-12-25, commit 78c6743, whose bench builds its phases as pulse counts with the gap of
+the other benches).
 
-.. table:: powerdown bench, extracted cell of make build at 97a1bfa
+.. table:: powerdown bench, extracted cell of make build at 97a1bfa, bench of 78c6743
 
    ========= ================ ================ =============== ===================== ============
    Corner    supply in pd     top plate in pd  VGS, 1st track  2nd less 1st (mV)     margin_mv
    ========= ================ ================ =============== ===================== ============
-   tt        0.101 nA         0.2 uV           2.917 V         -0.010                -0.224
-   tt_cold   0.100 nA         0.1 uV           2.917 V         -0.007                -0.092
-   tt_hot    0.154 nA         5.1 uV           2.918 V         -0.020                -0.536
-   ss_cold   0.099 nA         0.0 uV           2.955 V         -0.021                -0.270
-   ss_hot    0.123 nA         1.7 uV           2.955 V         -0.045                -0.711
+   tt        0.112 nA         0.2 uV           2.917 V         -0.010                -0.224
+   tt_cold   0.111 nA         0.1 uV           2.917 V         -0.007                -0.092
+   tt_hot    0.166 nA         5.1 uV           2.918 V         -0.020                -0.536
+   ss_cold   0.112 nA         0.0 uV           2.955 V         -0.021                -0.270
+   ss_hot    0.137 nA         1.7 uV           2.955 V         -0.045                -0.711
    ff_cold   0.118 nA         1.6 uV           2.871 V         -0.003                -0.048
    ff_hot    0.286 nA         21.0 uV          2.873 V         -0.009                -0.347
    ========= ================ ================ =============== ===================== ============
@@ -955,7 +958,7 @@ The supply current is the larger of the two power-downs, averaged over their las
 is read at the release, after 1 us with the precharge path open, where the cell without Mpd charged Cb
 in about 15 ns (section 3.5). The first track after the release has the boost of the second within
 0.045 mV, so one hold phase recharges Cb from empty at every corner. On the schematic the same bench reads
-0.099 to 0.290 nA, 3.072 to 3.124 V of VGS and -0.000 to -0.008 mV. The extracted figures of 7de6661 were
+0.101 to 0.290 nA, 3.072 to 3.124 V of VGS and -0.000 to -0.008 mV. The extracted figures of 7de6661 were
 0.099 to 0.282 nA, 2.889 to 2.971 V and -4.344 to -5.010 mV, the last set by the wake-up tail. The
 checker's worst pair is now at the end of a 3.0 V track, Mc from gate to drain, or Mwp at ff_cold (3.5).
 
@@ -1163,7 +1166,7 @@ input range reaches half an LSB.
 -----------------------------
 
 The tool gives M1 0.8 / 0.6 um in two fingers of 0.4 um and Cb 24 x 24 um (0.868 pF), from the wiring of
-``make build`` at commit e687f7b. The worst on-resistance is 3450 ohm at ss_hot and 3.0 V input, 63.8 % of
+``make build`` at commit e687f7b (``brosize size`` at commit 51b4cfd). The worst on-resistance is 3450 ohm at ss_hot and 3.0 V input, 63.8 % of
 the bound. The W range is 0.505 um (settling bound) to 1.084 um (charge-injection ceiling), and the window
 of 55 to 75 % of the bound spans 0.674 to 0.938 um. The table below gives the figures at every corner.
 
@@ -1173,20 +1176,20 @@ of 55 to 75 % of the bound spans 0.674 to 0.938 um. The table below gives the fi
    Corner    VGS at 0.3 /      loss    Ron at 3.0 V  turn-off     held error    SFDR   recharge
              3.0 V (V)         (%)     (ohm)         spread (ps)  spread (uV)   (dB)   (ns)
    ========= ================= ======= ============= ============ ============= ====== ========
-   tt        3.066 / 2.961     8.67    2649          31.4         239.1         88.8   37.4
-   tt_cold   3.067 / 2.962     8.66    2384          28.6         239.2         90.3   35.4
+   tt        3.066 / 2.961     8.67    2649          31.7         239.1         88.8   37.4
+   tt_cold   3.067 / 2.962     8.66    2384          28.9         239.2         90.3   35.4
    tt_hot    3.065 / 2.960     8.71    3252          38.6         239.0         86.2   41.9
-   ss_cold   3.092 / 2.996     7.75    2529          30.2         243.1         90.9   49.1
-   ss_hot    3.091 / 2.994     7.80    3450          42.8         243.2         86.9   57.3
+   ss_cold   3.092 / 2.996     7.75    2529          30.5         243.1         90.9   49.1
+   ss_hot    3.091 / 2.994     7.80    3450          43.3         243.2         86.8   57.3
    ff_cold   3.036 / 2.920     9.76    2232          27.7         235.2         89.4   26.9
-   ff_hot    3.034 / 2.918     9.82    3043          35.7         234.6         85.5   32.2
+   ff_hot    3.034 / 2.918     9.82    3043          36.0         234.6         85.5   32.2
    ========= ================= ======= ============= ============ ============= ====== ========
 
 The Ron term sets the SFDR at every corner (-84.4 dBc at ff_hot, the worst), the aperture term is
--101.9 to -106.3 dBc and the charge term -117.4 to -119.5 dBc. The charge term is small because the held
+-102.2 to -106.5 dBc and the charge term -117.4 to -119.5 dBc. The charge term is small because the held
 error is close to linear in the input (-441 to -680 uV over the range at tt), a gain error of 0.009 %.
 With the bulk on ``vss`` the Ron term alone would be -62.6 to -68.5 dBc, which is why the p-well
-follows the input in track. The turn-off spread is within the 50 ps of the plan at ss_hot (42.8 ps). The
+follows the input in track. The turn-off spread is within the 50 ps of the plan at ss_hot (43.3 ps). The
 recharge needs at most 57.3 ns (ss_hot) of the 250 ns hold phase, against 48.3 ns before Mr joined the
 precharge path. The tool's leakage of M1 is an upper
 bound, with the gate and the bulk on the source and 2.7 V across the channel, and reaches 2.86 pA at
@@ -1236,7 +1239,7 @@ design, sized by the engine without wiring (M1 0.78 um, Cb 18 x 18 um), is run o
 them. The tolerances are 25 % on the on-resistance and the loss, 25 % of the engine's drop below ``vdd``
 on the boost, and a factor of two on the turn-off instant and the recharge time.
 
-The table below gives the figures of ``make compare`` (2026-12-25, commit 97a1bfa, sizing file of this
+The table below gives the figures of ``make compare`` (2026-12-25, commit 51b4cfd, sizing file of this
 section). All 60 checked figures agree. tests/test_compare.py runs the same comparison in ``make test``.
 
 .. table:: Engine against ngspice, the sizing file with its wiring
@@ -1248,7 +1251,7 @@ section). All 60 checked figures agree. tests/test_compare.py runs the same comp
    tt        2649 / 2674      2.961 / 2.920    0.0867 / 0.0965  193 / 212,       37.4 / 39.3
                                                                 217 / 198
    ss_hot    3450 / 3488      2.994 / 2.959    0.0780 / 0.0865  220 / 240,       57.3 / 60.2
-                                                                252 / 223
+                                                                251 / 223
    ff_hot    3043 / 3076      2.918 / 2.873    0.0982 / 0.1085  197 / 226,       32.2 / 34.0
                                                                 225 / 205
    ========= ================ ================ ================ ================ ================
@@ -1260,12 +1263,12 @@ returns into ``vp`` at the start of the boost (section 6.5), the charge of the b
 isolation diodes, which neither design/cell.toml nor this testbench holds, so the loss of the extracted
 netlist will be somewhat higher still.
 
-The turn-off spread does not agree. With the wiring the engine turns M1 off 24 to 32 ps later at 3.0 V
+The turn-off spread does not agree. With the wiring the engine turns M1 off 24 to 31 ps later at 3.0 V
 than at 0.3 V, and ngspice 14 to 21 ps earlier, at tt, ss_hot and ff_hot. The sizing file of commit
 21bf2d4 gave 20 to 29 ps against 11 to 22 ps earlier at each of the seven corners (``python -m
 brosize.compare`` with all seven corners named, 2026-12-25). Without the wiring both put 3.0 V first, the
 engine by 6 to 7 ps and ngspice by 15 to 25 ps at tt, ss_hot and ff_hot. The engine's aperture term of
--101.9 to -106.3 dBc rests on that spread, so it is wrong in sign and probably in size. It stays far
+-102.2 to -106.5 dBc rests on that spread, so it is wrong in sign and probably in size. It stays far
 below the Ron term even at twice the size, and the settle bench on the extracted sampler will print the
 instant at 0.3 and 3.0 V.
 

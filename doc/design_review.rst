@@ -82,7 +82,7 @@ that the design carries, and the test or run that covers it. A cover that does n
      - A fall-time target under 100 ps would oversize the discharge stack.
      - low-medium
      - The requirement is a turn-off spread within 50 ps over the input range at ss_hot.
-     - The engine predicts 42.8 ps at ss_hot for the tool's sizes (design notes 7.5), and
+     - The engine predicts 43.3 ps at ss_hot for the tool's sizes (design notes 7.5), and
        ``make compare`` checks its turn-off instant against the schematic transient (design notes 7.7).
        Not built yet: the settle bench, which prints the instant on the extracted sampler.
    * - R10
