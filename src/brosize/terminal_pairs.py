@@ -572,7 +572,7 @@ def check(devices, waveforms, kit, window=WINDOW, phases=()):
 
     # phase spans
     time = waveforms.time
-    windows = {}
+    spans = []
     for phase in phases:
         if phase.start < time[0] or phase.end > time[-1]:
             raise InputError(f"phase {phase.name} ({phase.start * 1e9:g} to "
@@ -584,9 +584,9 @@ def check(devices, waveforms, kit, window=WINDOW, phases=()):
         if length < window * (1 - 1e-9):
             raise InputError(f"phase {phase.name} lasts {length * 1e9:g} ns, shorter than "
                              f"the {window * 1e9:g} ns window")
-        windows[phase.name] = min(window, length)
+        spans.append((phase, min(window, length), []))
 
-    results, phase_results = [], {phase.name: [] for phase in phases}
+    results = []
     for device in devices:
         if device.model not in kit.hv_maximum or device.model not in kit.soa:
             raise InputError(f"the kit gives no limit for {device.model}")
@@ -599,11 +599,9 @@ def check(devices, waveforms, kit, window=WINDOW, phases=()):
                                       kit.soa[device.model][pair], sustained, sustained_time,
                                       float(abs(values[index])), float(time[index]),
                                       runs_beyond(time, values, limit)))
-            for phase in phases:
-                level, when = sustained_peak(*clip(time, values, phase.start, phase.end),
-                                             windows[phase.name])
-                phase_results[phase.name].append(PhaseResult(phase, device.name, pair, limit,
-                                                             level, when))
+            for phase, span, found in spans:
+                level, when = sustained_peak(*clip(time, values, phase.start, phase.end), span)
+                found.append(PhaseResult(phase, device.name, pair, limit, level, when))
 
     long_runs = [(result, run) for result in results for run in result.runs
                  if run.duration > window]
@@ -613,8 +611,7 @@ def check(devices, waveforms, kit, window=WINDOW, phases=()):
                   min(results, key=lambda r: r.limit - r.peak),
                   min(results, key=lambda r: r.card_limit - r.peak),
                   long_runs,
-                  [min(phase_results[phase.name], key=lambda r: r.limit - r.level)
-                   for phase in phases])
+                  [min(found, key=lambda r: r.margin_mv) for _, _, found in spans])
 
 
 # ------------------------------------------------------------------------------
