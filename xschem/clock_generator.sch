@@ -412,175 +412,7 @@ C {lab_pin.sym} 420 -1030 0 1 {name=l133 sig_type=std_logic lab=late_s}
 C {lab_pin.sym} 380 -1000 0 0 {name=l134 sig_type=std_logic lab=rampb}
 C {lab_pin.sym} 420 -970 0 1 {name=l135 sig_type=std_logic lab=late}
 C {lab_pin.sym} 420 -1000 0 1 {name=l136 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -1000 0 0 {name=Main
-l="tcleval([brosize clock_generator Main l])"
-w="tcleval([brosize clock_generator Main w])"
-ng="tcleval([brosize clock_generator Main ng])"
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -1030 0 1 {name=l137 sig_type=std_logic lab=lateb}
-C {lab_pin.sym} 580 -1000 0 0 {name=l138 sig_type=std_logic lab=late}
-C {lab_pin.sym} 620 -970 0 1 {name=l139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -1000 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1000 0 0 {name=Maip
-l="tcleval([brosize clock_generator Maip l])"
-w="tcleval([brosize clock_generator Maip w])"
-ng="tcleval([brosize clock_generator Maip ng])"
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 -1030 0 1 {name=l141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 -1000 0 0 {name=l142 sig_type=std_logic lab=late}
-C {lab_pin.sym} 820 -970 0 1 {name=l143 sig_type=std_logic lab=lateb}
-C {lab_pin.sym} 820 -1000 0 1 {name=l144 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -1000 0 0 {name=Mxnna
-l="tcleval([brosize clock_generator Mxnna l])"
-w="tcleval([brosize clock_generator Mxnna w])"
-ng="tcleval([brosize clock_generator Mxnna ng])"
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 -1030 0 1 {name=l145 sig_type=std_logic lab=trkx}
-C {lab_pin.sym} 980 -1000 0 0 {name=l146 sig_type=std_logic lab=lateb}
-C {lab_pin.sym} 1020 -970 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 -1000 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -1000 0 0 {name=Mxnnb
-l="tcleval([brosize clock_generator Mxnnb l])"
-w="tcleval([brosize clock_generator Mxnnb w])"
-ng="tcleval([brosize clock_generator Mxnnb ng])"
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 -1030 0 1 {name=l149 sig_type=std_logic lab=trkx}
-C {lab_pin.sym} 1180 -1000 0 0 {name=l150 sig_type=std_logic lab=hldd}
-C {lab_pin.sym} 1220 -970 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 -1000 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -1000 0 0 {name=Mxnpa
-l="tcleval([brosize clock_generator Mxnpa l])"
-w="tcleval([brosize clock_generator Mxnpa w])"
-ng="tcleval([brosize clock_generator Mxnpa ng])"
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 -1030 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 -1000 0 0 {name=l154 sig_type=std_logic lab=lateb}
-C {lab_pin.sym} 1420 -970 0 1 {name=l155 sig_type=std_logic lab=trkx_s}
-C {lab_pin.sym} 1420 -1000 0 1 {name=l156 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -1000 0 0 {name=Mxnpb
-l="tcleval([brosize clock_generator Mxnpb l])"
-w="tcleval([brosize clock_generator Mxnpb w])"
-ng="tcleval([brosize clock_generator Mxnpb ng])"
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 -1030 0 1 {name=l157 sig_type=std_logic lab=trkx_s}
-C {lab_pin.sym} 1580 -1000 0 0 {name=l158 sig_type=std_logic lab=hldd}
-C {lab_pin.sym} 1620 -970 0 1 {name=l159 sig_type=std_logic lab=trkx}
-C {lab_pin.sym} 1620 -1000 0 1 {name=l160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -850 0 0 {name=Mynna
-l="tcleval([brosize clock_generator Mynna l])"
-w="tcleval([brosize clock_generator Mynna w])"
-ng="tcleval([brosize clock_generator Mynna ng])"
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -880 0 1 {name=l161 sig_type=std_logic lab=hldx}
-C {lab_pin.sym} 180 -850 0 0 {name=l162 sig_type=std_logic lab=late}
-C {lab_pin.sym} 220 -820 0 1 {name=l163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 -850 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -850 0 0 {name=Mynnb
-l="tcleval([brosize clock_generator Mynnb l])"
-w="tcleval([brosize clock_generator Mynnb w])"
-ng="tcleval([brosize clock_generator Mynnb ng])"
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 -880 0 1 {name=l165 sig_type=std_logic lab=hldx}
-C {lab_pin.sym} 380 -850 0 0 {name=l166 sig_type=std_logic lab=trkd}
-C {lab_pin.sym} 420 -820 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 -850 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -850 0 0 {name=Mynpa
-l="tcleval([brosize clock_generator Mynpa l])"
-w="tcleval([brosize clock_generator Mynpa w])"
-ng="tcleval([brosize clock_generator Mynpa ng])"
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -880 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 -850 0 0 {name=l170 sig_type=std_logic lab=late}
-C {lab_pin.sym} 620 -820 0 1 {name=l171 sig_type=std_logic lab=hldx_s}
-C {lab_pin.sym} 620 -850 0 1 {name=l172 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -850 0 0 {name=Mynpb
-l="tcleval([brosize clock_generator Mynpb l])"
-w="tcleval([brosize clock_generator Mynpb w])"
-ng="tcleval([brosize clock_generator Mynpb ng])"
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 -880 0 1 {name=l173 sig_type=std_logic lab=hldx_s}
-C {lab_pin.sym} 780 -850 0 0 {name=l174 sig_type=std_logic lab=trkd}
-C {lab_pin.sym} 820 -820 0 1 {name=l175 sig_type=std_logic lab=hldx}
-C {lab_pin.sym} 820 -850 0 1 {name=l176 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -850 0 0 {name=Mtf1n
-l="tcleval([brosize clock_generator Mtf1n l])"
-w="tcleval([brosize clock_generator Mtf1n w])"
-ng="tcleval([brosize clock_generator Mtf1n ng])"
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 -880 0 1 {name=l177 sig_type=std_logic lab=trkdb}
-C {lab_pin.sym} 980 -850 0 0 {name=l178 sig_type=std_logic lab=trk}
-C {lab_pin.sym} 1020 -820 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 -850 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -850 0 0 {name=Mtf1p
-l="tcleval([brosize clock_generator Mtf1p l])"
-w="tcleval([brosize clock_generator Mtf1p w])"
-ng="tcleval([brosize clock_generator Mtf1p ng])"
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 -880 0 1 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 -850 0 0 {name=l182 sig_type=std_logic lab=trk}
-C {lab_pin.sym} 1220 -820 0 1 {name=l183 sig_type=std_logic lab=trkdb}
-C {lab_pin.sym} 1220 -850 0 1 {name=l184 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -850 0 0 {name=Mtf2n
-l="tcleval([brosize clock_generator Mtf2n l])"
-w="tcleval([brosize clock_generator Mtf2n w])"
-ng="tcleval([brosize clock_generator Mtf2n ng])"
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 -880 0 1 {name=l185 sig_type=std_logic lab=trkd}
-C {lab_pin.sym} 1380 -850 0 0 {name=l186 sig_type=std_logic lab=trkdb}
-C {lab_pin.sym} 1420 -820 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 -850 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -850 0 0 {name=Mtf2p
-l="tcleval([brosize clock_generator Mtf2p l])"
-w="tcleval([brosize clock_generator Mtf2p w])"
-ng="tcleval([brosize clock_generator Mtf2p ng])"
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 -880 0 1 {name=l189 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 -850 0 0 {name=l190 sig_type=std_logic lab=trkdb}
-C {lab_pin.sym} 1620 -820 0 1 {name=l191 sig_type=std_logic lab=trkd}
-C {lab_pin.sym} 1620 -850 0 1 {name=l192 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -700 0 0 {name=Mtk1n
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -1000 0 0 {name=Mtk1n
 l="tcleval([brosize clock_generator Mtk1n l])"
 w="tcleval([brosize clock_generator Mtk1n w])"
 ng="tcleval([brosize clock_generator Mtk1n ng])"
@@ -588,11 +420,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -730 0 1 {name=l193 sig_type=std_logic lab=trkxb}
-C {lab_pin.sym} 180 -700 0 0 {name=l194 sig_type=std_logic lab=trkx}
-C {lab_pin.sym} 220 -670 0 1 {name=l195 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 -700 0 1 {name=l196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 0 {name=Mtk1p
+C {lab_pin.sym} 620 -1030 0 1 {name=l137 sig_type=std_logic lab=trkxb}
+C {lab_pin.sym} 580 -1000 0 0 {name=l138 sig_type=std_logic lab=late}
+C {lab_pin.sym} 620 -970 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -1000 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1000 0 0 {name=Mtk1p
 l="tcleval([brosize clock_generator Mtk1p l])"
 w="tcleval([brosize clock_generator Mtk1p w])"
 ng="tcleval([brosize clock_generator Mtk1p ng])"
@@ -600,11 +432,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -730 0 1 {name=l197 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 -700 0 0 {name=l198 sig_type=std_logic lab=trkx}
-C {lab_pin.sym} 420 -670 0 1 {name=l199 sig_type=std_logic lab=trkxb}
-C {lab_pin.sym} 420 -700 0 1 {name=l200 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -700 0 0 {name=Mtk2n
+C {lab_pin.sym} 820 -1030 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -1000 0 0 {name=l142 sig_type=std_logic lab=late}
+C {lab_pin.sym} 820 -970 0 1 {name=l143 sig_type=std_logic lab=trkxb}
+C {lab_pin.sym} 820 -1000 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -1000 0 0 {name=Mtk2n
 l="tcleval([brosize clock_generator Mtk2n l])"
 w="tcleval([brosize clock_generator Mtk2n w])"
 ng="tcleval([brosize clock_generator Mtk2n ng])"
@@ -612,11 +444,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -730 0 1 {name=l201 sig_type=std_logic lab=trk}
-C {lab_pin.sym} 580 -700 0 0 {name=l202 sig_type=std_logic lab=trkxb}
-C {lab_pin.sym} 620 -670 0 1 {name=l203 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -700 0 1 {name=l204 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=Mtk2p
+C {lab_pin.sym} 1020 -1030 0 1 {name=l145 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 980 -1000 0 0 {name=l146 sig_type=std_logic lab=trkxb}
+C {lab_pin.sym} 1020 -970 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 -1000 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -1000 0 0 {name=Mtk2p
 l="tcleval([brosize clock_generator Mtk2p l])"
 w="tcleval([brosize clock_generator Mtk2p w])"
 ng="tcleval([brosize clock_generator Mtk2p ng])"
@@ -624,11 +456,107 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -730 0 1 {name=l205 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 -700 0 0 {name=l206 sig_type=std_logic lab=trkxb}
-C {lab_pin.sym} 820 -670 0 1 {name=l207 sig_type=std_logic lab=trk}
-C {lab_pin.sym} 820 -700 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -700 0 0 {name=Mhd1n
+C {lab_pin.sym} 1220 -1030 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 -1000 0 0 {name=l150 sig_type=std_logic lab=trkxb}
+C {lab_pin.sym} 1220 -970 0 1 {name=l151 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 1220 -1000 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -1000 0 0 {name=Mtf1n
+l="tcleval([brosize clock_generator Mtf1n l])"
+w="tcleval([brosize clock_generator Mtf1n w])"
+ng="tcleval([brosize clock_generator Mtf1n ng])"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -1030 0 1 {name=l153 sig_type=std_logic lab=trkdb}
+C {lab_pin.sym} 1380 -1000 0 0 {name=l154 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 1420 -970 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 -1000 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -1000 0 0 {name=Mtf1p
+l="tcleval([brosize clock_generator Mtf1p l])"
+w="tcleval([brosize clock_generator Mtf1p w])"
+ng="tcleval([brosize clock_generator Mtf1p ng])"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -1030 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -1000 0 0 {name=l158 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 1620 -970 0 1 {name=l159 sig_type=std_logic lab=trkdb}
+C {lab_pin.sym} 1620 -1000 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -850 0 0 {name=Mtf2n
+l="tcleval([brosize clock_generator Mtf2n l])"
+w="tcleval([brosize clock_generator Mtf2n w])"
+ng="tcleval([brosize clock_generator Mtf2n ng])"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -880 0 1 {name=l161 sig_type=std_logic lab=trkd}
+C {lab_pin.sym} 180 -850 0 0 {name=l162 sig_type=std_logic lab=trkdb}
+C {lab_pin.sym} 220 -820 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -850 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -850 0 0 {name=Mtf2p
+l="tcleval([brosize clock_generator Mtf2p l])"
+w="tcleval([brosize clock_generator Mtf2p w])"
+ng="tcleval([brosize clock_generator Mtf2p ng])"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -880 0 1 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 -850 0 0 {name=l166 sig_type=std_logic lab=trkdb}
+C {lab_pin.sym} 420 -820 0 1 {name=l167 sig_type=std_logic lab=trkd}
+C {lab_pin.sym} 420 -850 0 1 {name=l168 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -850 0 0 {name=Mynna
+l="tcleval([brosize clock_generator Mynna l])"
+w="tcleval([brosize clock_generator Mynna w])"
+ng="tcleval([brosize clock_generator Mynna ng])"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -880 0 1 {name=l169 sig_type=std_logic lab=hldx}
+C {lab_pin.sym} 580 -850 0 0 {name=l170 sig_type=std_logic lab=late}
+C {lab_pin.sym} 620 -820 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -850 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -850 0 0 {name=Mynnb
+l="tcleval([brosize clock_generator Mynnb l])"
+w="tcleval([brosize clock_generator Mynnb w])"
+ng="tcleval([brosize clock_generator Mynnb ng])"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -880 0 1 {name=l173 sig_type=std_logic lab=hldx}
+C {lab_pin.sym} 780 -850 0 0 {name=l174 sig_type=std_logic lab=trkd}
+C {lab_pin.sym} 820 -820 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -850 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -850 0 0 {name=Mynpa
+l="tcleval([brosize clock_generator Mynpa l])"
+w="tcleval([brosize clock_generator Mynpa w])"
+ng="tcleval([brosize clock_generator Mynpa ng])"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -880 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 -850 0 0 {name=l178 sig_type=std_logic lab=late}
+C {lab_pin.sym} 1020 -820 0 1 {name=l179 sig_type=std_logic lab=hldx_s}
+C {lab_pin.sym} 1020 -850 0 1 {name=l180 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -850 0 0 {name=Mynpb
+l="tcleval([brosize clock_generator Mynpb l])"
+w="tcleval([brosize clock_generator Mynpb w])"
+ng="tcleval([brosize clock_generator Mynpb ng])"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -880 0 1 {name=l181 sig_type=std_logic lab=hldx_s}
+C {lab_pin.sym} 1180 -850 0 0 {name=l182 sig_type=std_logic lab=trkd}
+C {lab_pin.sym} 1220 -820 0 1 {name=l183 sig_type=std_logic lab=hldx}
+C {lab_pin.sym} 1220 -850 0 1 {name=l184 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -850 0 0 {name=Mhd1n
 l="tcleval([brosize clock_generator Mhd1n l])"
 w="tcleval([brosize clock_generator Mhd1n w])"
 ng="tcleval([brosize clock_generator Mhd1n ng])"
@@ -636,11 +564,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -730 0 1 {name=l209 sig_type=std_logic lab=hldxb}
-C {lab_pin.sym} 980 -700 0 0 {name=l210 sig_type=std_logic lab=hldx}
-C {lab_pin.sym} 1020 -670 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 -700 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -700 0 0 {name=Mhd1p
+C {lab_pin.sym} 1420 -880 0 1 {name=l185 sig_type=std_logic lab=hldxb}
+C {lab_pin.sym} 1380 -850 0 0 {name=l186 sig_type=std_logic lab=hldx}
+C {lab_pin.sym} 1420 -820 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 -850 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -850 0 0 {name=Mhd1p
 l="tcleval([brosize clock_generator Mhd1p l])"
 w="tcleval([brosize clock_generator Mhd1p w])"
 ng="tcleval([brosize clock_generator Mhd1p ng])"
@@ -648,11 +576,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -730 0 1 {name=l213 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 -700 0 0 {name=l214 sig_type=std_logic lab=hldx}
-C {lab_pin.sym} 1220 -670 0 1 {name=l215 sig_type=std_logic lab=hldxb}
-C {lab_pin.sym} 1220 -700 0 1 {name=l216 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -700 0 0 {name=Mhd2n
+C {lab_pin.sym} 1620 -880 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -850 0 0 {name=l190 sig_type=std_logic lab=hldx}
+C {lab_pin.sym} 1620 -820 0 1 {name=l191 sig_type=std_logic lab=hldxb}
+C {lab_pin.sym} 1620 -850 0 1 {name=l192 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -700 0 0 {name=Mhd2n
 l="tcleval([brosize clock_generator Mhd2n l])"
 w="tcleval([brosize clock_generator Mhd2n w])"
 ng="tcleval([brosize clock_generator Mhd2n ng])"
@@ -660,11 +588,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 -730 0 1 {name=l217 sig_type=std_logic lab=hld}
-C {lab_pin.sym} 1380 -700 0 0 {name=l218 sig_type=std_logic lab=hldxb}
-C {lab_pin.sym} 1420 -670 0 1 {name=l219 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 -700 0 1 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -700 0 0 {name=Mhd2p
+C {lab_pin.sym} 220 -730 0 1 {name=l193 sig_type=std_logic lab=hld}
+C {lab_pin.sym} 180 -700 0 0 {name=l194 sig_type=std_logic lab=hldxb}
+C {lab_pin.sym} 220 -670 0 1 {name=l195 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -700 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 0 {name=Mhd2p
 l="tcleval([brosize clock_generator Mhd2p l])"
 w="tcleval([brosize clock_generator Mhd2p w])"
 ng="tcleval([brosize clock_generator Mhd2p ng])"
@@ -672,11 +600,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -730 0 1 {name=l221 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 -700 0 0 {name=l222 sig_type=std_logic lab=hldxb}
-C {lab_pin.sym} 1620 -670 0 1 {name=l223 sig_type=std_logic lab=hld}
-C {lab_pin.sym} 1620 -700 0 1 {name=l224 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -550 0 0 {name=Mdd1n
+C {lab_pin.sym} 420 -730 0 1 {name=l197 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 -700 0 0 {name=l198 sig_type=std_logic lab=hldxb}
+C {lab_pin.sym} 420 -670 0 1 {name=l199 sig_type=std_logic lab=hld}
+C {lab_pin.sym} 420 -700 0 1 {name=l200 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -700 0 0 {name=Mdd1n
 l="tcleval([brosize clock_generator Mdd1n l])"
 w="tcleval([brosize clock_generator Mdd1n w])"
 ng="tcleval([brosize clock_generator Mdd1n ng])"
@@ -684,11 +612,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -580 0 1 {name=l225 sig_type=std_logic lab=hldb}
-C {lab_pin.sym} 180 -550 0 0 {name=l226 sig_type=std_logic lab=hld}
-C {lab_pin.sym} 220 -520 0 1 {name=l227 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 -550 0 1 {name=l228 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -550 0 0 {name=Mdd1p
+C {lab_pin.sym} 620 -730 0 1 {name=l201 sig_type=std_logic lab=hldb}
+C {lab_pin.sym} 580 -700 0 0 {name=l202 sig_type=std_logic lab=hld}
+C {lab_pin.sym} 620 -670 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -700 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=Mdd1p
 l="tcleval([brosize clock_generator Mdd1p l])"
 w="tcleval([brosize clock_generator Mdd1p w])"
 ng="tcleval([brosize clock_generator Mdd1p ng])"
@@ -696,11 +624,59 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -580 0 1 {name=l229 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 -550 0 0 {name=l230 sig_type=std_logic lab=hld}
-C {lab_pin.sym} 420 -520 0 1 {name=l231 sig_type=std_logic lab=hldb}
-C {lab_pin.sym} 420 -550 0 1 {name=l232 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -550 0 0 {name=Mdd2n
+C {lab_pin.sym} 820 -730 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -700 0 0 {name=l206 sig_type=std_logic lab=hld}
+C {lab_pin.sym} 820 -670 0 1 {name=l207 sig_type=std_logic lab=hldb}
+C {lab_pin.sym} 820 -700 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -700 0 0 {name=Mdnna
+l="tcleval([brosize clock_generator Mdnna l])"
+w="tcleval([brosize clock_generator Mdnna w])"
+ng="tcleval([brosize clock_generator Mdnna ng])"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -730 0 1 {name=l209 sig_type=std_logic lab=hlddx}
+C {lab_pin.sym} 980 -700 0 0 {name=l210 sig_type=std_logic lab=late}
+C {lab_pin.sym} 1020 -670 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 -700 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -700 0 0 {name=Mdnnb
+l="tcleval([brosize clock_generator Mdnnb l])"
+w="tcleval([brosize clock_generator Mdnnb w])"
+ng="tcleval([brosize clock_generator Mdnnb ng])"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -730 0 1 {name=l213 sig_type=std_logic lab=hlddx}
+C {lab_pin.sym} 1180 -700 0 0 {name=l214 sig_type=std_logic lab=hldb}
+C {lab_pin.sym} 1220 -670 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 -700 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -700 0 0 {name=Mdnpa
+l="tcleval([brosize clock_generator Mdnpa l])"
+w="tcleval([brosize clock_generator Mdnpa w])"
+ng="tcleval([brosize clock_generator Mdnpa ng])"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -730 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 -700 0 0 {name=l218 sig_type=std_logic lab=late}
+C {lab_pin.sym} 1420 -670 0 1 {name=l219 sig_type=std_logic lab=hlddx_s}
+C {lab_pin.sym} 1420 -700 0 1 {name=l220 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -700 0 0 {name=Mdnpb
+l="tcleval([brosize clock_generator Mdnpb l])"
+w="tcleval([brosize clock_generator Mdnpb w])"
+ng="tcleval([brosize clock_generator Mdnpb ng])"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -730 0 1 {name=l221 sig_type=std_logic lab=hlddx_s}
+C {lab_pin.sym} 1580 -700 0 0 {name=l222 sig_type=std_logic lab=hldb}
+C {lab_pin.sym} 1620 -670 0 1 {name=l223 sig_type=std_logic lab=hlddx}
+C {lab_pin.sym} 1620 -700 0 1 {name=l224 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -550 0 0 {name=Mdd2n
 l="tcleval([brosize clock_generator Mdd2n l])"
 w="tcleval([brosize clock_generator Mdd2n w])"
 ng="tcleval([brosize clock_generator Mdd2n ng])"
@@ -708,11 +684,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -580 0 1 {name=l233 sig_type=std_logic lab=hldd}
-C {lab_pin.sym} 580 -550 0 0 {name=l234 sig_type=std_logic lab=hldb}
-C {lab_pin.sym} 620 -520 0 1 {name=l235 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -550 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -550 0 0 {name=Mdd2p
+C {lab_pin.sym} 220 -580 0 1 {name=l225 sig_type=std_logic lab=hlddxb}
+C {lab_pin.sym} 180 -550 0 0 {name=l226 sig_type=std_logic lab=hlddx}
+C {lab_pin.sym} 220 -520 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -550 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -550 0 0 {name=Mdd2p
 l="tcleval([brosize clock_generator Mdd2p l])"
 w="tcleval([brosize clock_generator Mdd2p w])"
 ng="tcleval([brosize clock_generator Mdd2p ng])"
@@ -720,8 +696,32 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+C {lab_pin.sym} 420 -580 0 1 {name=l229 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 -550 0 0 {name=l230 sig_type=std_logic lab=hlddx}
+C {lab_pin.sym} 420 -520 0 1 {name=l231 sig_type=std_logic lab=hlddxb}
+C {lab_pin.sym} 420 -550 0 1 {name=l232 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -550 0 0 {name=Mdd3n
+l="tcleval([brosize clock_generator Mdd3n l])"
+w="tcleval([brosize clock_generator Mdd3n w])"
+ng="tcleval([brosize clock_generator Mdd3n ng])"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -580 0 1 {name=l233 sig_type=std_logic lab=hldd}
+C {lab_pin.sym} 580 -550 0 0 {name=l234 sig_type=std_logic lab=hlddxb}
+C {lab_pin.sym} 620 -520 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -550 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -550 0 0 {name=Mdd3p
+l="tcleval([brosize clock_generator Mdd3p l])"
+w="tcleval([brosize clock_generator Mdd3p w])"
+ng="tcleval([brosize clock_generator Mdd3p ng])"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
 C {lab_pin.sym} 820 -580 0 1 {name=l237 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 -550 0 0 {name=l238 sig_type=std_logic lab=hldb}
+C {lab_pin.sym} 780 -550 0 0 {name=l238 sig_type=std_logic lab=hlddxb}
 C {lab_pin.sym} 820 -520 0 1 {name=l239 sig_type=std_logic lab=hldd}
 C {lab_pin.sym} 820 -550 0 1 {name=l240 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -550 0 0 {name=Muin
@@ -796,55 +796,7 @@ C {lab_pin.sym} 420 -430 0 1 {name=l261 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -400 0 0 {name=l262 sig_type=std_logic lab=preramp}
 C {lab_pin.sym} 420 -370 0 1 {name=l263 sig_type=std_logic lab=prerampb}
 C {lab_pin.sym} 420 -400 0 1 {name=l264 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=Mpnna
-l="tcleval([brosize clock_generator Mpnna l])"
-w="tcleval([brosize clock_generator Mpnna w])"
-ng="tcleval([brosize clock_generator Mpnna ng])"
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -430 0 1 {name=l265 sig_type=std_logic lab=prex}
-C {lab_pin.sym} 580 -400 0 0 {name=l266 sig_type=std_logic lab=winb}
-C {lab_pin.sym} 620 -370 0 1 {name=l267 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -400 0 1 {name=l268 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -400 0 0 {name=Mpnnb
-l="tcleval([brosize clock_generator Mpnnb l])"
-w="tcleval([brosize clock_generator Mpnnb w])"
-ng="tcleval([brosize clock_generator Mpnnb ng])"
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 -430 0 1 {name=l269 sig_type=std_logic lab=prex}
-C {lab_pin.sym} 780 -400 0 0 {name=l270 sig_type=std_logic lab=prerampd}
-C {lab_pin.sym} 820 -370 0 1 {name=l271 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -400 0 1 {name=l272 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=Mpnpa
-l="tcleval([brosize clock_generator Mpnpa l])"
-w="tcleval([brosize clock_generator Mpnpa w])"
-ng="tcleval([brosize clock_generator Mpnpa ng])"
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 -430 0 1 {name=l273 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 -400 0 0 {name=l274 sig_type=std_logic lab=winb}
-C {lab_pin.sym} 1020 -370 0 1 {name=l275 sig_type=std_logic lab=prex_s}
-C {lab_pin.sym} 1020 -400 0 1 {name=l276 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=Mpnpb
-l="tcleval([brosize clock_generator Mpnpb l])"
-w="tcleval([brosize clock_generator Mpnpb w])"
-ng="tcleval([brosize clock_generator Mpnpb ng])"
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 -430 0 1 {name=l277 sig_type=std_logic lab=prex_s}
-C {lab_pin.sym} 1180 -400 0 0 {name=l278 sig_type=std_logic lab=prerampd}
-C {lab_pin.sym} 1220 -370 0 1 {name=l279 sig_type=std_logic lab=prex}
-C {lab_pin.sym} 1220 -400 0 1 {name=l280 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -400 0 0 {name=Mucn
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=Mucn
 l="tcleval([brosize clock_generator Mucn l])"
 w="tcleval([brosize clock_generator Mucn w])"
 ng="tcleval([brosize clock_generator Mucn ng])"
@@ -852,11 +804,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 -430 0 1 {name=l281 sig_type=std_logic lab=prerampd}
-C {lab_pin.sym} 1380 -400 0 0 {name=l282 sig_type=std_logic lab=prerampb}
-C {lab_pin.sym} 1420 -370 0 1 {name=l283 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 -400 0 1 {name=l284 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -400 0 0 {name=Mucp
+C {lab_pin.sym} 620 -430 0 1 {name=l265 sig_type=std_logic lab=prerampd}
+C {lab_pin.sym} 580 -400 0 0 {name=l266 sig_type=std_logic lab=prerampb}
+C {lab_pin.sym} 620 -370 0 1 {name=l267 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -400 0 1 {name=l268 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=Mucp
 l="tcleval([brosize clock_generator Mucp l])"
 w="tcleval([brosize clock_generator Mucp w])"
 ng="tcleval([brosize clock_generator Mucp ng])"
@@ -864,9 +816,57 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -430 0 1 {name=l285 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 -400 0 0 {name=l286 sig_type=std_logic lab=prerampb}
-C {lab_pin.sym} 1620 -370 0 1 {name=l287 sig_type=std_logic lab=prerampd}
+C {lab_pin.sym} 820 -430 0 1 {name=l269 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -400 0 0 {name=l270 sig_type=std_logic lab=prerampb}
+C {lab_pin.sym} 820 -370 0 1 {name=l271 sig_type=std_logic lab=prerampd}
+C {lab_pin.sym} 820 -400 0 1 {name=l272 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -400 0 0 {name=Mpnna
+l="tcleval([brosize clock_generator Mpnna l])"
+w="tcleval([brosize clock_generator Mpnna w])"
+ng="tcleval([brosize clock_generator Mpnna ng])"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -430 0 1 {name=l273 sig_type=std_logic lab=prex}
+C {lab_pin.sym} 980 -400 0 0 {name=l274 sig_type=std_logic lab=winb}
+C {lab_pin.sym} 1020 -370 0 1 {name=l275 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 -400 0 1 {name=l276 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -400 0 0 {name=Mpnnb
+l="tcleval([brosize clock_generator Mpnnb l])"
+w="tcleval([brosize clock_generator Mpnnb w])"
+ng="tcleval([brosize clock_generator Mpnnb ng])"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -430 0 1 {name=l277 sig_type=std_logic lab=prex}
+C {lab_pin.sym} 1180 -400 0 0 {name=l278 sig_type=std_logic lab=prerampd}
+C {lab_pin.sym} 1220 -370 0 1 {name=l279 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 -400 0 1 {name=l280 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=Mpnpa
+l="tcleval([brosize clock_generator Mpnpa l])"
+w="tcleval([brosize clock_generator Mpnpa w])"
+ng="tcleval([brosize clock_generator Mpnpa ng])"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -430 0 1 {name=l281 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 -400 0 0 {name=l282 sig_type=std_logic lab=winb}
+C {lab_pin.sym} 1420 -370 0 1 {name=l283 sig_type=std_logic lab=prex_s}
+C {lab_pin.sym} 1420 -400 0 1 {name=l284 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -400 0 0 {name=Mpnpb
+l="tcleval([brosize clock_generator Mpnpb l])"
+w="tcleval([brosize clock_generator Mpnpb w])"
+ng="tcleval([brosize clock_generator Mpnpb ng])"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -430 0 1 {name=l285 sig_type=std_logic lab=prex_s}
+C {lab_pin.sym} 1580 -400 0 0 {name=l286 sig_type=std_logic lab=prerampd}
+C {lab_pin.sym} 1620 -370 0 1 {name=l287 sig_type=std_logic lab=prex}
 C {lab_pin.sym} 1620 -400 0 1 {name=l288 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -250 0 0 {name=Mpr1n
 l="tcleval([brosize clock_generator Mpr1n l])"
@@ -937,7 +937,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 -280 0 1 {name=l309 sig_type=std_logic lab=pdx}
-C {lab_pin.sym} 1180 -250 0 0 {name=l310 sig_type=std_logic lab=hldb}
+C {lab_pin.sym} 1180 -250 0 0 {name=l310 sig_type=std_logic lab=hlddxb}
 C {lab_pin.sym} 1220 -220 0 1 {name=l311 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -250 0 1 {name=l312 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -250 0 0 {name=Mqnpa
@@ -961,7 +961,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1620 -280 0 1 {name=l317 sig_type=std_logic lab=pdx_s}
-C {lab_pin.sym} 1580 -250 0 0 {name=l318 sig_type=std_logic lab=hldb}
+C {lab_pin.sym} 1580 -250 0 0 {name=l318 sig_type=std_logic lab=hlddxb}
 C {lab_pin.sym} 1620 -220 0 1 {name=l319 sig_type=std_logic lab=pdx}
 C {lab_pin.sym} 1620 -250 0 1 {name=l320 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=Mpl1n
