@@ -11,7 +11,13 @@ PYTHON_ENV  := .venv/py/installed
 KLAYOUT     ?= klayout
 XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS       := isolated_nmos bootstrap_switch
+PARAMETERS  ?= design/parameters.json
+
+CELLS       := isolated_nmos bootstrap_switch clock_generator
+
+# Cells that hold an isolbox, which Magic cannot extract: klayout-pex extracts
+# them and the deck LVS compares them
+ISOLATED    := isolated_nmos bootstrap_switch
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all build netlists test signoff clean
@@ -40,29 +46,55 @@ $(PYTHON_ENV): pyproject.toml
 # ------------------------------------------------------------------------------
 # xschem exits 1 with no netlist where HOME has no .xschem folder. The argument
 # adds Tcl settings.
+#
+# Device sizes come from the parameter file through xschem/brosize.tcl. xschem
+# writes ? for a failed tcleval and still exits 0, so the command run after the
+# netlist exits 10 if brosize raised an error or was never defined. -r keeps
+# stderr open for the error messages. The project's own symbols are found
+# through the library path, and a subcircuit that xschem still cannot find is
+# only a comment in the netlist, so the rule looks for that comment too.
+
+XSCHEM_SETUP = set undo_type memory; set top_is_subckt 1; \
+               append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; \
+               set brosize_parameters {$(abspath $(PARAMETERS))}; source xschem/brosize.tcl
+XSCHEM_CHECK = if {![info exists brosize_errors] || [llength $$brosize_errors]} {exit 10}
 
 define xschem_netlist
 	@mkdir -p $(@D) build/home/.xschem
-	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1$1' \
+	HOME=$(CURDIR)/build/home xschem -r -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl '$(XSCHEM_SETUP)$1' --command '$(XSCHEM_CHECK)' \
 	    -o $(@D) -N $(@F) $<
 	@test -s $@
+	@! grep -H 'IS MISSING' $@
 endef
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(PARAMETERS) xschem/brosize.tcl
 	$(call xschem_netlist,)
+
+# The sampler's netlist holds the netlists of its subcells
+build/netlist/sampler.spice: xschem/bootstrap_switch.sch xschem/clock_generator.sch
 
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
-# design/devices.json, design/wiring.toml and design/sampler.json are generated
-# and committed. These rules write them again, and make test checks that the
-# committed files are what the generators give.
+# design/devices.json, design/wiring.toml, design/sampler.json and
+# design/parameters.json are generated and committed. These rules write them
+# again, and make test checks that the committed files are what the generators
+# give.
 
-.PHONY: size devices wiring compare
+.PHONY: size parameters devices wiring compare
 
 size: | $(PYTHON_ENV)
 	.venv/py/bin/brosize size
+
+parameters: | $(PYTHON_ENV)
+	.venv/py/bin/brosize emit --output $(PARAMETERS)
+
+# Without this rule a missing parameter file would leave the pattern rules of the
+# netlists and layouts unused, and make would keep the old files. The test lets
+# make -B pass.
+$(PARAMETERS):
+	@test -f $@ || { echo "$@ is missing: write it with make parameters" >&2; exit 1; }
 
 devices: | $(PYTHON_ENV)
 	$(PYTHON) -m brosize.devices --output design/devices.json --run-dir build/devices

@@ -9,9 +9,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from canvas import GRID, M1_SPACE, STUB, VIA, VIA_PAD, Box, Canvas, around, snap  # noqa: E402
-from schematic import read_subckt  # noqa: E402
+from schematic import read_cell  # noqa: E402
 
-devices = read_subckt(schematic, "bootstrap_switch")  # noqa: F821
+devices = read_cell(schematic, parameters, "bootstrap_switch")  # noqa: F821
 canvas  = Canvas("bootstrap_switch")
 
 # ------------------------------------------------------------------------------

@@ -8,9 +8,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from canvas import Box, Canvas  # noqa: E402
-from schematic import read_subckt  # noqa: E402
+from schematic import read_cell  # noqa: E402
 
-devices = read_subckt(schematic, "isolated_nmos")  # noqa: F821
+devices = read_cell(schematic, parameters, "isolated_nmos")  # noqa: F821
 switch, box = devices["M1"], devices["D1"]
 canvas = Canvas("isolated_nmos")
 

@@ -10,8 +10,8 @@ KPEX        := .venv/kpex/bin/kpex
 KPEX_DECK   := .venv/kpex/lib/python3.12/site-packages/klayout_pex/pdk/$(PDK)/libs.tech/kpex/sg13g2.lvs
 
 LAYOUTS     := $(CELLS:%=build/gds/%.gds)
-EXTRACTIONS := $(CELLS:%=build/pex/%.spice)
-COMPARISONS := $(CELLS:%=build/lvs/%.lvsdb)
+EXTRACTIONS := $(ISOLATED:%=build/pex/%.spice)
+COMPARISONS := $(ISOLATED:%=build/lvs/%.lvsdb)
 
 .PHONY: layouts extractions comparisons deck-lvs
 
@@ -27,9 +27,9 @@ comparisons: $(COMPARISONS)
 # Layouts
 # ------------------------------------------------------------------------------
 
-build/gds/%.gds: layout/%.py layout/canvas.py layout/schematic.py build/netlist/%.spice
+build/gds/%.gds: layout/%.py layout/canvas.py layout/schematic.py build/netlist/%.spice $(PARAMETERS)
 	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -rd schematic=build/netlist/$*.spice -rd output=$@ -r $<
+	$(KLAYOUT) -zz -rd schematic=build/netlist/$*.spice -rd parameters=$(PARAMETERS) -rd output=$@ -r $<
 	@test -s $@
 
 # ------------------------------------------------------------------------------
@@ -55,8 +55,10 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice | $(KPEX)
 # which ties the ring, compares the layout with a device-level netlist (D and M
 # names instead of X). Paths are absolute, as the deck writes beside its input.
 
-build/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(PARAMETERS) xschem/brosize.tcl
 	$(call xschem_netlist,; set spiceprefix 0)
+
+build/lvs/sampler.spice: xschem/bootstrap_switch.sch xschem/clock_generator.sch
 
 build/lvs/%.lvsdb: build/gds/%.gds build/lvs/%.spice | $(KPEX)
 	rm -rf $@ build/lvs/$*.run
@@ -68,4 +70,6 @@ build/lvs/%.lvsdb: build/gds/%.gds build/lvs/%.spice | $(KPEX)
 	@test -s $@
 
 deck-lvs: $(COMPARISONS) | $(PYTHON_ENV)
-	$(PYTHON) -m brosize.deck_lvs $(COMPARISONS) $(CELLS:%=--cell %)
+	$(PYTHON) -m brosize.deck_lvs $(COMPARISONS) $(ISOLATED:%=--cell %)
+
+build/gds/sampler.gds: build/gds/bootstrap_switch.gds build/gds/clock_generator.gds

@@ -1,10 +1,13 @@
 # ------------------------------------------------------------------------------
-# schematic.py    device sizes from the schematic netlists
+# schematic.py    devices of the schematic netlists and parameter file
 # ------------------------------------------------------------------------------
 
+import json
+import math
 import re
 
 SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+SIZES = ("w", "l", "ng")
 
 
 def micron(text):
@@ -62,4 +65,60 @@ def read_subckt(path, cell):
             devices[name] = Device(name, nodes[:-1], nodes[-1], values)
     if not devices:
         raise ValueError(f"{path} holds no device of {cell}")
+    return devices
+
+
+def read_parameters(path, cell):
+    """{device: {key: SPICE string}} of one cell of the parameter file written by brosize emit."""
+    try:
+        with open(path) as file:
+            cells = json.load(file)["cells"]
+    except OSError as error:
+        raise ValueError(f"cannot read the parameter file {path}: {error}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"{path} is not a parameter file: {error!r}") from None
+    if not isinstance(cells, dict) or not isinstance(cells.get(cell), dict):
+        raise ValueError(f"{path} holds no cell {cell}")
+    return cells[cell]
+
+
+def size_value(key, text):
+    """A size as a number: um for a length, a count for ng."""
+    if key == "ng":
+        return int(text)
+    return micron(text)
+
+
+def read_cell(netlist, parameters, cell):
+    """The devices of read_subckt with their sizes from the parameter file.
+
+    A device in only one of the two files, or a size that differs between them,
+    is an error: the netlist is older than the parameter file.
+    """
+    devices = read_subckt(netlist, cell)
+    sizes = read_parameters(parameters, cell)
+    for name in sorted(set(devices) ^ set(sizes)):
+        where, other = (netlist, parameters) if name in devices else (parameters, netlist)
+        raise ValueError(f"{cell} {name} is in {where} but not in {other}")
+
+    for name, device in devices.items():
+        given = sizes[name]
+        if not isinstance(given, dict):
+            raise ValueError(f"{parameters}: {cell} {name} has no sizes")
+        for key in sorted(set(given) | (set(SIZES) & set(device.values))):
+            value, drawn = given.get(key), device.values.get(key)
+            if value is None:
+                raise ValueError(f"{parameters}: {cell} {name} has no {key}, but {netlist} has {key}={drawn}")
+            try:
+                wanted = size_value(key, str(value))
+            except ValueError:
+                raise ValueError(f"{parameters}: {cell} {name} {key}={value!r} is not a size") from None
+            try:
+                same = drawn is not None and math.isclose(size_value(key, drawn), wanted, rel_tol=1e-9)
+            except ValueError:
+                same = False
+            if not same:
+                raise ValueError(f"{cell} {name} has {key}={drawn} in {netlist} but {key}={value} in "
+                                 f"{parameters}: netlist the schematic again")
+            device.values[key] = str(value)
     return devices

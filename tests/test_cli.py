@@ -16,8 +16,8 @@ CASES = Path(__file__).parent / "cases" / "cli"
 
 FLAGS = ["--resolution", "--input-range", "--sampling-cap", "--sample-rate", "--track-window",
          "--input-frequency", "--jitter", "--supply", "--corner", "--ron-fraction", "--max-loss",
-         "--sfdr-target", "--pretrack", "--edges", "--devices", "--cell", "--wiring", "--gate-wiring",
-         "--output"]
+         "--sfdr-target", "--pretrack", "--edges", "--devices", "--cell", "--clock-generator",
+         "--isolated-nmos", "--wiring", "--gate-wiring", "--output"]
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -148,6 +148,7 @@ def test_quantity_refuses_garbled_numbers(unit, text):
     (["--max-loss", "0.5"],                "outside 0 to 0.5"),
     (["--sfdr-target", "19.99"],           "outside 20 to 160 dB"),
     (["--sfdr-target", "160.01"],          "outside 20 to 160 dB"),
+    (["--sampling-cap", "7.99p"],          "above the 8 pF of one cap_cmim"),
 ])
 def test_out_of_range_input_is_refused(tmp_path, capsys, flags, message):
     assert message in refused(tmp_path, capsys, *flags)
@@ -222,6 +223,17 @@ def test_garbled_cell_file(tmp_path, capsys):
     path.write_text(text.replace('"pwsw", 0.7, 0.6, 2]', '"pwsw", "wide", 0.6, 2]', 1))
     assert path.read_text() != text
     assert "is garbled" in refused(tmp_path, capsys, "--cell", str(path))
+
+
+@pytest.mark.parametrize("flag", ["--clock-generator", "--isolated-nmos"])
+def test_missing_hand_table(tmp_path, capsys, flag):
+    error = refused(tmp_path, capsys, flag, str(tmp_path / "hand.toml"))
+    assert "hand table" in error and "is missing" in error
+
+
+def test_hand_table_of_another_cell(tmp_path, capsys):
+    error = refused(tmp_path, capsys, "--isolated-nmos", str(DESIGN / "clock_generator.toml"))
+    assert "holds clock_generator, not isolated_nmos" in error
 
 
 def test_missing_wiring_table(tmp_path, capsys):

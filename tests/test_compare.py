@@ -242,13 +242,16 @@ def test_corner_lines_swapped():
 
 
 def test_cell_follows_the_sizing_record():
-    sizes = dict(RECORD["devices"], M1={"w_um": 1.23, "l_um": 0.6, "fingers": 4},
+    sizes = dict(RECORD["cells"]["bootstrap_switch"], M1={"w_um": 1.23, "l_um": 0.6, "fingers": 4},
                  Cb={"w_um": 30.0, "l_um": 30.0})
     netlist = cell_netlist(CELL, sizes)
     assert "XM1    vout  gate  vin   pwsw  sg13_hv_nmos w=1.23u l=0.6u ng=4" in netlist
     assert "XCb    top   bot   cap_cmim w=30u l=30u" in netlist
+    assert "XD1" not in netlist
     with pytest.raises(CompareError, match="Mpd"):
         cell_netlist(CELL, {name: size for name, size in sizes.items() if name != "Mpd"})
+    with pytest.raises(CompareError, match="D2"):
+        cell_netlist(CELL, {name: size for name, size in sizes.items() if name != "D2"})
     with pytest.raises(CompareError, match="garbled"):
         cell_netlist(CELL, dict(sizes, Mp={"w_um": "2,0", "l_um": 0.5, "fingers": 1}))
 

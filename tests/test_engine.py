@@ -10,9 +10,10 @@ import numpy as np
 import pytest
 
 from brosize import formulas
-from brosize.engine import (DESIGN, FINGER_GRID, INPUT_POINTS, MIN_FINGER, RECORD_POINTS, RON_WINDOW, Cell,
-                            DeviceTable, SizingError, Sizer, Specification, boosted_vgs, chain_current,
-                            harmonic_level, incremental_capacitance, linearity, wiring_pairs)
+from brosize.engine import (CMIM_LARGEST, DESIGN, FINGER_GRID, INPUT_POINTS, MIN_FINGER, RECORD_POINTS,
+                            RON_WINDOW, Cell, DeviceTable, SizingError, Sizer, Specification, boosted_vgs,
+                            chain_current, hand_sizes, harmonic_level, incremental_capacitance, linearity,
+                            sampling_capacitor, wiring_pairs)
 
 DEVICES   = DESIGN / "devices.json"
 CELL      = DESIGN / "cell.toml"
@@ -209,6 +210,11 @@ GARBLED_CELLS = [
     ('bootstrap  = "Cb"',                       'bootstrap  = "Cx"',                       "role bootstrap names"),
     ('precharge  = ["Mr", "Mpd", "Mp"]',       'precharge  = ["Mr", "Mpd", "Mpx"]',      "precharge device Mpx"),
     ('bottom_plate = ["bot", "pg"]',            'bottom_plate = ["bot", "pgx"]',           "bottom-plate net"),
+    ('D1 = [9.0,  8.0]',                        'D1 = [9.0,  -8.0]',                       "D1 is garbled"),
+    ('D1 = [9.0,  8.0]',                        'D1 = [9.0]',                              "garbled"),
+    ('D1 = [9.0,  8.0]',                        'D1 = ["9u", 8.0]',                        "garbled"),
+    ('D1 = [9.0,  8.0]',                        'Mb = [9.0,  8.0]',                        "Mb is listed twice"),
+    ('Cb = ["top", "bot", 24.0, 24.0]',         'Cb = ["top", "bot", 24.0, 0.0]',          "Cb is garbled"),
 ]
 
 
@@ -227,12 +233,53 @@ def test_committed_cell(cell):
     assert {"vin", "vout", "gate", "top", "bot", "pwsw", "vss", "vdd"} <= cell.nets <= set(cell.levels)
 
 
+def test_cell_isolboxes(cell):
+    sizes = {name: (box.length, box.width) for name, box in cell.isolboxes.items()}
+    assert sizes == {"D1": (9.0, 8.0), "D2": (12.0, 11.0), "D3": (7.0, 9.0)}
+    assert cell.sized(1.2, 4, 30.0).isolboxes == cell.isolboxes
+
+
 def test_sized_cell_leaves_the_template(cell):
     sized = cell.sized(1.2, 4, 30.0)
     assert (sized.switch.width, sized.switch.fingers) == (1.2, 4)
     assert (sized.bootstrap.width, sized.bootstrap.length) == (30.0, 30.0)
     assert (cell.switch.width, cell.switch.fingers, cell.bootstrap.width) == (0.7, 2, 24.0)
     assert sized.state(1, 1.0, 3.3, 4.0) == cell.state(1, 1.0, 3.3, 4.0)
+
+
+# ------------------------------------------------------------------------------
+# Hand tables
+# ------------------------------------------------------------------------------
+
+def test_hand_tables_of_the_other_cells():
+    isolated = hand_sizes(DESIGN / "isolated_nmos.toml", "isolated_nmos")
+    assert isolated == {"M1": {"w_um": 1.0, "l_um": 0.6, "fingers": 1}, "D1": {"w_um": 6.0, "l_um": 8.0}}
+    clock = hand_sizes(DESIGN / "clock_generator.toml", "clock_generator")
+    assert clock["Mck1p"] == {"w_um": 1.2, "l_um": 0.5, "fingers": 1}
+    assert clock["Cd"] == {"w_um": 11.4, "l_um": 11.4}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name = "isolated_nmos"',  'name = "nokit"',               "holds nokit, not isolated_nmos"),
+    ('[cell]\n',                '',                              "garbled"),
+    ('"pw", 1.0, 0.6, 1]',      '"pw", 1.0, 0.6, 0]',            "M1 is garbled"),
+    ('"pw", 1.0, 0.6, 1]',      '"pw", 1.0, -0.6, 1]',           "M1 is garbled"),
+    ('"pw", 1.0, 0.6, 1]',      '"pw", 1.0, nan, 1]',            "M1 is garbled"),
+    ('"pw", 1.0, 0.6, 1]',      '"pw", 1.0, 0.6]',               "garbled"),
+    ('D1 = [8.0, 6.0]',         'D1 = [8.0, 0.0]',               "D1 is garbled"),
+    ('D1 = [8.0, 6.0]',         'D1 = [8.0, 6.0',                "garbled"),
+    ('D1 = [8.0, 6.0]',         'D1 = "86"',                     "isolboxes is not a table of lists"),
+])
+def test_hand_table_garbled(tmp_path, old, new, message):
+    path = tmp_path / "isolated_nmos.toml"
+    path.write_text(edited((DESIGN / "isolated_nmos.toml").read_text(), old, new))
+    with pytest.raises(SizingError, match=message):
+        hand_sizes(path, "isolated_nmos")
+
+
+def test_hand_table_missing(tmp_path):
+    with pytest.raises(SizingError, match="is missing"):
+        hand_sizes(tmp_path / "isolated_nmos.toml", "isolated_nmos")
 
 
 def test_gate_wiring_adds_onto_the_table():
@@ -295,6 +342,32 @@ def test_current_sign_and_floor(tt, iv):
     assert tt.current("nmos", 2.1, -0.3) == pytest.approx(-forward, rel=1e-12)
     assert tt.current("nmos", vgs[0] - 0.01, 1.0) == 0.0
     assert tt.current("nmos", vgs[0], vds[3]) == pytest.approx(table[0][3], rel=1e-9)
+
+
+def test_sampling_capacitor_of_the_specification(tt):
+    side = sampling_capacitor(4e-12, tt)
+    assert side == 51.6
+    assert tt.mim(side - 0.1, side - 0.1) < 4e-12 <= tt.mim(side, side)
+
+
+@pytest.mark.parametrize("capacitance, side", [(7.98e-12, 72.9), ("smallest", 1.2)])
+def test_sampling_capacitor_inside_the_limits(tt, capacitance, side):
+    if capacitance == "smallest":
+        capacitance = tt.mim(1.1, 1.1) * 1.001
+    assert sampling_capacitor(capacitance, tt) == side
+    assert tt.mim(side, side) <= CMIM_LARGEST
+
+
+@pytest.mark.parametrize("capacitance, message", [
+    (7.99e-12, "needs a 73 um cap_cmim of 8.005 pF, above the 8 pF"),
+    (8.01e-12, "8.01 pF is above the 8 pF"),
+    ("smallest", "below the smallest of 1.14 um"),
+])
+def test_sampling_capacitor_past_the_limits(tt, capacitance, message):
+    if capacitance == "smallest":
+        capacitance = tt.mim(1.1, 1.1)
+    with pytest.raises(SizingError, match=message):
+        sampling_capacitor(capacitance, tt)
 
 
 def test_mim_from_the_table(tt, raw):

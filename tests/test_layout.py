@@ -35,7 +35,7 @@ for index in layout.layer_indexes():
 
 WIRES = """
 import json
-space = {"schematic": schematic, "output": output, "__file__": generator}
+space = {"schematic": schematic, "parameters": parameters, "output": output, "__file__": generator}
 exec(compile(open(generator).read(), generator, "exec"), space)
 drawn = [[wire.net, wire.layer, wire.horizontal, wire.at, wire.low, wire.high]
          for wire in space["canvas"].wires if wire.low is not None]
@@ -47,10 +47,20 @@ print("wires", json.dumps(drawn))
 # ------------------------------------------------------------------------------
 
 
+def case_parameters(schematic, cell, folder):
+    """A parameter file that gives each device of a case netlist the sizes it has there."""
+    sizes = {name: {key: device.values[key] for key in ("w", "l", "ng") if key in device.values}
+             for name, device in read_subckt(schematic, cell).items()}
+    path = Path(folder) / f"{cell}.parameters.json"
+    path.write_text(json.dumps({"cells": {cell: sizes}}))
+    return path
+
+
 def generate(cell, schematic, output):
     environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT))
-    return subprocess.run(["klayout", "-zz", "-rd", f"schematic={schematic}", "-rd", f"output={output}",
-                           "-r", str(ROOT / "layout" / f"{cell}.py")],
+    parameters = case_parameters(schematic, cell, Path(output).parent)
+    return subprocess.run(["klayout", "-zz", "-rd", f"schematic={schematic}", "-rd", f"parameters={parameters}",
+                           "-rd", f"output={output}", "-r", str(ROOT / "layout" / f"{cell}.py")],
                           env=environment, capture_output=True, text=True, timeout=300)
 
 
@@ -176,8 +186,9 @@ def test_vin_screened_from_quiet_nets(tmp_path):
     script = tmp_path / "wires.py"
     script.write_text(WIRES)
     generator = ROOT / "layout" / "bootstrap_switch.py"
+    parameters = case_parameters(CASES / "bootstrap_switch.spice", "bootstrap_switch", tmp_path)
     done = subprocess.run(["klayout", "-zz", "-rd", f"schematic={CASES / 'bootstrap_switch.spice'}",
-                           "-rd", f"output={tmp_path / 'wires.gds'}", "-rd", f"generator={generator}", "-r", str(script)],
+                           "-rd", f"parameters={parameters}", "-rd", f"output={tmp_path / 'wires.gds'}", "-rd", f"generator={generator}", "-r", str(script)],
                           env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT)), capture_output=True, text=True, timeout=300)
     assert "wires " in done.stdout, done.stdout + done.stderr
     wires = json.loads(done.stdout.split("wires ", 1)[1])

@@ -29,6 +29,22 @@ from schematic import read_subckt  # noqa: E402
 
 KIND     = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 TEMPLATE = tomllib.loads((DESIGN / "cell.toml").read_text())
+SIZES    = json.loads((DESIGN / "sampler.json").read_text())["cells"]
+HAND     = {name: tomllib.loads((DESIGN / f"{name}.toml").read_text())
+            for name in ("clock_generator", "isolated_nmos")}
+
+# Instance name and raw w, l and ng of every instance of a schematic, read by xschem itself
+RAW_SIZES = """
+foreach {name symbol type} [xschem instance_list] {
+    set raw [xschem getprop instance $name]
+    foreach key {w l ng} {
+        set value [xschem get_tok $raw $key 2]
+        if {$value ne ""} {
+            puts "size $name $key $value"
+        }
+    }
+}
+"""
 
 # Pairs of tests/cases/wiring/extracted.spice. The netlist joins bot and casc
 # twice, once in each order, and has a capacitor from top to top that drops out.
@@ -44,8 +60,8 @@ EXTRACTED = {
 # digits between runs, because numpy's reductions are not bit for bit alike
 # between runs. Figures therefore agree within 0.1 %, and sizes exactly.
 FIGURE_TOLERANCE = 1e-3
-EXACT = ("sampler.devices", "sampler.switch.w_um", "sampler.switch.fingers", "sampler.bootstrap.w_um",
-         "sampler.bootstrap.l_um")
+EXACT = ("sampler.cells", "sampler.switch.w_um", "sampler.switch.fingers", "sampler.bootstrap.w_um",
+         "sampler.bootstrap.l_um", "sampler.sampling_cap.w_um", "sampler.sampling_cap.l_um")
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -85,17 +101,31 @@ def table(tmp_path, body):
     return path
 
 
-def xschem_netlist(cell, folder):
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    result = subprocess.run(
-        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
-         "--tcl", "set undo_type memory; set top_is_subckt 1",
-         "-o", str(folder), "-N", f"{cell}.spice", str(ROOT / "xschem" / f"{cell}.sch")],
-        cwd=ROOT, env=dict(os.environ, HOME=str(home)), capture_output=True, text=True, timeout=120)
+def run_netlist_rule(cell, folder, parameters=DESIGN / "parameters.json"):
+    """The Makefile's own xschem recipe, run on xschem/CELL.sch into folder with a parameter file."""
     netlist = folder / f"{cell}.spice"
+    rule = f"{netlist}: xschem/{cell}.sch $(PARAMETERS) xschem/brosize.tcl\n\t$(call xschem_netlist,)"
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(["make", "--no-print-directory", "--eval", rule, f"PARAMETERS={parameters}",
+                             str(netlist)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    return result, netlist
+
+
+def xschem_netlist(cell, folder, parameters=DESIGN / "parameters.json"):
+    result, netlist = run_netlist_rule(cell, folder, parameters)
     assert result.returncode == 0 and netlist.is_file(), result.stdout + result.stderr
     return netlist
+
+
+def raw_sizes(schematic, home):
+    """[(instance, key, raw value)] of every w, l and ng in a schematic."""
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["xschem", "-r", "-q", "-x", "--rcfile", str(XSCHEMRC), "--command", RAW_SIZES,
+                             str(schematic)], cwd=ROOT, env=dict(os.environ, HOME=str(home)), capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [tuple(line.split(" ", 3)[1:]) for line in result.stdout.splitlines() if line.startswith("size ")]
 
 
 # ------------------------------------------------------------------------------
@@ -126,7 +156,8 @@ def test_brosize_size_reproduces_the_committed_file(tmp_path, run_brosize):
     ({"a": 1}, {"a": 1.0}, "sampler.a (1 against 1.0)"),
     ({"a": 1.0}, {"a": 1.0011}, "sampler.a (1.0 against 1.0011)"),
     ({"a": 1.0011}, {"a": 1.0}, "sampler.a (1.0011 against 1.0)"),
-    ({"devices": {"M1": {"w_um": 0.8}}}, {"devices": {"M1": {"w_um": 0.80001}}}, "sampler.devices.M1.w_um"),
+    ({"cells": {"sampler": {"Cs": {"w_um": 51.6}}}}, {"cells": {"sampler": {"Cs": {"w_um": 51.60001}}}},
+     "sampler.cells.sampler.Cs.w_um"),
 ])
 def test_first_difference_names_the_key(ours, theirs, place):
     assert first_difference(ours, theirs).startswith(place)
@@ -234,7 +265,40 @@ def test_read_extracted_refuses(path, cell, message):
 
 
 # ------------------------------------------------------------------------------
-# Cell template against the schematic
+# Parameter file
+# ------------------------------------------------------------------------------
+
+
+def test_brosize_emit_reproduces_the_committed_file(tmp_path, run_brosize):
+    output = tmp_path / "parameters.json"
+    result = run_brosize("emit", "--sizing", str(DESIGN / "sampler.json"), "--output", str(output), cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (DESIGN / "parameters.json").read_text()
+
+
+@pytest.mark.parametrize("schematic", sorted((ROOT / "xschem").glob("*.sch")), ids=lambda path: path.stem)
+def test_schematic_sizes_come_from_the_parameter_file(tmp_path, schematic):
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    found = raw_sizes(schematic, tmp_path / "home")
+    literal = [(name, key, value) for name, key, value in found
+               if value != f"tcleval([brosize {schematic.stem} {name} {key}])"]
+    assert not literal, literal
+    parameters = json.loads((DESIGN / "parameters.json").read_text())["cells"].get(schematic.stem, {})
+    assert sorted((name, key) for name, key, _ in found) == sorted(
+        (name, key) for name, sizes in parameters.items() for key in sizes)
+
+
+def test_literal_size_is_found(tmp_path):
+    schematic = tmp_path / "isolated_nmos.sch"
+    text = (ROOT / "xschem" / "isolated_nmos.sch").read_text()
+    schematic.write_text(text.replace('w="tcleval([brosize isolated_nmos M1 w])"', "w=1u", 1))
+    found = raw_sizes(schematic, tmp_path / "home")
+    assert ("M1", "w", "1u") in found
+    assert ("D1", "w", "tcleval([brosize isolated_nmos D1 w])") in found
+
+
+# ------------------------------------------------------------------------------
+# Cell template and hand tables against the schematics
 # ------------------------------------------------------------------------------
 
 
@@ -252,23 +316,42 @@ def test_cell_lists_the_transistors_of_the_schematic(schematic):
 
 @pytest.mark.parametrize("name", sorted(TEMPLATE["transistors"]))
 def test_cell_transistor_matches_the_schematic(schematic, name):
-    kind, drain, gate, source, bulk, width, length, fingers = TEMPLATE["transistors"][name]
-    device = schematic[name]
+    kind, drain, gate, source, bulk, *_ = TEMPLATE["transistors"][name]
+    device, size = schematic[name], SIZES["bootstrap_switch"][name]
     assert KIND[device.model] == kind
     assert device.nets == [drain, gate, source, bulk]
-    assert device.size("w") == pytest.approx(width, rel=1e-9)
-    assert device.size("l") == pytest.approx(length, rel=1e-9)
-    assert device.fingers == fingers
+    assert device.size("w") == pytest.approx(size["w_um"], rel=1e-9)
+    assert device.size("l") == pytest.approx(size["l_um"], rel=1e-9)
+    assert device.fingers == size["fingers"]
+
+
+def test_sizing_file_keeps_the_hand_sizes():
+    sized = {(TEMPLATE["roles"]["switch"], "w_um"), (TEMPLATE["roles"]["switch"], "fingers"),
+             (TEMPLATE["roles"]["bootstrap"], "w_um"), (TEMPLATE["roles"]["bootstrap"], "l_um")}
+    hand = {name: {"w_um": entry[5], "l_um": entry[6], "fingers": entry[7]}
+            for name, entry in TEMPLATE["transistors"].items()}
+    hand.update({name: {"w_um": entry[2], "l_um": entry[3]} for name, entry in TEMPLATE["capacitors"].items()})
+    hand.update({name: {"w_um": entry[1], "l_um": entry[0]} for name, entry in TEMPLATE["isolboxes"].items()})
+    assert sorted(SIZES["bootstrap_switch"]) == sorted(hand)
+    changed = [(name, key) for name, sizes in hand.items() for key, value in sizes.items()
+               if (name, key) not in sized and SIZES["bootstrap_switch"][name][key] != value]
+    assert not changed
 
 
 def test_cell_bootstrap_capacitor_matches_the_schematic(schematic):
     drawn = sorted(name for name, device in schematic.items() if device.model == "cap_cmim")
     assert drawn == sorted(TEMPLATE["capacitors"]) == ["Cb"]
-    top, bottom, width, length = TEMPLATE["capacitors"]["Cb"]
-    device = schematic["Cb"]
+    top, bottom, *_ = TEMPLATE["capacitors"]["Cb"]
+    device, size = schematic["Cb"], SIZES["bootstrap_switch"]["Cb"]
     assert device.nets == [top, bottom]
-    assert device.size("w") == pytest.approx(width, rel=1e-9)
-    assert device.size("l") == pytest.approx(length, rel=1e-9)
+    assert device.size("w") == pytest.approx(size["w_um"], rel=1e-9)
+    assert device.size("l") == pytest.approx(size["l_um"], rel=1e-9)
+
+
+def test_cell_isolboxes_match_the_schematic(schematic):
+    drawn = {name: (device.size("l"), device.size("w")) for name, device in schematic.items()
+             if device.model == "isolbox"}
+    assert drawn == {name: tuple(entry) for name, entry in TEMPLATE["isolboxes"].items()}
 
 
 def test_schematic_holds_nothing_else(schematic):
@@ -282,3 +365,29 @@ def test_cell_roles_name_devices_of_the_schematic(schematic):
     named = [roles[role] for role in ROLES]
     named += roles["precharge"]
     assert not [name for name in named if name not in schematic]
+
+
+@pytest.mark.parametrize("cell", sorted(HAND))
+def test_hand_table_matches_the_schematic(tmp_path, cell):
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    devices = read_subckt(xschem_netlist(cell, tmp_path), cell)
+    table = HAND[cell]
+    expected = {name: ("transistor", entry[:5]) for name, entry in table["transistors"].items()}
+    expected.update({name: ("cap_cmim", entry[:2]) for name, entry in table.get("capacitors", {}).items()})
+    expected.update({name: ("isolbox", None) for name in table.get("isolboxes", {})})
+    drawn = {}
+    for name, device in devices.items():
+        if device.model in KIND:
+            drawn[name] = ("transistor", [KIND[device.model], *device.nets])
+        elif device.model == "cap_cmim":
+            drawn[name] = ("cap_cmim", device.nets)
+        else:
+            drawn[name] = (device.model, None)
+    assert drawn == expected
+
+    for name, device in devices.items():
+        size = SIZES[cell][name]
+        assert device.size("w") == pytest.approx(size["w_um"], rel=1e-9), name
+        assert device.size("l") == pytest.approx(size["l_um"], rel=1e-9), name
+        if "fingers" in size:
+            assert device.fingers == size["fingers"], name

@@ -6,17 +6,17 @@ S {}
 E {}
 T {isolated_nmos    one hv NMOS in an isolated p-well} 0 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M1
-l=0.6u
-w=1u
-ng=1
+l="tcleval([brosize isolated_nmos M1 l])"
+w="tcleval([brosize isolated_nmos M1 w])"
+ng="tcleval([brosize isolated_nmos M1 ng])"
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/isolbox.sym} 500 -300 0 0 {name=D1
 model=isolbox
-l=8u
-w=6u
+l="tcleval([brosize isolated_nmos D1 l])"
+w="tcleval([brosize isolated_nmos D1 w])"
 spiceprefix=X
 }
 C {iopin.sym} 60 -440 0 1 {name=p1 lab=d}

@@ -8,7 +8,7 @@ import json
 import re
 import sys
 
-from brosize import engine
+from brosize import emit, engine
 
 PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6,
           "g": 1e9}
@@ -85,6 +85,10 @@ def parser():
     files.add_argument("--devices", type=Path, default=engine.DESIGN / "devices.json",
                        help="device table written by python -m brosize.devices (default design/devices.json)")
     files.add_argument("--cell", type=Path, default=engine.DESIGN / "cell.toml", help="cell template (default design/cell.toml)")
+    for name in engine.HAND_CELLS:
+        files.add_argument(f"--{name.replace('_', '-')}", type=Path, default=engine.DESIGN / f"{name}.toml",
+                           metavar="TOML", help=f"hand sizes of {name}, copied into the sizing file "
+                                                f"(default design/{name}.toml)")
     files.add_argument("--wiring", type=Path, default=engine.DESIGN / "wiring.toml",
                        help="extracted wiring capacitance, or 'none' before layout (default design/wiring.toml)")
     files.add_argument("--gate-wiring", type=quantity("F"), default=0.0, metavar="F",
@@ -92,6 +96,15 @@ def parser():
                             "estimate of the route before layout (default 0)")
     files.add_argument("--output", type=Path, default=engine.DESIGN / "sampler.json",
                        help="sizing file to write, or - for standard output (default design/sampler.json)")
+
+    emitter = commands.add_parser(
+        "emit", help="write the parameter file that the schematics and layout generators read",
+        description="Write the size of every device of every cell of a sizing file as the SPICE strings "
+                    "that xschem/brosize.tcl and layout/schematic.py read.")
+    emitter.add_argument("--sizing", type=Path, default=engine.DESIGN / "sampler.json",
+                         help="sizing file written by brosize size (default design/sampler.json)")
+    emitter.add_argument("--output", type=Path, default=engine.DESIGN / "parameters.json",
+                         help="parameter file to write, or - for standard output (default design/parameters.json)")
     return top
 
 
@@ -118,6 +131,7 @@ def command_line(arguments):
 def summary(record):
     switch, boot, sfdr = record["switch"], record["bootstrap"], record["sfdr"]
     budget, recharge, widths = record["budget"], record["recharge"], switch["w_range"]
+    sampling = record["sampling_cap"]
     lines = [
         f"LSB                 {budget['lsb_v'] * 1e6:10.1f} uV",
         f"on-resistance bound {budget['ron_bound_ohm']:10.0f} ohm ({budget['time_constants']:.2f} time "
@@ -129,6 +143,8 @@ def summary(record):
         f"(settling bound to charge-injection ceiling)",
         f"Cb                  {boot['w_um']:10.1f} x {boot['l_um']:g} um, {boot['c_f'] * 1e12:.3f} pF, "
         f"worst loss {boot['worst_loss'] * 100:.1f} %",
+        f"Cs                  {sampling['w_um']:10.1f} x {sampling['l_um']:g} um, "
+        f"{sampling['c_f'] * 1e12:.3f} pF at {sampling['corner']}",
         f"jitter SNR          {record['jitter']['snr_db']:10.1f} dB at {record['jitter']['rms_s'] * 1e12:g} ps rms",
         f"recharge            {recharge['time_s'] * 1e9:10.1f} ns at {recharge['corner']}, hold "
         f"{recharge['hold_s'] * 1e9:.0f} ns",
@@ -147,7 +163,8 @@ def size_command(arguments):
         corners=arguments.corner, pretrack=arguments.pretrack, edges=arguments.edges,
         ron_fraction=arguments.ron_fraction, max_loss=arguments.max_loss, sfdr_target=arguments.sfdr_target)
     wiring = None if str(arguments.wiring).lower() == "none" else arguments.wiring
-    record = engine.size(spec, arguments.devices, arguments.cell, wiring, arguments.gate_wiring)
+    hand = {name: getattr(arguments, name) for name in engine.HAND_CELLS}
+    record = engine.size(spec, arguments.devices, arguments.cell, wiring, arguments.gate_wiring, hand)
     record = dict(record, command=command_line(arguments))
     text = json.dumps(record, indent=1) + "\n"
     if str(arguments.output) == "-":
@@ -171,10 +188,21 @@ def size_command(arguments):
     return 0
 
 
+def emit_command(arguments):
+    text = emit.parameter_text(emit.parameters(arguments.sizing))
+    if str(arguments.output) == "-":
+        sys.stdout.write(text)
+    else:
+        arguments.output.write_text(text)
+        print(f"wrote {arguments.output}")
+    return 0
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    command = {"size": size_command, "emit": emit_command}[arguments.command]
     try:
-        return size_command(arguments)
-    except (engine.SizingError, OSError) as error:
+        return command(arguments)
+    except (engine.SizingError, emit.EmitError, OSError) as error:
         print(f"brosize: error: {error}", file=sys.stderr)
         return 2

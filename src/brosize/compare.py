@@ -255,8 +255,8 @@ def boost_figures(table, schedule, threshold, vdd, error):
 # ------------------------------------------------------------------------------
 
 def cell_netlist(cell, sizes):
-    """bootstrap_switch of the cell template with the sizes of a sizing record."""
-    names = set(cell.transistors) | set(cell.capacitors)
+    """bootstrap_switch of the cell template with the sizes of a sizing record, isolboxes left out."""
+    names = set(cell.transistors) | set(cell.capacitors) | set(cell.isolboxes)
     if names != set(sizes):
         raise CompareError(f"the sizing record's devices differ from the cell template's: "
                            f"{', '.join(sorted(names ^ set(sizes)))}")
@@ -408,7 +408,8 @@ def boost_job(setup, case):
         "gap": f"{GAP:g}", "delay": f"{DELAY:g}", "tover": f"{OVERLAP:g}", "vstep": f"{STEP:g}",
         "vlow": f"{inputs[0]:.6g}", "vmid": f"{inputs[1]:.6g}", "vhigh": f"{inputs[2]:.6g}",
         "cload": f"{spec.sampling_cap:.6g}", "stop": f"{schedule.stop:.6g}"})
-    includes = {"case.sp": values, "cell.spice": cell_netlist(setup.cell, design.record.get("devices", {})),
+    sizes = design.record.get("cells", {}).get(setup.cell.name, {})
+    includes = {"case.sp": values, "cell.spice": cell_netlist(setup.cell, sizes),
                 "wiring.sp": wiring_netlist(design.pairs, setup.cell.nets)}
     folder = case.folder(setup, "boost")
 

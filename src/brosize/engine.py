@@ -35,6 +35,17 @@ HARMONICS      = 10
 # Worst-corner on-resistance as a fraction of the settling bound
 RON_WINDOW = (0.55, 0.75)
 
+# Sampling capacitor, one square cap_cmim sized at the typical corner. The side
+# is rounded up, so the drawn capacitance is never below the specification's.
+# The kit's PCell takes sides from 1.14 um and at most 8 pF.
+SAMPLING_CORNER = "tt"
+CMIM_GRID       = 0.1
+CMIM_SMALLEST   = 1.14
+CMIM_LARGEST    = 8e-12
+
+# Cells whose sizes are copied from hand tables
+HAND_CELLS = ("clock_generator", "isolated_nmos")
+
 KINDS = ("nmos", "pmos")
 ROLES = ("switch", "bootstrap", "cascode", "discharge", "top_switch", "pull_up")
 
@@ -346,6 +357,56 @@ class Capacitor:
 
 
 @dataclass
+class Isolbox:
+    name:   str
+    width:  float
+    length: float
+
+
+def read_devices(path, table, what="cell file"):
+    """Transistors, capacitors and isolboxes of a parsed cell or hand table."""
+    for kind in ("transistors", "capacitors", "isolboxes"):
+        entries = table.get(kind, {})
+        if not isinstance(entries, dict) or not all(isinstance(entry, list) for entry in entries.values()):
+            raise SizingError(f"{what} {path} is garbled: {kind} is not a table of lists")
+    try:
+        transistors = {name: Transistor(name, *entry[:5], float(entry[5]), float(entry[6]), int(entry[7]))
+                       for name, entry in table["transistors"].items()}
+        capacitors = {name: Capacitor(name, entry[0], entry[1], float(entry[2]), float(entry[3]))
+                      for name, entry in table.get("capacitors", {}).items()}
+        isolboxes = {name: Isolbox(name, float(entry[1]), float(entry[0]))
+                     for name, entry in table.get("isolboxes", {}).items()}
+    except (KeyError, IndexError, TypeError, ValueError, AttributeError) as error:
+        raise SizingError(f"{what} {path} is garbled: {error!r}") from None
+    for device in transistors.values():
+        if device.kind not in KINDS or device.fingers < 1:
+            raise SizingError(f"{what} {path}: device {device.name} is garbled")
+    for device in (*transistors.values(), *capacitors.values(), *isolboxes.values()):
+        if not all(math.isfinite(size) and size > 0 for size in (device.width, device.length)):
+            raise SizingError(f"{what} {path}: device {device.name} is garbled")
+    names = [*transistors, *capacitors, *isolboxes]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SizingError(f"{what} {path}: device {twice[0]} is listed twice")
+    return transistors, capacitors, isolboxes
+
+
+def hand_sizes(path, cell):
+    """Device sizes of a hand table, such as design/clock_generator.toml."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"hand table {path} is missing")
+    try:
+        table = tomllib.loads(path.read_text())
+        name = table["cell"]["name"]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizingError(f"hand table {path} is garbled: {error!r}") from None
+    if name != cell:
+        raise SizingError(f"hand table {path} holds {name}, not {cell}")
+    return device_sizes(*read_devices(path, table, "hand table"))
+
+
+@dataclass
 class Cell:
     name:        str
     transistors: dict
@@ -354,6 +415,7 @@ class Cell:
     levels:      dict
     functions:   dict
     wiring:      dict = field(default_factory=dict)
+    isolboxes:   dict = field(default_factory=dict)
 
     @classmethod
     def read(cls, path, wiring=None):
@@ -362,23 +424,19 @@ class Cell:
             raise SizingError(f"cell file {path} is missing")
         try:
             table = tomllib.loads(path.read_text())
-            transistors = {name: Transistor(name, *entry[:5], float(entry[5]), float(entry[6]), int(entry[7]))
-                           for name, entry in table["transistors"].items()}
-            capacitors = {name: Capacitor(name, entry[0], entry[1], float(entry[2]), float(entry[3]))
-                          for name, entry in table["capacitors"].items()}
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+            raise SizingError(f"cell file {path} is garbled: {error!r}") from None
+        transistors, capacitors, isolboxes = read_devices(path, table)
+        try:
             levels = {net: tuple(sp.sympify(text, locals=LEVEL_SYMBOLS) for text in pair)
                       for net, pair in table["levels"].items()}
             symbols = list(LEVEL_SYMBOLS.values())
             functions = {net: tuple(sp.lambdify(symbols, level, "math") for level in pair)
                          for net, pair in levels.items()}
             cell = cls(table["cell"]["name"], transistors, capacitors, table["roles"], levels, functions,
-                       wiring or {})
-        except (OSError, tomllib.TOMLDecodeError, KeyError, IndexError, TypeError, ValueError,
-                sp.SympifyError) as error:
+                       wiring or {}, isolboxes)
+        except (KeyError, IndexError, TypeError, ValueError, AttributeError, sp.SympifyError) as error:
             raise SizingError(f"cell file {path} is garbled: {error!r}") from None
-        for device in transistors.values():
-            if device.kind not in KINDS or device.width <= 0 or device.length <= 0 or device.fingers < 1:
-                raise SizingError(f"cell file {path}: device {device.name} is garbled")
         unknown = sorted(cell.nets - set(levels))
         if unknown:
             raise SizingError(f"cell file {path}: net {unknown[0]} has no levels")
@@ -881,14 +939,37 @@ def wiring_pairs(path, gate_wiring=0.0):
     return pairs
 
 
-def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wiring=None, gate_wiring=0.0):
+def sampling_capacitor(capacitance, corner):
+    """Side in um of the smallest square cap_cmim on the grid with at least the capacitance."""
+    if capacitance > CMIM_LARGEST:
+        raise SizingError(f"sampling capacitance {capacitance * 1e12:g} pF is above the "
+                          f"{CMIM_LARGEST * 1e12:g} pF of one cap_cmim")
+    exact = brentq(lambda side: corner.mim(side, side) - capacitance, 0.0, 1000.0, xtol=1e-9)
+    side = round(math.ceil(round(exact / CMIM_GRID, 6)) * CMIM_GRID, 4)
+    if side < CMIM_SMALLEST:
+        raise SizingError(f"sampling capacitance {capacitance * 1e15:g} fF needs a cap_cmim side of "
+                          f"{side:g} um, below the smallest of {CMIM_SMALLEST:g} um")
+    if corner.mim(side, side) > CMIM_LARGEST:
+        raise SizingError(f"sampling capacitance {capacitance * 1e12:g} pF needs a {side:g} um cap_cmim of "
+                          f"{corner.mim(side, side) * 1e12:.4g} pF, above the {CMIM_LARGEST * 1e12:g} pF "
+                          f"of one cap_cmim")
+    return side
+
+
+def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wiring=None, gate_wiring=0.0,
+         hand=None):
     """The sizing record of one design point as a dict.
 
     wiring is an extracted wiring table, and gate_wiring a capacitance from the
     gate to vss added to it, such as a per-um estimate of the route before layout.
+    hand maps each of HAND_CELLS to its hand table, by default design/CELL.toml.
     """
+    hand = {name: DESIGN / f"{name}.toml" for name in HAND_CELLS} | dict(hand or {})
+    copied = {name: hand_sizes(hand[name], name) for name in HAND_CELLS}
     table = DeviceTable(devices)
     sizer = Sizer(spec, table, Cell.read(cell, wiring_pairs(wiring, gate_wiring)))
+    typical = table.corner(SAMPLING_CORNER, spec.supply)
+    side = sampling_capacitor(spec.sampling_cap, typical)
     design, met = sizer.size()
     sized, corners = design.cell, design.corners
     switch, boot = sized.switch, sized.bootstrap
@@ -923,6 +1004,10 @@ def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wirin
             "wiring": "extracted" if wiring is not None else "none",
             "gate_wiring_f": gate_wiring,
         },
+        "sampling_cap": {
+            "device": "Cs", "w_um": side, "l_um": side,
+            "c_f": float(f"{typical.mim(side, side):.5g}"), "corner": typical.name,
+        },
         "jitter": {"rms_s": spec.jitter,
                    "snr_db": round(formulas.evaluate("jitter_snr", f_in=spec.input_frequency,
                                                      sigma_t=spec.jitter), 2)},
@@ -934,7 +1019,11 @@ def size(spec, devices=DESIGN / "devices.json", cell=DESIGN / "cell.toml", wirin
         "sfdr": dict(corners[sfdr_corner]["sfdr"], corner=sfdr_corner, target_db=spec.sfdr_target,
                      met=met),
         "corners": corners,
-        "devices": device_sizes(sized),
+        "cells": {
+            sized.name: device_sizes(sized.transistors, sized.capacitors, sized.isolboxes),
+            **copied,
+            "sampler": {"Cs": {"w_um": side, "l_um": side}},
+        },
     }
 
 
@@ -945,8 +1034,9 @@ def gate_capacitance(cell, corner):
                            2 * corner.coverlap("nmos", True, switch.finger))
 
 
-def device_sizes(cell):
+def device_sizes(transistors, capacitors, isolboxes):
     sizes = {name: {"w_um": device.width, "l_um": device.length, "fingers": device.fingers}
-             for name, device in cell.transistors.items()}
-    sizes.update({name: {"w_um": device.width, "l_um": device.length} for name, device in cell.capacitors.items()})
+             for name, device in transistors.items()}
+    for devices in (capacitors, isolboxes):
+        sizes.update({name: {"w_um": device.width, "l_um": device.length} for name, device in devices.items()})
     return sizes
