@@ -19,6 +19,10 @@ sampler phases, power-down and release
 .param resume  = 6250n
 .csparam vhigh = {vhigh}
 
+* ngspice puts gmin across every junction, 3.3 pA at 1 pS, which would be most
+* of the power-down current of some 180 junctions
+.option gmin=1e-15
+
 vdd   vdd  0 {vdd}
 vss   vss  0 0
 vin   vin  0 {vhigh}
@@ -43,49 +47,52 @@ X1    vin vout clk pd vdd vss sampler
 .control
 tran 50p 8050n 0 50p
 
-meas tran pre_up    when v(x1.pre)=1.65  rise=1 td=2700n
-meas tran trk_up    when v(x1.trk)=1.65  rise=1 td=2700n
-meas tran pre_down  when v(x1.pre)=1.65  fall=1 td=2700n
-meas tran hld_down  when v(x1.hld)=1.65  fall=1 td=2700n
-meas tran hldd_down when v(x1.hldd)=1.65 fall=1 td=2700n
-meas tran trk_down  when v(x1.trk)=1.65  fall=1 td=2700n
-meas tran hld_up    when v(x1.hld)=1.65  rise=1 td=2700n
-meas tran hldd_up   when v(x1.hldd)=1.65 rise=1 td=2700n
-meas tran hldd_pd   when v(x1.hldd)=1.65 rise=1 td=3300n
-meas tran pdl_up    when v(x1.pdl)=1.65  rise=1 td=3300n
-meas tran pdl_down  when v(x1.pdl)=1.65  fall=1 td=5500n
-meas tran first_up  when v(x1.pre)=1.65  rise=1 td=1300n
-meas tran wake_up   when v(x1.pre)=1.65  rise=1 td=5500n
+meas tran pre_up        when v(x1.pre)=1.65  rise=1 td=2700n
+meas tran trk_up        when v(x1.trk)=1.65  rise=1 td=2700n
+meas tran pre_down      when v(x1.pre)=1.65  fall=1 td=2700n
+meas tran hld_down      when v(x1.hld)=1.65  fall=1 td=2700n
+meas tran hldd_down     when v(x1.hldd)=1.65 fall=1 td=2700n
+meas tran trk_down      when v(x1.trk)=1.65  fall=1 td=2700n
+meas tran hld_up        when v(x1.hld)=1.65  rise=1 td=2700n
+meas tran hldd_up       when v(x1.hldd)=1.65 rise=1 td=2700n
+meas tran hldd_pd       when v(x1.hldd)=1.65 rise=1 td=3300n
+meas tran pdl_up        when v(x1.pdl)=1.65  rise=1 td=3300n
+meas tran pdl_down      when v(x1.pdl)=1.65  fall=1 td=5500n
+meas tran pdl_first     when v(x1.pdl)=1.65  fall=1 td=1300n
+meas tran first_up      when v(x1.pre)=1.65  rise=1 td=1300n
+meas tran wake_up       when v(x1.pre)=1.65  rise=1 td=5500n
 
-meas tran gate_first   find v(x1.x1.gate) at=1990n
-meas tran gate_settled find v(x1.x1.gate) at=2990n
-meas tran gate_wake    find v(x1.x1.gate) at=6990n
-meas tran gate_later   find v(x1.x1.gate) at=7990n
+meas tran gate_first    find v(x1.x1.gate) at=1990n
+meas tran gate_settled  find v(x1.x1.gate) at=2990n
+meas tran gate_wake     find v(x1.x1.gate) at=6990n
+meas tran gate_later    find v(x1.x1.gate) at=7990n
 
 meas tran run_current   avg i(vdd) from=2000n to=3000n
 meas tran clock_current avg i(vdd) from=4000n to=5000n
 meas tran idle_current  avg i(vdd) from=5200n to=5550n
 
-let pretrack_ns   = (trk_up - pre_up) * 1e9
-let overlap_ns    = (pre_down - trk_up) * 1e9
-let start_gap_ns  = (trk_up - hldd_down) * 1e9
-let hold_lead_ns  = (trk_up - hld_down) * 1e9
-let gap_ns        = (hld_up - trk_down) * 1e9
-let hldd_delay_ns = (hldd_up - hld_up) * 1e9
-let pd_lag_ns     = (pdl_up - hldd_pd) * 1e9
-let first_track_ns = first_up * 1e9
-let pd_release_ns  = pdl_down * 1e9
-let wake_track_ns  = wake_up * 1e9
-let vgs_first_v   = gate_first - {vhigh}
-let vgs_settled_v = gate_settled - {vhigh}
-let vgs_wake_v    = gate_wake - {vhigh}
-let vgs_later_v   = gate_later - {vhigh}
-let run_current_ua     = -run_current * 1e6
+let pretrack_ns         = (trk_up - pre_up) * 1e9
+let overlap_ns          = (pre_down - trk_up) * 1e9
+let hld_lag_ns          = (hld_down - trk_up) * 1e9
+let hldd_lag_ns         = (hldd_down - trk_up) * 1e9
+let gap_ns              = (hld_up - trk_down) * 1e9
+let hldd_delay_ns       = (hldd_up - hld_up) * 1e9
+let pd_lag_ns           = (pdl_up - hldd_pd) * 1e9
+let first_track_ns      = first_up * 1e9
+let first_hold_ns       = (first_up - pdl_first) * 1e9
+let wake_hold_ns        = (wake_up - pdl_down) * 1e9
+let pd_release_ns       = pdl_down * 1e9
+let wake_track_ns       = wake_up * 1e9
+let vgs_first_v         = gate_first - {vhigh}
+let vgs_settled_v       = gate_settled - {vhigh}
+let vgs_wake_v          = gate_wake - {vhigh}
+let vgs_later_v         = gate_later - {vhigh}
+let run_current_ua      = -run_current * 1e6
 let pd_clock_current_na = -clock_current * 1e9
 let pd_current_na       = -idle_current * 1e9
 
-print pretrack_ns overlap_ns start_gap_ns hold_lead_ns gap_ns hldd_delay_ns pd_lag_ns
-print first_track_ns pd_release_ns wake_track_ns
+print pretrack_ns overlap_ns hld_lag_ns hldd_lag_ns gap_ns hldd_delay_ns pd_lag_ns
+print first_track_ns pd_release_ns wake_track_ns first_hold_ns wake_hold_ns
 print vgs_first_v vgs_settled_v vgs_wake_v vgs_later_v
 print run_current_ua pd_clock_current_na pd_current_na
 
