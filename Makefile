@@ -13,11 +13,11 @@ XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 PARAMETERS  ?= design/parameters.json
 
-CELLS       := isolated_nmos bootstrap_switch clock_generator
+CELLS       := isolated_nmos bootstrap_switch clock_generator sampler
 
 # Cells that hold an isolbox, which Magic cannot extract: klayout-pex extracts
 # them and the deck LVS compares them
-ISOLATED    := isolated_nmos bootstrap_switch
+ISOLATED    := isolated_nmos bootstrap_switch sampler
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all build netlists test signoff clean

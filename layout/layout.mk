@@ -41,10 +41,14 @@ $(KPEX):
 	$(KPEX_PYTHON) -m venv .venv/kpex
 	.venv/kpex/bin/pip install --quiet --disable-pip-version-check klayout-pex==0.11.1
 
-build/pex/%.spice: build/gds/%.gds build/netlist/%.spice | $(KPEX)
+# The extraction of a cell with subcells is flat, and the nets inside each
+# subcell instance are renamed as signoff names them (x1_gate), so that the
+# benches probe the same names on both views.
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice | $(KPEX) $(PYTHON_ENV)
 	@mkdir -p $(@D) build/pex/$*.run
 	$(KPEX) extract --pdk ihp-sg13g2 --2.5D --blackbox y --gds $< --schematic build/netlist/$*.spice \
-	    --cell $* --out-dir build/pex/$*.run --out-netlist $@
+	    --cell $* --out-dir build/pex/$*.run --out-netlist build/pex/$*.run/flat.spice
+	$(PYTHON) -m brosize.flat_names build/netlist/$*.spice build/pex/$*.run/flat.spice $@ --cell $*
 	@test -s $@
 
 # ------------------------------------------------------------------------------
@@ -64,10 +68,20 @@ build/lvs/%.lvsdb: build/gds/%.gds build/lvs/%.spice | $(KPEX)
 	rm -rf $@ build/lvs/$*.run
 	@mkdir -p build/lvs/$*.run
 	cd build/lvs/$*.run && $(KLAYOUT) -b -r $(abspath $(KPEX_DECK)) \
-	    -rd input=$(abspath $<) -rd topcell=$* -rd schematic=$(abspath build/lvs/$*.spice) \
+	    -rd input=$(abspath $(or $(LVS_LAYOUT),$<)) -rd topcell=$* -rd schematic=$(abspath build/lvs/$*.spice) \
 	    -rd report=$(abspath $@) -rd target_netlist=$(abspath build/lvs/$*.run/$*.cir) \
 	    -rd run_mode=deep -rd top_lvl_pins=true -rd spice_net_names=true > deck.log 2>&1
 	@test -s $@
+
+# The deck draws the substrate over the top cell's extent, which pulls every
+# isolbox of a subcell up into the top cell, where the schematic has none. The
+# sampler is compared with its bootstrap cell flattened into it.
+build/lvs/sampler.gds: build/gds/sampler.gds layout/flatten.py | $(PYTHON_ENV)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/flatten.py $< $@ sampler bootstrap_switch
+
+build/lvs/sampler.lvsdb: LVS_LAYOUT := build/lvs/sampler.gds
+build/lvs/sampler.lvsdb: build/lvs/sampler.gds
 
 deck-lvs: $(COMPARISONS) | $(PYTHON_ENV)
 	$(PYTHON) -m brosize.deck_lvs $(COMPARISONS) $(ISOLATED:%=--cell %)

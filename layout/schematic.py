@@ -68,6 +68,12 @@ def read_subckt(path, cell):
     return devices
 
 
+def subckt_names(path):
+    """Names of the subcircuits defined in a SPICE file, in lower case."""
+    return {line.split()[1].lower() for line in open(path)
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
 def read_parameters(path, cell):
     """{device: {key: SPICE string}} of one cell of the parameter file written by brosize emit."""
     try:
@@ -92,10 +98,14 @@ def size_value(key, text):
 def read_cell(netlist, parameters, cell):
     """The devices of read_subckt with their sizes from the parameter file.
 
+    Instances of subcircuits defined in the same netlist are cells of their own
+    and are left out.
     A device in only one of the two files, or a size that differs between them,
     is an error: the netlist is older than the parameter file.
     """
     devices = read_subckt(netlist, cell)
+    subcells = subckt_names(netlist)
+    devices = {name: device for name, device in devices.items() if device.model.lower() not in subcells}
     sizes = read_parameters(parameters, cell)
     for name in sorted(set(devices) ^ set(sizes)):
         where, other = (netlist, parameters) if name in devices else (parameters, netlist)
