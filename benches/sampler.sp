@@ -19,8 +19,8 @@ sampler phases, power-down and release
 .param resume  = 6250n
 .csparam vhigh = {vhigh}
 
-* ngspice puts gmin across every junction, 3.3 pA at 1 pS, which would be most
-* of the power-down current of some 180 junctions
+* ngspice puts gmin across every junction, 3.3 pA at 1 pS, which would add
+* about 0.1 nA to the power-down current of some 180 junctions
 .option gmin=1e-15
 
 vdd   vdd  0 {vdd}

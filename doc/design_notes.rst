@@ -17,8 +17,8 @@ the pre-track phase, in which the transmission gate Mtn and Mtp, whose gates sit
 ``vout`` close to ``vin``. The boost then places Cb between ``vin`` and the gate, so the gate sits about
 one supply above the input over the whole 0.3 to 3.0 V range for the rest of the window.
 
-The cell takes its four phases and the power-down input ``pd`` as ports. The clock generator of a later
-issue will drive them, and section 5 lists what it must hold to. The non-overlap gap is needed at the end
+The cell takes its four phases and the power-down input ``pd`` as ports. The clock generator of section 8
+drives them in the sampler, and section 5 lists what it must hold to. The non-overlap gap is needed at the end
 of track only. At the start of the boost ``hld`` and ``hldd`` must fall together with the rising edge of
 ``trk``. If ``hld`` fell earlier, the keeper Mk would lift ``casc`` to ``vdd`` while the gate is still at
 ``vss``, and the cascode Mc, conducting backwards, would raise the gate to about one threshold below
@@ -152,8 +152,9 @@ figures.
 2 Hand sizing
 =============
 
-The sizes below are the first ones, from the hand calculation in this section. The cell is still drawn
-with them. Section 7 gives the sizes of the sizing tool and compares the two.
+The sizes below are the first ones, from the hand calculation in this section. The cell was drawn with
+them up to commit 89fd3c1. Since commit aeffcb2 it takes the sizes of the sizing tool (section 7.9),
+which differ from these in M1 only (0.8 um in two fingers). Section 7.6 compares the two.
 
 2.1 Settling
 ------------
@@ -1221,9 +1222,9 @@ The table below compares the tool's sizes with the hand sizes of section 2.
    part of the boost
    ================= ================== ================== =============================================
 
-The cell keeps its hand sizes until the emission of sizes into the schematic and the layout is built
-(signoff/pending, brosize:emit:schematic_parameters), so every bench figure in sections 3 to 6 is of
-M1 at 0.7 um.
+Since commit aeffcb2 the schematic and the layout take their sizes from the sizing file (7.9), so M1
+is drawn at 0.8 um. Every bench figure in sections 3 to 6 that names an earlier commit is of M1 at
+0.7 um.
 
 7.7 Second simulations
 ----------------------
@@ -1300,3 +1301,206 @@ The two loss figures and the LSB agree within rounding. The settling figures do 
 12 bits needs ``ln(2**13) = 9.01`` time constants, so a 10 ns window allows 1.11 ns, not 0.42 ns, and
 halving the window halves the time constant where the document doubles it. The jitter figure is 20 dB
 off, and 70 dB would need 5 ps of jitter at 10 MHz.
+
+7.9 Emission
+------------
+
+Every device size of every cell is written once, in the sizing file. ``brosize size`` places the two sizes
+that it computes (M1 and Cb) and the sampling capacitor Cs beside the hand sizes of the other devices,
+which it copies from design/cell.toml, design/clock_generator.toml and design/isolated_nmos.toml, under
+the key ``cells``. Cs is the smallest square cap_cmim of at least the specification's sampling capacitance
+at the typical corner, with its side rounded up to 0.1 um: 51.6 x 51.6 um, 4.0021 pF.
+
+``brosize emit`` (``make parameters``) turns the sizing file into design/parameters.json, which holds the
+SPICE strings of every size (``w``, ``l`` and ``ng`` of a transistor, ``w`` and ``l`` of a capacitor or
+an isolbox) by cell and device. Both views read that file and nothing else.
+
+.. table:: Readers of the parameter file
+
+   ========================= ===================================================================
+   View                      How the sizes are read
+   ========================= ===================================================================
+   xschem schematics         every size attribute is ``tcleval([brosize CELL DEVICE KEY])``, a
+                             Tcl procedure of xschem/brosize.tcl that looks the string up with
+                             tcllib's json package; the netlist rule stops when a lookup fails
+   KLayout generators        ``read_cell`` of layout/schematic.py takes the nets from the
+                             netlist and the sizes from the parameter file, and stops when the
+                             two disagree, which means the netlist is older than the file
+   ========================= ===================================================================
+
+tests/test_sizing_file.py regenerates the parameter file and compares it with the committed one, and
+fails on any size typed in a schematic. tests/test_emit.py changes the width of M1 of ``isolated_nmos`` in
+a copy of the sizing file, emits it, netlists the schematic and generates the layout from the copy, and
+reads the new width both in the netlist and in the device that the kit's KLayout LVS deck extracts from
+the layout.
+
+8 Clock generator
+=================
+
+8.1 Circuit
+-----------
+
+``clock_generator`` derives the four phases of section 5 and the switch's power-down input from ``clk``
+and ``pd``. It is static CMOS of sg13_hv devices only (84 transistors, NMOS at L 0.6 um or more and PMOS
+at L 0.5 um or more) with two cap_cmim delay capacitors, and its sizes are in design/clock_generator.toml.
+
+.. table:: Ports of clock_generator
+
+   ======== ========= ==================================================================
+   Port     Direction Function
+   ======== ========= ==================================================================
+   clk      input     sample clock, high for the 250 ns track window
+   pd       input     power-down, asserted high
+   pre      output    pre-track phase
+   trk      output    boosted track phase
+   hld      output    hold phase
+   hldd     output    delayed hold phase
+   pdl      output    power-down of the switch, to its ``pd`` port
+   vdd      supply    3.3 V
+   vss      supply    ground and substrate
+   ======== ========= ==================================================================
+
+The blocks are listed below in signal order.
+
+.. table:: Blocks of the clock generator
+
+   ============================ ===============================================================
+   Block                        Function
+   ============================ ===============================================================
+   input buffer                 ``clkb`` and ``clki`` from ``clk``
+   power-down synchroniser      a master-slave flip-flop with transmission gates that samples
+                                ``pd`` on the falling edge of ``clk``, output ``q``
+   track window                 ``win`` is ``clk`` while ``q`` is low
+   pre-track delay              a PMOS of 0.3 / 4 um charges Cd (11.4 x 11.4 um) from the
+                                rising edge of ``win``; ``late`` rises once the ramp crosses the
+                                threshold of a long inverter, and falls with ``win``
+   track and hold               ``trk`` follows ``late`` through two inverters; ``hld`` is the
+                                NOR of ``late`` and ``trk`` delayed by two long inverters, so it
+                                falls with ``trk`` rising and rises a gap after ``trk`` falls;
+                                ``hldd`` is the NOR of ``late`` and the inverse of ``hld``, so it
+                                falls with ``hld`` and rises about 0.5 ns after it
+   end of pre-track             a second starved stage on Cp (4 x 4 um) delays ``trk``; ``pre``
+                                is ``win`` while that delayed ``trk`` is low
+   power-down output            ``pdl`` is ``q`` and ``hldd``
+   ============================ ===============================================================
+
+The pre-track delay tracks the process because its charge current is a PMOS current, as the transmission
+gate's conductance does (section 5): 31.1 ns at ff_cold and 57.8 ns at ss_hot on the schematic. The
+slow-corner figure takes 18 ns more of the window than the design point of 40 ns, which leaves about
+177 ns for M1, whose 3450 ohm at ss_hot still settles a full-scale step in 124 ns (9.01 time constants
+of 13.8 ns).
+
+8.2 Start of track
+------------------
+
+The first version gave the non-overlap gap to both edges, as a textbook generator does: ``trk`` waited
+for ``hldd`` to fall. On the schematic at tt, ``hld`` then fell 0.74 ns before ``trk`` rose, the keeper Mk
+lifted ``casc`` to ``vdd``, Mc lifted the gate to 3.27 V and the top plate to 4.09 V before ``trk``, with
+Mp still on, which is B1 of the design review again. ``trk`` and ``hld`` now come from the same node
+``late`` through chains of equal depth, and the first inverter of the ``trk`` chain is half width, so
+that ``trk`` rises 27 to 72 ps before ``hld`` falls on the schematic at tt, ss_hot and ff_cold and 6 ps
+before on the extracted sampler at tt. The lead sets the boost through the charge that Md takes from the
+gate as the boost starts. The sampler bench at tt on copies of the schematic netlist with that inverter
+at 0.6 / 1.2 um and at 0.2 / 0.4 um read a VGS of 3.0598 V with ``trk`` 202 ps ahead and 3.1087 V with
+``hld`` 44 ps ahead, where Mk and Mc start to lift the gate from ``vdd`` as in B1, against 3.0960 V with
+the chosen 39 ps (2026-12-25).
+
+8.3 Power-down
+--------------
+
+``pd`` is sampled on the falling edge of ``clk``, which ends every track window. The rules below follow.
+
+- A ``pd`` that rises during a track lets that track finish. At its falling ``clk`` edge ``q`` rises, no
+  further window opens, and ``pdl`` rises with ``hldd``, so the switch opens its precharge path with the
+  top plate below ``vdd`` after the boost, as section 5 requires.
+- A ``pd`` that rises during a hold lets the next track run, and ``pdl`` rises at its end. Raising
+  ``pdl`` in the hold, with Cb full and Mp on, would lift the top plate above ``vdd`` for the whole
+  power-down (section 5), so the generator accepts one more sample instead. While ``clk`` idles low after
+  such a ``pd``, the switch stays in hold with the precharge path closed and Cb full, which draws no
+  current either.
+- ``q`` falls at the first falling ``clk`` edge after ``pd`` falls. A whole hold phase follows, in which
+  Cb recharges, and the first window opens at the next rising edge. With ``clk`` idling low when ``pd``
+  falls, that is the second rising edge after ``pd`` falls.
+- In power-down every node is static, and ``clk`` only switches the input buffer and the synchroniser.
+
+The state of the synchroniser at power-up is not defined until the first falling ``clk`` edge. If it
+starts low with ``pd`` high, one track runs before the power-down takes effect. A trial run at ss_cold on
+the schematic started so (2026-12-25) and opened a window at the first rising ``clk`` edge. Because
+``pdl`` is low in that state, the precharge path was open in the hold before it.
+
+8.4 Figures
+-----------
+
+The sampler bench (benches/sampler.sp, ``signoff sim signoff/sampler.toml sampler``) drives the sampler
+with ``clk`` at 2 MS/s and ``vin`` at 3.0 V, starts with Cb empty and ``pd`` high, releases ``pd`` during
+a ``clk`` high phase, raises it in the middle of a track, and releases it again while ``clk`` idles low.
+The edges are read in the third track after the first release. The table below gives its figures on the
+schematic (``--schematic``) at three corners and on the extracted sampler at tt (2026-12-25, commit
+8ebe850).
+
+.. table:: Clock generator and sampler, sampler bench
+
+   ==================================== ========= ========= ========= ===============
+   Figure                               tt        ss_hot    ff_cold   tt, extracted
+   ==================================== ========= ========= ========= ===============
+   pre to trk (ns), at least 30         40.75     57.84     31.14     44.12
+   trk to the fall of pre (ns), 3       4.79      6.60      3.80      6.47
+   trk rise to hld fall (ns)            0.039     0.072     0.027     0.006
+   trk rise to hldd fall (ns)           0.061     0.101     0.044     0.079
+   non-overlap gap, trk to hld (ns)     1.83      2.32      1.58      2.71
+   hld to hldd (ns)                     0.51      0.66      0.44      0.81
+   hldd to pdl at power-down (ns)       0.23      0.30      0.19      0.33
+   hold before the first track (ns)     250.08    250.07    250.08    249.94
+   VGS of M1 in the first track (V)     3.0959    3.1173    3.0672    2.9239
+   VGS two periods later (V)            3.0960    3.1173    3.0671    2.9239
+   supply current, running (uA)         7.13      7.21      7.16      9.82
+   supply current, power-down (nA)      0.166     0.238     0.176     0.167
+   same, ``clk`` running (nA)           207.5     201.3     217.1     357.8
+   ==================================== ========= ========= ========= ===============
+
+The first track after each release comes at 1751 ns and at 6751 ns, as the rules of 8.3 place it, and
+its VGS is within 0.13 mV of that of a track two periods later at every corner of the table, so Cb is
+full after the one hold phase. The power-down current is leakage. The bench sets ngspice's gmin to 1 fS,
+because at the default of 1 pS the conductance that ngspice places across each of some 180 junctions
+adds about 0.1 nA (0.264 against 0.166 nA at tt, the same bench without that line). With ``clk`` running in power-down, the input buffer and
+the synchroniser draw about 0.2 uA.
+
+8.5 Layout
+----------
+
+layout/clock_generator.py draws two stripes, each a row of NMOS facing a row of PMOS across a channel
+of Metal2 tracks, with the PMOS rows of both stripes in one NWell. Each column holds one NMOS and its
+PMOS, and Metal3 trunks join a net's tracks across the channels. Cd and Cp sit above the rows, with only
+Metal1 to Metal3 beneath them. The inputs leave on the left edge and the outputs on the right, towards the
+switch. The cell is 52.98 x 25.94 um. On a scratch configuration that lists the cell alone
+(2026-12-25), signoff's DRC found no violation, its LVS matched 86 devices and 9 ports, and Magic
+extracted 190.8 fF of wiring.
+
+9 Sampler
+=========
+
+``sampler`` holds ``clock_generator`` (x0), ``bootstrap_switch`` (x1) and the sampling capacitor Cs between
+``vout`` and ``vss``. Its ports are those of the plan: ``vin``, ``vout``, ``clk``, ``pd``, ``vdd`` and
+``vss``.
+
+layout/sampler.py places the two cells from their own GDS files as instances and reads their pins from
+the pin labels. The bootstrap cell takes the right column, the clock generator the bottom left, mirrored
+so that its outputs face the bootstrap cell, and Cs the top left, level with the bootstrap cell's ``vout``
+side, so that the clock generator is as far from the gate and Cb as the outline allows. A channel of
+Metal3 columns between the two columns carries ``pre``, ``vss``, ``vdd``, ``pdl`` and ``vin``, with ``vin``
+farthest from Cs. ``trk``, ``hld`` and ``hldd`` run in a corridor under the bootstrap cell. A ``vss`` line
+lies between the ``vin`` and ``vout`` stubs, and a ``vss`` guard on TopMetal1 between Cs and the top plate
+of Cd. Two substrate ties on the corridor complete the ties of the subcells. The cell is 107.63 x
+82.46 um, 8875 um2.
+
+The extracted wiring from ``vin`` to ``vout`` is 0.097 fF for the whole sampler against 0.066 fF for the
+bootstrap cell alone. ``pre`` couples 0.270 fF into ``vout``, ``pdl`` 0.166 fF and the delay ramp of Cd
+0.127 fF, and all three are still in hold. These are sums of the capacitors between the two nets in the
+klayout-pex netlist of ``make`` at 8ebe850 (2026-12-25).
+
+signoff's LVS refuses the sampler for the isolbox of its subcell, as it refuses the bootstrap cell. The deck
+LVS stands in, with the bootstrap cell flattened into the sampler (layout/flatten.py), because the deck
+draws the substrate over the top cell's extent, which pulls every isolbox of a subcell up into the top
+cell. klayout-pex extracts the sampler flat, and ``python -m brosize.flat_names`` renames the nets inside
+each subcell instance as signoff names those of its own extractions (``x1_gate`` for ``gate`` inside
+``x1``), so that a bench probes ``v(x1.x1.gate)`` on the schematic and on the extracted netlist alike.

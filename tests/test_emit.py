@@ -288,6 +288,16 @@ def test_read_cell_refuses_a_stale_netlist(tmp_path):
         read_cell(netlist, CASES / "parameters.json", "isolated_nmos")
 
 
+def test_read_cell_leaves_out_instances_of_subcells(tmp_path):
+    hierarchy = Path(__file__).parent / "cases" / "flat_names" / "schematic.spice"
+    parameters = tmp_path / "parameters.json"
+    parameters.write_text(json.dumps({"cells": {"top": {"Cs": {"w": "10u", "l": "10u"}}}}))
+    assert list(read_cell(hierarchy, parameters, "top")) == ["Cs"]
+    parameters.write_text(json.dumps({"cells": {"top": {"Cs": {"w": "10u", "l": "10u"}, "0": {"w": "1u"}}}}))
+    with pytest.raises(ValueError, match="0 is in .*parameters.json but not in"):
+        read_cell(hierarchy, parameters, "top")
+
+
 @pytest.mark.parametrize("text, message", [
     (None,                       "cannot read the parameter file"),
     ('{"cells": ',               "is not a parameter file"),
