@@ -103,12 +103,14 @@ exactly the voltage across Cb from gate to source.
 and the sampling instant is the rising edge of ``hld``. ``hld`` turns Md on, and the gate is pulled to
 ``vss`` through the cascode Mc. M1 turns off while ``bot`` is still at ``vin``. As the gate falls, Mpu
 pulls ``pg`` to ``vr``, which turns Ms off at low inputs. At high inputs the top plate stays more than a
-threshold above ``vdd``, so Ms stays on until the top plate comes down. About 0.5 ns later ``hldd`` turns
+threshold above ``vdd``, so Ms stays on until the top plate comes down. Two gates later ``hldd`` turns
 Mb on, ``bot`` falls to ``vss`` and the top plate falls to about ``vdd``, and it turns Mwp on, which parks
 the floating p-well at ``vss`` (section 6.1). In between, Ms holds the top
-plate on its source and the discharged gate on its drain. In the soa bench on the schematic (signoff sim,
-2026-12-25) that pair peaks at 5.02 to 5.20 V at the 3.0 V track-to-hold edge and is beyond 3.3 V for
-0.46 to 0.50 ns over the seven corners, inside the 1 ns of the binding reading.
+plate on its source and the discharged gate on its drain. With ideal phases 0.5 ns apart (soa_cell
+bench on the schematic, signoff sim, 2026-12-25) that pair peaks at 5.02 to 5.20 V at the 3.0 V
+track-to-hold edge and is beyond 3.3 V for 0.46 to 0.50 ns over the seven corners, inside the 1 ns of the
+binding reading. On the extracted sampler, where the clock generator sets the delay, it peaks at 4.75 to
+5.01 V and is beyond 3.3 V for 0.22 to 0.35 ns (soa bench, section 8.6).
 
 The bottom plate is not stiff while the gate falls. The discharge drags the top plate down through Ms,
 which is still on, and the falling gate couples into ``bot`` through the gates of Mbin and Mpb. When the
@@ -537,13 +539,14 @@ They come from the circuit, not from the tolerance of the simulator.
 3.6 soa bench
 -------------
 
-The soa bench (benches/soa.sp, ``[[bench]] soa`` in signoff/sampler.toml) drives ``bootstrap_switch`` with
-the four phases from the testbench. It wakes from an empty Cb at 0.3 V, steps the input to 3.0 V and back
-to 0.3 V, then to 1.42 V, and through the sine's largest change between two samples (0.46 V, from 1.42 to
-1.88 V and back), each step taking 1 ns in the middle of a hold, and it holds the track-to-hold edge at
-3.0 V. In the seventh window the sampler's ``pd`` rises 100 ns into the track. The bench passes it to the
-cell with ``hldd`` at the end of that window, as the clock generator must (section 5), holds the phases in
-the hold state until ``pd`` falls at 3800 ns, and opens one more window at 4250 ns. The terminal-pair
+The soa bench (benches/soa.sp, ``[[bench]] soa`` in signoff/sampler.toml) drives the sampler from ``clk``
+and ``pd``, so that the clock generator places every phase. Cb starts empty and the synchroniser cleared,
+and the first window opens at the first rising ``clk`` edge, 250 ns in. The bench wakes at 0.3 V, steps
+the input to 3.0 V and back to 0.3 V, then to 1.42 V, and through the sine's largest change between two
+samples (0.46 V, from 1.42 to 1.88 V and back), each step taking 1 ns in the middle of a hold, and it holds
+the track-to-hold edge at 3.0 V. ``pd`` rises 100 ns into the seventh window, so the generator passes it
+to the switch with ``hldd`` at the end of that window (section 8.3), and falls at 3800 ns in a ``clk``
+high phase, after which a whole hold passes and the eighth window opens at 4250 ns. The terminal-pair
 checker reads the deck as simulated and prints ``margin_mv``, ``peak_margin_mv`` and
 ``model_card_margin_mv``, and the margin inside each phase of the table below as ``margin_PHASE_mv``.
 
@@ -553,13 +556,13 @@ checker reads the deck as simulated and prints ``margin_mv``, ``peak_margin_mv``
    Phase          window (ns)    Stimulus
    ============== ============== ==========================================================
    wake           0 to 250       hold with Cb charging from 0 V
-   boost_0p3      288 to 300     first boost at 0.3 V
+   boost_0p3      280 to 315     first boost at 0.3 V
    step_up        620 to 700     0.3 to 3.0 V in hold
-   pretrack_3p0   749 to 789     ``vout`` from 0.3 to 3.0 V through the pre-track gate
-   boost_3p0      789 to 800     boost at 3.0 V
+   pretrack_3p0   749 to 780     ``vout`` from 0.3 to 3.0 V through the pre-track gate
+   boost_3p0      780 to 815     boost at 3.0 V
    hold_3p0       999 to 1010    track-to-hold edge at 3.0 V
    step_down      1120 to 1200   3.0 to 0.3 V in hold
-   pretrack_0p3   1249 to 1289   ``vout`` from 3.0 to 0.3 V through the pre-track gate
+   pretrack_0p3   1249 to 1280   ``vout`` from 3.0 to 0.3 V through the pre-track gate
    step_1p42      1620 to 1700   0.3 to 1.42 V in hold
    step_1p88      2120 to 2200   1.42 to 1.88 V in hold
    step_1p42b     2620 to 2700   1.88 to 1.42 V in hold
@@ -567,32 +570,38 @@ checker reads the deck as simulated and prints ``margin_mv``, ``peak_margin_mv``
    pd_release     3790 to 4510   ``pd`` falling, a hold and the eighth window
    ============== ============== ==========================================================
 
-The locked soa row is about the sampler, so signoff prints this bench's figures and leaves the row
-unmeasured until the sampler exists. The table below gives ``margin_mv`` on the schematic (``signoff sim
-signoff/sampler.toml soa --schematic``) and on the extracted cell (``signoff sim signoff/sampler.toml
-soa``, klayout-pex netlist of ``make build``), both at commit 97a1bfa on 2026-12-25, beside the extracted
-figures of 7de6661 with the bench of that commit.
+The boost starts 32 to 60 ns into a window over the corners on the schematic (section 8.4), so each boost
+phase spans that range. The soa_cell bench (benches/soa_cell.sp) applies the same input to
+``bootstrap_switch`` alone, with the four phases and the cell's ``pd`` driven by ideal sources as the
+generator must drive them: the boost 40 ns into each window, ``hldd`` 0.5 ns after ``hld``, and the phases
+held in the hold state from the end of the seventh window until ``pd`` falls. Sections 1 to 6 quote the
+bench when it drove the cell alone, which is this one. The table below gives ``margin_mv`` of the soa
+bench on the schematic (``signoff sim signoff/sampler.toml soa --schematic``) and on the extracted sampler
+(``signoff sim signoff/sampler.toml soa``, klayout-pex netlist of ``make build``), both of the tree of this
+section on 2026-12-25, beside the figures of the cell alone extracted at 97a1bfa.
 
 .. table:: soa bench, margin_mv
 
-   ========= ============== ============== ====================
-   Corner    schematic      extracted      extracted, 7de6661
-   ========= ============== ============== ====================
-   tt        -1.021         -2.225         -4.631
-   tt_cold   -0.916         -2.010         -4.631
-   tt_hot    -1.268         -2.709         -4.648
-   ss_cold   -1.058         -2.181         -4.450
-   ss_hot    -1.464         -2.997         -4.462
-   ff_cold   -0.822         -1.835         -5.142
-   ff_hot    -1.079         -2.483         -5.168
-   ========= ============== ============== ====================
+   ========= ============== ============== ======================
+   Corner    sampler,       sampler,       cell alone, extracted,
+             schematic      extracted      97a1bfa
+   ========= ============== ============== ======================
+   tt        -4.146         -12.534        -2.225
+   tt_cold   -3.676         -9.487         -2.010
+   tt_hot    -7.797         -16.824        -2.709
+   ss_cold   -3.922         -11.059        -2.181
+   ss_hot    -8.145         -23.246        -2.997
+   ff_cold   -3.613         -8.488         -1.835
+   ff_hot    -7.414         -19.141        -2.483
+   ========= ============== ============== ======================
 
-On the extracted cell every figure is now the 3.0 to 0.3 V step in hold, Mwp or Mw3 from gate to drain.
-On the schematic it is Mwp on that step at six corners, and at ff_cold Mvb from drain to source at the
-start of the following 0.3 V pre-track, where the falling output pulls ``preb`` below ``vss``. The extracted cell has the larger tails, because the bottom-plate
-trunk lies beside ``vin`` and ``pwsw`` beside it. The instant peak is Ms from the top plate to the gate at
-the 3.0 V track-to-hold edge (section 1.3), and the model-card figure, which no 3.3 V circuit can meet,
-lies 1.7 V below it.
+Through the clock generator every figure is set by the generator's own devices (section 8.6): on the
+schematic the ramp sensing stages at the start and the end of a window (Msbn at ss_hot, 3.308 V from gate
+to drain), on the extracted sampler ``trk`` lifted by the boost and the latch node ``qb``. The cell alone
+was set by the 3.0 to 0.3 V step in hold, Mwp or Mw3 from gate to drain, on the extracted cell, because the
+bottom-plate trunk lies beside ``vin`` and ``pwsw`` beside it. The instant peak is Ms from the top plate to
+the gate at the 3.0 V track-to-hold edge (section 1.3), and the model-card figure, which no 3.3 V circuit
+can meet, lies 1.7 V below it.
 
 4 Layout
 ========
@@ -1341,8 +1350,9 @@ the layout.
 -----------
 
 ``clock_generator`` derives the four phases of section 5 and the switch's power-down input from ``clk``
-and ``pd``. It is static CMOS of sg13_hv devices only (84 transistors, NMOS at L 0.6 um or more and PMOS
+and ``pd``. It is static CMOS of sg13_hv devices only (95 transistors, NMOS at L 0.6 um or more and PMOS
 at L 0.5 um or more) with two cap_cmim delay capacitors, and its sizes are in design/clock_generator.toml.
+Section 8.6 gives the rules that its terminal pairs set on the gates.
 
 .. table:: Ports of clock_generator
 
@@ -1369,26 +1379,31 @@ The blocks are listed below in signal order.
    ============================ ===============================================================
    input buffer                 ``clkb`` and ``clki`` from ``clk``
    power-down synchroniser      a master-slave flip-flop with transmission gates that samples
-                                ``pd`` on the falling edge of ``clk``, output ``q``
-   track window                 ``win`` is ``clk`` while ``q`` is low
-   pre-track delay              a PMOS of 0.3 / 4 um charges Cd (11.4 x 11.4 um) from the
-                                rising edge of ``win``; ``late`` rises once the ramp crosses the
-                                threshold of a long inverter, and falls with ``win``
+                                ``pd`` on the falling edge of ``clk``, output ``q``, and ``qbd``
+                                from an inverter on ``q``, so that no gate outside the latch
+                                hangs on a latch node
+   track window                 ``win`` is ``clki`` through a transmission gate while ``q`` is
+                                low, and held at ``vss`` while ``q`` is high
+   pre-track delay              a PMOS of 0.3 / 4 um charges Cd (9.7 x 9.7 um) from the
+                                rising edge of ``win``; three inverters turn the ramp into an
+                                edge, and ``late`` is ``win`` and that edge, so it falls with
+                                ``win``
    track and hold               ``trk`` follows ``late`` through two inverters; ``hld`` is the
-                                NOR of ``late`` and ``trk`` delayed by two long inverters, so it
+                                NOR of ``late`` and ``trk`` delayed by four inverters, so it
                                 falls with ``trk`` rising and rises a gap after ``trk`` falls;
-                                ``hldd`` is the NOR of ``late`` and the inverse of ``hld``, so it
-                                falls with ``hld`` and rises about 0.5 ns after it
-   end of pre-track             a second starved stage on Cp (4 x 4 um) delays ``trk``; ``pre``
-                                is ``win`` while that delayed ``trk`` is low
+                                ``hldd`` is the NOR of ``late`` and ``hldxb``, the node that
+                                drives ``hld``, so it falls with ``hld`` and rises two gates
+                                after it
+   end of pre-track             a second starved stage on Cp (4 x 4 um) delays ``trk``, four
+                                inverters make it an edge, and ``pre`` is ``win`` while that
+                                delayed ``trk`` is low
    power-down output            ``pdl`` is ``q`` and ``hldd``
    ============================ ===============================================================
 
 The pre-track delay tracks the process because its charge current is a PMOS current, as the transmission
-gate's conductance does (section 5): 31.1 ns at ff_cold and 57.8 ns at ss_hot on the schematic. The
-slow-corner figure takes 18 ns more of the window than the design point of 40 ns, which leaves about
-177 ns for M1, whose 3450 ohm at ss_hot still settles a full-scale step in 124 ns (9.01 time constants
-of 13.8 ns).
+gate's conductance does (section 5): 41.6 ns at tt, 32.1 ns at ff_cold and 59.5 ns at ss_hot on the
+schematic (section 8.4). At ss_hot ``trk`` is then high for 191 ns of the window, in which the 3450 ohm of
+M1 settles a full-scale step in 124 ns (9.01 time constants of 13.8 ns).
 
 8.2 Start of track
 ------------------
@@ -1398,12 +1413,14 @@ for ``hldd`` to fall. On the schematic at tt, ``hld`` then fell 0.74 ns before `
 lifted ``casc`` to ``vdd``, Mc lifted the gate to 3.27 V and the top plate to 4.09 V before ``trk``, with
 Mp still on, which is B1 of the design review again. ``trk`` and ``hld`` now come from the same node
 ``late`` through chains of equal depth, and the first inverter of the ``trk`` chain is half width, so
-that ``trk`` rises 27 to 72 ps before ``hld`` falls on the schematic at tt, ss_hot and ff_cold and 6 ps
-before on the extracted sampler at tt. The lead sets the boost through the charge that Md takes from the
-gate as the boost starts. The sampler bench at tt on copies of the schematic netlist with that inverter
-at 0.6 / 1.2 um and at 0.2 / 0.4 um read a VGS of 3.0598 V with ``trk`` 202 ps ahead and 3.1087 V with
-``hld`` 44 ps ahead, where Mk and Mc start to lift the gate from ``vdd`` as in B1, against 3.0960 V with
-the chosen 39 ps (2026-12-25).
+that ``trk`` rises 62 to 113 ps before ``hld`` falls on the schematic at tt, ss_hot and ff_cold and 31 to
+69 ps before on the extracted sampler at the seven corners (section 8.4). The lead sets the boost through
+the charge that Md takes from the gate as the boost starts. The sampler bench at tt on copies of the
+schematic netlist of the generator of 8ebe850, with that inverter at 0.6 / 1.2 um and at 0.2 / 0.4 um,
+read a VGS of 3.0598 V with ``trk`` 202 ps ahead and 3.1087 V with ``hld`` 44 ps ahead, where Mk and Mc
+start to lift the gate from ``vdd`` as in B1, against 3.0960 V with the chosen 39 ps (2026-12-25).
+Version 6 of section 8.6 loaded ``hldxb`` with the ``hldd`` gate and moved the lead to 126 ps and the VGS
+to 3.0731 V, and Mhd1 at 1.5 times the width brought them to 78 ps and 3.0866 V.
 
 8.3 Power-down
 --------------
@@ -1435,46 +1452,117 @@ The sampler bench (benches/sampler.sp, ``signoff sim signoff/sampler.toml sample
 with ``clk`` at 2 MS/s and ``vin`` at 3.0 V, starts with Cb empty and ``pd`` high, releases ``pd`` during
 a ``clk`` high phase, raises it in the middle of a track, and releases it again while ``clk`` idles low.
 The edges are read in the third track after the first release. The table below gives its figures on the
-schematic (``--schematic``) at three corners and on the extracted sampler at tt (2026-12-25, commit
-8ebe850).
+schematic (``--schematic``, one run for each corner) at three corners, and the range of each figure
+over the seven corners on the extracted sampler (2026-12-25, the tree of this section, version 7 of
+section 8.6).
 
 .. table:: Clock generator and sampler, sampler bench
 
-   ==================================== ========= ========= ========= ===============
-   Figure                               tt        ss_hot    ff_cold   tt, extracted
-   ==================================== ========= ========= ========= ===============
-   pre to trk (ns), at least 30         40.75     57.84     31.14     44.12
-   trk to the fall of pre (ns), 3       4.79      6.60      3.80      6.47
-   trk rise to hld fall (ns)            0.039     0.072     0.027     0.006
-   trk rise to hldd fall (ns)           0.061     0.101     0.044     0.079
-   non-overlap gap, trk to hld (ns)     1.83      2.32      1.58      2.71
-   hld to hldd (ns)                     0.51      0.66      0.44      0.81
-   hldd to pdl at power-down (ns)       0.23      0.30      0.19      0.33
-   hold before the first track (ns)     250.08    250.07    250.08    249.94
-   VGS of M1 in the first track (V)     3.0959    3.1173    3.0672    2.9239
-   VGS two periods later (V)            3.0960    3.1173    3.0671    2.9239
-   supply current, running (uA)         7.13      7.21      7.16      9.82
-   supply current, power-down (nA)      0.166     0.238     0.176     0.167
-   same, ``clk`` running (nA)           207.5     201.3     217.1     357.8
-   ==================================== ========= ========= ========= ===============
+   ==================================== ========= ========= ========= ====================
+   Figure                               tt        ss_hot    ff_cold   extracted, seven
+                                                                      corners
+   ==================================== ========= ========= ========= ====================
+   pre to trk (ns), at least 30         41.56     59.50     32.13     34.58 to 63.42
+   trk to the fall of pre (ns), 3       5.98      8.28      4.78      6.24 to 10.66
+   trk rise to hld fall (ns)            0.078     0.113     0.062     0.031 to 0.069
+   trk rise to hldd fall (ns)           0.050     0.075     0.038     0.007 to 0.037
+   non-overlap gap, trk to hld (ns)     0.79      1.00      0.67      1.19 to 1.86
+   hld to hldd (ns)                     0.24      0.32      0.20      0.28 to 0.43
+   hldd to pdl at power-down (ns)       0.23      0.30      0.19      0.28 to 0.43
+   hold before the first track (ns)     249.96    249.92    249.97    249.78 to 249.90
+   VGS of M1 in the first track (V)     3.0866    3.1092    3.0567    2.8549 to 2.9491
+   VGS two periods later (V)            3.0866    3.1092    3.0566    2.8549 to 2.9491
+   supply current, running (uA)         8.48      8.66      8.56      11.12 to 12.08
+   supply current, power-down (nA)      0.005     0.067     0.032     -0.003 to 0.724
+   same, ``clk`` running (nA)           192.1     186.8     200.3     396.9 to 416.0
+   ==================================== ========= ========= ========= ====================
 
 The first track after each release comes at 1751 ns and at 6751 ns, as the rules of 8.3 place it, and
-its VGS is within 0.13 mV of that of a track two periods later at every corner of the table, so Cb is
-full after the one hold phase. The power-down current is leakage. The bench sets ngspice's gmin to 1 fS,
-because at the default of 1 pS the conductance that ngspice places across each of some 180 junctions
-adds about 0.1 nA (0.264 against 0.166 nA at tt, the same bench without that line). With ``clk`` running in power-down, the input buffer and
-the synchroniser draw about 0.2 uA.
+its VGS is within 0.7 mV of that of a track two periods later at every corner, so Cb is full after the
+one hold phase. The power-down current is leakage, largest at ff_hot, and the negative figure at tt_cold
+is a current of 3 pA into ``vdd``. The bench sets ngspice's gmin to 1 fS, because at the default of 1 pS
+the conductance that ngspice places across each of some 180 junctions adds about 0.1 nA (0.264 against
+0.166 nA at tt, the same bench without that line, generator of 8ebe850). That generator drew 0.166 nA at
+tt in power-down, and version 7 draws 0.005 nA; the difference was not traced to a device. With ``clk``
+running in power-down, the input buffer and the synchroniser draw 0.19 to 0.42 uA.
 
 8.5 Layout
 ----------
 
 layout/clock_generator.py draws two stripes, each a row of NMOS facing a row of PMOS across a channel
 of Metal2 tracks, with the PMOS rows of both stripes in one NWell. Each column holds one NMOS and its
-PMOS, and Metal3 trunks join a net's tracks across the channels. Cd and Cp sit above the rows, with only
-Metal1 to Metal3 beneath them. The inputs leave on the left edge and the outputs on the right, towards the
-switch. The cell is 52.98 x 25.94 um. On a scratch configuration that lists the cell alone
-(2026-12-25), signoff's DRC found no violation, its LVS matched 86 devices and 9 ports, and Magic
-extracted 190.8 fF of wiring.
+PMOS, and Metal3 trunks join a net's tracks across the channels. A column may hold one transistor
+alone (Mwnn). Cd and Cp sit above the rows, with only Metal1 to Metal3 beneath them. The inputs leave on
+the left edge and the outputs on the right, towards the switch. The cell is 57.52 x 28.00 um
+(1610.6 um2). In ``signoff run signoff/sampler.toml --only drc,lvs,pex`` (2026-12-25, version 6 of
+section 8.6, which has the devices and the floorplan of version 7), its DRC found no violation, its LVS
+matched 97 devices and 9 ports, and Magic extracted 225.1 fF of wiring.
+
+8.6 Terminal pairs
+------------------
+
+The soa bench (section 3.6) drives the sampler through this generator and reads every device of both
+cells. Every node of the generator swings between the rails, and with ``vdd`` at the kit's HV maximum a
+node that coupling holds a few millivolts past a rail for 1 ns counts against the row as much as a
+boosted node does. Each change in the table below answers the worst pair that the checker reported for
+the version before it. Versions 3 to 5 answer pairs read on the schematic, and version 6 pairs read on
+the extracted sampler of version 5.
+
+.. table:: Changes to the clock generator for its terminal pairs
+
+   ======= ============================================ ============================================
+   Version Change                                       Pair it answered
+   ======= ============================================ ============================================
+   3       the inputs of the ``pre`` NOR exchanged, so   the node between the two PMOS floated with
+           that ``winb`` drives the PMOS at the output   the PMOS at ``vdd`` off, 3.622 V across Mpnpb
+   3       the non-overlap delay made of four inverters  the ``hld`` NOR kicked ``trkd``, driven by a
+           of normal strength                            long inverter, 0.7 V below ``vss``
+   3       the track window a transmission gate from     made in the same rework; no pair is
+           ``clki`` and a pull-down on ``q``             recorded for it
+   4       the synchroniser's feedback inverters and     ``qb`` held 35 mV above ``vdd``
+           gates at full strength
+   5       a 2.4 um PMOS in the first stage of each      the slow ramps held the first sensing
+           ramp sensing chain                            stages beyond the rail
+   6       ``hldd`` from ``hldxb`` with one gate less,   ``hldd`` rose 1.2 ns after ``hld`` at ss_hot,
+           and Mdd2 at twice the width                   and Ms held the boosted top plate 3.381 V
+                                                         above the discharged gate for 1 ns
+   6       ``qbd`` from an inverter on ``q`` for every   the edges of ``hlddxb`` and ``winb``, 2.2 and
+           gate outside the latch                        1.6 fF away, lifted ``qb`` 25 mV above
+                                                         ``vdd`` for 1 ns at tt
+   6       Msdn at 1.2 um                                the falling ``late`` pulled ``rampd``, held
+                                                         by a 0.3 um NMOS, 177 mV below ``vss``
+   7       Cd at 9.7 um and Mhd1 at 0.9 / 1.8 um         none: the pre-track back to 41.6 ns and the
+                                                         lead of ``trk`` over ``hld`` to 78 ps at tt,
+                                                         after versions 5 and 6 had moved them
+   ======= ============================================ ============================================
+
+The figures below are ``margin_mv`` of each version. Versions 2 to 5 come from copies of the bench run by
+hand outside the repository, with fewer phases. Those of version 5 extracted and version 7 come from
+``signoff sim signoff/sampler.toml soa``, with ``--schematic`` for the schematic (2026-12-25, the tree of
+each version; version 5 was not committed on its own).
+
+.. table:: soa bench through the clock generator, margin_mv
+
+   ======================== ========== ========== ==========
+   Version                  tt         ss_hot     ff_cold
+   ======================== ========== ========== ==========
+   2, schematic             -322.3
+   3, schematic             -34.8      -81.1      -16.0
+   4, schematic             -4.126     -6.473     -3.495
+   5, schematic             -3.875     -6.344     -6.715
+   5, extracted             -24.632    -80.818    -14.989
+   7, schematic             -4.146     -8.145     -3.613
+   7, extracted             -12.534    -23.246    -8.488
+   ======================== ========== ========== ==========
+
+What remains on the extracted sampler are clock lines held at a rail by their drivers against wiring
+coupling. The largest is ``trk``, which lies 1.35 fF from the gate and 2.26 fF from ``pg`` and rises to
+3.37 V while the gate boosts at ss_hot, so that every device with a terminal on ``trk`` sees 3.323 V for
+1 ns. Next are the latch node ``qb`` at the rising ``clk`` edge, when both of its transmission gates are
+turning (3.319 V at ss_hot), and the reset of the ramps on Cd and Cp (3.313 V at tt). Each is a driver's
+on-resistance against a coupled edge that lasts as long as the boost, the same mechanism as the
+input-step tails of section 3.5. A wider driver on ``trk`` would halve its tail at most and moves the
+lead of section 8.2, so the row stays open with the figure of version 7.
 
 9 Sampler
 =========
@@ -1490,13 +1578,13 @@ side, so that the clock generator is as far from the gate and Cb as the outline 
 Metal3 columns between the two columns carries ``pre``, ``vss``, ``vdd``, ``pdl`` and ``vin``, with ``vin``
 farthest from Cs. ``trk``, ``hld`` and ``hldd`` run in a corridor under the bootstrap cell. A ``vss`` line
 lies between the ``vin`` and ``vout`` stubs, and a ``vss`` guard on TopMetal1 between Cs and the top plate
-of Cd. Two substrate ties on the corridor complete the ties of the subcells. The cell is 107.63 x
-82.46 um, 8875 um2.
+of Cd. Two substrate ties on the corridor complete the ties of the subcells. The cell is 112.17 x
+84.52 um, 9480.6 um2.
 
-The extracted wiring from ``vin`` to ``vout`` is 0.097 fF for the whole sampler against 0.066 fF for the
-bootstrap cell alone. ``pre`` couples 0.270 fF into ``vout``, ``pdl`` 0.166 fF and the delay ramp of Cd
-0.127 fF, and all three are still in hold. These are sums of the capacitors between the two nets in the
-klayout-pex netlist of ``make`` at 8ebe850 (2026-12-25).
+The extracted wiring from ``vin`` to ``vout`` is 0.071 fF for the whole sampler against 0.066 fF for the
+bootstrap cell alone. ``pre`` couples 0.250 fF into ``vout``, the delay ramp of Cd 0.127 fF and ``pdl``
+0.074 fF, and all three are still in hold. These are sums of the capacitors between the two nets in the
+klayout-pex netlists of ``make build`` (2026-12-25, version 7 of section 8.6).
 
 signoff's LVS refuses the sampler for the isolbox of its subcell, as it refuses the bootstrap cell. The deck
 LVS stands in, with the bootstrap cell flattened into the sampler (layout/flatten.py), because the deck

@@ -29,14 +29,15 @@ that the design carries, and the test or run that covers it. A cover that does n
        plates of Cb, so it stays within the plate voltage (design notes 1.2).
      - ``make boost``, pairs of Mp at the 3.0 V track-to-hold edge. The powerdown bench ends a 3.0 V track
        at mid-window and raises ``pd`` with the phases driven as the clock generator must drive them
-       (design notes 6.5). The soa bench of the sampler with its clock generator is not built yet.
+       (design notes 6.5). The soa bench drives the sampler through its clock generator and raises ``pd``
+       100 ns into its seventh window (design notes 3.6).
    * - R2
      - NMOS devices with a terminal on a boosted node and the bulk on ``vss``.
      - high
      - Isolboxes D1 (M1 and Mwk), D2 (Mbin, Mpb, Mpt, Mqn) and D3 (cascode Mc) with local p-well
        rails.
-     - ``make boost``, all six pairs of every device on the schematic. The soa bench on the extracted
-       sampler is not built yet.
+     - ``make boost``, all six pairs of every device on the schematic, and the soa bench on the extracted
+       sampler at seven corners (design notes 3.6).
    * - R3
      - Sub-nanosecond rail overshoot of any 3.3 V stage fails an instant-by-instant reading.
      - high
@@ -155,10 +156,12 @@ that the design carries, and the test or run that covers it. A cover that does n
      - The clock generator holds the four phases in the hold state while ``pd`` is high, and passes ``pd``
        to the cell with the rising edge of ``hldd`` that ends a track (design notes 5), because Mpd's
        turn-off charge otherwise lifts ``vp`` or the full top plate above ``vdd``.
-     - The soa bench asserts ``pd`` in its seventh window as the generator will and prints
+     - The soa_cell bench asserts ``pd`` in its seventh window as the generator will and prints
        ``margin_pd_entry_mv`` and ``margin_pd_release_mv`` (-0.016 to -0.197 and -0.035 to -0.274 mV
        extracted at 97a1bfa), and the long power-down bench holds 100 us at ff_hot with no pair beyond
-       3.3 V while parked. The sampler's soa bench through the clock generator is not built yet.
+       3.3 V while parked. The soa bench now raises the sampler's ``pd`` through the clock generator and
+       reads -19.13 to -6.678 mV in ``pd_entry`` on the extracted sampler, set by the generator's own
+       tails of design notes 8.6.
    * - R17
      - Kickback into the input driver: each boost draws about 0.50 pC from ``vin`` within 2 ns at 3.0 V
        (733 uA peak on an ideal source). Through a 100 ohm source the held sample shifts by 256 to 283 uV
@@ -213,16 +216,20 @@ exists, and carried on the pending list where it does not.
        side and the discharged gate on the other.
      - high
      - Ms is in the device table (design notes 1). Mpu pulls ``pg`` up as the gate falls, and ``hldd``
-       follows ``hld`` by about 0.5 ns, so the top plate comes down within 1 ns. At high inputs Ms stays on
-       until then.
-     - The soa bench at all seven corners: Ms peaks at 5.02 to 5.20 V from top plate to gate and is beyond
-       3.3 V for 0.46 to 0.50 ns (design notes 1.3).
+       follows ``hld`` by two gates of the clock generator (0.20 to 0.32 ns on the schematic), so the top
+       plate comes down well within 1 ns. At high inputs Ms stays on until then.
+     - The soa_cell bench at all seven corners with ``hldd`` 0.5 ns after ``hld``: Ms peaks at 5.02 to
+       5.20 V from top plate to gate and is beyond 3.3 V for 0.46 to 0.50 ns (design notes 1.3). The soa
+       bench on the extracted sampler: 4.75 to 5.01 V for 0.22 to 0.35 ns (B10).
    * - S4
      - After power-down the first clock pulse may be dropped without notice.
      - medium
-     - Not built yet. The rule for the clock generator is that tracking starts at the second rising
-       ``clk`` edge after ``pd`` falls, also with ``clk`` idling low before it.
-     - Pending row ``sampler:spec:first_sample``.
+     - The clock generator samples ``pd`` on the falling ``clk`` edge, so that a whole hold follows its
+       release and tracking starts at the second rising ``clk`` edge after ``pd`` falls when ``clk``
+       idles low (design notes 8.3).
+     - The sampler bench releases ``pd`` with ``clk`` idling low and reads the first track at 6751 ns, the
+       second rising edge, with the VGS of a later track (design notes 8.4). Pending row
+       ``sampler:spec:first_sample`` until the wake bench runs on the extracted sampler.
    * - S5
      - The droop bench starts after the input has moved during hold and misses the p-well kick into
        ``vout``.
@@ -235,7 +242,7 @@ exists, and carried on the pending list where it does not.
 3 Found while building
 ======================
 
-The cases below came up in the schematic runs of this cell.
+The cases below came up in the schematic and extracted runs of the cells.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +259,7 @@ The cases below came up in the schematic runs of this cell.
      - high
      - ``hld`` and ``hldd`` fall together with the rising edge of ``trk``. The gap stays at the end of
        track only. This is a requirement on the clock generator.
-     - ``make boost`` runs with this phase relation. The clock generator is not built yet.
+     - ``make boost`` runs with this phase relation, and the clock generator keeps it (B8).
    * - B2
      - The bottom plate moves by 0.22 to 0.37 V over the three corners before M1 is off, dragged by the top plate through
        Ms and by the falling gate through the gates of Mbin and Mpb.
@@ -309,3 +316,44 @@ The cases below came up in the schematic runs of this cell.
        ``vdd`` (design notes 4.1 and 6.5).
      - The soa and powerdown benches at seven corners. The bleeder Mvb of R15 holds ``vp`` below ``vdd``
        through the boost (design notes 6.5).
+   * - B8
+     - A clock generator that gives the non-overlap gap to both edges lets ``hld`` fall before ``trk``
+       rises: on the schematic at tt ``hld`` fell 0.74 ns first, and the keeper and the cascode lifted the
+       gate to 3.27 V with Mp still on, which is B1 again.
+     - high
+     - ``trk`` and ``hld`` come from the same node through chains of equal depth, with the first inverter
+       of the ``trk`` chain at half width, so that ``trk`` rises first (design notes 8.2).
+     - The sampler bench prints ``hld_lag_ns``: 0.062 to 0.113 ns on the schematic at tt, ss_hot and
+       ff_cold (design notes 8.4).
+   * - B9
+     - The clock generator's own nodes pass the rails. In the first soa run through the generator the
+       series node of a NOR floated to 3.622 V across its PMOS, the NOR of ``hld`` kicked a slowly driven
+       delay node 0.7 V below ``vss``, and the latch node ``qb`` sat 35 mV above ``vdd``: -322.3 mV at tt on
+       the schematic.
+     - high
+     - Versions 3 to 7 of design notes 8.6: NOR inputs ordered, delay and latch inverters at full
+       strength, wide PMOS in the ramp sensing stages, the latch nodes buffered before they leave the
+       latch.
+     - The soa bench on the extracted sampler: -23.246 to -8.488 mV over the seven corners, the rest being
+       clock lines held against coupling for 1 ns (design notes 8.6). Pending row ``sampler:spec:soa``.
+   * - B10
+     - On the extracted sampler ``hldd`` rose 1.2 ns after ``hld`` at ss_hot, and Ms held the boosted top
+       plate 3.381 V above the discharged gate for 1 ns, against the budget of S3.
+     - high
+     - ``hldd`` is taken from the node that drives ``hld``, one gate earlier, through a wider inverter.
+     - The soa bench's ``hold_3p0`` phase on the extracted sampler: Ms beyond 3.3 V for 0.22 to 0.35 ns
+       over the seven corners, and the sampler bench's ``hldd_delay_ns`` (design notes 8.4).
+   * - B11
+     - A ``pd`` that rises during a hold lets one more track run before the switch powers down, so the
+       sampler takes one sample after ``pd`` is asserted.
+     - low
+     - This is the rule of design notes 8.3: raising the cell's ``pd`` in the hold, with Cb full and Mp on,
+       would hold the top plate above ``vdd`` for the whole power-down.
+     - None: the sampler and soa benches raise ``pd`` in a track only.
+   * - B12
+     - The power-down synchroniser has no reset, so its state at power-up is not defined until the first
+       falling ``clk`` edge, and one track can run with ``pd`` high and the precharge path open before it.
+     - medium
+     - None yet. The datasheet must state that ``clk`` has a falling edge with ``pd`` high before the
+       first sample.
+     - A trial run at ss_cold on the schematic that started so (design notes 8.3). No bench.

@@ -52,19 +52,19 @@ STRIPES = [
     ["ties",
      ("Mck1n", "Mck1p"), ("Mck2n", "Mck2p"),
      ("Mmtn", "Mmtp"), ("Mmin", "Mmip"), ("Mmfn", "Mmfp"), ("Mmkn", "Mmkp"),
-     ("Mstn", "Mstp"), ("Msin", "Msip"), ("Msfn", "Msfp"), ("Mskn", "Mskp"),
+     ("Mstn", "Mstp"), ("Msin", "Msip"), ("Msfn", "Msfp"), ("Mskn", "Mskp"), ("Mqbn", "Mqbp"),
      "ties",
-     ("Mwnna", "Mwnpa"), ("Mwnnb", "Mwnpb"), ("Mwin", "Mwip"),
-     ("Msn", "Msp"), ("Msbn", "Msbp"), ("Manna", "Manpa"), ("Mannb", "Manpb"),
+     ("Mwtn", "Mwtp"), ("Mwnn", None), ("Mwin", "Mwip"),
+     ("Msn", "Msp"), ("Msbn", "Msbp"), ("Mscn", "Mscp"), ("Msdn", "Msdp"), ("Manna", "Manpa"), ("Mannb", "Manpb"),
      ("Mqnna", "Mqnpa"), ("Mqnnb", "Mqnpb"), ("Mpl1n", "Mpl1p"), ("Mpl2n", "Mpl2p"),
      "ties"],
     ["ties",
      ("Mtk1n", "Mtk1p"), ("Mtk2n", "Mtk2p"),
-     ("Mtf1n", "Mtf1p"), ("Mtf2n", "Mtf2p"),
+     ("Mtf1n", "Mtf1p"), ("Mtf2n", "Mtf2p"), ("Mtf3n", "Mtf3p"), ("Mtf4n", "Mtf4p"),
      ("Mynna", "Mynpa"), ("Mynnb", "Mynpb"), ("Mhd1n", "Mhd1p"), ("Mhd2n", "Mhd2p"),
      "ties",
-     ("Mdd1n", "Mdd1p"), ("Mdnna", "Mdnpa"), ("Mdnnb", "Mdnpb"), ("Mdd2n", "Mdd2p"), ("Mdd3n", "Mdd3p"),
-     ("Muin", "Muip"), ("Mun", "Mup"), ("Mubn", "Mubp"), ("Mucn", "Mucp"),
+     ("Mdnna", "Mdnpa"), ("Mdnnb", "Mdnpb"), ("Mdd2n", "Mdd2p"), ("Mdd3n", "Mdd3p"),
+     ("Muin", "Muip"), ("Mun", "Mup"), ("Mubn", "Mubp"), ("Mucn", "Mucp"), ("Mudn", "Mudp"), ("Muen", "Muep"),
      ("Mpnna", "Mpnpa"), ("Mpnnb", "Mpnpb"), ("Mpr1n", "Mpr1p"), ("Mpr2n", "Mpr2p"),
      "ties"],
 ]
@@ -165,14 +165,18 @@ for number, columns in enumerate(STRIPES):
             prow.items.append(Item("tie", cursor, prow))
             cursor += TIE_WIDTH
         else:
-            nmos, pmos = Item(column[0], 0, nrow), Item(column[1], 0, prow)
+            # A column may hold one transistor only, the other name being None.
+            nmos = Item(column[0], 0, nrow) if column[0] else None
+            pmos = Item(column[1], 0, prow) if column[1] else None
             # A pair with two gate nets has its gates apart, so that their stubs can pass each other.
-            shift = STAGGER if nmos.device.nets[1] != pmos.device.nets[1] else 0
-            width = max(nmos.width, pmos.width) + shift
-            nmos.x = snap(cursor + (width - nmos.width + shift) / 2)
-            pmos.x = snap(cursor + (width - pmos.width - shift) / 2)
-            nrow.items.append(nmos)
-            prow.items.append(pmos)
+            shift = STAGGER if nmos and pmos and nmos.device.nets[1] != pmos.device.nets[1] else 0
+            width = max(item.width for item in (nmos, pmos) if item) + shift
+            if nmos:
+                nmos.x = snap(cursor + (width - nmos.width + shift) / 2)
+                nrow.items.append(nmos)
+            if pmos:
+                pmos.x = snap(cursor + (width - pmos.width - shift) / 2)
+                prow.items.append(pmos)
             cursor += width
         previous = column
 

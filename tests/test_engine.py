@@ -256,7 +256,7 @@ def test_hand_tables_of_the_other_cells():
     assert isolated == {"M1": {"w_um": 1.0, "l_um": 0.6, "fingers": 1}, "D1": {"w_um": 6.0, "l_um": 8.0}}
     clock = hand_sizes(DESIGN / "clock_generator.toml", "clock_generator")
     assert clock["Mck1p"] == {"w_um": 1.2, "l_um": 0.5, "fingers": 1}
-    assert clock["Cd"] == {"w_um": 11.4, "l_um": 11.4}
+    assert clock["Cd"] == {"w_um": 9.7, "l_um": 9.7}
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -39,6 +39,17 @@ Before a layout exists, `--wiring none --gate-wiring 10f` replaces the extracted
 The models and the figures of the specification's point are in doc/design_notes.rst, section 7.
 `make compare` checks the sizing file against ngspice runs of the device and the cell.
 
+## From sizes to views
+
+    make size         # brosize size, design/sampler.json
+    make parameters   # brosize emit, design/parameters.json from the sizing file
+
+The sizing file holds every device size of every cell: the tool's M1, Cb and sampling capacitor beside
+the hand sizes of design/cell.toml, design/clock_generator.toml and design/isolated_nmos.toml.
+`brosize emit` writes them into design/parameters.json, which the xschem schematics (through
+xschem/brosize.tcl) and the KLayout generators both read, so that no size is typed in a schematic or a
+generator. Both files are generated and committed, and `make test` fails when either is out of date.
+
 ## Design
 
 The central cell is `bootstrap_switch`: an NMOS switch whose gate is driven from a bootstrap capacitor that
@@ -50,17 +61,30 @@ rail, so that device pairs stay within the kit's 3.3 V maximum by construction. 
 switch is parked at `vss`, so that the held output does not follow a moving input, and a power-down input
 `pd` opens the precharge path. The pull-up of `pg`, the gate of the top-plate switch, takes its supply from
 a node that sags while the bootstrap capacitor charges, and two bleeders hold the precharge source and the discharge
-cascode below the supply while the boost starts. What remains beyond the maximum are tails of one to three
-millivolts on nodes that a full-scale 1 ns input step pushes past a rail, which keep the soa row open
-(signoff/pending).
+cascode below the supply while the boost starts. What remains beyond the maximum are tails that hold a node a
+few millivolts past a rail for a nanosecond: in the switch cell where a full-scale 1 ns input step
+couples into it, and in the clock generator where its clock lines lie beside the boosted nodes (8 to
+23 mV on the extracted sampler). They keep the soa row open (signoff/pending).
 The circuit, its phases, the three attempts at the start-of-track stress and the sizes are described in
 doc/design_notes.rst, and the review findings with their cover in doc/design_review.rst.
 
-The sign-off configuration holds five benches of the cell on its extracted netlist: `soa` (terminal
-pairs, with the margin of each phase of its stimulus), `droop` (held output against full-scale input steps
-in hold), `powerdown` (the parked state and the release from an empty Cb), `pdlong` (100 us of
-power-down) and `kickback` (charge drawn from the input per boost and per sample). signoff runs the first
-two whole, and `signoff sim signoff/sampler.toml BENCH` runs the others, which no row reads yet.
+The `sampler` top cell holds `clock_generator`, which derives the pre-track, track, hold and delayed hold
+phases from `clk` and samples `pd` on the falling `clk` edge, the switch cell and the 4 pF sampling
+capacitor. The sign-off configuration holds these benches:
+
+| Bench | Netlist | Reads |
+|---|---|---|
+| `soa` | sampler | terminal pairs of every device, through the clock generator, with the margin of each phase of its stimulus |
+| `soa_cell` | bootstrap_switch | the same stimulus with ideal phases |
+| `sampler` | sampler | the edges of the clock generator, the release from power-down with an empty Cb, and the supply current |
+| `droop` | bootstrap_switch | held output against full-scale input steps in hold |
+| `powerdown` | bootstrap_switch | the parked state and the release from an empty Cb |
+| `pdlong` | bootstrap_switch | 100 us of power-down |
+| `kickback` | bootstrap_switch | charge drawn from the input per boost and per sample |
+
+`signoff run` simulates the benches that a row of the specification reads (`soa` now), on the extracted
+netlist at the seven corners, and `signoff sim signoff/sampler.toml BENCH` runs any of them while
+designing (`--schematic` for the schematic netlist).
 
 Two schematic studies run outside the sign-off. `make boost` reruns the boost transient of
 doc/boost_transient.rst at tt, ss_hot and ff_cold, and `make step` runs the step study of the design
@@ -68,11 +92,14 @@ notes (section 3) over the variants in design/attempts. Both read every run with
 checker (`python -m brosize.terminal_pairs`), and `make step` writes one line a run into
 build/step/VARIANT/report.txt with `python -m brosize.step_report`.
 
+The cells and the state of each are listed below.
+
 | Cell | State |
 |---|---|
-| `bootstrap_switch` | schematic, symbol and generated layout, hand sizes (the tool's sizes are not emitted into it yet) |
+| `sampler` | schematic, symbol and generated layout of the top cell, with the subcells placed as instances |
+| `bootstrap_switch` | schematic, symbol and generated layout, M1 and Cb from the tool |
+| `clock_generator` | schematic, symbol and generated layout, hand sizes |
 | `isolated_nmos` | one hv NMOS in an isolbox, kept as a check of the isolated p-well flow |
-| `clock_generator`, `sampler` | not built yet |
 
 Layouts are generated by KLayout Python from the kit's SG13_dev PCells. Cells with an isolbox are extracted
 by klayout-pex, because Magic cannot extract the isolbox. signoff's own LVS refuses the isolbox, so
