@@ -34,7 +34,7 @@ of track only. At the start of the boost ``hld`` and ``hldd`` must fall together
    pre      input     pre-track phase, high for the first 40 ns of each track window and 5 ns into the boost
    trk      input     boosted track phase, rises as pre has run 40 ns and falls at the end of the window
    hld      input     hold phase, rises a non-overlap gap after trk falls, falls as trk rises
-   hldd     input     hld delayed by about 0.5 ns at its rising edge, falls with hld
+   hldd     input     hld delayed by 0.2 to 0.5 ns at its rising edge, falls with hld
    pd       input     power-down, high opens the precharge path (1.5)
    vdd      supply    3.3 V
    vss      supply    ground and substrate
@@ -739,7 +739,7 @@ runs named in the sections given.
    edge of ``trk``, not of ``pre``              boost (1)
    ``trk`` falls a non-overlap gap before       the sampling instant is the rising edge of ``hld``
    ``hld`` rises, 2 ns in the benches           (1.3)
-   ``hldd`` rises about 0.5 ns after ``hld``    Ms holds the boosted top plate against the
+   ``hldd`` rises 0.2 to 0.5 ns after ``hld``   Ms holds the boosted top plate against the
                                                 discharged gate until ``bot`` falls (1.3)
    ``hldd`` rises only once M1 is off           Mwp parks the p-well on it, and a well that moved
                                                 while M1 conducted would shift the sampling
@@ -1450,8 +1450,8 @@ the schematic started so (2026-12-25) and opened a window at the first rising ``
 
 The sampler bench (benches/sampler.sp, ``signoff sim signoff/sampler.toml sampler``) drives the sampler
 with ``clk`` at 2 MS/s and ``vin`` at 3.0 V, starts with Cb empty and ``pd`` high, releases ``pd`` during
-a ``clk`` high phase, raises it in the middle of a track, and releases it again while ``clk`` idles low.
-The edges are read in the third track after the first release. The table below gives its figures on the
+a ``clk`` high phase, raises it 100 ns into a track, releases it again while ``clk`` idles low, and
+raises it once more in a hold. The edges are read in the third track after the first release. The table below gives its figures on the
 schematic (``--schematic``, one run for each corner) at three corners, and the range of each figure
 over the seven corners on the extracted sampler (2026-12-25, the tree of this section, version 7 of
 section 8.6).
@@ -1471,20 +1471,34 @@ section 8.6).
    hldd to pdl at power-down (ns)       0.23      0.30      0.19      0.28 to 0.43
    hold before the first track (ns)     249.96    249.92    249.97    249.78 to 249.90
    VGS of M1 in the first track (V)     3.0866    3.1092    3.0567    2.8549 to 2.9491
-   VGS two periods later (V)            3.0866    3.1092    3.0566    2.8549 to 2.9491
+   VGS two periods later (V)            3.0866    3.1092    3.0563    2.8549 to 2.9491
    supply current, running (uA)         8.48      8.66      8.56      11.12 to 12.08
    supply current, power-down (nA)      0.005     0.067     0.032     -0.003 to 0.724
    same, ``clk`` running (nA)           192.1     186.8     200.3     396.9 to 416.0
+   track after ``pd`` in hold (ns)      7751.1    7751.3    7750.9    7751.4 to 7752.1
+   hldd to pdl after it (ns)            0.23      0.30      0.19      0.28 to 0.43
    ==================================== ========= ========= ========= ====================
 
-The first track after each release comes at 1751 ns and at 6751 ns, as the rules of 8.3 place it, and
-its VGS is within 0.7 mV of that of a track two periods later at every corner, so Cb is full after the
-one hold phase. The power-down current is leakage, largest at ff_hot, and the negative figure at tt_cold
-is a current of 3 pA into ``vdd``. The bench sets ngspice's gmin to 1 fS, because at the default of 1 pS
-the conductance that ngspice places across each of some 180 junctions adds about 0.1 nA (0.264 against
-0.166 nA at tt, the same bench without that line, generator of 8ebe850). That generator drew 0.166 nA at
-tt in power-down, and version 7 draws 0.005 nA; the difference was not traced to a device. With ``clk``
-running in power-down, the input buffer and the synchroniser draw 0.19 to 0.42 uA.
+The last two rows and the VGS two periods later come from a second run of the bench with the power-down
+in hold added, at tt, ss_hot and ff_cold on both netlists, and the extracted ranges of those rows are
+over those three corners. The other figures of that run equal those of the table.
+
+The first track after each release comes at 1751 ns and at 6751 ns, as the rules of 8.3 place it. A
+``pd`` that rises in the hold at 7600 ns lets the track at 7751 ns run and raises ``pdl`` with ``hldd``
+at its end, as 8.3 requires. The VGS of the first track after a release is within 0.7 mV of that of a
+track two periods later at every corner, so Cb is full after the one hold phase. ``hldd`` now follows
+``hld`` by two gates, and it still rises after M1 is off: the gate falls to within 0.8 V of ``vout`` 0.09
+to 0.14 ns after ``hld`` and ``hldd`` crosses mid-supply 0.11 to 0.18 ns later on the schematic at the
+three corners, and 0.16 to 0.24 ns later on the extracted sampler at tt, ss_hot and ff_cold (read from
+the waveforms of the runs of the table). The p-well has moved by 50 mV a little before that point, by
+coupling from the falling gate.
+
+The power-down current is leakage, largest at ff_hot, and the negative figure at tt_cold is a current of
+3 pA into ``vdd``. The bench sets ngspice's gmin to 1 fS, because at the default of 1 pS the conductance
+that ngspice places across each of some 180 junctions adds about 0.1 nA (0.264 against 0.166 nA at tt,
+the same bench without that line, generator of 8ebe850). That generator drew 0.166 nA at tt in
+power-down, and version 7 draws 0.005 nA; the difference was not traced to a device. With ``clk`` running
+in power-down, the input buffer and the synchroniser draw 0.19 to 0.42 uA.
 
 8.5 Layout
 ----------
@@ -1494,9 +1508,8 @@ of Metal2 tracks, with the PMOS rows of both stripes in one NWell. Each column h
 PMOS, and Metal3 trunks join a net's tracks across the channels. A column may hold one transistor
 alone (Mwnn). Cd and Cp sit above the rows, with only Metal1 to Metal3 beneath them. The inputs leave on
 the left edge and the outputs on the right, towards the switch. The cell is 57.52 x 28.00 um
-(1610.6 um2). In ``signoff run signoff/sampler.toml --only drc,lvs,pex`` (2026-12-25, version 6 of
-section 8.6, which has the devices and the floorplan of version 7), its DRC found no violation, its LVS
-matched 97 devices and 9 ports, and Magic extracted 225.1 fF of wiring.
+(1610.6 um2). In the ``signoff run`` of a clean-clone ``.ci/run`` at 593fe01 (2026-12-25), its DRC found no
+violation, its LVS matched 97 devices and 9 ports, and Magic extracted 223.4 fF of wiring.
 
 8.6 Terminal pairs
 ------------------
@@ -1579,7 +1592,7 @@ Metal3 columns between the two columns carries ``pre``, ``vss``, ``vdd``, ``pdl`
 farthest from Cs. ``trk``, ``hld`` and ``hldd`` run in a corridor under the bootstrap cell. A ``vss`` line
 lies between the ``vin`` and ``vout`` stubs, and a ``vss`` guard on TopMetal1 between Cs and the top plate
 of Cd. Two substrate ties on the corridor complete the ties of the subcells. The cell is 112.17 x
-84.52 um, 9480.6 um2.
+84.11 um, 9434.6 um2, and signoff's pex item extracted 417.4 fF of wiring (``.ci/run`` at 593fe01).
 
 The extracted wiring from ``vin`` to ``vout`` is 0.071 fF for the whole sampler against 0.066 fF for the
 bootstrap cell alone. ``pre`` couples 0.250 fF into ``vout``, the delay ramp of Cd 0.127 fF and ``pdl``

@@ -349,7 +349,9 @@ The cases below came up in the schematic and extracted runs of the cells.
      - low
      - This is the rule of design notes 8.3: raising the cell's ``pd`` in the hold, with Cb full and Mp on,
        would hold the top plate above ``vdd`` for the whole power-down.
-     - None: the sampler and soa benches raise ``pd`` in a track only.
+     - The sampler bench raises ``pd`` in a hold at 7600 ns: the track at 7751 ns runs and ``pdl``
+       rises 0.19 to 0.43 ns after ``hldd`` at its end, at tt, ss_hot and ff_cold on the schematic and the
+       extracted sampler (design notes 8.4).
    * - B12
      - The power-down synchroniser has no reset, so its state at power-up is not defined until the first
        falling ``clk`` edge, and one track can run with ``pd`` high and the precharge path open before it.
