@@ -1419,8 +1419,9 @@ the charge that Md takes from the gate as the boost starts. The sampler bench at
 schematic netlist of the generator of 8ebe850, with that inverter at 0.6 / 1.2 um and at 0.2 / 0.4 um,
 read a VGS of 3.0598 V with ``trk`` 202 ps ahead and 3.1087 V with ``hld`` 44 ps ahead, where Mk and Mc
 start to lift the gate from ``vdd`` as in B1, against 3.0960 V with the chosen 39 ps (2026-12-25).
-Version 6 of section 8.6 loaded ``hldxb`` with the ``hldd`` gate and moved the lead to 126 ps and the VGS
-to 3.0731 V, and Mhd1 at 1.5 times the width brought them to 78 ps and 3.0866 V.
+Mhd1, which drives ``hldxb``, is 1.5 times as wide as the inverters beside it, because ``hldxb`` also
+drives the ``hldd`` gate. At the normal width the lead is 126 ps and the VGS 3.0731 V at tt, against
+78 ps and 3.0866 V.
 
 8.3 Power-down
 --------------

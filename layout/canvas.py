@@ -263,13 +263,15 @@ class Canvas:
     # Devices
     # ------------------------------------------------------------------------------
 
-    def gate_contact(self, mos):
+    def gate_contact(self, mos, below=False):
         """Poly bar across every finger over the gate ends, with a contact on each finger.
 
-        The Metal1 covers the contacts only, so that a source or drain strip can pass the bar.
+        The bar lies above the channel, or below it where asked. The Metal1 covers the
+        contacts only, so that a source or drain strip can pass the bar.
         """
         channel, gates = mos.channel, mos.gates
-        bar = self.rect("gatpoly", Box(gates[0].x1, channel.y2 + 0.18, gates[-1].x2, channel.y2 + 0.48))
+        low = channel.y1 - 0.48 if below else channel.y2 + 0.18
+        bar = self.rect("gatpoly", Box(gates[0].x1, low, gates[-1].x2, low + 0.30))
         for gate in gates:
             self.contacts(around(gate.cx, bar.cy, CONT, CONT))
         first, last = gates[0].cx, gates[-1].cx

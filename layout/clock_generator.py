@@ -2,12 +2,13 @@
 # clock_generator.py    layout generator of the clock generator
 # ------------------------------------------------------------------------------
 
+from functools import reduce
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from canvas import CONT, VIA, VIA_PAD, Box, Canvas, Mos, around, snap  # noqa: E402
+from canvas import TOPVIA, VIA, VIA_PAD, Box, Canvas, Mos, around, snap  # noqa: E402
 from schematic import read_cell  # noqa: E402
 
 devices = read_cell(schematic, parameters, "clock_generator")  # noqa: F821
@@ -464,17 +465,6 @@ def place(item, area, up):
     return mos
 
 
-def gate_contact(mos, up):
-    """The gate contact on the side of the gate channel, as canvas.gate_contact draws it above."""
-    if up:
-        return canvas.gate_contact(mos)
-    channel, gates = mos.channel, mos.gates
-    bar = canvas.rect("gatpoly", Box(gates[0].x1, channel.y1 - 0.48, gates[-1].x2, channel.y1 - 0.18))
-    for gate in gates:
-        canvas.contacts(around(gate.cx, bar.cy, CONT, CONT))
-    return canvas.rect("metal1", Box(gates[0].cx - 0.13, bar.cy - 0.13, gates[-1].cx + 0.13, bar.cy + 0.13))
-
-
 for row in rows:
     for item in row.items:
         area = row.span(item)
@@ -482,11 +472,7 @@ for row in rows:
             item.boxes = {"tie": canvas.ptap(area) if row.kind == "n" else canvas.ntap(area)}
         else:
             mos = place(item, area, row.up)
-            item.boxes = {0: mos.strips[0], 1: mos.strips[1], "gate": gate_contact(mos, row.up)}
-
-
-def extent(areas):
-    return Box(min(a.x1 for a in areas), min(a.y1 for a in areas), max(a.x2 for a in areas), max(a.y2 for a in areas))
+            item.boxes = {0: mos.strips[0], 1: mos.strips[1], "gate": canvas.gate_contact(mos, below=not row.up)}
 
 
 def groups(row):
@@ -504,7 +490,7 @@ def groups(row):
 # Neighbouring devices would leave slivers of pSD and ThickGateOx under the minimum space.
 for row in rows:
     for group in groups(row):
-        area = extent([row.span(item) for item in group])
+        area = reduce(Box.joined, [row.span(item) for item in group])
         canvas.rect("thickgateox", area.grown(*TGO_OVER[row.kind]))
         if row.kind == "p":
             canvas.rect("psd", area.grown(*PSD_OVER))
@@ -515,7 +501,7 @@ for row in rows:
     if row.kind == "p":
         wells.setdefault((row.index + 1) // 2, []).extend(row.span(item) for item in row.items)
 for areas in wells.values():
-    canvas.rect("nwell", extent(areas).grown(WELL_OVER))
+    canvas.rect("nwell", reduce(Box.joined, areas).grown(WELL_OVER))
 
 # ------------------------------------------------------------------------------
 # Wiring
@@ -569,7 +555,7 @@ for name, net, side in CAPACITORS:
     canvas.place("cmim", params, mim.x1, mim.y1)
 
     # Top plate
-    canvas.topvia(around(trunk.x, stack_y, 0.42, 0.42))
+    canvas.topvia(around(trunk.x, stack_y, TOPVIA, TOPVIA))
     canvas.via(trunk.x, stack_y, "metal3", "metal5")
     if mim.x2 < trunk.x:
         canvas.rect("topmetal1", Box(mim.x2 - 2.0, stack_y - 1.0, trunk.x + 1.0, stack_y + 1.0))

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from canvas import (GRID, LABEL_DATATYPE, LAYERS, PIN_DATATYPE, TOPVIA, VIA, VIA_GAP, VIA_PAD,  # noqa: E402
                     Box, Canvas, around, snap)
-from schematic import read_cell, read_subckt  # noqa: E402
+from schematic import read_cell, read_subckt, subckt_ports  # noqa: E402
 
 canvas = Canvas("sampler")
 folder = os.path.dirname(os.path.abspath(output))  # noqa: F821
@@ -58,20 +58,12 @@ netlist   = read_subckt(schematic, "sampler")  # noqa: F821
 capacitor = read_cell(schematic, parameters, "sampler")["Cs"]  # noqa: F821
 
 
-def subckt_ports(cell):
-    for line in open(schematic):  # noqa: F821
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-            return words[2:]
-    raise ValueError(f"{schematic} holds no subcircuit {cell}")  # noqa: F821
-
-
 def connections(cell):
     """{port: net} of the one instance of cell in the sampler."""
     found = [device for device in netlist.values() if device.model == cell]
     if len(found) != 1:
         raise ValueError(f"the sampler holds {len(found)} instances of {cell}")
-    return dict(zip(subckt_ports(cell), found[0].nets))
+    return dict(zip(subckt_ports(schematic, cell), found[0].nets))  # noqa: F821
 
 # ------------------------------------------------------------------------------
 # Subcells

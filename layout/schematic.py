@@ -38,17 +38,21 @@ class Device:
         return f"{self.size(key):g}u"
 
 
-def read_subckt(path, cell):
-    """{instance name without its X: Device} of one .subckt in a SPICE file."""
+def logical_lines(path):
+    """The lines of a SPICE file with each continuation joined to its line."""
     joined = []
     for line in open(path).read().splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    return joined
 
+
+def read_subckt(path, cell):
+    """{instance name without its X: Device} of one .subckt in a SPICE file."""
     devices, inside = {}, False
-    for line in joined:
+    for line in logical_lines(path):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -72,6 +76,20 @@ def subckt_names(path):
     """Names of the subcircuits defined in a SPICE file, in lower case."""
     return {line.split()[1].lower() for line in open(path)
             if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def subckt_ports(path, cell):
+    """The ports of one .subckt in a SPICE file, in order."""
+    for line in logical_lines(path):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = []
+            for word in words[2:]:
+                if word.lower() == "params:" or "=" in word:
+                    break
+                ports.append(word)
+            return ports
+    raise ValueError(f"{path} holds no subcircuit {cell}")
 
 
 def read_parameters(path, cell):

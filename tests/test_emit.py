@@ -6,7 +6,6 @@ from collections import Counter
 from pathlib import Path
 import copy
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -17,16 +16,13 @@ from brosize import cli, emit
 from brosize.emit import EmitError
 from brosize.engine import DESIGN, ROOT
 
-from test_layout import extract
-from test_sizing_file import run_netlist_rule
+from flow import extract, generate, run_netlist_rule
 
 sys.path.insert(0, str(ROOT / "layout"))
 
 from schematic import read_cell  # noqa: E402
 
 CASES    = Path(__file__).parent / "cases" / "emit"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT  = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 RECORD   = json.loads((DESIGN / "sampler.json").read_text())
 NETLIST  = CASES / "isolated_nmos.spice"
 
@@ -59,14 +55,6 @@ def netlist_file(folder, old, new):
     path = folder / "isolated_nmos.spice"
     path.write_text(text.replace(old, new, 1))
     return path
-
-
-def generate(cell, schematic, parameters, output):
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    return subprocess.run(["klayout", "-zz", "-rd", f"schematic={schematic}", "-rd", f"parameters={parameters}",
-                           "-rd", f"output={output}", "-r", str(ROOT / "layout" / f"{cell}.py")],
-                          env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT)), capture_output=True, text=True,
-                          timeout=300)
 
 
 def sized(cell, name, **sizes):

@@ -20,7 +20,10 @@ KLAYOUT  = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 sys.path.insert(0, str(ROOT / "layout"))
 
-from schematic import micron, read_subckt  # noqa: E402
+from schematic import micron, read_subckt, subckt_ports  # noqa: E402
+
+import flow  # noqa: E402
+from flow import extract  # noqa: E402
 
 LABELS = """
 import pya
@@ -57,34 +60,7 @@ def case_parameters(schematic, cell, folder):
 
 
 def generate(cell, schematic, output):
-    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT))
-    parameters = case_parameters(schematic, cell, Path(output).parent)
-    return subprocess.run(["klayout", "-zz", "-rd", f"schematic={schematic}", "-rd", f"parameters={parameters}",
-                           "-rd", f"output={output}", "-r", str(ROOT / "layout" / f"{cell}.py")],
-                          env=environment, capture_output=True, text=True, timeout=300)
-
-
-def extract(gds, cell, folder):
-    """The kit's LVS deck, extraction only: {kind: Counter of sizes} of the drawn devices."""
-    netlist, values = folder / f"{cell}.cir", {
-        "input": gds, "topcell": cell, "target_netlist": folder / f"{cell}.cir", "report": folder / f"{cell}.lvsdb",
-        "log": folder / "deck.log", "run_mode": "flat", "net_only": "true", "top_lvl_pins": "true"}
-    command = ["klayout", "-b", "-r", str(KLAYOUT / "tech" / "lvs" / "sg13g2.lvs")]
-    command += [word for key, value in values.items() for word in ("-rd", f"{key}={value}")]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0 and netlist.exists(), done.stdout[-2000:]
-
-    found = {"mos": Counter(), "cap": Counter(), "isolbox": Counter()}
-    for line in re.sub(r"\n\+", " ", netlist.read_text()).splitlines():
-        words  = line.split()
-        values = {key.lower(): value for key, value in re.findall(r"(\w+)=(\S+)", line)}
-        if line.startswith("M"):
-            found["mos"][(words[5], round(micron(values["w"]), 3), round(micron(values["l"]), 3))] += 1
-        elif "cap_cmim" in words:
-            found["cap"][(round(micron(values["w"]), 3), round(micron(values["l"]), 3))] += 1
-        elif "isolbox" in words:
-            found["isolbox"][round(float(values["a"].rstrip("p")), 2)] += 1
-    return found
+    return flow.generate(cell, schematic, case_parameters(schematic, cell, Path(output).parent), output)
 
 
 def expected(schematic, cell):
@@ -136,6 +112,18 @@ def test_devices_by_name(tmp_path):
     assert read_subckt(split, "one")["M1"].size("w") == pytest.approx(2.0)
     with pytest.raises(ValueError):
         read_subckt(split, "other")
+
+
+def test_ports_in_order_across_a_continuation(tmp_path):
+    netlist = tmp_path / "ports.spice"
+    netlist.write_text(".subckt inner a b\n.ends\n.SUBCKT Top vin vout\n+ vdd vss params: x=1\n.ends\n")
+    assert subckt_ports(netlist, "top") == ["vin", "vout", "vdd", "vss"]
+    assert subckt_ports(netlist, "inner") == ["a", "b"]
+    with pytest.raises(ValueError, match="holds no subcircuit other"):
+        subckt_ports(netlist, "other")
+    netlist.write_text("* garbled\n.subckt\n")
+    with pytest.raises(ValueError, match="holds no subcircuit top"):
+        subckt_ports(netlist, "top")
 
 # ------------------------------------------------------------------------------
 # Generated layouts

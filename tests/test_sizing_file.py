@@ -27,6 +27,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 from schematic import read_subckt  # noqa: E402
 
+from flow import run_netlist_rule  # noqa: E402
+
 KIND     = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 TEMPLATE = tomllib.loads((DESIGN / "cell.toml").read_text())
 SIZES    = json.loads((DESIGN / "sampler.json").read_text())["cells"]
@@ -99,17 +101,6 @@ def table(tmp_path, body):
     path = tmp_path / "wiring.toml"
     path.write_text("[capacitance_ff]\n" + body)
     return path
-
-
-def run_netlist_rule(cell, folder, parameters=DESIGN / "parameters.json"):
-    """The Makefile's own xschem recipe, run on xschem/CELL.sch into folder with a parameter file."""
-    netlist = folder / f"{cell}.spice"
-    rule = f"{netlist}: xschem/{cell}.sch $(PARAMETERS) xschem/brosize.tcl\n\t$(call xschem_netlist,)"
-    environment = {key: value for key, value in os.environ.items()
-                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    result = subprocess.run(["make", "--no-print-directory", "--eval", rule, f"PARAMETERS={parameters}",
-                             str(netlist)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-    return result, netlist
 
 
 def xschem_netlist(cell, folder, parameters=DESIGN / "parameters.json"):
