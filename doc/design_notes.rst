@@ -913,9 +913,11 @@ A well that moves after the sampling instant kicks ``vout`` by an amount that de
 droop bench prints the step of ``vout`` from the input at the sampling instant for the three holds
 without a step (``pedestal_0p3_uv``, ``pedestal_1p65_uv`` and ``pedestal_3p0_uv``), read 50 ns into the
 hold. The table below gives them at tt. The slope is the difference between 3.0 and 0.3 V, and the bow is
-the figure at 1.65 V less the mean of the two ends. The schematic with the selector was run with the
-droop bench of 7de6661 without its ``pd`` source (``signoff sim --schematic``, 2026-12-25, schematic
-commit 7e528e9), the other rows by the runs of section 6.2.
+the figure at 1.65 V less the mean of the two ends. M1 is at the hand size of 0.7 um in every row but the
+last two, which hold the drawn cell with the tool's 0.8 um and come from ``signoff sim signoff/sampler.toml
+droop --corner tt``, with and without ``--schematic`` (2026-12-25, the tree of 4dbc9bc). The schematic
+with the selector was run with the droop bench of 7de6661 without its ``pd`` source (``signoff sim
+--schematic``, 2026-12-25, schematic commit 7e528e9), the other rows by the runs of section 6.2.
 
 .. table:: Pedestal at tt, in uV
 
@@ -928,13 +930,16 @@ commit 7e528e9), the other rows by the runs of section 6.2.
    extracted, parked well (7de6661)    -941.1    -1297     -1640     -698.9    -6.5
    schematic, bleeders (78c6743)       -655.6    -758.3    -847.2    -191.6    -6.9
    extracted, bleeders (78c6743)       -957.6    -1323.3   -1675.7   -718.1    -6.7
+   schematic, M1 at 0.8 um (4dbc9bc)   -757.0    -873.9    -975.0    -218.0    -7.9
+   extracted, M1 at 0.8 um (4dbc9bc)   -1058.5   -1439.0   -1804.3   -745.8    -7.6
    =================================== ========= ========= ========= ========= =========
 
 The parked well adds a part that is close to linear in the input, 60 uV over the range on the schematic
 and 137 uV on the extracted cell, as the well falls by the input level through M1's ``vout`` junction
 and the 0.182 fF of wiring. That is a gain error of 0.005 %. The bow, which is the part that distorts,
-stays at -6.5 to -7.0 uV, about 1 % of an LSB, with and without the parked well. The bleeders and Mr
-leave the schematic figures within 1 uV, and the extracted slope grows by 19 uV.
+stays at -6.5 to -7.9 uV, about 1 % of an LSB, in every row. The bleeders and Mr leave the schematic
+figures within 1 uV, and the extracted slope grows by 19 uV. The drawn cell's pedestal is 101 to 129 uV
+larger than that of 78c6743 on both netlists, and its extracted slope of 746 uV is beyond half an LSB.
 
 6.5 Power-down
 --------------
@@ -1049,8 +1054,8 @@ the charge that ``trk`` puts on the gate of Mpt returns through Mbin. A hand che
 tt, from the bottom-plate and p-well capacitances ramped one by one in ngspice, gave 156.5 and 314.1 fC
 at 1.65 and 3.0 V against 152.9 and 325.1 fC in the bench of commit 21bf2d4 before the bleeders. The
 extracted cell adds the wiring of ``bot`` and ``pwsw`` to fixed nets. The design review (R17) quotes the
-effect on the sample and on SFDR through a source resistance, which the sfdr bench of the sampler will
-measure.
+effect on the sample and on SFDR through a source resistance. Section 9.1 gives the SFDR of the extracted
+sampler from 1 and 100 ohm, run by hand until an sfdr bench of the sampler measures it.
 
 7 Sizing tool
 =============
@@ -1148,10 +1153,13 @@ The recharge time is the time for an empty Cb to come within 1 LSB of ``vdd`` th
 series, with ``qg`` and ``bot`` at ``vss``. At each step the current of the chain is found from the
 drain-current table, with the node between each pair of devices at the level where both carry it.
 
-The held error is the step of ``vout`` at turn-off from three charges on the 4 pF capacitor. Half the
-channel charge of M1 at its boosted VGS goes to ``vout``, the overlap passes the fall of the gate from
+The held error is the step of ``vout`` at turn-off from three charges of M1 on the 4 pF capacitor. Half
+the channel charge of M1 at its boosted VGS goes to ``vout``, the overlap passes the fall of the gate from
 the input plus the threshold to ``vss``, and the ``vout`` junction passes the fall of the p-well from the
-input to ``vss`` after the sampling instant (section 6.1).
+input to ``vss`` after the sampling instant (section 6.1). These are M1's own charges only. The wiring
+into ``vout`` from the nets that fall at turn-off (the gate, the p-well and the plates of Cb), which the
+extracted netlist holds, is left out, and the pedestal that the droop bench measures is larger even on
+the schematic (section 7.5).
 
 The SFDR at 109.375 kHz is predicted from the three mechanisms of the plan's linearity section, each
 evaluated over one period of the full-scale sine with 512 points. The tracking error is
@@ -1170,7 +1178,8 @@ the smallest even number of um that keeps the charge-sharing loss (one less the 
 ``vdd``) within 10 % at every corner (``--max-loss``) and gives a predicted SFDR of at least 6.02 dB a
 bit plus 6 dB, 78.24 dB at 12 bits (``--sfdr-target``), at every corner. The W range runs from the width
 at 100 % of the bound to the charge-injection ceiling, at which the spread of the held error over the
-input range reaches half an LSB.
+input range, scaled with the width, reaches half an LSB. The ceiling follows from M1's own charges
+(section 7.3), so it is a figure of the engine and does not bound the drawn cell (section 7.5).
 
 7.5 The specification's point
 -----------------------------
@@ -1178,7 +1187,8 @@ input range reaches half an LSB.
 The tool gives M1 0.8 / 0.6 um in two fingers of 0.4 um and Cb 24 x 24 um (0.868 pF), from the wiring of
 ``make build`` at commit e687f7b (``brosize size`` at commit 51b4cfd). The worst on-resistance is 3450 ohm at ss_hot and 3.0 V input, 63.8 % of
 the bound. The W range is 0.505 um (settling bound) to 1.084 um (charge-injection ceiling), and the window
-of 55 to 75 % of the bound spans 0.674 to 0.938 um. The table below gives the figures at every corner.
+of 55 to 75 % of the bound spans 0.674 to 0.938 um. The table below gives the engine's figures at every
+corner. None of them is a simulation of the cell.
 
 .. table:: Sizing of the specification's point by corner
 
@@ -1195,17 +1205,23 @@ of 55 to 75 % of the bound spans 0.674 to 0.938 um. The table below gives the fi
    ff_hot    3.034 / 2.918     9.82    3043          36.0         234.6         85.5   32.2
    ========= ================= ======= ============= ============ ============= ====== ========
 
-The Ron term sets the SFDR at every corner (-84.4 dBc at ff_hot, the worst), the aperture term is
--102.2 to -106.5 dBc and the charge term -117.4 to -119.5 dBc. The charge term is small because the held
-error is close to linear in the input (-441 to -680 uV over the range at tt), a gain error of 0.009 %.
-With the bulk on ``vss`` the Ron term alone would be -62.6 to -68.5 dBc, which is why the p-well
-follows the input in track. The turn-off spread is within the 50 ps of the plan at ss_hot (43.3 ps). The
-recharge needs at most 57.3 ns (ss_hot) of the 250 ns hold phase, against 48.3 ns before Mr joined the
-precharge path. The tool's leakage of M1 is an upper
-bound, with the gate and the bulk on the source and 2.7 V across the channel, and reaches 2.86 pA at
+In the engine the Ron term sets the SFDR at every corner (-84.4 dBc at ff_hot, the worst), the aperture term
+is -102.2 to -106.5 dBc and the charge term -117.4 to -119.5 dBc. The charge term is small because the held
+error is close to linear in the input (-441 to -680 uV over the range at tt). With the bulk on ``vss`` the
+Ron term alone would be -62.6 to -68.5 dBc, which is why the p-well follows the input in track. The turn-off
+spread is within the 50 ps of the plan at ss_hot (43.3 ps). The recharge needs at most 57.3 ns (ss_hot) of
+the 250 ns hold phase, against 48.3 ns before Mr joined the precharge path. The tool's leakage of M1 is an
+upper bound, with the gate and the bulk on the source and 2.7 V across the channel, and reaches 2.86 pA at
 ff_hot, 0.71 uV over 1 us on 4 pF. With the gate and the p-well at ``vss`` as in hold, the hand deck of
-section 6.3 gives 0.011 pA at ff and 85 C. The jitter-limited SNR is 123.3 dB at
-the default of 1 ps rms, and 1 ps is an assumption of the tool, not a figure of the specification.
+section 6.3 gives 0.011 pA at ff and 85 C. The jitter-limited SNR is 123.3 dB at the default of 1 ps rms,
+and 1 ps is an assumption of the tool, not a figure of the specification.
+
+The held error and the charge-injection ceiling count M1's own charges only (section 7.3). With M1 at
+the drawn 0.8 um, the cell's pedestal at tt is 1.4 to 1.7 times the engine's held error on the schematic
+and 2.4 to 2.7 times on the extracted cell, and the extracted spread of 746 uV is beyond half an LSB
+(section 6.4). The ceiling of 1.084 um is therefore no limit of the drawn cell. The predicted SFDR is
+optimistic against the extracted sampler by 1.5 to 3.8 dB, and the extracted sampler's worst corners
+are the three hot ones within 0.4 dB of each other, not ff_hot alone (section 9.1).
 
 7.6 Tool against hand sizes
 ---------------------------
@@ -1583,7 +1599,9 @@ lead of section 8.2, so the row stays open with the figure of version 7.
 
 ``sampler`` holds ``clock_generator`` (x0), ``bootstrap_switch`` (x1) and the sampling capacitor Cs between
 ``vout`` and ``vss``. Its ports are those of the plan: ``vin``, ``vout``, ``clk``, ``pd``, ``vdd`` and
-``vss``.
+``vss``. Its SFDR figures hold for an input at 109.375 kHz (bin 7 of 128), the specification's point.
+Near half the sample rate the sampler fails the specification's 72 dB at every corner (section 9.1), and
+``brosize size --input-frequency`` sizes a switch for another input frequency.
 
 layout/sampler.py places the two cells from their own GDS files as instances and reads their pins from
 the pin labels. The bootstrap cell takes the right column, the clock generator the bottom left, mirrored
@@ -1606,3 +1624,37 @@ draws the substrate over the top cell's extent, which pulls every isolbox of a s
 cell. klayout-pex extracts the sampler flat, and ``python -m brosize.flat_names`` renames the nets inside
 each subcell instance as signoff names those of its own extractions (``x1_gate`` for ``gate`` inside
 ``x1``), so that a bench probes ``v(x1.x1.gate)`` on the schematic and on the extracted netlist alike.
+
+9.1 SFDR
+--------
+
+No sfdr bench drives the sampler in the sign-off yet, so the figures below come from a deck run by hand
+outside the repository with ``signoff sim`` on the extracted sampler (2026-12-25, the tree of 4dbc9bc).
+The deck drives ``clk`` at 2 MS/s with a 250 ns high phase, holds ``pd`` low and feeds a 0.3 to 3.0 V sine
+through 1 or 100 ohm. After four periods, the mean of ``vout`` over the second half of each of 128 holds is
+one sample, and an FFT with no window gives the SFDR. The time step is at most 0.5 ns. The engine's
+columns come from ``brosize size`` at the specification's point, and at bin 61 from ``brosize size
+--input-frequency 953.125k --sfdr-target 20``, which keeps the drawn sizes (M1 0.8 um, Cb 24 x 24 um).
+
+.. table:: SFDR of the extracted sampler and of the engine, in dB
+
+   ========= ========= ========= ========= ========= =========
+   Corner    bin 7,    bin 7,    bin 7,    bin 61,   bin 61,
+             engine    1 ohm     100 ohm   engine    1 ohm
+   ========= ========= ========= ========= ========= =========
+   tt        88.8      85.8      85.4      70.1      63.9
+   tt_cold   90.3      88.9      88.2      71.5      66.0
+   tt_hot    86.2      82.7      82.7      67.4      59.8
+   ss_cold   90.9      89.3      88.5      72.1      64.5
+   ss_hot    86.8      83.0      82.9      68.0      58.4
+   ff_cold   89.4      86.7      86.2      70.6      66.2
+   ff_hot    85.5      83.1      82.6      66.7      61.8
+   ========= ========= ========= ========= ========= =========
+
+The second harmonic sets every figure. At 109.375 kHz the sampler meets the 72 dB row with more than 10 dB
+to spare at every corner, and misses the 85 dB stretch row at tt_hot, ss_hot and ff_hot. The engine is 1.5
+to 3.8 dB optimistic there, and it ranks ff_hot 1.3 dB below ss_hot, where the three hot corners of the
+sampler lie within 0.4 dB of each other. At 953.125 kHz the sampler gives 58.4 to 66.2 dB, worst at
+ss_hot, and fails the 72 dB row at every corner. The engine is 4.4 to 9.7 dB optimistic at that
+frequency for the drawn sizes. A switch that ``brosize size --input-frequency 953.125k`` sizes (Cb 40 x
+40 um, 79.5 dB predicted at ff_hot) has not been simulated.

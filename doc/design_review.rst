@@ -61,11 +61,11 @@ that the design carries, and the test or run that covers it. A cover that does n
      - medium-high
      - Settling-sized M1 with two fingers and ``vout`` on the inner drain. The p-well is parked at
        ``vss`` after the sampling instant (R13), which adds a near-linear part to the pedestal.
-     - The droop bench prints the pedestal at 0.3, 1.65 and 3.0 V, and its bow stays at -6.5 to -7.0 uV
+     - The droop bench prints the pedestal at 0.3, 1.65 and 3.0 V, and its bow stays at -6.5 to -7.9 uV
        at tt with and without the parked well (design notes 6.4). The engine carries the charge term
-       (channel, overlap and the ``vout`` junction under the parked well) and predicts -117.4 to -120.0
+       (channel, overlap and the ``vout`` junction under the parked well) and predicts -117.4 to -119.5
        dBc for it at the specification's point (design notes 7.5). Not built yet: the sfdr bench that
-       measures the sum.
+       measures the sum, which a hand run of the extracted sampler stands in for (design notes 9.1).
    * - R7
      - A Cboot criterion on the input-dependent VGS asks for 45 to 90 pF.
      - medium
@@ -359,3 +359,9 @@ The cases below came up in the schematic and extracted runs of the cells.
      - None yet. The datasheet must state that ``clk`` has a falling edge with ``pd`` high before the
        first sample.
      - A trial run at ss_cold on the schematic that started so (design notes 8.3). No bench.
+   * - B13
+     - The engine's held error counts M1 alone, and its SFDR was never set against the extracted
+       sampler.
+     - medium
+     - The documents call both the engine's (design notes 7.3 to 7.5, 9).
+     - Design notes 6.4 and 9.1. No sfdr bench yet.

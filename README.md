@@ -6,7 +6,11 @@ README.md    brosize sampler and sizing tool
 
 brosize sizes gate-bootstrapped NMOS sampling switches on IHP SG13G2 3.3 V devices, and proves the sizing on
 a 12-bit track-and-hold for duty-cycled SAR front ends. The sampler takes 0.3 to 3.0 V at 2 MS/s with a
-250 ns track window onto a 4 pF MIM capacitor.
+250 ns track window onto a 4 pF MIM capacitor. Its SFDR figures hold for an input at 109.375 kHz (bin 7
+of 128), the specification's point. An input near half the sample rate fails the specification's 72 dB
+at every corner, as a run of the extracted sampler at 953.125 kHz (bin 61) shows. `brosize size
+--input-frequency` sizes a switch for another input frequency, from an SFDR prediction that is 4 to
+10 dB optimistic at 953.125 kHz (doc/design_notes.rst, section 9.1).
 
 ## Sizing a switch
 
