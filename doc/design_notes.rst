@@ -1054,8 +1054,8 @@ the charge that ``trk`` puts on the gate of Mpt returns through Mbin. A hand che
 tt, from the bottom-plate and p-well capacitances ramped one by one in ngspice, gave 156.5 and 314.1 fC
 at 1.65 and 3.0 V against 152.9 and 325.1 fC in the bench of commit 21bf2d4 before the bleeders. The
 extracted cell adds the wiring of ``bot`` and ``pwsw`` to fixed nets. The design review (R17) quotes the
-effect on the sample and on SFDR through a source resistance. Section 9.1 gives the SFDR of the extracted
-sampler from 1 and 100 ohm, run by hand until an sfdr bench of the sampler measures it.
+effect on the sample and on SFDR through a source resistance, which the sfdr bench of the sampler will
+measure.
 
 7 Sizing tool
 =============
@@ -1220,8 +1220,8 @@ The held error and the charge-injection ceiling count M1's own charges only (sec
 the drawn 0.8 um, the cell's pedestal at tt is 1.4 to 1.7 times the engine's held error on the schematic
 and 2.4 to 2.7 times on the extracted cell, and the extracted spread of 746 uV is beyond half an LSB
 (section 6.4). The ceiling of 1.084 um is therefore no limit of the drawn cell. The predicted SFDR is
-optimistic against the extracted sampler by 1.5 to 3.8 dB, and the extracted sampler's worst corners
-are the three hot ones within 0.4 dB of each other, not ff_hot alone (section 9.1).
+optimistic against the extracted sampler by 2.8 to 4.8 dB, and the extracted sampler's worst corner is
+ss_hot, not ff_hot, with the three hot corners within 0.6 dB of each other (section 9.1).
 
 7.6 Tool against hand sizes
 ---------------------------
@@ -1631,30 +1631,35 @@ each subcell instance as signoff names those of its own extractions (``x1_gate``
 No sfdr bench drives the sampler in the sign-off yet, so the figures below come from a deck run by hand
 outside the repository with ``signoff sim`` on the extracted sampler (2026-12-25, the tree of 4dbc9bc).
 The deck drives ``clk`` at 2 MS/s with a 250 ns high phase, holds ``pd`` low and feeds a 0.3 to 3.0 V sine
-through 1 or 100 ohm. After four periods, the mean of ``vout`` over the second half of each of 128 holds is
-one sample, and an FFT with no window gives the SFDR. The time step is at most 0.5 ns. The engine's
-columns come from ``brosize size`` at the specification's point, and at bin 61 from ``brosize size
---input-frequency 953.125k --sfdr-target 20``, which keeps the drawn sizes (M1 0.8 um, Cb 24 x 24 um).
+through 1 ohm. After four periods, the mean of ``vout`` over the second half of each of 128 holds is one
+sample, and an FFT with no window gives the SFDR. The engine's columns come from ``brosize size`` at the
+specification's point, and at bin 61 from ``brosize size --input-frequency 953.125k --sfdr-target 20``,
+which keeps the drawn sizes (M1 0.8 um, Cb 24 x 24 um).
 
 .. table:: SFDR of the extracted sampler and of the engine, in dB
 
-   ========= ========= ========= ========= ========= =========
-   Corner    bin 7,    bin 7,    bin 7,    bin 61,   bin 61,
-             engine    1 ohm     100 ohm   engine    1 ohm
-   ========= ========= ========= ========= ========= =========
-   tt        88.8      85.8      85.4      70.1      63.9
-   tt_cold   90.3      88.9      88.2      71.5      66.0
-   tt_hot    86.2      82.7      82.7      67.4      59.8
-   ss_cold   90.9      89.3      88.5      72.1      64.5
-   ss_hot    86.8      83.0      82.9      68.0      58.4
-   ff_cold   89.4      86.7      86.2      70.6      66.2
-   ff_hot    85.5      83.1      82.6      66.7      61.8
-   ========= ========= ========= ========= ========= =========
+   ========= ========= ========= ========= =========
+   Corner    bin 7,    bin 7,    bin 61,   bin 61,
+             engine    sampler   engine    sampler
+   ========= ========= ========= ========= =========
+   tt        88.8      85.1      70.1      63.9
+   tt_cold   90.3      86.2      71.5      66.0
+   tt_hot    86.2      82.8      67.4      59.8
+   ss_cold   90.9      86.2      72.1      64.5
+   ss_hot    86.8      82.2      68.0      58.4
+   ff_cold   89.4      86.6      70.6      66.2
+   ff_hot    85.5      82.7      66.7      61.8
+   ========= ========= ========= ========= =========
 
 The second harmonic sets every figure. At 109.375 kHz the sampler meets the 72 dB row with more than 10 dB
-to spare at every corner, and misses the 85 dB stretch row at tt_hot, ss_hot and ff_hot. The engine is 1.5
-to 3.8 dB optimistic there, and it ranks ff_hot 1.3 dB below ss_hot, where the three hot corners of the
-sampler lie within 0.4 dB of each other. At 953.125 kHz the sampler gives 58.4 to 66.2 dB, worst at
-ss_hot, and fails the 72 dB row at every corner. The engine is 4.4 to 9.7 dB optimistic at that
-frequency for the drawn sizes. A switch that ``brosize size --input-frequency 953.125k`` sizes (Cb 40 x
-40 um, 79.5 dB predicted at ff_hot) has not been simulated.
+to spare at every corner, and misses the 85 dB stretch row at tt_hot, ss_hot and ff_hot. The engine is 2.8
+to 4.8 dB optimistic there, and its worst corner is ff_hot where the sampler's is ss_hot. At 953.125 kHz
+the sampler gives 58.4 to 66.2 dB, worst at ss_hot, and fails the 72 dB row at every corner. The engine
+is 4.4 to 9.7 dB optimistic at that frequency for the drawn sizes. A switch that ``brosize size
+--input-frequency 953.125k`` sizes (Cb 40 x 40 um, 79.5 dB predicted at ff_hot) has not been simulated.
+
+The held samples depend on the time step. The bin 7 column was run with a step of at most 0.1 ns. A step
+of 0.5 ns read up to 3.2 dB higher (ss_cold), and 0.05 ns read 0.2 dB higher at ss_hot and 0.4 dB higher
+at ss_cold, so the column holds to about 0.4 dB. The three hot corners lie within 0.6 dB of each other,
+so the order among them is close to that accuracy. The bin 61 column was run at 0.5 ns, and 0.1 ns moved
+the ss_hot figure by 0.07 dB.
