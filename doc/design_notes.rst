@@ -1216,12 +1216,10 @@ ff_hot, 0.71 uV over 1 us on 4 pF. With the gate and the p-well at ``vss`` as in
 section 6.3 gives 0.011 pA at ff and 85 C. The jitter-limited SNR is 123.3 dB at the default of 1 ps rms,
 and 1 ps is an assumption of the tool, not a figure of the specification.
 
-The held error and the charge-injection ceiling count M1's own charges only (section 7.3). With M1 at
-the drawn 0.8 um, the cell's pedestal at tt is 1.4 to 1.7 times the engine's held error on the schematic
-and 2.4 to 2.7 times on the extracted cell, and the extracted spread of 746 uV is beyond half an LSB
-(section 6.4). The ceiling of 1.084 um is therefore no limit of the drawn cell. The predicted SFDR is
-optimistic against the extracted sampler by 2.8 to 4.8 dB, and the extracted sampler's worst corner is
-ss_hot, not ff_hot, with the three hot corners within 0.6 dB of each other (section 9.1).
+With M1 at the drawn 0.8 um, the cell's pedestal at tt is 1.4 to 1.7 times the engine's held error on the
+schematic and 2.4 to 2.7 times on the extracted cell, and its extracted spread is already beyond half an
+LSB (section 6.4). The ceiling of 1.084 um is therefore no limit of the drawn cell. The predicted SFDR is
+optimistic against the extracted sampler, whose worst corner is ss_hot, not ff_hot (section 9.1).
 
 7.6 Tool against hand sizes
 ---------------------------

@@ -9,8 +9,8 @@ a 12-bit track-and-hold for duty-cycled SAR front ends. The sampler takes 0.3 to
 250 ns track window onto a 4 pF MIM capacitor. Its SFDR figures hold for an input at 109.375 kHz (bin 7
 of 128), the specification's point. An input near half the sample rate fails the specification's 72 dB
 at every corner, as a run of the extracted sampler at 953.125 kHz (bin 61) shows. `brosize size
---input-frequency` sizes a switch for another input frequency, from an SFDR prediction that is 4 to
-10 dB optimistic at 953.125 kHz (doc/design_notes.rst, section 9.1).
+--input-frequency` sizes a switch for another input frequency, from an SFDR prediction that is
+optimistic there (doc/design_notes.rst, section 9.1).
 
 ## Sizing a switch
 
